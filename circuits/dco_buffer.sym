@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -80 -60 80 -60 80 50 -80 50 -80 -60 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=inp dir=in}
+L 4 -100 -40 -80 -40 {}
+T {inp} -75 -46 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=inn dir=in}
+L 4 -100 -20 -80 -20 {}
+T {inn} -75 -26 0 0 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=outp dir=out}
+L 4 80 -40 100 -40 {}
+T {outp} 75 -46 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=outn dir=out}
+L 4 80 -20 100 -20 {}
+T {outn} 75 -26 0 1 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=ib dir=in}
+L 4 -100 0 -80 0 {}
+T {ib} -75 -6 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
+L 4 80 0 100 0 {}
+T {vdd} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout}
+L 4 80 20 100 20 {}
+T {vss} 75 14 0 1 0.2 0.2 {}
+T {@symname} -60 -85 0 0 0.25 0.25 {}
+T {@name} -60 55 0 0 0.2 0.2 {}

@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -80 -30 80 -30 80 60 -80 60 -80 -30 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=ref dir=in}
+L 4 -100 -20 -80 -20 {}
+T {ref} -75 -26 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=arm dir=in}
+L 4 -100 0 -80 0 {}
+T {arm} -75 -6 0 0 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=rst dir=out}
+L 4 80 -20 100 -20 {}
+T {rst} 75 -26 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
+L 4 80 0 100 0 {}
+T {vdd} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout}
+L 4 80 20 100 20 {}
+T {vss} 75 14 0 1 0.2 0.2 {}
+T {@symname} -60 -55 0 0 0.25 0.25 {}
+T {@name} -60 65 0 0 0.2 0.2 {}

@@ -1,0 +1,1 @@
+"""Hatlo PLL benches and measurements"""

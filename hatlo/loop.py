@@ -1,0 +1,449 @@
+"""Closed-loop bench at N = 31"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hatlo import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+RATIO = 31
+REF_HZ = 125e6
+REF_PERIOD = 1 / REF_HZ
+TARGET_HZ = RATIO * REF_HZ
+STEP = 5e-12
+SETTLED_CYCLES = 16
+CORNERS = {
+    "tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 27),
+    "ss": ("mos_ss", "res_wcs", "cap_wcs", 1.14, 125),
+    "ff": ("mos_ff", "res_bcs", "cap_bcs", 1.26, -40),
+}
+STAND_INS = ("bias", "dco", "divider", "tdc", "retime")
+DIVIDER_LEAVES = ("prescaler", "cml2cmos", "counter", "phase_reset")
+
+
+def bits(name, high):
+    return [f"{name}_{index}" for index in range(high, -1, -1)]
+
+
+def code_bits(value, width):
+    return [(value >> index) & 1 for index in range(width - 1, -1, -1)]
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+class Failure(RuntimeError):
+    pass
+
+
+# Deck parts
+def ref_driver():
+    """REF from a pulse source through two kit inverters on their own supply."""
+    return "\n".join([
+        "* Reference through a kit inverter pair",
+        "vref_supply vdd_ref 0 {vdd}",
+        "vref_source ref_source 0 pulse(0 {vdd} {ref_start} 50p 50p 3.95n 8n)",
+        "xref_p1 ref_mid ref_source vdd_ref vdd_ref sg13_lv_pmos w=4u l=0.13u ng=2 m=1",
+        "xref_n1 ref_mid ref_source 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1",
+        "xref_p2 ref ref_mid vdd_ref vdd_ref sg13_lv_pmos w=8u l=0.13u ng=4 m=1",
+        "xref_n2 ref ref_mid 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1",
+    ])
+
+
+def bias_bench():
+    """Bias voltages from diode-connected unit devices fed by 100 uA."""
+    lines = ["* Bench bias in place of the bias block"]
+    for name in ("ib_dco", "ib_buf1", "ib_buf0", "ib_psc", "ib_div2"):
+        lines.append(f"i{name} vdd {name} 100u")
+        lines.append(f"x{name} {name} {name} 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1")
+    return "\n".join(lines)
+
+
+def core(stand_ins, have):
+    """Block instances of the PLL for a deck, flat when any block is a stand-in."""
+    codes = " ".join(bits("coarse", 4) + bits("fine", 7))
+    words = " ".join(bits("word", 39))
+    taps = " ".join(bits("t", 39))
+    if not stand_ins:
+        return f"xpll ref {codes} s arm ckr {words} div clk_fabric dco_p dco_n vdd 0 pll"
+
+    lines = ["* PLL blocks, some as stand-ins"]
+    if "bias" in stand_ins:
+        lines.append(bias_bench())
+    else:
+        lines.append("xbias ib_dco ib_buf1 ib_buf0 ib_psc ib_div2 vdd 0 bias")
+    if "dco" in stand_ins:
+        lines.append(f"xdco dco_p dco_n {codes} ib_dco vdd 0 dco_model")
+    else:
+        lines.append("xcoil dco_p dco_n vdd coil")
+        lines.append(f"xdco dco_p dco_n {codes} ib_dco vdd 0 dco")
+    if have("dco_buffer"):
+        lines.append("xbuf1 dco_p dco_n buf1_p buf1_n ib_buf1 vdd 0 dco_buffer")
+        lines.append("xbuf0 dco_p dco_n buf0_p buf0_n ib_buf0 vdd 0 dco_buffer")
+        clock = "buf1_p buf1_n"
+    else:
+        clock = "dco_p dco_n"
+    divider = "divider_model" if "divider" in stand_ins else "divider"
+    lines.append(f"xdivider {clock} s ref arm div ib_psc vdd 0 {divider}")
+    lines.append(f"xtdc ref div {taps} vdd 0 {'tdc_model' if 'tdc' in stand_ins else 'tdc'}")
+    retime = "retime_model" if "retime" in stand_ins else "retime"
+    lines.append(f"xretime ref {taps} ckr {words} vdd 0 {retime}")
+    if have("dco_buffer") and have("div2") and have("fabric_buffer"):
+        lines.append("xdiv2 buf0_p buf0_n half_p half_n ib_div2 vdd vdd 0 div2")
+        lines.append("xfabric half_p half_n clk_fabric vdd 0 fabric_buffer")
+        lines.append("xfabric_load clk_fabric 0 cap_cmim w=25.82e-6 l=25.82e-6 m=1")
+    return "\n".join(lines)
+
+
+class Bench:
+    def __init__(self, args):
+        self.args = args
+        self.run_dir = Path(os.environ.get("SIGNOFF_DIR") or args.run_dir).resolve()
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+        self.header = self.header_file()
+        self.vdd = self.read_vdd()
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        self.netlists = [Path(netlist)] if netlist else sorted((ROOT / "build" / "netlist").glob("*.spice"))
+        self.netlists = [path for path in self.netlists if path.stem not in ("pll", "divider")]
+        self.stand_ins = [name for name in args.stand_in.split(",") if name]
+        for name in self.stand_ins:
+            if name not in STAND_INS:
+                raise Failure(f"no stand-in for {name}")
+        self.cells = self.defined_cells()
+        self.cpu = 0.0
+        self.steps = 0
+        self.sim_ns = 0.0
+
+    # Setup
+    def header_file(self):
+        path = os.environ.get("SIGNOFF_HEADER")
+        if path:
+            return Path(path).resolve()
+        mos, res, cap, vdd, temp = CORNERS[self.args.corner]
+        header = self.run_dir / "header.sp"
+        header.write_text("\n".join([
+            f"* {self.args.corner} corner",
+            f".lib {MODELS}/cornerMOSlv.lib {mos}",
+            f".lib {MODELS}/cornerRES.lib {res}",
+            f".lib {MODELS}/cornerCAP.lib {cap}",
+            f".temp {temp}",
+            f".param vdd={vdd}",
+            ""]))
+        return header
+
+    def read_vdd(self):
+        found = re.findall(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", self.header.read_text(), re.M | re.I)
+        if not found:
+            raise Failure(f"{self.header} sets no vdd")
+        return float(found[-1])
+
+    def defined_cells(self):
+        cells = set()
+        for path in self.netlists:
+            cells.update(name.lower() for name in
+                         re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(), re.M | re.I))
+        return cells
+
+    def have(self, cell):
+        return cell in self.cells
+
+    def check_blocks(self):
+        needed = {"bias": ["bias"], "dco": ["dco", "coil"], "divider": list(DIVIDER_LEAVES),
+                  "tdc": ["tdc"], "retime": ["retime"]}
+        for block, cells in needed.items():
+            if block in self.stand_ins:
+                continue
+            missing = [cell for cell in cells if not self.have(cell)]
+            if missing:
+                raise Failure(f"{block} needs {', '.join(missing)}, which the netlists lack")
+
+    def includes(self):
+        lines = [f".include {self.header}"]
+        lines += [f".include {path}" for path in self.netlists]
+        if not self.stand_ins or "divider" not in self.stand_ins:
+            lines.append(f".include {ROOT / 'build' / 'netlist' / 'divider.spice'}")
+        if not self.stand_ins:
+            lines.append(f".include {ROOT / 'build' / 'netlist' / 'pll.spice'}")
+        for name in self.stand_ins:
+            if name != "bias":
+                lines.append(f".include {BEHAVIOURAL / (name + '_model.sp')}")
+        return "\n".join(lines)
+
+    def logic(self, gear0):
+        """The logic's deck fragment, pointed at a build with this bench's gear 0 length."""
+        vvp = self.run_dir / "logic.vvp"
+        sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+        command = ["iverilog", "-g2012", "-s", "hatlo_logic_cosim",
+                   f"-Phatlo_logic_cosim.GEAR0_CYCLES={gear0}", "-o", str(vvp)] + sources
+        result = subprocess.run(command, capture_output=True, text=True)
+        if result.returncode:
+            raise Failure("iverilog failed:\n" + result.stderr)
+        text = (ROOT / "benches" / "logic_cosim.inc").read_text()
+        text, count = re.subn(r'sim_args=\["[^"]*"\]', f'sim_args=["{vvp}"]', text)
+        if count != 1:
+            raise Failure("logic_cosim.inc holds no sim_args to point at the build")
+        return text
+
+    # Running
+    def simulate(self, name, deck):
+        path = self.run_dir / f"{name}.sp"
+        path.write_text(deck)
+        spiceinit = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+        (self.run_dir / ".spiceinit").write_text(spiceinit.read_text())
+        environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(self.run_dir / f"{name}.log", "w") as output:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.run_dir, env=environment,
+                                    stdout=output, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+        self.cpu += minutes
+        text = (self.run_dir / f"{name}.log").read_text(errors="replace")
+        if result.returncode or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small",
+                                          text, re.M):
+            lines = [line for line in text.splitlines() if re.search(r"error|abort|too small", line, re.I)]
+            raise Failure(f"{name}: ngspice failed (exit {result.returncode}): " + " | ".join(lines[:5]))
+        data = measure.read_wrdata(self.run_dir / f"{name}.txt")
+        self.steps += data["time"].size
+        self.sim_ns += data["time"][-1] * 1e9
+        log(f"{name}: {data['time'][-1] * 1e9:.1f} ns, {data['time'].size} steps, {minutes:.2f} CPU min")
+        return data
+
+    def control(self, stop, vectors, name):
+        return "\n".join([
+            ".control",
+            "set num_threads=1",
+            f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=12",
+            f"wrdata {name}.txt " + " ".join(vectors),
+            ".endc",
+        ])
+
+    # Start codes
+    def fine_sources(self, coarse, fines, first, segment):
+        """Coarse held from the operating point, fine stepped through its segments."""
+        lines = [f"v{net} {net} 0 {level * self.vdd:g}"
+                 for net, level in zip(bits("coarse", 4), code_bits(coarse, 5))]
+        for bit_index, net in enumerate(bits("fine", 7)):
+            points = []
+            for number, fine in enumerate(fines):
+                level = code_bits(fine, 8)[bit_index] * self.vdd
+                start = 0 if number == 0 else first + (number - 1) * segment
+                stop = first + number * segment
+                points += [f"{start + (20e-12 if number else 0):g} {level:g}", f"{stop:g} {level:g}"]
+            lines.append(f"v{net} {net} 0 pwl({' '.join(points)})")
+        return "\n".join(lines)
+
+    def kick(self):
+        """Unbalance the tank at the operating point so the DCO starts at once."""
+        return f".ic v(dco_p)={self.vdd + 0.15:g} v(dco_n)={self.vdd - 0.15:g}"
+
+    def dco_run(self, name, coarse, fines, first=8e-9, segment=4.5e-9, settle=1.5e-9):
+        stop = first + (len(fines) - 1) * segment
+        deck = "\n".join([
+            f"* DCO start codes, {name}",
+            self.includes(),
+            ".option method=trap",
+            ".param ref_start=2n",
+            "vdd vdd 0 {vdd}",
+            ref_driver(),
+            "vs s 0 {vdd}",
+            "varm arm 0 {vdd}",
+            self.fine_sources(coarse, fines, first, segment),
+            core(self.stand_ins, self.have),
+            self.kick(),
+            self.control(stop, ["v(dco_p)", "v(dco_n)"], name),
+            ".end", ""])
+        data = self.simulate(name, deck)
+        edges = measure.edges(data["time"], data["v(dco_p)"] - data["v(dco_n)"], 0.0)
+        found = []
+        for number, fine in enumerate(fines):
+            end = first + number * segment
+            inside = edges[(edges > end - segment + settle) & (edges < end)]
+            if inside.size < 6:
+                raise Failure(f"{name}: DCO gives {inside.size} edges at coarse {coarse} fine {fine}")
+            frequency = (inside.size - 1) / (inside[-1] - inside[0])
+            log(f"{name}: coarse {coarse:2d} fine {fine:3d} -> {frequency / 1e9:.5f} GHz")
+            found.append(frequency)
+        return found
+
+    def start_codes(self):
+        """Coarse band and fine code nearest the target, found in this deck and step."""
+        goal = 1 / TARGET_HZ**2
+
+        # Fit 1/f^2 = a + b*coarse + c*fine
+        low, high = self.dco_run("codes_1", 12, [64, 192])
+        (other,) = self.dco_run("codes_2", 20, [128])
+        c = (1 / high**2 - 1 / low**2) / 128
+        b = (1 / other**2 - (1 / low**2 + 64 * c)) / 8
+        a = 1 / low**2 - 12 * b - 64 * c
+        if b <= 0 or c <= 0:
+            raise Failure("DCO codes do not lower the frequency")
+        coarse = int(np.clip(round((goal - a - c * 128) / b), 0, 31))
+        fine = int(np.clip(round((goal - a - b * coarse) / c), 0, 255))
+        log(f"first estimate: coarse {coarse} fine {fine}")
+
+        # Interpolate on the chosen band
+        fines = [int(np.clip(fine - 24, 0, 207)), int(np.clip(fine - 24, 0, 207)) + 48]
+        ends = self.dco_run("codes_3", coarse, fines)
+        slope = (1 / ends[1]**2 - 1 / ends[0]**2) / (fines[1] - fines[0])
+        fine = int(round(fines[0] + (goal - 1 / ends[0]**2) / slope))
+        if not 0 <= fine <= 255:
+            raise Failure(f"fine code {fine} for {TARGET_HZ / 1e9} GHz lies outside band {coarse}")
+        predicted = 1 / math.sqrt(1 / ends[0]**2 + slope * (fine - fines[0]))
+        log(f"start codes: coarse {coarse} fine {fine}, {predicted / 1e9:.5f} GHz predicted, "
+            f"{-0.5 * slope * TARGET_HZ**3 / 1e3:.0f} kHz a fine step")
+        return coarse, fine, predicted
+
+    # Loop
+    def loop_run(self, coarse, fine, gear0, gear1):
+        cycles = 3 + gear0 + gear1 + SETTLED_CYCLES
+        ref_start = self.args.ref_start
+        stop = ref_start + cycles * REF_PERIOD + 2e-9
+        presets = []
+        for net, level in zip(bits("preset_coarse", 4) + bits("preset_fine", 7),
+                              code_bits(coarse, 5) + code_bits(fine, 8)):
+            presets.append(f"v{net} {net} 0 {level * self.vdd:g}")
+        vectors = ["v(ref)", "v(div)", "v(ckr)", "v(dco_p)", "v(dco_n)", "v(arm)", "i(vdd)", "v(vdd)"]
+        vectors += [f"v({net})" for net in bits("coarse", 4) + bits("fine", 7) + bits("e", 5) + ["gear", "lock"]]
+        deck = "\n".join([
+            "* Closed loop at N = 31",
+            self.includes(),
+            ".option method=trap",
+            f".param ref_start={ref_start:g}",
+            "vdd vdd 0 {vdd}",
+            ref_driver(),
+            "* Logic controls",
+            "* Pulse rst_n low so the logic sees a reset edge",
+            f"vrst_n rst_n 0 pwl(0 {{vdd}} 1n {{vdd}} 1.03n 0 {ref_start - 4e-9:g} 0 {ref_start - 3.97e-9:g} {{vdd}})",
+            "vrestart restart 0 0",
+            "vn31 n31 0 {vdd}",
+            "\n".join(presets),
+            self.logic(gear0),
+            core(self.stand_ins, self.have),
+            self.kick(),
+            self.control(stop, vectors, "loop"),
+            ".end", ""])
+        return self.simulate("loop", deck), cycles
+
+    def evaluate(self, data, coarse, fine):
+        time = data["time"]
+        half = self.vdd / 2
+        ref = measure.edges(time, data["v(ref)"], half)
+        div = measure.edges(time, data["v(div)"], half)
+        ckr = measure.edges(time, data["v(ckr)"], half)
+        dco = measure.edges(time, data["v(dco_p)"] - data["v(dco_n)"], 0.0)
+        if div.size < SETTLED_CYCLES + 2:
+            raise Failure(f"only {div.size} DIV edges")
+
+        # Codes at each CKR edge
+        def code(names, instant):
+            value = 0
+            for net in names:
+                value = 2 * value + int(np.interp(instant, time, data[f"v({net})"]) > half)
+            return value
+
+        log("cycle   ckr_ns  coarse  fine  e  gear  phase_ps")
+        phase = measure.phase_errors(ref, div)
+        rows = []
+        for number, instant in enumerate(ckr):
+            sample = instant + 1.5e-9
+            if sample > time[-1]:
+                break
+            error = code(bits("e", 5), sample)
+            error = error - 64 if error >= 32 else error
+            nearest = np.argmin(np.abs(div - instant)) if div.size else None
+            near = phase[nearest] * 1e12 if nearest is not None and abs(div[nearest] - instant) < 4e-9 else math.nan
+            row = (number, instant, code(bits("coarse", 4), sample), code(bits("fine", 7), sample), error,
+                   code(["gear"], sample), near)
+            rows.append(row)
+            log(f"{row[0]:5d} {row[1] * 1e9:8.2f} {row[2]:6d} {row[3]:5d} {row[4]:3d} {row[5]:4d} {row[6]:9.1f}")
+
+        # Restart and first word
+        arm_fall = measure.edges(time, data["v(arm)"], half, rising=False)
+        if arm_fall.size == 0:
+            raise Failure("arm never falls")
+        released = div[div > arm_fall[0]]
+        if released.size < SETTLED_CYCLES + 2:
+            raise Failure(f"only {released.size} DIV edges after the restart")
+        first_div = released[0]
+        later = [row for row in rows if row[1] > first_div]
+        log(f"first word after release: e = {later[0][4]} codes (CKR at {later[0][1] * 1e9:.2f} ns)")
+
+        # Settling
+        settled = measure.settled_deviation(phase[div > arm_fall[0]], SETTLED_CYCLES)
+        lock_phase = float(np.mean(phase[-SETTLED_CYCLES:]))
+
+        # Count
+        counted = dco[(dco >= released[0] - 1e-9)]
+        misses = measure.miscounts(dco, released, RATIO) if counted.size else RATIO
+
+        # Sign of the first correction
+        changed = [row for row in rows if (row[2], row[3]) != (coarse, fine)]
+        sign_ok = 0
+        if changed:
+            instant = changed[0][1]
+            before = dco[(dco > instant - REF_PERIOD) & (dco < instant)]
+            after = dco[(dco > instant + 0.5e-9) & (dco < instant + 0.5e-9 + REF_PERIOD)]
+            start_error = phase[np.searchsorted(div, first_div)] - lock_phase
+            shift = (after.size - 1) / (after[-1] - after[0]) - (before.size - 1) / (before[-1] - before[0])
+            sign_ok = int(start_error * shift > 0)
+            log(f"first correction at {instant * 1e9:.2f} ns: fine {fine} -> {changed[0][3]}, "
+                f"DCO {shift / 1e6:+.2f} MHz, starting error {start_error * 1e12:+.1f} ps from the lock phase")
+        else:
+            log("the codes never moved")
+
+        # Power and spur over the locked cycles
+        start = ref[ref <= div[-SETTLED_CYCLES]][-1]
+        stop = ref[-1]
+        power = -measure.average_power(time, data["v(vdd)"], data["i(vdd)"], start, stop)
+        spur = measure.reference_spur_dbc(dco[(dco >= start) & (dco <= stop)], REF_HZ)
+        return {"settled_ps": settled * 1e12, "miscounts": misses, "sign_ok": sign_ok,
+                "power_mw": power * 1e3, "ref_spur_dbc": spur}
+
+    def run(self):
+        self.check_blocks()
+        log(f"loop bench at {self.corner}, vdd {self.vdd} V, stand-ins: {', '.join(self.stand_ins) or 'none'}")
+        coarse, fine, _ = self.start_codes()
+        data, cycles = self.loop_run(coarse, fine, self.args.gear0, self.args.gear1)
+        figures = self.evaluate(data, coarse, fine)
+        figures.update({"sim_ns": self.sim_ns, "steps": self.steps, "cpu_min": self.cpu})
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("CORNER", "tt"), choices=sorted(CORNERS))
+    parser.add_argument("--run-dir", default="/tmp/hatlo_loop/run")
+    parser.add_argument("--stand-in", default="", help="comma list of " + ", ".join(STAND_INS))
+    parser.add_argument("--gear0", type=int, default=24)
+    parser.add_argument("--gear1", type=int, default=24)
+    parser.add_argument("--ref-start", type=float, default=10e-9)
+    args = parser.parse_args(argv)
+    try:
+        return Bench(args).run()
+    except (Failure, measure.MeasureError, OSError) as error:
+        log(f"loop: {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

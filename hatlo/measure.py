@@ -1,0 +1,224 @@
+"""Waveform measurements"""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file into a dict of arrays keyed by vector name.
+
+    Both layouts are accepted: one shared time column (wr_singlescale) or a
+    time column before each vector. Names come from the wr_vecnames header,
+    otherwise the vectors are called v1, v2 and so on.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    names = None
+    try:
+        float(lines[0][0])
+    except ValueError:
+        names = lines[0]
+        lines = lines[1:]
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds fewer than two points")
+
+    width = len(lines[0])
+    if any(len(row) != width for row in lines):
+        raise MeasureError(f"{path} has rows of unequal length")
+    try:
+        table = np.array(lines, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a value that is not a number") from error
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+
+    # Split into time and vectors
+    if names is not None and len(names) == width:
+        if names[0] != "time":
+            raise MeasureError(f"{path} does not start with a time column")
+        shared = all(name != "time" for name in names[1:])
+        if shared:
+            data = {name: table[:, column] for column, name in enumerate(names)}
+        else:
+            if width % 2:
+                raise MeasureError(f"{path} has an odd number of columns")
+            data = {"time": table[:, 0]}
+            for column in range(1, width, 2):
+                data[names[column]] = table[:, column]
+    else:
+        if width % 2:
+            raise MeasureError(f"{path} has an odd number of columns and no header")
+        data = {"time": table[:, 0]}
+        for column in range(1, width, 2):
+            data[f"v{(column + 1) // 2}"] = table[:, column]
+
+    time = data["time"]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path} has time points that do not increase")
+    return data
+
+
+def _check_signal(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError("time and value must be 1-D arrays of equal length")
+    if time.size < 2:
+        raise MeasureError("a signal needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("signal holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time points must increase")
+    return time, value
+
+
+def edges(time, value, threshold, rising=True):
+    """Times at which value crosses threshold, linearly interpolated."""
+    time, value = _check_signal(time, value)
+    above = value >= threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0 = value[index]
+    v1 = value[index + 1]
+    t0 = time[index]
+    t1 = time[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(edge_times):
+    edge_times = np.asarray(edge_times, dtype=float)
+    if edge_times.size < 2:
+        raise MeasureError("a period needs at least two edges")
+    return np.diff(edge_times)
+
+
+def duty_cycle(time, value, threshold):
+    """Mean high time over mean period, from the first to the last rising edge."""
+    rise = edges(time, value, threshold, rising=True)
+    fall = edges(time, value, threshold, rising=False)
+    if rise.size < 2:
+        raise MeasureError("duty cycle needs at least two rising edges")
+    high = 0.0
+    for start, stop in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > start) & (fall < stop)]
+        if inside.size != 1:
+            raise MeasureError("duty cycle needs one falling edge in each period")
+        high += inside[0] - start
+    return high / (rise[-1] - rise[0])
+
+
+def phase_errors(ref_edges, div_edges):
+    """DIV edge time less the nearest REF edge, one value per DIV edge.
+
+    A positive value means DIV is late. DIV edges farther than half a REF
+    period from every REF edge are an error, since they pair with nothing.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if ref_edges.size < 2:
+        raise MeasureError("phase needs at least two REF edges")
+    if div_edges.size < 1:
+        raise MeasureError("phase needs at least one DIV edge")
+    half = 0.5 * float(np.median(np.diff(ref_edges)))
+    nearest = np.searchsorted(ref_edges, div_edges)
+    below = np.clip(nearest - 1, 0, ref_edges.size - 1)
+    above = np.clip(nearest, 0, ref_edges.size - 1)
+    early = div_edges - ref_edges[below]
+    late = div_edges - ref_edges[above]
+    error = np.where(np.abs(early) <= np.abs(late), early, late)
+    if np.any(np.abs(error) > half):
+        raise MeasureError("a DIV edge lies more than half a REF period from every REF edge")
+    return error
+
+
+def settled_deviation(phase, cycles):
+    """Largest distance of the last cycles phase values from their own mean."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.size < cycles or cycles < 2:
+        raise MeasureError(f"settling needs {cycles} phase values, got {phase.size}")
+    window = phase[-cycles:]
+    return float(np.max(np.abs(window - window.mean())))
+
+
+def dco_counts(dco_edges, div_edges):
+    """Count of DCO edges in each interval between consecutive DIV edges."""
+    dco_edges = np.asarray(dco_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if div_edges.size < 2:
+        raise MeasureError("counting needs at least two DIV edges")
+    if dco_edges.size == 0 or dco_edges[0] > div_edges[0] or dco_edges[-1] < div_edges[-1]:
+        raise MeasureError("DCO edges do not cover the DIV edges")
+    position = np.searchsorted(dco_edges, div_edges)
+    return np.diff(position)
+
+
+def miscounts(dco_edges, div_edges, ratio):
+    counts = dco_counts(dco_edges, div_edges)
+    return int(np.count_nonzero(counts != ratio))
+
+
+def average_power(time, voltage, current, start, stop):
+    """Mean of voltage times current from start to stop, trapezoidal.
+
+    Current is the one flowing out of the supply into the circuit.
+    """
+    time, voltage = _check_signal(time, voltage)
+    time, current = _check_signal(time, current)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("power window lies outside the signal")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    power = np.interp(grid, time, voltage * current)
+    energy = float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid)))
+    return energy / (stop - start)
+
+
+def reference_spur_dbc(dco_edges, reference_hz):
+    """Reference spur of a clock from its edge times, in dBc.
+
+    The edges are compared with an ideal clock at their own mean frequency.
+    The phase deviation's component at the reference frequency gives the
+    modulation index beta, and the spur is 20 log10(beta / 2). The window
+    is cut to a whole number of reference periods to avoid leakage.
+    """
+    dco_edges = np.asarray(dco_edges, dtype=float)
+    if dco_edges.size < 8 or not np.all(np.isfinite(dco_edges)):
+        raise MeasureError("spur needs at least 8 finite DCO edges")
+    if np.any(np.diff(dco_edges) <= 0):
+        raise MeasureError("DCO edges must increase")
+    span = dco_edges[-1] - dco_edges[0]
+    reference_periods = math.floor(span * reference_hz + 1e-9)
+    if reference_periods < 1:
+        raise MeasureError("spur needs at least one reference period of DCO edges")
+
+    # Cut to whole reference periods
+    mean_period = span / (dco_edges.size - 1)
+    keep = int(round(reference_periods / reference_hz / mean_period)) + 1
+    keep = min(keep, dco_edges.size)
+    window = dco_edges[:keep]
+
+    # Phase against an ideal clock
+    index = np.arange(window.size)
+    slope, offset = np.polyfit(index, window, 1)
+    deviation = 2.0 * math.pi * (window - (offset + slope * index)) / slope
+
+    # Component at the reference frequency
+    count = window.size - 1
+    ideal = offset + slope * index
+    rotation = np.exp(-2j * math.pi * reference_hz * ideal[:count])
+    beta = 2.0 * abs(np.sum(deviation[:count] * rotation)) / count
+    if beta <= 0:
+        return -300.0
+    return 20.0 * math.log10(beta / 2.0)
