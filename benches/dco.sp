@@ -2,12 +2,12 @@ DCO tuning range, steps and amplitude
 .option method=trap
 .csparam vsup={vdd}
 
-* supply and bias
+* power and bias the block
 Vdd vdd 0 {vdd}
 Vct vdd ct 0
 Xbias ib_dco ib_buf1 ib_buf0 ib_psc ib_div2 vdd 0 bias
 
-* tank, oscillator and its two buffers
+* load the tank with both buffers
 Xcoil outp outn ct coil
 Xdco outp outn c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 ib_dco vdd 0 dco
 Xbuf1 outp outn buf1p buf1n ib_buf1 vdd 0 dco_buffer
@@ -17,7 +17,7 @@ XCl2 buf1n 0 cparasitic C=20f
 XCl3 buf0p 0 cparasitic C=20f
 XCl4 buf0n 0 cparasitic C=20f
 
-* codes, each through 1 kohm
+* drive the codes through 1 kohm
 Vc4 c4s 0 0
 Vc3 c3s 0 0
 Vc2 c2s 0 0
@@ -45,7 +45,7 @@ XRf2 f2s f2 0 rppd w=1u l=3.5u m=1 b=0
 XRf1 f1s f1 0 rppd w=1u l=3.5u m=1 b=0
 XRf0 f0s f0 0 rppd w=1u l=3.5u m=1 b=0
 
-* start-up kick, 1 pC across the tank
+* kick the tank, 1 pC
 Ikick outp outn pulse(0 10m 20p 10p 10p 80p 1)
 
 .control
@@ -55,7 +55,7 @@ let fine_zero = vector(32)
 let fine_full = vector(32)
 let failures = 0
 
-* frequency of every band at both ends of the fine range
+* measure every band at both ends of the fine range
 let coarse = 0
 while coarse < 32
   let bit = 0
@@ -73,12 +73,15 @@ while coarse < 32
     tran 5p 3.4n 0 5p
     let vdiff = v(outp) - v(outn)
     let period = -1
+    let swing = 0
     meas tran period trig vdiff val=0 td=1.2n rise=1 targ vdiff val=0 td=1.2n rise=7
+    meas tran swing max vdiff from=2.4n to=3.4n
     let freq = 6e-9/period
+    let running = (period gt 0) and (swing gt 0.1)
     set result = "$&freq"
-    set found = "$&period"
+    set found = "$&running"
     destroy all
-    if $found <= 0
+    if $found = 0
       let failures = failures + 1
       echo no oscillation at coarse $&coarse fine $fine
     end
@@ -94,7 +97,7 @@ while coarse < 32
   let coarse = coarse + 1
 end
 
-* settled amplitude and supply current in the lowest and the highest band
+* measure the settled amplitude in the lowest and the highest band
 foreach fine 255 0
   let level = vsup*$fine/255
   foreach source vc4 vc3 vc2 vc1 vc0 vf7 vf6 vf5 vf4 vf3 vf2 vf1 vf0
@@ -108,6 +111,10 @@ foreach fine 255 0
   meas tran low min vdiff from=6n to=8n
   meas tran tank_current avg i(vct) from=6n to=8n
   let amplitude = (high - low)/2
+  if amplitude < 0.1
+    let failures = failures + 1
+    echo no oscillation in the settled run at fine $fine
+  end
   let current = tank_current*1e3
   set amp = "$&amplitude"
   set cur = "$&current"
@@ -131,6 +138,12 @@ let amp_high_v = amp_high
 let coarse_step_mhz = 1e3*(fine_zero[15] - fine_zero[16])
 let fine_step_khz = 1e6*(fine_zero[16] - fine_full[16])/255
 let dco_power_mw = dco_current_ma*vsup
-print fmin_ghz fmax_ghz overlap_min_pct amp_low_v amp_high_v coarse_step_mhz fine_step_khz dco_current_ma dco_power_mw failures
+
+* withhold the figures when any band failed to oscillate
+if failures > 0
+  print failures
+else
+  print fmin_ghz fmax_ghz overlap_min_pct amp_low_v amp_high_v coarse_step_mhz fine_step_khz dco_current_ma dco_power_mw failures
+end
 .endc
 .end

@@ -9,42 +9,43 @@ Hatlo fabric clock path
 .include ../build/netlist/fabric_buffer.spice
 
 .param vdd=1.2 cml_cm=1.0
-.param fdco=3.875g swing=0.3
+.param fdco=3.875g drop=0.28
 .param vhalf={vdd/2} tstart=8n tstop=14n
 
-* div2 output common mode is vcml - swing/2, nominal vdd - swing/2 with vcml at vdd.
-* cml_cm scales that common mode, so vcml = cml_cm*(vdd - swing/2) + swing/2.
-.param vcml={cml_cm*(vdd - swing/2) + swing/2}
+* The div2 outputs sit a mean load drop (drop, 0.28 V at tt) under vcml, so their
+* common mode is vdd - drop with vcml at vdd. Scale it by cml_cm with
+* vcml = cml_cm*(vdd - drop) + drop.
+.param vcml={cml_cm*(vdd - drop) + drop}
 
-* supplies, one a block for its power
+* supply each block on its own source
 vbuf vdd_buf 0 {vdd}
 vdiv vdd_div 0 {vdd}
 vcml vcml 0 {vcml}
 vfab vdd_fab 0 {vdd}
 vref vdd_ref 0 {vdd}
 
-* tail bias from the replica-swing loop
+* bias the tails from the replica-swing loop
 xbias ib_dco ib_buf1 ib_buf0 ib_psc ib_div2 vdd_ref 0 bias
 
-* tank swing, 0.8 V differential amplitude around vdd - 0.1 V, through 100 ohm
+* drive the tank swing, 0.8 V differential amplitude around vdd - 0.1 V, through 100 ohm
 vtp tankp 0 sin({vdd - 0.1} 0.4 {fdco} 0 0 0)
 vtn tankn 0 sin({vdd - 0.1} 0.4 {fdco} 0 0 180)
 xrsp tankp inp 0 rppd w=2u l=0.5u m=1 b=0
 xrsn tankn inn 0 rppd w=2u l=0.5u m=1 b=0
 
-* clock path into the 1 pF fabric load
+* run the clock path into the 1 pF fabric load
 xbuf inp inn clkp clkn ib_buf1 vdd_buf 0 dco_buffer
 xdiv clkp clkn divp divn ib_div2 vcml vdd_div 0 div2
 xfab divp divn clk_fabric vdd_fab 0 fabric_buffer
 xload clk_fabric 0 cap_cmim w=25.82u l=25.82u m=1
 
 * start the divider off its balanced point, which the symmetric deck would otherwise hold
-.ic v(divp)={vcml} v(divn)={vcml - swing}
+.ic v(divp)={vcml} v(divn)={vcml - drop}
 
 .option method=trap
 .tran 1p {tstop} 0 2p
 
-* duty over eight periods after the coupling has settled
+* measure duty over eight periods after the coupling has settled
 .meas tran tr1 when v(clk_fabric)=vhalf rise=1 td=tstart
 .meas tran tr2 when v(clk_fabric)=vhalf rise=2 td=tstart
 .meas tran tr3 when v(clk_fabric)=vhalf rise=3 td=tstart
@@ -66,12 +67,14 @@ xload clk_fabric 0 cap_cmim w=25.82u l=25.82u m=1
 .meas tran period param='(tr9 - tr1)/8'
 .meas tran duty_pct param='100*(tf1 > tr1 ? (tf1+tf2+tf3+tf4+tf5+tf6+tf7+tf8) - (tr1+tr2+tr3+tr4+tr5+tr6+tr7+tr8) : (tf2+tf3+tf4+tf5+tf6+tf7+tf8+tf9) - (tr1+tr2+tr3+tr4+tr5+tr6+tr7+tr8))/(tr9 - tr1)'
 
-* supply power of each block
+* report the supply power of each block
 .meas tran ifab avg i(vfab) from=tstart to=tstop
 .meas tran idiv avg i(vcml) from=tstart to=tstop
 .meas tran ibuf avg i(vbuf) from=tstart to=tstop
+.meas tran ibias avg i(vref) from=tstart to=tstop
 .meas tran power_mw param='-1000*vdd*ifab'
 .meas tran div2_mw param='-1000*vcml*idiv'
 .meas tran buffer_mw param='-1000*vdd*ibuf'
+.meas tran bias_mw param='-1000*vdd*ibias'
 
 .end

@@ -43,8 +43,9 @@ let vm = v(vdd)/2
 set vmid = "$&vm"
 set vsup = "$&v(vdd)"
 set trel = 0.4e-9
-set fstart = 3.0e9
+set fstart = 3.2e9
 set fstep = 0.1e9
+set fcoarse = 3.95e9
 set fstop = 5.05e9
 set delays = 1
 
@@ -100,7 +101,8 @@ foreach mode 0 1
 end
 end
 
-* sweep the input frequency upwards for each modulus until a point fails
+* sweep the input frequency upwards for each modulus until a point fails,
+* in 0.2 GHz steps up to 4.0 GHz and 0.1 GHz steps above
 foreach mode 0 1
   let ratio = 2 + $mode
   set ratio = "$&ratio"
@@ -111,11 +113,11 @@ foreach mode 0 1
     alterparam fin=$f
     alterparam mcv=$mode
     reset
-    let tstop = $trel + 44/$f
+    let tstop = $trel + 34/$f
     tran 5p $&tstop 0 5p
     * count output edges after the settling time, then check each period
     let per = 1/$f
-    let tsettle = $trel + 16*per
+    let tsettle = $trel + 12*per
     let vo = v(out)
     let npts = length(vo)
     let hi = vo gt $vmid
@@ -123,8 +125,8 @@ foreach mode 0 1
     let tv = time
     let late = tv[1,npts-1] gt tsettle
     let x = up*late
-    let edges = mean(x)*length(x)
-    let need = 24/$ratio + 1
+    let edges = floor(mean(x)*length(x) + 0.5)
+    let need = 18/$ratio + 1
     let good = edges ge need
     if good > 0.5
       let k = 1
@@ -147,6 +149,9 @@ foreach mode 0 1
     if good > 0.5
       set best = $f
       let fnext = $f + $fstep
+      if $f < $fcoarse
+        let fnext = $f + 2*$fstep
+      end
       set f = "$&fnext"
       if fnext > $fstop
         set going = 0

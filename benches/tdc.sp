@@ -1,7 +1,7 @@
 Vernier TDC and retime, transfer and capture
 .option method=trap
 .csparam vsup={vdd}
-.param x1=0 x2=166p
+.param x1=0 x2=165p
 
 * supplies, the drivers apart from the blocks
 Vdd vdd 0 {vdd}
@@ -41,17 +41,17 @@ let vh = vsup/2
 * The release delay is the restart path's, from the REF edge at phase_reset to the first DIV
 * edge less the whole DCO periods.
 let release = 250e-12
-let x2 = 158e-12
-let tstop = 14.6e-9
+let x2 = 165e-12
+let tstop = 14.0e-9
 if vsup < 1.17
-  let release = 340e-12
-  let x2 = 166e-12
-  let tstop = 17.0e-9
+  let release = 360e-12
+  let x2 = 260e-12
+  let tstop = 16.1e-9
 end
 if vsup > 1.23
-  let release = 205e-12
-  let x2 = 166e-12
-  let tstop = 12.8e-9
+  let release = 175e-12
+  let x2 = 110e-12
+  let tstop = 12.5e-9
 end
 let period = 1/(31*125e6)
 alterparam x2 = $&x2
@@ -84,7 +84,7 @@ let settle1 = tckpf1 + 200e-12
 let settle2 = tckpf2 + 50e-12
 
 * tap margins, decisions and captured words
-let margin1 = vector(40)
+* The first word must hold until just before the second capture.
 let margin2 = vector(40)
 let bit1 = vector(40)
 let bit2 = vector(40)
@@ -93,20 +93,21 @@ let tcq = vector(40)
 let word_errors = 0
 let index = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
-  meas tran slow1 when v(xtdc.sm$k)=vh fall=1
   meas tran slow2 when v(xtdc.sm$k)=vh fall=2
-  meas tran fastq1 when v(xtdc.fq$k)=vh rise=1
   meas tran fastq2 when v(xtdc.fq$k)=vh rise=2
   meas tran level1 find v(t$k) at=$&sample1
   meas tran level2 find v(t$k) at=$&sample2
   meas tran held1 find v(w$k) at=$&settle1
   meas tran held2 find v(w$k) at=$&settle2
-  let margin1[index] = fastq1 - slow1
+  meas tran kept1 find v(w$k) at=$&sample2
   let margin2[index] = fastq2 - slow2
+  let margin_ps = margin2[index]*1e12
+  echo "tdc: bit $k second-cycle margin $&margin_ps ps"
   let fast2[index] = fastq2 - tref2
   let bit1[index] = level1 gt vh
   let bit2[index] = level2 gt vh
   let word_errors = word_errors + ((held1 gt vh) ne bit1[index]) + ((held2 gt vh) ne bit2[index])
+  let word_errors = word_errors + ((kept1 gt vh) ne bit1[index])
   let tcq[index] = 0
   if bit1[index] ne bit2[index]
     meas tran change when v(t$k)=vh cross=1 from=$&tref2
@@ -144,8 +145,13 @@ while index >= 0
   let index = index - 1
 end
 let balance = (zero_max + one_min)/2
-let balance_ps = balance*1e12
 let bracket_ps = (one_min - zero_max)*1e12
+if boundary > 39
+  let balance = one_min - (margin2[0] - margin2[39])/78
+  let bracket_ps = (margin2[0] - margin2[39])/39*1e12
+  echo "tdc: no arbiter clear in the second cycle, balance taken half a step below the least margin"
+end
+let balance_ps = balance*1e12
 echo "tdc: arbiter balance $&balance_ps ps, bracket $&bracket_ps ps, first clear bit $&boundary"
 
 * thresholds: bit k is set while DIV leads by less than threshold[k]
@@ -154,8 +160,7 @@ let index = 0
 while index < 40
   let threshold[index] = offset2 + margin2[index] - balance
   let threshold_ps = threshold[index]*1e12
-  let index_now = index
-  echo "tdc: bit $&index_now threshold $&threshold_ps ps"
+  echo "tdc: bit $&index threshold $&threshold_ps ps"
   let index = index + 1
 end
 

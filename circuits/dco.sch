@@ -22,13 +22,13 @@ C {ipin.sym} -600 160 0 0 {name=p15 lab=fine[0]}
 C {ipin.sym} -600 200 0 0 {name=p16 lab=ib}
 C {iopin.sym} -600 240 0 0 {name=p17 lab=vdd}
 C {iopin.sym} -600 280 0 0 {name=p18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {pair: gm about 3x the tank loss at 2.75 mA} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair: gm/2 1.7x the lowest band loss at ss, 125 C} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=tail}
@@ -39,10 +39,10 @@ C {lab_pin.sym} 130 250 0 0 {name=l10 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 170 280 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 170 250 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {tail: 55 units for 5.5 mA} 190 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1 model=cap_cmim w=26.8u l=26.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1 model=cap_cmim w=26.2u l=26.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=outn}
-T {fixed tank capacitance, 1.08 pF, sets the top band} 640 40 0 0 0.2 0.2 {}
+T {fixed tank capacitance, 1.03 pF, sets the top band} 640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l15 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 800 30 0 0 {name=l16 sig_type=std_logic lab=vss}
@@ -79,23 +79,23 @@ C {lab_pin.sym} 220 850 0 0 {name=l35 sig_type=std_logic lab=coarse_on0}
 C {lab_pin.sym} 180 880 0 0 {name=l36 sig_type=std_logic lab=coarse_off0}
 C {lab_pin.sym} 220 910 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 880 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 680 0 0 {name=CP0 model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 680 0 0 {name=CP0 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 650 0 0 {name=l39 sig_type=std_logic lab=bank_p0}
 C {lab_pin.sym} 400 710 0 0 {name=l40 sig_type=std_logic lab=outp}
-T {coarse cell: 2 x 50 fF in series, 22 MHz a step} 440 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 860 0 0 {name=MS0 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {coarse cell: 2 x 54 fF in series, 22 MHz a step} 440 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 860 0 0 {name=MS0 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 830 0 0 {name=l41 sig_type=std_logic lab=bank_p0}
 C {lab_pin.sym} 380 860 0 0 {name=l42 sig_type=std_logic lab=coarse_on0}
 C {lab_pin.sym} 420 890 0 0 {name=l43 sig_type=std_logic lab=bank_n0}
 C {lab_pin.sym} 420 860 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {switch: bank Q about 50 when on} 440 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1040 0 0 {name=CN0 model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+T {switch: bank Q 45 to 95 when on} 440 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1040 0 0 {name=CN0 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1010 0 0 {name=l45 sig_type=std_logic lab=bank_n0}
 C {lab_pin.sym} 400 1070 0 0 {name=l46 sig_type=std_logic lab=outn}
 C {sg13g2_pr/rppd.sym} 700 800 0 0 {name=RP0 w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 770 0 0 {name=l47 sig_type=std_logic lab=bank_p0}
 C {lab_pin.sym} 700 830 0 0 {name=l48 sig_type=std_logic lab=coarse_off0}
-T {100 kohm per cell: switch nodes at vdd when off, 4.5 ns to settle} 740 840 0 0 0.2 0.2 {}
+T {100 kohm per cell: switch nodes at vdd when off, 7 ns to settle} 740 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 850 800 0 0 {name=RN0 w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 850 770 0 0 {name=l49 sig_type=std_logic lab=bank_n0}
 C {lab_pin.sym} 850 830 0 0 {name=l50 sig_type=std_logic lab=coarse_off0}
@@ -138,15 +138,15 @@ C {lab_pin.sym} 1820 850 0 0 {name=l73 sig_type=std_logic lab=coarse_on1}
 C {lab_pin.sym} 1780 880 0 0 {name=l74 sig_type=std_logic lab=coarse_off1}
 C {lab_pin.sym} 1820 910 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 880 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2000 680 0 0 {name=CP1 model=cap_cmim w=5.8u l=5.8u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 680 0 0 {name=CP1 model=cap_cmim w=6u l=6u m=2 spiceprefix=X}
 C {lab_pin.sym} 2000 650 0 0 {name=l77 sig_type=std_logic lab=bank_p1}
 C {lab_pin.sym} 2000 710 0 0 {name=l78 sig_type=std_logic lab=outp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 860 0 0 {name=MS1 l=0.13u w=16u ng=8 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 860 0 0 {name=MS1 l=0.13u w=24u ng=12 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 830 0 0 {name=l79 sig_type=std_logic lab=bank_p1}
 C {lab_pin.sym} 1980 860 0 0 {name=l80 sig_type=std_logic lab=coarse_on1}
 C {lab_pin.sym} 2020 890 0 0 {name=l81 sig_type=std_logic lab=bank_n1}
 C {lab_pin.sym} 2020 860 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2000 1040 0 0 {name=CN1 model=cap_cmim w=5.8u l=5.8u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 1040 0 0 {name=CN1 model=cap_cmim w=6u l=6u m=2 spiceprefix=X}
 C {lab_pin.sym} 2000 1010 0 0 {name=l83 sig_type=std_logic lab=bank_n1}
 C {lab_pin.sym} 2000 1070 0 0 {name=l84 sig_type=std_logic lab=outn}
 C {sg13g2_pr/rppd.sym} 2300 800 0 0 {name=RP1 w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=2}
@@ -190,15 +190,15 @@ C {lab_pin.sym} 3420 850 0 0 {name=l111 sig_type=std_logic lab=coarse_on2}
 C {lab_pin.sym} 3380 880 0 0 {name=l112 sig_type=std_logic lab=coarse_off2}
 C {lab_pin.sym} 3420 910 0 0 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3420 880 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3600 680 0 0 {name=CP2 model=cap_cmim w=5.8u l=5.8u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3600 680 0 0 {name=CP2 model=cap_cmim w=6u l=6u m=4 spiceprefix=X}
 C {lab_pin.sym} 3600 650 0 0 {name=l115 sig_type=std_logic lab=bank_p2}
 C {lab_pin.sym} 3600 710 0 0 {name=l116 sig_type=std_logic lab=outp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 860 0 0 {name=MS2 l=0.13u w=16u ng=8 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 860 0 0 {name=MS2 l=0.13u w=24u ng=12 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 830 0 0 {name=l117 sig_type=std_logic lab=bank_p2}
 C {lab_pin.sym} 3580 860 0 0 {name=l118 sig_type=std_logic lab=coarse_on2}
 C {lab_pin.sym} 3620 890 0 0 {name=l119 sig_type=std_logic lab=bank_n2}
 C {lab_pin.sym} 3620 860 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3600 1040 0 0 {name=CN2 model=cap_cmim w=5.8u l=5.8u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3600 1040 0 0 {name=CN2 model=cap_cmim w=6u l=6u m=4 spiceprefix=X}
 C {lab_pin.sym} 3600 1010 0 0 {name=l121 sig_type=std_logic lab=bank_n2}
 C {lab_pin.sym} 3600 1070 0 0 {name=l122 sig_type=std_logic lab=outn}
 C {sg13g2_pr/rppd.sym} 3900 800 0 0 {name=RP2 w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=4}
@@ -242,15 +242,15 @@ C {lab_pin.sym} 5020 850 0 0 {name=l149 sig_type=std_logic lab=coarse_on3}
 C {lab_pin.sym} 4980 880 0 0 {name=l150 sig_type=std_logic lab=coarse_off3}
 C {lab_pin.sym} 5020 910 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5020 880 0 0 {name=l152 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 5200 680 0 0 {name=CP3 model=cap_cmim w=5.8u l=5.8u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5200 680 0 0 {name=CP3 model=cap_cmim w=6u l=6u m=8 spiceprefix=X}
 C {lab_pin.sym} 5200 650 0 0 {name=l153 sig_type=std_logic lab=bank_p3}
 C {lab_pin.sym} 5200 710 0 0 {name=l154 sig_type=std_logic lab=outp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5200 860 0 0 {name=MS3 l=0.13u w=16u ng=8 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 860 0 0 {name=MS3 l=0.13u w=24u ng=12 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5220 830 0 0 {name=l155 sig_type=std_logic lab=bank_p3}
 C {lab_pin.sym} 5180 860 0 0 {name=l156 sig_type=std_logic lab=coarse_on3}
 C {lab_pin.sym} 5220 890 0 0 {name=l157 sig_type=std_logic lab=bank_n3}
 C {lab_pin.sym} 5220 860 0 0 {name=l158 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 5200 1040 0 0 {name=CN3 model=cap_cmim w=5.8u l=5.8u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5200 1040 0 0 {name=CN3 model=cap_cmim w=6u l=6u m=8 spiceprefix=X}
 C {lab_pin.sym} 5200 1010 0 0 {name=l159 sig_type=std_logic lab=bank_n3}
 C {lab_pin.sym} 5200 1070 0 0 {name=l160 sig_type=std_logic lab=outn}
 C {sg13g2_pr/rppd.sym} 5500 800 0 0 {name=RP3 w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=8}
@@ -294,15 +294,15 @@ C {lab_pin.sym} 6620 850 0 0 {name=l187 sig_type=std_logic lab=coarse_on4}
 C {lab_pin.sym} 6580 880 0 0 {name=l188 sig_type=std_logic lab=coarse_off4}
 C {lab_pin.sym} 6620 910 0 0 {name=l189 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6620 880 0 0 {name=l190 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 6800 680 0 0 {name=CP4 model=cap_cmim w=5.8u l=5.8u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6800 680 0 0 {name=CP4 model=cap_cmim w=6u l=6u m=16 spiceprefix=X}
 C {lab_pin.sym} 6800 650 0 0 {name=l191 sig_type=std_logic lab=bank_p4}
 C {lab_pin.sym} 6800 710 0 0 {name=l192 sig_type=std_logic lab=outp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6800 860 0 0 {name=MS4 l=0.13u w=16u ng=8 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 860 0 0 {name=MS4 l=0.13u w=24u ng=12 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6820 830 0 0 {name=l193 sig_type=std_logic lab=bank_p4}
 C {lab_pin.sym} 6780 860 0 0 {name=l194 sig_type=std_logic lab=coarse_on4}
 C {lab_pin.sym} 6820 890 0 0 {name=l195 sig_type=std_logic lab=bank_n4}
 C {lab_pin.sym} 6820 860 0 0 {name=l196 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 6800 1040 0 0 {name=CN4 model=cap_cmim w=5.8u l=5.8u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6800 1040 0 0 {name=CN4 model=cap_cmim w=6u l=6u m=16 spiceprefix=X}
 C {lab_pin.sym} 6800 1010 0 0 {name=l197 sig_type=std_logic lab=bank_n4}
 C {lab_pin.sym} 6800 1070 0 0 {name=l198 sig_type=std_logic lab=outn}
 C {sg13g2_pr/rppd.sym} 7100 800 0 0 {name=RP4 w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=16}
@@ -336,7 +336,7 @@ C {lab_pin.sym} 20 1750 0 0 {name=l217 sig_type=std_logic lab=fine_sd0}
 C {lab_pin.sym} -20 1780 0 0 {name=l218 sig_type=std_logic lab=fine[0]}
 C {lab_pin.sym} 20 1810 0 0 {name=l219 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1780 0 0 {name=l220 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 250 1700 0 0 {name=MVP0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1700 0 0 {name=MVP0 l=0.24u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 1670 0 0 {name=l221 sig_type=std_logic lab=fine_sd0}
 C {lab_pin.sym} 230 1700 0 0 {name=l222 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 270 1730 0 0 {name=l223 sig_type=std_logic lab=fine_sd0}
@@ -360,13 +360,13 @@ C {lab_pin.sym} 1020 1750 0 0 {name=l233 sig_type=std_logic lab=fine_sd1}
 C {lab_pin.sym} 980 1780 0 0 {name=l234 sig_type=std_logic lab=fine[1]}
 C {lab_pin.sym} 1020 1810 0 0 {name=l235 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1780 0 0 {name=l236 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1250 1700 0 0 {name=MVP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1700 0 0 {name=MVP1 l=0.24u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 1670 0 0 {name=l237 sig_type=std_logic lab=fine_sd1}
 C {lab_pin.sym} 1230 1700 0 0 {name=l238 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1270 1730 0 0 {name=l239 sig_type=std_logic lab=fine_sd1}
 C {lab_pin.sym} 1270 1700 0 0 {name=l240 sig_type=std_logic lab=vss}
-T {varactor pairs: smallest device, 0.32 fF a pair} 1290 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1450 1700 0 0 {name=MVN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+T {varactor pairs: 0.3 fF a pair, plain model because the RF model aborts transients} 1290 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 1700 0 0 {name=MVN1 l=0.24u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1470 1670 0 0 {name=l241 sig_type=std_logic lab=fine_sd1}
 C {lab_pin.sym} 1430 1700 0 0 {name=l242 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1470 1730 0 0 {name=l243 sig_type=std_logic lab=fine_sd1}
@@ -387,12 +387,12 @@ C {lab_pin.sym} 2020 1750 0 0 {name=l253 sig_type=std_logic lab=fine_sd2}
 C {lab_pin.sym} 1980 1780 0 0 {name=l254 sig_type=std_logic lab=fine[2]}
 C {lab_pin.sym} 2020 1810 0 0 {name=l255 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1780 0 0 {name=l256 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2250 1700 0 0 {name=MVP2 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1700 0 0 {name=MVP2 l=0.24u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2270 1670 0 0 {name=l257 sig_type=std_logic lab=fine_sd2}
 C {lab_pin.sym} 2230 1700 0 0 {name=l258 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2270 1730 0 0 {name=l259 sig_type=std_logic lab=fine_sd2}
 C {lab_pin.sym} 2270 1700 0 0 {name=l260 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2450 1700 0 0 {name=MVN2 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2450 1700 0 0 {name=MVN2 l=0.24u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2470 1670 0 0 {name=l261 sig_type=std_logic lab=fine_sd2}
 C {lab_pin.sym} 2430 1700 0 0 {name=l262 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2470 1730 0 0 {name=l263 sig_type=std_logic lab=fine_sd2}
@@ -413,12 +413,12 @@ C {lab_pin.sym} 3020 1750 0 0 {name=l273 sig_type=std_logic lab=fine_sd3}
 C {lab_pin.sym} 2980 1780 0 0 {name=l274 sig_type=std_logic lab=fine[3]}
 C {lab_pin.sym} 3020 1810 0 0 {name=l275 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 1780 0 0 {name=l276 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3250 1700 0 0 {name=MVP3 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3250 1700 0 0 {name=MVP3 l=0.24u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3270 1670 0 0 {name=l277 sig_type=std_logic lab=fine_sd3}
 C {lab_pin.sym} 3230 1700 0 0 {name=l278 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 3270 1730 0 0 {name=l279 sig_type=std_logic lab=fine_sd3}
 C {lab_pin.sym} 3270 1700 0 0 {name=l280 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3450 1700 0 0 {name=MVN3 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3450 1700 0 0 {name=MVN3 l=0.24u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3470 1670 0 0 {name=l281 sig_type=std_logic lab=fine_sd3}
 C {lab_pin.sym} 3430 1700 0 0 {name=l282 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 3470 1730 0 0 {name=l283 sig_type=std_logic lab=fine_sd3}
@@ -439,12 +439,12 @@ C {lab_pin.sym} 4020 1750 0 0 {name=l293 sig_type=std_logic lab=fine_sd4}
 C {lab_pin.sym} 3980 1780 0 0 {name=l294 sig_type=std_logic lab=fine[4]}
 C {lab_pin.sym} 4020 1810 0 0 {name=l295 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 1780 0 0 {name=l296 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4250 1700 0 0 {name=MVP4 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4250 1700 0 0 {name=MVP4 l=0.24u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4270 1670 0 0 {name=l297 sig_type=std_logic lab=fine_sd4}
 C {lab_pin.sym} 4230 1700 0 0 {name=l298 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 4270 1730 0 0 {name=l299 sig_type=std_logic lab=fine_sd4}
 C {lab_pin.sym} 4270 1700 0 0 {name=l300 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4450 1700 0 0 {name=MVN4 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4450 1700 0 0 {name=MVN4 l=0.24u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4470 1670 0 0 {name=l301 sig_type=std_logic lab=fine_sd4}
 C {lab_pin.sym} 4430 1700 0 0 {name=l302 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 4470 1730 0 0 {name=l303 sig_type=std_logic lab=fine_sd4}
@@ -465,12 +465,12 @@ C {lab_pin.sym} 5020 1750 0 0 {name=l313 sig_type=std_logic lab=fine_sd5}
 C {lab_pin.sym} 4980 1780 0 0 {name=l314 sig_type=std_logic lab=fine[5]}
 C {lab_pin.sym} 5020 1810 0 0 {name=l315 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5020 1780 0 0 {name=l316 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 5250 1700 0 0 {name=MVP5 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5250 1700 0 0 {name=MVP5 l=0.24u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5270 1670 0 0 {name=l317 sig_type=std_logic lab=fine_sd5}
 C {lab_pin.sym} 5230 1700 0 0 {name=l318 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 5270 1730 0 0 {name=l319 sig_type=std_logic lab=fine_sd5}
 C {lab_pin.sym} 5270 1700 0 0 {name=l320 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 5450 1700 0 0 {name=MVN5 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5450 1700 0 0 {name=MVN5 l=0.24u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5470 1670 0 0 {name=l321 sig_type=std_logic lab=fine_sd5}
 C {lab_pin.sym} 5430 1700 0 0 {name=l322 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 5470 1730 0 0 {name=l323 sig_type=std_logic lab=fine_sd5}
@@ -491,12 +491,12 @@ C {lab_pin.sym} 6020 1750 0 0 {name=l333 sig_type=std_logic lab=fine_sd6}
 C {lab_pin.sym} 5980 1780 0 0 {name=l334 sig_type=std_logic lab=fine[6]}
 C {lab_pin.sym} 6020 1810 0 0 {name=l335 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6020 1780 0 0 {name=l336 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 6250 1700 0 0 {name=MVP6 l=0.13u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6250 1700 0 0 {name=MVP6 l=0.24u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6270 1670 0 0 {name=l337 sig_type=std_logic lab=fine_sd6}
 C {lab_pin.sym} 6230 1700 0 0 {name=l338 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 6270 1730 0 0 {name=l339 sig_type=std_logic lab=fine_sd6}
 C {lab_pin.sym} 6270 1700 0 0 {name=l340 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 6450 1700 0 0 {name=MVN6 l=0.13u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6450 1700 0 0 {name=MVN6 l=0.24u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6470 1670 0 0 {name=l341 sig_type=std_logic lab=fine_sd6}
 C {lab_pin.sym} 6430 1700 0 0 {name=l342 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 6470 1730 0 0 {name=l343 sig_type=std_logic lab=fine_sd6}
@@ -517,12 +517,12 @@ C {lab_pin.sym} 7020 1750 0 0 {name=l353 sig_type=std_logic lab=fine_sd7}
 C {lab_pin.sym} 6980 1780 0 0 {name=l354 sig_type=std_logic lab=fine[7]}
 C {lab_pin.sym} 7020 1810 0 0 {name=l355 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 7020 1780 0 0 {name=l356 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 7250 1700 0 0 {name=MVP7 l=0.13u w=0.15u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7250 1700 0 0 {name=MVP7 l=0.24u w=0.3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7270 1670 0 0 {name=l357 sig_type=std_logic lab=fine_sd7}
 C {lab_pin.sym} 7230 1700 0 0 {name=l358 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 7270 1730 0 0 {name=l359 sig_type=std_logic lab=fine_sd7}
 C {lab_pin.sym} 7270 1700 0 0 {name=l360 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 7450 1700 0 0 {name=MVN7 l=0.13u w=0.15u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7450 1700 0 0 {name=MVN7 l=0.24u w=0.3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7470 1670 0 0 {name=l361 sig_type=std_logic lab=fine_sd7}
 C {lab_pin.sym} 7430 1700 0 0 {name=l362 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 7470 1730 0 0 {name=l363 sig_type=std_logic lab=fine_sd7}

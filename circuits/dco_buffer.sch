@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l5 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {pair: small, to keep the tank load low} 40 40 0 0 0.2 0.2 {}
+T {pair: 8u, about 14 fF on each tank side} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l9 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 280 0 0 0 {name=l10 sig_type=std_logic lab=inn}

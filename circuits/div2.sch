@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RA1 w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RA1 w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 sig_type=std_logic lab=vcml}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 sig_type=std_logic lab=mn}
-T {load: 6 units of 3.0 kohm} 40 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 250 -300 0 0 {name=RA2 w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=6}
+T {load: 3.0 kohm / 4, 750 ohm, so the swing holds at ss, 125 C and low common mode} 40 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 250 -300 0 0 {name=RA2 w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 250 -330 0 0 {name=l3 sig_type=std_logic lab=vcml}
 C {lab_pin.sym} 250 -270 0 0 {name=l4 sig_type=std_logic lab=mp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MA1 l=0.13u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -57,10 +57,10 @@ C {lab_pin.sym} 1300 -270 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1450 -300 0 0 {name=CwA4 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1450 -330 0 0 {name=l35 sig_type=std_logic lab=shA}
 C {lab_pin.sym} 1450 -270 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2000 -300 0 0 {name=RB1 w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {sg13g2_pr/rppd.sym} 2000 -300 0 0 {name=RB1 w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 2000 -330 0 0 {name=l37 sig_type=std_logic lab=vcml}
 C {lab_pin.sym} 2000 -270 0 0 {name=l38 sig_type=std_logic lab=outn}
-C {sg13g2_pr/rppd.sym} 2250 -300 0 0 {name=RB2 w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {sg13g2_pr/rppd.sym} 2250 -300 0 0 {name=RB2 w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 2250 -330 0 0 {name=l39 sig_type=std_logic lab=vcml}
 C {lab_pin.sym} 2250 -270 0 0 {name=l40 sig_type=std_logic lab=outp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=MB1 l=0.13u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 3450 -270 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CCp model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l73 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 530 0 0 {name=l74 sig_type=std_logic lab=ckp}
-T {clock coupling: 1 pF against about 100 fF of tail gates} 40 540 0 0 0.2 0.2 {}
+T {clock coupling: 1 pF against about 70 fF of tail gates} 40 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 500 0 0 {name=CCn model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 250 470 0 0 {name=l75 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 250 530 0 0 {name=l76 sig_type=std_logic lab=ckn}

@@ -64,7 +64,7 @@ C {lab_pin.sym} 1670 -30 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1630 0 0 0 {name=l42 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1670 30 0 0 {name=l43 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1670 0 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {cross-coupled on full swing, a fifth of stage 3} 1690 40 0 0 0.2 0.2 {}
+T {cross-coupled on full swing, 0.6 of stage 3, holds the paths in antiphase} 1690 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 150 0 0 {name=MNX1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1670 120 0 0 {name=l45 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1630 150 0 0 {name=l46 sig_type=std_logic lab=dp}
@@ -106,7 +106,8 @@ C {lab_pin.sym} 1970 370 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1930 400 0 0 {name=l74 sig_type=std_logic lab=e}
 C {lab_pin.sym} 1970 430 0 0 {name=l75 sig_type=std_logic lab=clk_fabric}
 C {lab_pin.sym} 1970 400 0 0 {name=l76 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1950 550 0 0 {name=MN5n l=0.13u w=88u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output: 76u against 144u centres the duty at tt} 1990 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 550 0 0 {name=MN5n l=0.13u w=76u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1970 520 0 0 {name=l77 sig_type=std_logic lab=clk_fabric}
 C {lab_pin.sym} 1930 550 0 0 {name=l78 sig_type=std_logic lab=e}
 C {lab_pin.sym} 1970 580 0 0 {name=l79 sig_type=std_logic lab=vss}
@@ -116,7 +117,7 @@ C {lab_pin.sym} 1370 -30 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1330 0 0 0 {name=l82 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1370 30 0 0 {name=l83 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1370 0 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {dummy load, matches the cn side} 1390 40 0 0 0.2 0.2 {}
+T {inp path, drives its half of the cross-coupled pair} 1390 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 150 0 0 {name=MN3p l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 120 0 0 {name=l85 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1330 150 0 0 {name=l86 sig_type=std_logic lab=cp}

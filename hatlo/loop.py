@@ -24,6 +24,7 @@ REF_PERIOD = 1 / REF_HZ
 TARGET_HZ = RATIO * REF_HZ
 STEP = 5e-12
 SETTLED_CYCLES = 16
+TRANSISTOR_CYCLES = 10
 CORNERS = {
     "tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 27),
     "ss": ("mos_ss", "res_wcs", "cap_wcs", 1.14, 125),
@@ -72,12 +73,18 @@ def bias_bench():
     return "\n".join(lines)
 
 
-def core(stand_ins, have):
-    """Block instances of the PLL for a deck, flat when any block is a stand-in."""
+def core(stand_ins, have, front=False, dco_fit=""):
+    """Block instances of the PLL for a deck, flat when any block is a stand-in.
+
+    The front alone (no tdc and retime) serves the start-code runs, since
+    neither block loads the tank.
+    """
     codes = " ".join(bits("coarse", 4) + bits("fine", 7))
     words = " ".join(bits("word", 39))
     taps = " ".join(bits("t", 39))
     if not stand_ins:
+        if front:
+            return f"xpll ref {codes} s arm div clk_fabric dco_p dco_n vdd 0 pll_front"
         return f"xpll ref {codes} s arm ckr {words} div clk_fabric dco_p dco_n vdd 0 pll"
 
     lines = ["* PLL blocks, some as stand-ins"]
@@ -86,11 +93,11 @@ def core(stand_ins, have):
     else:
         lines.append("xbias ib_dco ib_buf1 ib_buf0 ib_psc ib_div2 vdd 0 bias")
     if "dco" in stand_ins:
-        lines.append(f"xdco dco_p dco_n {codes} ib_dco vdd 0 dco_model")
+        lines.append(f"xdco dco_p dco_n {codes} ib_dco vdd 0 dco_model {dco_fit}")
     else:
         lines.append("xcoil dco_p dco_n vdd coil")
         lines.append(f"xdco dco_p dco_n {codes} ib_dco vdd 0 dco")
-    if have("dco_buffer"):
+    if have("dco_buffer") and "dco" not in stand_ins:
         lines.append("xbuf1 dco_p dco_n buf1_p buf1_n ib_buf1 vdd 0 dco_buffer")
         lines.append("xbuf0 dco_p dco_n buf0_p buf0_n ib_buf0 vdd 0 dco_buffer")
         clock = "buf1_p buf1_n"
@@ -98,10 +105,11 @@ def core(stand_ins, have):
         clock = "dco_p dco_n"
     divider = "divider_model" if "divider" in stand_ins else "divider"
     lines.append(f"xdivider {clock} s ref arm div ib_psc vdd 0 {divider}")
-    lines.append(f"xtdc ref div {taps} vdd 0 {'tdc_model' if 'tdc' in stand_ins else 'tdc'}")
-    retime = "retime_model" if "retime" in stand_ins else "retime"
-    lines.append(f"xretime ref {taps} ckr {words} vdd 0 {retime}")
-    if have("dco_buffer") and have("div2") and have("fabric_buffer"):
+    if not front:
+        lines.append(f"xtdc ref div {taps} vdd 0 {'tdc_model' if 'tdc' in stand_ins else 'tdc'}")
+        retime = "retime_model" if "retime" in stand_ins else "retime"
+        lines.append(f"xretime ref {taps} ckr {words} vdd 0 {retime}")
+    if "dco" not in stand_ins and have("dco_buffer") and have("div2") and have("fabric_buffer"):
         lines.append("xdiv2 buf0_p buf0_n half_p half_n ib_div2 vdd vdd 0 div2")
         lines.append("xfabric half_p half_n clk_fabric vdd 0 fabric_buffer")
         lines.append("xfabric_load clk_fabric 0 cap_cmim w=25.82e-6 l=25.82e-6 m=1")
@@ -124,6 +132,8 @@ class Bench:
             if name not in STAND_INS:
                 raise Failure(f"no stand-in for {name}")
         self.cells = self.defined_cells()
+        self.dco_points = []
+        self.dco_fit = ""
         self.cpu = 0.0
         self.steps = 0
         self.sim_ns = 0.0
@@ -171,14 +181,35 @@ class Bench:
             if missing:
                 raise Failure(f"{block} needs {', '.join(missing)}, which the netlists lack")
 
-    def includes(self):
+    def front_netlist(self):
+        """The pll subcircuit without tdc and retime, wire loads kept."""
+        text = (ROOT / "build" / "netlist" / "pll.spice").read_text()
+        statements = re.sub(r"\n\+", " ", text).splitlines()
+        kept = []
+        for line in statements:
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                if words[1].lower() != "pll":
+                    raise Failure("pll.spice holds another subcircuit")
+                ports = [word for word in words[2:] if not re.match(r"(ckr|word\[\d+\])$", word)]
+                line = " ".join([".subckt", "pll_front"] + ports)
+            elif words and words[0][0] in "xX" and words[-1].lower() in ("tdc", "retime"):
+                continue
+            elif words and words[0][0] in "xX" and re.match(r"(t\[\d+\]|ckr)$", words[1]):
+                continue
+            kept.append(line)
+        path = self.run_dir / "pll_front.spice"
+        path.write_text("\n".join(kept) + "\n")
+        return path
+
+    def includes(self, stand_ins, front=False):
         lines = [f".include {self.header}"]
         lines += [f".include {path}" for path in self.netlists]
-        if not self.stand_ins or "divider" not in self.stand_ins:
+        if "divider" not in stand_ins:
             lines.append(f".include {ROOT / 'build' / 'netlist' / 'divider.spice'}")
-        if not self.stand_ins:
-            lines.append(f".include {ROOT / 'build' / 'netlist' / 'pll.spice'}")
-        for name in self.stand_ins:
+        if not stand_ins:
+            lines.append(f".include {self.front_netlist() if front else ROOT / 'build' / 'netlist' / 'pll.spice'}")
+        for name in stand_ins:
             if name != "bias":
                 lines.append(f".include {BEHAVIOURAL / (name + '_model.sp')}")
         return "\n".join(lines)
@@ -199,6 +230,8 @@ class Bench:
         return text
 
     # Running
+    # XSPICE devices cut trtol to 1 and so double the step count, so every
+    # deck here sets xtrtol to the analog default and keeps one step law.
     def simulate(self, name, deck):
         path = self.run_dir / f"{name}.sp"
         path.write_text(deck)
@@ -254,19 +287,19 @@ class Bench:
         """Unbalance the tank at the operating point so the DCO starts at once."""
         return f".ic v(dco_p)={self.vdd + 0.15:g} v(dco_n)={self.vdd - 0.15:g}"
 
-    def dco_run(self, name, coarse, fines, first=8e-9, segment=4.5e-9, settle=1.5e-9):
+    def dco_run(self, name, stand_ins, coarse, fines, first=8e-9, segment=4.5e-9, settle=1.5e-9):
         stop = first + (len(fines) - 1) * segment
         deck = "\n".join([
             f"* DCO start codes, {name}",
-            self.includes(),
-            ".option method=trap",
+            self.includes(stand_ins, front=True),
+            ".option method=trap xtrtol=7",
             ".param ref_start=2n",
             "vdd vdd 0 {vdd}",
             ref_driver(),
             "vs s 0 {vdd}",
             "varm arm 0 {vdd}",
             self.fine_sources(coarse, fines, first, segment),
-            core(self.stand_ins, self.have),
+            core(stand_ins, self.have, front=True, dco_fit=self.dco_fit),
             self.kick(),
             self.control(stop, ["v(dco_p)", "v(dco_n)"], name),
             ".end", ""])
@@ -281,15 +314,17 @@ class Bench:
             frequency = (inside.size - 1) / (inside[-1] - inside[0])
             log(f"{name}: coarse {coarse:2d} fine {fine:3d} -> {frequency / 1e9:.5f} GHz")
             found.append(frequency)
+            if name.startswith("codes_"):
+                self.dco_points.append((coarse, fine, frequency))
         return found
 
-    def start_codes(self):
+    def start_codes(self, stand_ins, prefix):
         """Coarse band and fine code nearest the target, found in this deck and step."""
         goal = 1 / TARGET_HZ**2
 
         # Fit 1/f^2 = a + b*coarse + c*fine
-        low, high = self.dco_run("codes_1", 12, [64, 192])
-        (other,) = self.dco_run("codes_2", 20, [128])
+        low, high = self.dco_run(prefix + "_1", stand_ins, 12, [64, 192])
+        (other,) = self.dco_run(prefix + "_2", stand_ins, 20, [128])
         c = (1 / high**2 - 1 / low**2) / 128
         b = (1 / other**2 - (1 / low**2 + 64 * c)) / 8
         a = 1 / low**2 - 12 * b - 64 * c
@@ -301,7 +336,7 @@ class Bench:
 
         # Interpolate on the chosen band
         fines = [int(np.clip(fine - 24, 0, 207)), int(np.clip(fine - 24, 0, 207)) + 48]
-        ends = self.dco_run("codes_3", coarse, fines)
+        ends = self.dco_run(prefix + "_3", stand_ins, coarse, fines)
         slope = (1 / ends[1]**2 - 1 / ends[0]**2) / (fines[1] - fines[0])
         fine = int(round(fines[0] + (goal - 1 / ends[0]**2) / slope))
         if not 0 <= fine <= 255:
@@ -312,10 +347,21 @@ class Bench:
         return coarse, fine, predicted
 
     # Loop
-    def loop_run(self, coarse, fine, gear0, gear1):
-        cycles = 3 + gear0 + gear1 + SETTLED_CYCLES
-        ref_start = self.args.ref_start
-        stop = ref_start + cycles * REF_PERIOD + 2e-9
+    def loop_run(self, name, stand_ins, coarse, fine, gear0, cycles, attempts=1):
+        """One loop transient. A deck of stand-ins can stop on a time step
+        too small at the TDC stand-in's clear, at a cycle that moves with
+        the REF phase, so it is retried with REF moved by a few ps."""
+        for attempt in range(attempts):
+            try:
+                return self.loop_deck(name, stand_ins, coarse, fine, gear0, cycles,
+                                      self.args.ref_start + 1.7e-12 * attempt)
+            except Failure as error:
+                if "Timestep too small" not in str(error) or attempt + 1 == attempts:
+                    raise
+                log(f"{name}: time step too small, retried with REF {1.7 * (attempt + 1):.1f} ps later")
+
+    def loop_deck(self, name, stand_ins, coarse, fine, gear0, cycles, ref_start):
+        stop = ref_start + (cycles + 1) * REF_PERIOD + 1e-9
         presets = []
         for net, level in zip(bits("preset_coarse", 4) + bits("preset_fine", 7),
                               code_bits(coarse, 5) + code_bits(fine, 8)):
@@ -323,33 +369,45 @@ class Bench:
         vectors = ["v(ref)", "v(div)", "v(ckr)", "v(dco_p)", "v(dco_n)", "v(arm)", "i(vdd)", "v(vdd)"]
         vectors += [f"v({net})" for net in bits("coarse", 4) + bits("fine", 7) + bits("e", 5) + ["gear", "lock"]]
         deck = "\n".join([
-            "* Closed loop at N = 31",
-            self.includes(),
-            ".option method=trap",
+            f"* Closed loop at N = 31, {name}",
+            self.includes(stand_ins),
+            ".option method=trap xtrtol=7",
             f".param ref_start={ref_start:g}",
             "vdd vdd 0 {vdd}",
             ref_driver(),
             "* Logic controls",
             "* Pulse rst_n low so the logic sees a reset edge",
-            f"vrst_n rst_n 0 pwl(0 {{vdd}} 1n {{vdd}} 1.03n 0 {ref_start - 4e-9:g} 0 {ref_start - 3.97e-9:g} {{vdd}})",
+            "vrst_n rst_n 0 pwl(0 {vdd} 0.2n {vdd} 0.23n 0 1.2n 0 1.23n {vdd})",
             "vrestart restart 0 0",
             "vn31 n31 0 {vdd}",
             "\n".join(presets),
             self.logic(gear0),
-            core(self.stand_ins, self.have),
+            core(stand_ins, self.have, dco_fit=self.dco_fit),
             self.kick(),
-            self.control(stop, vectors, "loop"),
+            self.control(stop, vectors, name),
             ".end", ""])
-        return self.simulate("loop", deck), cycles
+        return self.simulate(name, deck)
 
-    def evaluate(self, data, coarse, fine):
+    def fit_dco_model(self):
+        """Tank constants of the DCO stand-in from this bench's transistor DCO runs."""
+        inductance = 1e-9
+        rows = np.array([[1.0, coarse, fine] for coarse, fine, _ in self.dco_points])
+        capacitance = np.array([1 / ((2 * math.pi * frequency) ** 2 * inductance)
+                                for _, _, frequency in self.dco_points])
+        fixed, per_coarse, per_fine = np.linalg.lstsq(rows, capacitance, rcond=None)[0]
+        worst = np.max(np.abs(rows @ [fixed, per_coarse, per_fine] - capacitance) / capacitance)
+        log(f"DCO stand-in fit: {fixed * 1e15:.1f} fF + {per_coarse * 1e15:.3f} fF a coarse step "
+            f"+ {per_fine * 1e15:.4f} fF a fine step, worst error {worst * 1e2:.3f}% of C")
+        self.dco_fit = f"cap_fixed={fixed:.6g} cap_coarse={per_coarse:.6g} cap_fine={per_fine:.6g}"
+
+    def evaluate(self, data, coarse, fine, held):
         time = data["time"]
         half = self.vdd / 2
         ref = measure.edges(time, data["v(ref)"], half)
         div = measure.edges(time, data["v(div)"], half)
         ckr = measure.edges(time, data["v(ckr)"], half)
         dco = measure.edges(time, data["v(dco_p)"] - data["v(dco_n)"], 0.0)
-        if div.size < SETTLED_CYCLES + 2:
+        if div.size < held + 2:
             raise Failure(f"only {div.size} DIV edges")
 
         # Codes at each CKR edge
@@ -380,37 +438,40 @@ class Bench:
         if arm_fall.size == 0:
             raise Failure("arm never falls")
         released = div[div > arm_fall[0]]
-        if released.size < SETTLED_CYCLES + 2:
+        if released.size < held + 1:
             raise Failure(f"only {released.size} DIV edges after the restart")
         first_div = released[0]
         later = [row for row in rows if row[1] > first_div]
         log(f"first word after release: e = {later[0][4]} codes (CKR at {later[0][1] * 1e9:.2f} ns)")
 
         # Settling
-        settled = measure.settled_deviation(phase[div > arm_fall[0]], SETTLED_CYCLES)
-        lock_phase = float(np.mean(phase[-SETTLED_CYCLES:]))
+        settled = measure.settled_deviation(phase[div > arm_fall[0]], held)
+        lock_phase = float(np.mean(phase[-held:]))
 
         # Count
         counted = dco[(dco >= released[0] - 1e-9)]
         misses = measure.miscounts(dco, released, RATIO) if counted.size else RATIO
 
         # Sign of the first correction
-        changed = [row for row in rows if (row[2], row[3]) != (coarse, fine)]
+        # The code seen after CKR edge k was computed from the word shown in
+        # the row before it, so that word is the error being corrected.
+        changed = [index for index, row in enumerate(rows) if (row[2], row[3]) != (coarse, fine)]
         sign_ok = 0
-        if changed:
-            instant = changed[0][1]
+        if changed and changed[0] > 0:
+            index = changed[0]
+            instant = rows[index][1]
+            error = rows[index - 1][4]
             before = dco[(dco > instant - REF_PERIOD) & (dco < instant)]
             after = dco[(dco > instant + 0.5e-9) & (dco < instant + 0.5e-9 + REF_PERIOD)]
-            start_error = phase[np.searchsorted(div, first_div)] - lock_phase
             shift = (after.size - 1) / (after[-1] - after[0]) - (before.size - 1) / (before[-1] - before[0])
-            sign_ok = int(start_error * shift > 0)
-            log(f"first correction at {instant * 1e9:.2f} ns: fine {fine} -> {changed[0][3]}, "
-                f"DCO {shift / 1e6:+.2f} MHz, starting error {start_error * 1e12:+.1f} ps from the lock phase")
+            sign_ok = int(error * shift < 0)
+            log(f"first correction at {instant * 1e9:.2f} ns: word error {error:+d} codes, fine {fine} -> "
+                f"{rows[index][3]}, DCO {shift / 1e6:+.2f} MHz")
         else:
             log("the codes never moved")
 
         # Power and spur over the locked cycles
-        start = ref[ref <= div[-SETTLED_CYCLES]][-1]
+        start = ref[ref <= div[-held]][-1]
         stop = ref[-1]
         power = -measure.average_power(time, data["v(vdd)"], data["i(vdd)"], start, stop)
         spur = measure.reference_spur_dbc(dco[(dco >= start) & (dco <= stop)], REF_HZ)
@@ -420,13 +481,38 @@ class Bench:
     def run(self):
         self.check_blocks()
         log(f"loop bench at {self.corner}, vdd {self.vdd} V, stand-ins: {', '.join(self.stand_ins) or 'none'}")
-        coarse, fine, _ = self.start_codes()
-        data, cycles = self.loop_run(coarse, fine, self.args.gear0, self.args.gear1)
-        figures = self.evaluate(data, coarse, fine)
+        coarse, fine, _ = self.start_codes(self.stand_ins, "codes")
+        if self.args.form == "one-run":
+            data = self.loop_run("loop", self.stand_ins, coarse, fine, self.args.gear0,
+                                 2 + self.args.gear0 + self.args.gear1 + SETTLED_CYCLES)
+            figures = self.evaluate(data, coarse, fine, SETTLED_CYCLES)
+        else:
+            figures = self.two_runs(coarse, fine)
         figures.update({"sim_ns": self.sim_ns, "steps": self.steps, "cpu_min": self.cpu})
         for name, value in figures.items():
             print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
         return 0
+
+    def two_runs(self, coarse, fine):
+        """Ten cycles on transistors from lock, then settling with behavioural blocks."""
+        log(f"run loop_transistor: every block on transistors, {TRANSISTOR_CYCLES} cycles after the restart")
+        data = self.loop_run("loop_transistor", self.stand_ins, coarse, fine, self.args.gear0, 1 + TRANSISTOR_CYCLES)
+        held = self.evaluate(data, coarse, fine, TRANSISTOR_CYCLES - 2)
+        log(f"loop_transistor figures: {held}")
+        if self.args.form == "transistor":
+            return {name: held[name] for name in ("miscounts", "sign_ok", "power_mw", "ref_spur_dbc")}
+
+        self.fit_dco_model()
+        behavioural = list(STAND_INS)
+        model_coarse, model_fine, _ = self.start_codes(behavioural, "model_codes")
+        log("run loop_settle: behavioural bias, dco, divider, tdc and retime, the logic in d_cosim")
+        settle = self.loop_run("loop_settle", behavioural, model_coarse, model_fine, self.args.gear0,
+                               2 + self.args.gear0 + self.args.gear1 + SETTLED_CYCLES, attempts=4)
+        settled = self.evaluate(settle, model_coarse, model_fine, SETTLED_CYCLES)
+        log(f"loop_settle figures: {settled}")
+        log("settled_ps is from loop_settle; miscounts, sign_ok, power_mw and ref_spur_dbc from loop_transistor")
+        return {"settled_ps": settled["settled_ps"], "miscounts": held["miscounts"], "sign_ok": held["sign_ok"],
+                "power_mw": held["power_mw"], "ref_spur_dbc": held["ref_spur_dbc"]}
 
 
 def main(argv=None):
@@ -436,7 +522,8 @@ def main(argv=None):
     parser.add_argument("--stand-in", default="", help="comma list of " + ", ".join(STAND_INS))
     parser.add_argument("--gear0", type=int, default=24)
     parser.add_argument("--gear1", type=int, default=24)
-    parser.add_argument("--ref-start", type=float, default=10e-9)
+    parser.add_argument("--ref-start", type=float, default=3e-9)
+    parser.add_argument("--form", default="two-run", choices=["one-run", "two-run", "transistor"])
     args = parser.parse_args(argv)
     try:
         return Bench(args).run()

@@ -1,0 +1,170 @@
+Design failures
+===============
+
+Each entry records a failure met while designing a block or a bench, its cause
+and the fix that was kept. Figures are from schematic simulations of the bench
+named in the entry.
+
+Bias
+----
+
+Replica-swing loop out of range at ff
+   The OTA drove the tail gates directly and could not pull them down to the
+   0.47 to 0.5 V that ff needs, because its input pair's source sat too high
+   with the input common mode at 0.75 vdd. A wide input pair now drives a PMOS
+   stage into a half-unit diode, and the OTA output keeps at least 0.155 V of
+   headroom at every corner.
+
+False overshoot in the step test
+   A 1 ns supply step read 13 to 31% overshoot at the cold corners. That was
+   feed-through of the edge, not ringing. The bench now steps the supply in
+   20 ns, which reads 0.7 to 3.5%, and the loop's phase margin is at least 71°.
+
+DCO bias mismatch
+   A core of one unit against four gave 6.2% sigma of the DCO tail current.
+   The core is now two units against sixteen, which gives 3.6% for 0.2 mW
+   more.
+
+DCO
+---
+
+Lowest band did not start
+   With a 16 um pair the gm did not cover the tank loss with every capacitor
+   switched in. The pair is 80 um and the coarse switches 24 um, so that half
+   the pair's gm is about 1.7 times the loss at ss, 125 °C.
+
+Transients aborted on the fine bank
+   MOS capacitors with ``rfmode=1`` stopped transients with "timestep too
+   small" in the first picoseconds (12 of 64 runs at ss, −40 °C). The RF
+   variant of the model is non-quasi-static and also widens the charge width,
+   giving about five times the capacitance. The fine bank uses the plain model
+   (``rfmode=0``) at 0.3 um by 0.24 um.
+
+A failed run passed a row
+   A run that did not oscillate returned a negative frequency, which met the
+   ``dco_low`` limit. The bench now checks the swing of every band and prints
+   no figure when any run fails.
+
+Measurement window too short
+   A 3 ns run held fewer than six periods in the low bands. The runs are now
+   3.4 ns.
+
+Prescaler and converter
+-----------------------
+
+Latches without regeneration
+   Hold pairs of about 2 um per 100 uA ran at 0.2 V overdrive and held only
+   140 mV. The hold pairs are at least 2.7 um and the sampling pairs about 4 um
+   per 100 uA.
+
+No headroom with a DC-coupled clock
+   Driven directly from the DCO buffer, the clock pair left the tail node at
+   0.16 V and the divider stuck in a balanced state. The clock is AC-coupled
+   through 730 fF onto a common mode 0.25 V below vdd, set by a half-unit
+   replica.
+
+Stacked NOR gate failed at ss
+   A q2 switch pair under the q1 pair pushed the clock device into triode at ss
+   and the off switch leaked, so divide-by-3 failed at 3.2 GHz. The NOR is now a
+   vote of three sampling branches (3, 2 and 2 units) into one load.
+
+AC-coupled converter lost the first edges after a restart
+   During reset the self-biased inverter's input sat at its trip point, and
+   after the release the coupling settled over about 1 ns, which moved or lost
+   the first edges of a phase-aligned restart. The converter is a DC-coupled
+   self-biased differential stage followed by two inverters.
+
+Keepers slowed the converter
+   Cross-coupled keepers overpowered the weak first stage and switched the
+   output half a period late. They were removed.
+
+Swing collapse on q1
+   The converter's load directly on q1 collapsed its swing at 3.9 GHz. A
+   two-stage CML output buffer now drives the converter.
+
+Edge count rounding in the bench
+   An edge count taken as ``mean() * length()`` came out as 6.9999 and failed a
+   test for 7. Counts are rounded to the nearest integer.
+
+Fabric divide-by-2 and buffer
+-----------------------------
+
+Stacked clock pair never toggled
+   The clock from the DCO buffer sat level with the latch inputs, so the tail
+   node fell to 0.19 V and the clock pair stayed in triode. The clock is
+   AC-coupled onto the tail gates, biased through 20 kohm, so only two devices
+   are stacked.
+
+Latches with a loop gain near one
+   Pairs of 3 to 12 um ran near 50 uA/um, where gm/Id is about 7, and with a
+   0.15 V half-swing the latch could not regenerate. The pairs are 36 um, near
+   10 uA/um.
+
+A symmetric deck held the divider balanced
+   A perfectly symmetric circuit stays at its balanced point in simulation.
+   The bench sets an initial condition on the divider's outputs. The final
+   divider also starts without it.
+
+Fabric clock stuck low
+   A 1 um / 2 um self-biased stage had a gain of about 1 at 1.94 GHz. The
+   stages are 6/12 um and 8/16 um with a 294 fF coupling capacitor.
+
+Duty of 68% at ss, −40 °C
+   The cross-coupled pair on the small-swing outputs of the second stage
+   latched. It now sits on the full-swing outputs of the third stage, and the
+   pre-driver's p/n ratio matches the first stage.
+
+No division at ff, 125 °C, 1.14 V
+   With 24 um pairs the divider's output was 30 mV. The pairs are 36 um.
+
+Duty of 53.9% in one mismatch sample
+   At ss with the common mode at 0.8 of nominal the divider's swing fell to
+   0.15 V. The loads are 750 ohm, and that sample reads 51.6%.
+
+TDC and retime
+--------------
+
+Thresholds that depended on the previous cycle
+   Each arbiter's load on the lines changes with its state, so a tap's timing
+   depended on the arbiters upstream and on the previous cycle, by 14 to 36 ps.
+   The bench takes margins only from a cycle in which every upstream arbiter
+   is set and was set the cycle before.
+
+Wide top bin
+   The last fast tap had no next stage and its bin was 18 ps against 11.6 ps.
+   A dummy inverter loads it, and the DNL is 0.2 LSB.
+
+CKR too sensitive to the corner
+   Loaded with MIM capacitors, the CKR chain slowed 1.59 times at ss against
+   the lines' 1.41 times, and the capture pulse ran into the next decisions.
+   The chain is loaded with NMOS gates.
+
+Middle code off at ff
+   The REF offset was mostly inverter delay, and the middle code fell to 10 at
+   ff. More of the offset is now an rppd resistor into MOS gates, and the lock
+   code stays between 19 and 22 over the corners.
+
+Logic in d_cosim
+----------------
+
+Brackets in node names
+   ngspice rejects ``word[3]`` in an XSPICE port list. The loop decks name bits
+   with an underscore (``word_3``).
+
+Ports wider than 32 bits
+   The Icarus interface keeps each port in one 32-bit word, so bits 32 to 39 of
+   the word were lost. A wrapper splits the word into 8 and 32 bits.
+
+No reset edge at the start
+   d_cosim starts Icarus with ``rst_n`` already low, so no falling edge is seen
+   and the outputs stayed unknown until the first CKR edge. The codes, ``arm``
+   and the flags also follow the level of ``rst_n``.
+
+Double clocking in the threshold band
+   An input bridge with a 0.4 to 0.6 vdd window passes an unknown state, and
+   Icarus counts both 0 to x and x to 1 as rising edges. The bridges use a
+   single threshold at vdd/2.
+
+Default d_cosim delay
+   d_cosim delays its outputs by 1 ns unless told otherwise. The model sets
+   200 ps, which stands for the flops' clock-to-output delay.
