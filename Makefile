@@ -27,6 +27,17 @@ build/netlist/%.spice: circuits/%.sch circuits/%.sym
 	  -o $(CURDIR)/build/netlist $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist for $*"; exit 1; }
 
+# Parent netlists hold their own subcircuit alone, since the leaves come from signoff
+PARENT_NETLISTS := $(PARENTS:%=build/netlist/%.spice)
+netlist: $(PARENT_NETLISTS)
+
+$(PARENT_NETLISTS): build/netlist/%.spice: circuits/%.sch circuits/%.sym $(wildcard circuits/*.sym)
+	@mkdir -p build/netlist/hierarchy $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/circuits' \
+	  -o $(CURDIR)/build/netlist/hierarchy $< >build/netlist/hierarchy/$*.log 2>&1
+	$(PYTHON) -m hatlo.parent_netlist $* build/netlist/hierarchy/$*.spice $@
+
 build/netlist/coil.spice: circuits/coil.spice
 	@mkdir -p build/netlist
 	cp $< $@

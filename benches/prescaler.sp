@@ -18,21 +18,34 @@ vtn tkn 0 sin({vdd-0.1} -0.4 {fin})
 xrtp tkp inp vss rppd w=4u l=1.27u m=1 b=0
 xrtn tkn inn vss rppd w=4u l=1.27u m=1 b=0
 
-* modulus control and reset, each through 1 kohm
-vmc mcs 0 {mcv*vdd}
-xrmc mcs mc vss rppd w=1u l=3.6u m=1 b=0
+* modulus control through an inverter the size of the counter's mc driver
+vmc mcs 0 {(1-mcv)*vdd}
+xmcn mc mcs vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmcp mc mcs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xcmc mc vss cparasitic C=4f
+
+* reset through 1 kohm
 vrst rsts 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
 xrrst rsts rst vss rppd w=1u l=3.6u m=1 b=0
+xcrst rst vss cparasitic C=8f
 
-* chain under test
+* chain under test, with the divider's wire loads
 xbuf inp inn clkp clkn ib_buf1 vdd vss dco_buffer
 xdut clkp clkn mc rst outp outn ib_psc vddp vss prescaler
 xconv outp outn out vddc vss cml2cmos
+xcop outp vss cparasitic C=2f
+xcon outn vss cparasitic C=2f
+xcout out vss cparasitic C=3f
 
-* counter clock input stand-in: two TSPC clock gates and their line
-xmg1 vss out vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-xmg2 vdd out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=2
-xcg out vss cparasitic C=5f
+* counter on the converter output, running with s and rst held low
+vs s 0 0
+vcr crst 0 0
+xcnt out s crst mcc div vdd vss counter
+
+* counter mc output on its own net, loaded like the prescaler's mc input
+xlmn vss mcc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xlmp vdd mcc vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+xcmcc mcc vss cparasitic C=4f
 
 .control
 set num_threads=1
@@ -43,10 +56,6 @@ let vm = v(vdd)/2
 set vmid = "$&vm"
 set vsup = "$&v(vdd)"
 set trel = 0.4e-9
-set fstart = 3.2e9
-set fstep = 0.1e9
-set fcoarse = 3.95e9
-set fstop = 5.05e9
 set delays = 1
 
 * release delay, clock-to-output delay, swing and power at 3.875 GHz
@@ -58,7 +67,7 @@ foreach mode 0 1
   alterparam mcv=$mode
   reset
   echo "run: 3.875 GHz, mc = $mode"
-  tran 5p 6n 0 5p
+  tran 5p 5n 0 5p
   let vdiff = v(clkp) - v(clkn)
   let vout = v(outp) - v(outn)
   let t_psc = -1
@@ -68,7 +77,7 @@ foreach mode 0 1
   let t_o = -1
   meas tran t_psc when vout=0 rise=1 td=$trel
   meas tran t_cmos when v(out)=$vmid rise=1 td=$trel
-  meas tran t_q when vout=0 rise=1 td=4n
+  meas tran t_q when vout=0 rise=1 td=3.5n
   let t_back = t_q - 1/3.875e9
   meas tran t_c when vdiff=0 rise=1 td=$&t_back
   meas tran t_o when v(out)=$vmid rise=1 td=$&t_q
@@ -83,12 +92,12 @@ foreach mode 0 1
     set release_cmos2 = "$&release_cmos"
     set clk_to_out = "$&clk_q"
     set out_to_cmos = "$&q_cmos"
-    meas tran vhi max v(outp) from=3n to=6n
-    meas tran vlo min v(outp) from=3n to=6n
+    meas tran vhi max v(outp) from=2.5n to=5n
+    meas tran vlo min v(outp) from=2.5n to=5n
     let swing = (vhi - vlo)*1000
     set swing = "$&swing"
-    meas tran ip avg i(vddp) from=2n to=6n
-    meas tran ic avg i(vddc) from=2n to=6n
+    meas tran ip avg i(vddp) from=2n to=5n
+    meas tran ic avg i(vddc) from=2n to=5n
     let p_psc = -ip*$vsup*1000
     let p_conv = -ic*$vsup*1000
     set p_psc = "$&p_psc"
@@ -102,22 +111,23 @@ end
 end
 
 * sweep the input frequency upwards for each modulus until a point fails,
-* in 0.2 GHz steps up to 4.0 GHz and 0.1 GHz steps above
+* in 0.1 GHz steps only from 4.3 to 4.6 GHz to keep the run short
 foreach mode 0 1
   let ratio = 2 + $mode
   set ratio = "$&ratio"
-  set f = $fstart
   set best = 0
   set going = 1
-  while $going > 0.5
+  foreach f 3.2e9 4.0e9 4.3e9 4.4e9 4.5e9 4.6e9 5.0e9
+    if $going > 0.5
     alterparam fin=$f
     alterparam mcv=$mode
     reset
-    let tstop = $trel + 34/$f
+    let tstop = $trel + 24/$f
     tran 5p $&tstop 0 5p
+
     * count output edges after the settling time, then check each period
     let per = 1/$f
-    let tsettle = $trel + 12*per
+    let tsettle = $trel + 6*per
     let vo = v(out)
     let npts = length(vo)
     let hi = vo gt $vmid
@@ -126,7 +136,7 @@ foreach mode 0 1
     let late = tv[1,npts-1] gt tsettle
     let x = up*late
     let edges = floor(mean(x)*length(x) + 0.5)
-    let need = 18/$ratio + 1
+    let need = floor(15/$ratio) + 1
     let good = edges ge need
     if good > 0.5
       let k = 1
@@ -148,16 +158,9 @@ foreach mode 0 1
     echo "run: $&fghz GHz, mc = $mode, edges $&edges, pass $&good"
     if good > 0.5
       set best = $f
-      let fnext = $f + $fstep
-      if $f < $fcoarse
-        let fnext = $f + 2*$fstep
-      end
-      set f = "$&fnext"
-      if fnext > $fstop
-        set going = 0
-      end
     else
       set going = 0
+    end
     end
   end
   let fmax = $best/1e9

@@ -69,7 +69,8 @@ XSp s ss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 .meas tran n2 param='(t_div3-t_div2)/tdco'
 .meas tran n3 param='(t_div4-t_div3)/tdco'
 .meas tran n4 param='(t_div5-t_div4)/tdco'
-.meas tran count_ok param='(abs(n1-31) < 0.25) && (abs(n2-31) < 0.25) && (abs(n3-30) < 0.25) && (abs(n4-30) < 0.25) ? 1 : 0'
+* The restart period counts as the first period at N = 31, so it takes first_ok
+.meas tran count_ok param='first_ok && (abs(n1-31) < 0.25) && (abs(n2-31) < 0.25) && (abs(n3-30) < 0.25) && (abs(n4-30) < 0.25) ? 1 : 0'
 
 * Measure the div pulse, the mc delay and the supply current
 .meas tran t_dfall when v(div)='supply/2' fall=2 td=tref

@@ -1,34 +1,71 @@
-Vernier TDC and retime, transfer and capture
+Vernier TDC and retime, transfer, capture and restart landing
 .option method=trap
 .csparam vsup={vdd}
-.param x1=0 x2=165p
+.param x1=0 x2=261p
+.param fdrive={31*125e6 + 125e6/8}
+.csparam tdrive={1/(31*125e6 + 125e6/8)}
 
 * supplies, the drivers apart from the blocks
 Vdd vdd 0 {vdd}
+Vtdc vtdc 0 {vdd}
 Vdrv vdrv 0 {vdd}
+Xbias ib_dco ib_buf1 ib_buf0 ib_psc ib_div2 vdd 0 bias
 
-* REF and DIV at 125 MHz through kit inverter pairs
-* In the first cycle DIV leads by more than the range and sets every arbiter. In the second
-* DIV leads by about the top threshold, so only the top arbiter is near its balance.
+* tank swing into the DCO buffer, 0.8 V differential through 100 ohm
+* The drive sits 125 MHz/8 above 31 x REF, so the DCO phase at each release edge (every
+* second REF edge) moves on by a quarter period.
+Vtp tp 0 sin({vdd-0.1} 0.4 {fdrive} 0 0 0)
+Vtn tn 0 sin({vdd-0.1} -0.4 {fdrive} 0 0 0)
+XRtp tp inp 0 rppd w=4u l=1.54u m=1 b=0
+XRtn tn inn 0 rppd w=4u l=1.54u m=1 b=0
+
+* divider and its restart flop
+Xbuf inp inn bp bn ib_buf0 vdd 0 dco_buffer
+Xpsc bp bn mc rst pp pn ib_psc vdd 0 prescaler
+Xconv pp pn clk vdd 0 cml2cmos
+Xcnt clk s rst mc div vdd 0 counter
+Xpr ref arm rst vdd 0 phase_reset
+XSn s 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XSp s 0 vdrv vdrv sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XCdiv div 0 cparasitic C=10f
+
+* arm before the first, third, fifth and seventh REF edges, each after the previous landing
+Varm arms 0 pwl(0 0 0.2n 0 0.25n {vdd} 12.6n {vdd} 12.65n 0 14.6n 0 14.65n {vdd}
++ 28.6n {vdd} 28.65n 0 30.6n 0 30.65n {vdd} 44.6n {vdd} 44.65n 0 46.6n 0 46.65n {vdd})
+XAn arm arms 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XAp arm arms vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+
+* REF at 125 MHz through a kit inverter pair
 Vref refs 0 pulse(0 {vdd} 0.6n 40p 40p 3.96n 8n)
-Vdiv divs 0 pwl(0 0 {0.6n+x1} 0 {0.64n+x1} {vdd} {4.6n+x1} {vdd} {4.64n+x1} 0
-+ {8.6n+x2} 0 {8.64n+x2} {vdd} {12.6n+x2} {vdd} {12.64n+x2} 0)
 XPr1 refd refs vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XNr1 refd refs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XPr2 ref refd vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XNr2 ref refd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+
+* test DIV for the first two cycles, merged with the divider's div by a kit NOR and inverter
+* In the first cycle DIV leads by more than the range and sets every arbiter. In the second
+* DIV leads by about the top threshold, so only the top arbiter is near its balance. The
+* divider's first landing falls while the test DIV is high, so the TDC sees one edge.
+Vdiv divs 0 pwl(0 0 {0.6n+x1} 0 {0.64n+x1} {vdd} {4.6n+x1} {vdd} {4.64n+x1} 0
++ {8.6n+x2} 0 {8.64n+x2} {vdd} {12.6n+x2} {vdd} {12.64n+x2} 0)
 XPd1 divd divs vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XNd1 divd divs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XPd2 div divd vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XNd2 div divd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPd2 divp divd vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XNd2 divp divd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPo1 divo divp vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+XPo2 divm div divo vdrv sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+XNo1 divm divp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XNo2 divm div 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPo3 divt divm vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XNo3 divt divm 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * TDC into its retime bank
-Xtdc ref div t39 t38 t37 t36 t35 t34 t33 t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20
-+ t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 vdd 0 tdc
+Xtdc ref divt t39 t38 t37 t36 t35 t34 t33 t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20
++ t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 vtdc 0 tdc
 Xret ref t39 t38 t37 t36 t35 t34 t33 t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20
 + t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 + ckr w39 w38 w37 w36 w35 w34 w33 w32 w31 w30 w29 w28 w27 w26 w25 w24 w23 w22 w21 w20
-+ w19 w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 vdd 0 retime
++ w19 w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 vtdc 0 retime
 
 * logic clock input
 XCckr ckr 0 cparasitic C=20f
@@ -36,44 +73,40 @@ XCckr ckr 0 cparasitic C=20f
 .control
 set num_threads=1
 let vh = vsup/2
+let period = tdrive
 
-* pick the corner's release delay by its supply
-* The release delay is the restart path's, from the REF edge at phase_reset to the first DIV
-* edge less the whole DCO periods.
-let release = 250e-12
-let x2 = 165e-12
-let tstop = 14.0e-9
+* pick the corner's test DIV delay and stop time by its supply
+* The stop time covers the fourth landing, one REF edge after the last release at 48.6 ns.
+let x2 = 261e-12
+let tstop = 57.6e-9
 if vsup < 1.17
-  let release = 360e-12
-  let x2 = 260e-12
-  let tstop = 16.1e-9
+  let x2 = 375e-12
+  let tstop = 58.0e-9
 end
 if vsup > 1.23
-  let release = 175e-12
-  let x2 = 110e-12
-  let tstop = 12.5e-9
+  let x2 = 168e-12
+  let tstop = 57.4e-9
 end
-let period = 1/(31*125e6)
 alterparam x2 = $&x2
 reset
-echo "tdc: release delay $&release s, DCO period $&period s"
+echo "tdc: DCO drive period $&period s, test DIV delay $&x2 s"
 
-* run both cycles
+* run both test cycles and four restarts
 tran 5p $&tstop
 echo "tdc: transient done"
 
 * edges at the block pins
 meas tran tref1 when v(ref)=vh rise=1
 meas tran tref2 when v(ref)=vh rise=2
-meas tran tdiv1 when v(div)=vh rise=1
-meas tran tdiv2 when v(div)=vh rise=2
+meas tran tdiv1 when v(divt)=vh rise=1
+meas tran tdiv2 when v(divt)=vh rise=2
 meas tran tckr1 when v(ckr)=vh rise=1
 meas tran tckr2 when v(ckr)=vh rise=2
 meas tran tckp1 when v(xret.ckp)=vh rise=1
 meas tran tckp2 when v(xret.ckp)=vh rise=2
 meas tran tckpf1 when v(xret.ckp)=vh fall=1
 meas tran tckpf2 when v(xret.ckp)=vh fall=2
-meas tran idd avg i(Vdd) from=0.6n to=8.6n
+meas tran idd avg i(Vtdc) from=0.6n to=8.6n
 let offset1 = tdiv1 - tref1
 let offset2 = tdiv2 - tref2
 let power_uw = -idd*vsup*1e6
@@ -82,7 +115,6 @@ let sample1 = tckp1 - 20e-12
 let sample2 = tckp2 - 20e-12
 let settle1 = tckpf1 + 200e-12
 let settle2 = tckpf2 + 50e-12
-
 * tap margins, decisions and captured words
 * The first word must hold until just before the second capture.
 let margin2 = vector(40)
@@ -200,21 +232,66 @@ while x < top + 10e-12
   let x = x + 2e-12
 end
 
-* restart landing window against the range
-let low_margin = release - bottom
-let high_margin = top - (release + period)
-let restart_margin_ps = low_margin*1e12
-if high_margin < low_margin
-  let restart_margin_ps = high_margin*1e12
-end
-let centre = release + period/2
-let code_lock = 0
+* restart landings: first div after each release, less 31 drive periods
+* A landing is the release delay the TDC sees in lock. It is taken at the divider's div, which
+* is the TDC's div pin in the loop, while the thresholds are taken at the TDC pin, so the merge
+* gates drop out. The swallow is checked on the prescaler, whose first 14 periods after release
+* must hold exactly one divide by 3.
+let landing = vector(4)
+let landings_found = 0
+let release_count_ok = 1
 let index = 0
-while index < 40
-  if centre < threshold[index]
-    let code_lock = code_lock + 1
+foreach edge 1 3 5 7
+  let trel = 0
+  let tland = 0
+  let tpsc1 = 0
+  let tpsc15 = 0
+  meas tran trel when v(ref)=vh rise=$edge
+  meas tran tland when v(div)=vh rise=1 td=$&trel
+  meas tran tpsc1 when v(pp)=v(pn) rise=1 td=$&trel
+  meas tran tpsc15 when v(pp)=v(pn) rise=15 td=$&trel
+  if tland > trel
+    let landings_found = landings_found + 1
+    let landing[index] = tland - trel - 31*period
+    let landing_ps = landing[index]*1e12
+    echo "tdc: release at REF edge $edge, landing $&landing_ps ps"
+  else
+    echo "tdc: release at REF edge $edge, no div edge found"
+  end
+  if (abs(tpsc15 - tpsc1 - 29*period) > period/4) | (tland < tpsc15) | (tland - tpsc15 > 3*period)
+    let release_count_ok = 0
+    echo "tdc: release at REF edge $edge, prescaler count wrong"
   end
   let index = index + 1
+end
+
+* landing window against the range
+* Any one-period window that holds every landing lies inside [latest - T, earliest + T].
+if landings_found > 3.5
+  let landing_min_ps = vecmin(landing)*1e12
+  let landing_max_ps = vecmax(landing)*1e12
+  let window_low = vecmax(landing) - period
+  let window_high = vecmin(landing) + period
+  let window_low_ps = window_low*1e12
+  let window_high_ps = window_high*1e12
+  let low_margin = window_low - bottom
+  let high_margin = top - window_high
+  let restart_margin_ps = low_margin*1e12
+  if high_margin < low_margin
+    let restart_margin_ps = high_margin*1e12
+  end
+  let centre = (window_low + window_high)/2
+  let code_lock = 0
+  let index = 0
+  while index < 40
+    if centre < threshold[index]
+      let code_lock = code_lock + 1
+    end
+    let index = index + 1
+  end
+  print restart_margin_ps landing_min_ps landing_max_ps window_low_ps window_high_ps code_lock
+else
+  echo "tdc: a landing is missing, no restart margin"
 end
 
 * word valid before CKR: the latest decision with the slowest clock-to-t seen
@@ -224,8 +301,8 @@ let word_valid_margin_ps = (tckr2 - tref2 - latest)*1e12
 let tcq_ps = tcq_max*1e12
 let hold_margin_ps = (8e-9 + fast2[0] - (tckpf2 - tref2))*1e12
 
-print step_ps range_ps restart_margin_ps word_valid_margin_ps
-print dnl_lsb monotonic all_set top_clear boundary bracket_ps code_lock word_errors ckr_ps hold_margin_ps tcq_ps power_uw
+print step_ps range_ps word_valid_margin_ps release_count_ok
+print dnl_lsb monotonic all_set top_clear boundary bracket_ps word_errors ckr_ps hold_margin_ps tcq_ps power_uw
 quit
 .endc
 .end

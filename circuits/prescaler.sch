@@ -129,11 +129,11 @@ C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=Cw1cb model=cparasitic C=1f spicepr
 C {lab_pin.sym} 0 1070 0 0 {name=l79 sig_type=std_logic lab=c1b}
 C {lab_pin.sym} 0 1130 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {flip-flop 1, slave: output q1} 0 1320 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 1540 0 0 {name=RL2p w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=3}
+C {sg13g2_pr/rppd.sym} 0 1540 0 0 {name=RL2p w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 0 1510 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1570 0 0 {name=l82 sig_type=std_logic lab=q1p}
-T {load: 3 units of 3.0 kohm} 40 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 1540 0 0 {name=RL2n w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=3}
+T {load: 4 units of 3.0 kohm} 40 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 1540 0 0 {name=RL2n w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 320 1510 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 1570 0 0 {name=l84 sig_type=std_logic lab=q1n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1540 0 0 {name=M2l1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 660 1510 0 0 {name=l85 sig_type=std_logic lab=q1n}
 C {lab_pin.sym} 620 1540 0 0 {name=l86 sig_type=std_logic lab=q1p}
 C {lab_pin.sym} 660 1570 0 0 {name=l87 sig_type=std_logic lab=h2}
 C {lab_pin.sym} 660 1540 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {hold pair: 2.7 um a 100 uA, regenerates 300 mV} 680 1580 0 0 0.2 0.2 {}
+T {hold pair: 2.0 um a 100 uA, regenerates 300 mV} 680 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1540 0 0 {name=M2l2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1510 0 0 {name=l89 sig_type=std_logic lab=q1p}
 C {lab_pin.sym} 940 1540 0 0 {name=l90 sig_type=std_logic lab=q1n}
@@ -158,12 +158,12 @@ C {lab_pin.sym} 1580 1540 0 0 {name=l98 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 1620 1570 0 0 {name=l99 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1620 1540 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {clock pair: wide, for full steering by a 250 mV clock} 1640 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=M2t l=0.3u w=4u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=M2t l=0.3u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 0 {name=l101 sig_type=std_logic lab=t2}
 C {lab_pin.sym} -20 1760 0 0 {name=l102 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 1790 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1760 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {tail: 3 units, 300 uA} 40 1800 0 0 0.2 0.2 {}
+T {tail: 4 units, 400 uA} 40 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 320 1760 0 0 {name=Cw2p model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 320 1730 0 0 {name=l105 sig_type=std_logic lab=q1p}
 C {lab_pin.sym} 320 1790 0 0 {name=l106 sig_type=std_logic lab=vss}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 340 1950 0 0 {name=l119 sig_type=std_logic lab=q1p}
 C {lab_pin.sym} 300 1980 0 0 {name=l120 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 340 2010 0 0 {name=l121 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 340 1980 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {flip-flop 2, master: samples q1 when en is high, 0 when zero is high, 1 in reset} 0 2200 0 0 0.3 0.3 {}
+T {flip-flop 2, master: samples b1 (q1 one buffer later) when en is high, 0 when zero is high, 1 in reset} 0 2200 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 2420 0 0 {name=RL3p w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=3}
 C {lab_pin.sym} 0 2390 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 2450 0 0 {name=l124 sig_type=std_logic lab=a2p}
@@ -259,13 +259,13 @@ C {lab_pin.sym} 660 2890 0 0 {name=l167 sig_type=std_logic lab=c3}
 C {lab_pin.sym} 660 2860 0 0 {name=l168 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 2860 0 0 {name=M3u1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 2830 0 0 {name=l169 sig_type=std_logic lab=a2n}
-C {lab_pin.sym} 940 2860 0 0 {name=l170 sig_type=std_logic lab=q1p}
+C {lab_pin.sym} 940 2860 0 0 {name=l170 sig_type=std_logic lab=b1p}
 C {lab_pin.sym} 980 2890 0 0 {name=l171 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 980 2860 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {sampling pair} 1000 2900 0 0 0.2 0.2 {}
+T {sampling pair: b1 rather than q1, so the faster slave of flip-flop 1 cannot race through} 1000 2900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2860 0 0 {name=M3u2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 2830 0 0 {name=l173 sig_type=std_logic lab=a2p}
-C {lab_pin.sym} 1260 2860 0 0 {name=l174 sig_type=std_logic lab=q1n}
+C {lab_pin.sym} 1260 2860 0 0 {name=l174 sig_type=std_logic lab=b1n}
 C {lab_pin.sym} 1300 2890 0 0 {name=l175 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 1300 2860 0 0 {name=l176 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1600 2860 0 0 {name=Cw3d model=cparasitic C=1f spiceprefix=X}
@@ -430,11 +430,11 @@ C {sg13g2_pr/cap_cpara.sym} 640 5280 0 0 {name=Cw8n model=cparasitic C=10f spice
 C {lab_pin.sym} 640 5250 0 0 {name=l285 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 640 5310 0 0 {name=l286 sig_type=std_logic lab=vss}
 T {output buffer, two stages: keeps the converter load off q1 and restores the swing} 0 5500 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 5720 0 0 {name=RL9p w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 0 5720 0 0 {name=RL9p w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=3}
 C {lab_pin.sym} 0 5690 0 0 {name=l287 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 5750 0 0 {name=l288 sig_type=std_logic lab=b1p}
-T {load: 2 units of 3.0 kohm} 40 5760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 5720 0 0 {name=RL9n w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=2}
+T {load: 3 units of 3.0 kohm} 40 5760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 5720 0 0 {name=RL9n w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=3}
 C {lab_pin.sym} 320 5690 0 0 {name=l289 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 5750 0 0 {name=l290 sig_type=std_logic lab=b1n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 5720 0 0 {name=M9u1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -448,12 +448,12 @@ C {lab_pin.sym} 980 5690 0 0 {name=l295 sig_type=std_logic lab=b1p}
 C {lab_pin.sym} 940 5720 0 0 {name=l296 sig_type=std_logic lab=q1n}
 C {lab_pin.sym} 980 5750 0 0 {name=l297 sig_type=std_logic lab=t9}
 C {lab_pin.sym} 980 5720 0 0 {name=l298 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 5720 0 0 {name=M9t l=0.3u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 5720 0 0 {name=M9t l=0.3u w=4u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 5690 0 0 {name=l299 sig_type=std_logic lab=t9}
 C {lab_pin.sym} 1260 5720 0 0 {name=l300 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1300 5750 0 0 {name=l301 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 5720 0 0 {name=l302 sig_type=std_logic lab=vss}
-T {tail: 2 units, 200 uA} 1320 5760 0 0 0.2 0.2 {}
+T {tail: 3 units, 300 uA} 1320 5760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 5720 0 0 {name=Cw9p model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1600 5690 0 0 {name=l303 sig_type=std_logic lab=b1p}
 C {lab_pin.sym} 1600 5750 0 0 {name=l304 sig_type=std_logic lab=vss}
@@ -463,11 +463,11 @@ C {lab_pin.sym} 0 5970 0 0 {name=l306 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 320 5940 0 0 {name=Cw9t model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 320 5910 0 0 {name=l307 sig_type=std_logic lab=t9}
 C {lab_pin.sym} 320 5970 0 0 {name=l308 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 640 5940 0 0 {name=RL10p w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 640 5940 0 0 {name=RL10p w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=3}
 C {lab_pin.sym} 640 5910 0 0 {name=l309 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 5970 0 0 {name=l310 sig_type=std_logic lab=outp}
-T {load: 2 units of 3.0 kohm} 680 5980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 5940 0 0 {name=RL10n w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=2}
+T {load: 3 units of 3.0 kohm} 680 5980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 5940 0 0 {name=RL10n w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=3}
 C {lab_pin.sym} 960 5910 0 0 {name=l311 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 5970 0 0 {name=l312 sig_type=std_logic lab=outn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 5940 0 0 {name=M10u1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -481,12 +481,12 @@ C {lab_pin.sym} 1620 5910 0 0 {name=l317 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1580 5940 0 0 {name=l318 sig_type=std_logic lab=b1n}
 C {lab_pin.sym} 1620 5970 0 0 {name=l319 sig_type=std_logic lab=t10}
 C {lab_pin.sym} 1620 5940 0 0 {name=l320 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 6160 0 0 {name=M10t l=0.3u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6160 0 0 {name=M10t l=0.3u w=4u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 6130 0 0 {name=l321 sig_type=std_logic lab=t10}
 C {lab_pin.sym} -20 6160 0 0 {name=l322 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 6190 0 0 {name=l323 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 6160 0 0 {name=l324 sig_type=std_logic lab=vss}
-T {tail: 2 units, 200 uA} 40 6200 0 0 0.2 0.2 {}
+T {tail: 3 units, 300 uA} 40 6200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 320 6160 0 0 {name=Cw10p model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 320 6130 0 0 {name=l325 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 320 6190 0 0 {name=l326 sig_type=std_logic lab=vss}

@@ -144,6 +144,65 @@ Middle code off at ff
    ff. More of the offset is now an rppd resistor into MOS gates, and the lock
    code stays between 19 and 22 over the corners.
 
+Counter and phase reset
+-----------------------
+
+Binary counter too slow at ss
+   A 4-bit binary counter of TSPC flops dropped states at ss at 2.15 GHz,
+   because a flop and three gate levels do not fit in 465 ps. The main counter
+   is a mod-15 Johnson ring of eight TSPC flops with one gate in its feedback.
+
+Slow release in phase_reset
+   The first static flop took 430 ps from REF to rst at ss, through a weak
+   pull-up, a transmission gate and a slow NAND. REF now releases rst through
+   an NMOS stack into a latch node, in 187 ps at ss.
+
+Runt clock low phase at ss
+   The converter's output was low for only about 160 ps at ss, and the
+   counter's clock buffer shrank that to 95 to 115 ps, so the ring missed
+   edges. The clock buffer is skewed to give 180 ps low at ss.
+
+Swallow missed at ss (open)
+   At ss the prescaler takes the swallow only when mc reaches its pin within
+   about −30 to +250 ps of its output edge, and the converter alone takes
+   214 ps of that, so the divider counts 30 where s asks for 31. The mc gates
+   inside the prescaler drive 16 um CML gates with edges of about 300 ps at
+   ss. The row ``divider_count`` stands in ``signoff/pending`` at ss.
+
+Loop bench
+----------
+
+Reset edge for the logic
+   A ``rst_n`` that starts low gives Icarus no falling edge. The loop bench
+   drives ``rst_n`` high, then low, then high.
+
+Relative path of the logic image
+   The d_cosim fragment named the Icarus image by a path relative to the
+   project, which breaks in a run folder. The loop bench builds the image in
+   its run folder and points d_cosim at it.
+
+DCO start in a symmetric deck
+   The symmetric tank started only from numerical noise, after about 10 ns.
+   The loop deck sets an initial condition that unbalances the tank by 0.3 V.
+
+Start codes after a coarse change
+   The coarse bank's switch nodes are biased through 99 kohm and settle over
+   several nanoseconds, so a code change inside a short run read a wrong
+   frequency. Each start-code run holds its coarse code from the operating
+   point and steps only the fine code.
+
+Truncation tolerance cut by XSPICE
+   With XSPICE instances in a deck, ngspice sets the truncation tolerance to 1,
+   which doubles the step count. Every loop deck sets ``xtrtol=7``, so the
+   start-code runs and the loop share one step law.
+
+Restart landing outside the TDC range (open)
+   In the first loop with every block on transistors, the first DIV edge after
+   the restart landed 1153 ps after REF against a TDC lock point near 631 ps, so
+   every word was saturated. The restart path of the loop deck and the TDC's
+   replica of it disagree; see the rows ``restart_window`` and
+   ``lock_typical``.
+
 Logic in d_cosim
 ----------------
 

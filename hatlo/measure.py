@@ -154,15 +154,27 @@ def settled_deviation(phase, cycles):
 
 
 def dco_counts(dco_edges, div_edges):
-    """Count of DCO edges in each interval between consecutive DIV edges."""
+    """DCO periods in each interval between consecutive DIV edges.
+
+    Each interval is divided by the mean DCO period inside it and rounded.
+    Counting the edges inside would be off by one whenever the DIV delay
+    after its DCO edge changes across a whole DCO period between two DIV
+    edges, as it can in the first period after a restart.
+    """
     dco_edges = np.asarray(dco_edges, dtype=float)
     div_edges = np.asarray(div_edges, dtype=float)
     if div_edges.size < 2:
         raise MeasureError("counting needs at least two DIV edges")
     if dco_edges.size == 0 or dco_edges[0] > div_edges[0] or dco_edges[-1] < div_edges[-1]:
         raise MeasureError("DCO edges do not cover the DIV edges")
-    position = np.searchsorted(dco_edges, div_edges)
-    return np.diff(position)
+    counts = []
+    for start, stop in zip(div_edges[:-1], div_edges[1:]):
+        inside = dco_edges[(dco_edges > start) & (dco_edges <= stop)]
+        if inside.size < 2:
+            raise MeasureError("a DIV interval holds fewer than two DCO edges")
+        period = (inside[-1] - inside[0]) / (inside.size - 1)
+        counts.append(int(round((stop - start) / period)))
+    return np.array(counts)
 
 
 def miscounts(dco_edges, div_edges, ratio):
@@ -222,3 +234,30 @@ def reference_spur_dbc(dco_edges, reference_hz):
     if beta <= 0:
         return -300.0
     return 20.0 * math.log10(beta / 2.0)
+
+
+def restart_landing(ref_edges, div_edges, arm_fall, ref_period):
+    """First DIV edge after a restart, against the releasing REF edge.
+
+    The REF edge after arm falls releases the divider. The landing is the
+    time from that edge to the first DIV edge, taken modulo the REF period
+    into the half-open range from -T/2 to T/2, so it reads as the phase of
+    DIV against REF had REF kept its period. A divider of transistors gives
+    its first DIV about one REF period after the release, a stand-in can give
+    it in the same period. Returns the releasing REF edge, the first DIV edge
+    and the landing.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if not ref_period > 0:
+        raise MeasureError("REF period must be positive")
+    after = ref_edges[ref_edges > arm_fall]
+    if after.size == 0:
+        raise MeasureError("no REF edge follows the fall of arm")
+    release = float(after[0])
+    later = div_edges[div_edges > release]
+    if later.size == 0:
+        raise MeasureError("no DIV edge follows the releasing REF edge")
+    first = float(later[0])
+    landing = (first - release + 0.5 * ref_period) % ref_period - 0.5 * ref_period
+    return release, first, landing

@@ -111,6 +111,13 @@ def test_counts_and_miscounts():
         measure.dco_counts(dco[10:], div)
 
 
+def test_counts_ignore_a_change_of_div_delay():
+    dco = np.arange(0, 100) * 0.25e-9 + 0.1e-9
+    div = dco[[2, 33, 64]] + np.array([0.245e-9, 0.2e-9, 0.26e-9])
+    assert list(measure.dco_counts(dco, div)) == [31, 31]
+    assert measure.miscounts(dco, div, 30) == 2
+
+
 # Power
 def test_average_power_known():
     time = np.linspace(0.0, 10e-9, 1001)
@@ -179,3 +186,31 @@ def test_read_wrdata_rejects_garbled(tmp_path):
             measure.read_wrdata(path)
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "missing.txt")
+
+
+# Restart landing
+def test_landing_of_a_divider_one_period_later():
+    ref = 3e-9 + 8e-9 * np.arange(4)
+    div = np.array([2.0e-9, 19.0e-9 + 489e-12, 27.0e-9 + 489e-12])
+    release, first, landing = measure.restart_landing(ref, div, 7.8e-9, 8e-9)
+    assert release == pytest.approx(11e-9)
+    assert first == pytest.approx(19.489e-9)
+    assert landing == pytest.approx(489e-12, abs=1e-15)
+
+
+def test_landing_of_a_stand_in_in_the_same_period_and_early():
+    ref = 3e-9 + 8e-9 * np.arange(4)
+    _, _, late = measure.restart_landing(ref, np.array([11.9e-9, 19.9e-9]), 7.8e-9, 8e-9)
+    assert late == pytest.approx(0.9e-9, abs=1e-15)
+    _, _, early = measure.restart_landing(ref, np.array([18.7e-9]), 7.8e-9, 8e-9)
+    assert early == pytest.approx(-0.3e-9, abs=1e-15)
+
+
+def test_landing_rejects_missing_edges():
+    ref = 3e-9 + 8e-9 * np.arange(3)
+    with pytest.raises(measure.MeasureError):
+        measure.restart_landing(ref, np.array([20e-9]), 30e-9, 8e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.restart_landing(ref, np.array([5e-9]), 7.8e-9, 8e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.restart_landing(ref, np.array([20e-9]), 7.8e-9, 0.0)

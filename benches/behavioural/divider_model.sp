@@ -1,8 +1,10 @@
 * Divider stand-in
 
 * A one-hot ring of 31 flops counts DCO cycles. Reset parks the token in the
-* last stage, so DIV rises on the first DCO edge after release.
-.subckt divider_model clkp clkn s ref arm div ib vdd vss flop_delay=20p
+* last stage, so DIV rises on the first DCO edge after release. The release
+* flop's delay stands for the whole release path, so a fit can move the first
+* DIV edge without touching the count.
+.subckt divider_model clkp clkn s ref arm div ib vdd vss flop_delay=20p release_delay=20p
 
 * Input bridges
 Bclock clock vss V = v(clkp) - v(clkn)
@@ -12,7 +14,7 @@ Alogic [s ref arm vss] [s_d ref_d arm_d zero_d] divider_logic_bridge
 .model divider_logic_bridge adc_bridge(in_low={vdd/2-0.01} in_high={vdd/2+0.01} rise_delay=1p fall_delay=1p)
 
 * Phase reset flop
-Arelease zero_d ref_d arm_d NULL rst_d rst_n_d divider_flop
+Arelease zero_d ref_d arm_d NULL rst_d rst_n_d divider_release_flop
 
 * Token ring
 Ainv s_d s_n_d divider_gate_inv
@@ -53,6 +55,7 @@ A30 d_30 clock_d rst_d NULL q_30 nq_30 divider_flop
 Aout [q_0 q_1 q_2 q_3 q_4 q_5 q_6 q_7 q_8 q_9 q_10 q_11 q_12 q_13 q_14] div_d divider_gate_or
 Adac [div_d] [div] divider_output_bridge
 .model divider_flop d_dff(clk_delay={flop_delay} set_delay={flop_delay} reset_delay={flop_delay} ic=0 rise_delay=1p fall_delay=1p)
+.model divider_release_flop d_dff(clk_delay={release_delay} set_delay={flop_delay} reset_delay={flop_delay} ic=0 rise_delay=1p fall_delay=1p)
 .model divider_gate_inv d_inverter(rise_delay=1p fall_delay=1p)
 .model divider_gate_and d_and(rise_delay=1p fall_delay=1p)
 .model divider_gate_or d_or(rise_delay=5p fall_delay=5p)

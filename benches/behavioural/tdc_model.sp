@@ -1,34 +1,29 @@
 * TDC stand-in
 
 * Two flops mark the DIV edge and the replica-delayed REF edge, and an ideal
-* integrator holds their time difference in ps until the clear pulse.
+* integrator holds their time difference in ps while REF is high. Both are
+* cleared while REF is low, so a DIV edge ahead of REF itself reads as late.
 .subckt tdc_model ref div t[39] t[38] t[37] t[36] t[35] t[34] t[33] t[32] t[31] t[30] t[29] t[28] t[27] t[26] t[25] t[24] t[23] t[22] t[21] t[20] t[19] t[18] t[17] t[16] t[15] t[14] t[13] t[12] t[11] t[10] t[9] t[8] t[7] t[6] t[5] t[4] t[3] t[2] t[1] t[0] vdd vss step=11 replica_delay=190p
 
 * Input bridges
 Ain [ref div vss] [ref_d div_d zero_d] tdc_input_bridge
 .model tdc_input_bridge adc_bridge(in_low={vdd/2-0.01} in_high={vdd/2+0.01} rise_delay=1p fall_delay=1p)
 
-* Replica delay and clear pulse
+* Replica delay
 Areplica ref_d ref_late tdc_replica
 .model tdc_replica d_buffer(rise_delay={replica_delay} fall_delay={replica_delay})
-Aclear_start ref_d clear_start tdc_clear_start
-Aclear_stop ref_d clear_stop tdc_clear_stop
-.model tdc_clear_start d_buffer(rise_delay={replica_delay+3n} fall_delay={replica_delay+3n})
-.model tdc_clear_stop d_buffer(rise_delay={replica_delay+3.5n} fall_delay={replica_delay+3.5n})
-Aclear [clear_start ~clear_stop] clear tdc_and
-.model tdc_and d_and(rise_delay=1p fall_delay=1p)
 
-* Edge flops
-Adiv ~zero_d div_d NULL clear div_seen div_seen_n tdc_flop
-Aref ~zero_d ref_late NULL clear ref_seen ref_seen_n tdc_flop
+* Edge flops, held clear while REF is low
+Adiv ~zero_d div_d NULL ~ref_d div_seen div_seen_n tdc_flop
+Aref ~zero_d ref_late NULL ~ref_d ref_seen ref_seen_n tdc_flop
 .model tdc_flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p ic=0 rise_delay=1p fall_delay=1p)
-Aout [div_seen ref_seen clear] [div_a ref_a clear_a] tdc_level
+Aout [div_seen ref_seen] [div_a ref_a] tdc_level
 .model tdc_level dac_bridge(out_low=0 out_high=1 t_rise=2p t_fall=2p)
 
 * Time difference in ps
 Ctime ps vss 1p
 Rtime ps vss 1e12
-Btime vss ps I = 1p*((v(div_a) - v(ref_a))*1e12 - v(clear_a)*v(ps)*2e10)
+Btime vss ps I = 1p*((v(div_a) - v(ref_a))*1e12 - (1 - v(ref)/v(vdd))*v(ps)*2e10)
 
 * Thermometer code through bridges, so the clear ramp meets no stiff comparator
 Bd0 d0 vss V = v(ps) - (0 - 19.5)*{step}
