@@ -24,8 +24,9 @@ yet and the case stands in ``signoff/pending`` under the key given.
      - blocker
      - REF reaches the TDC through a replica of the release path, at least 40
        stages, and the first word after a restart is discarded.
-     - ``tdc`` bench, row ``restart_window`` at every corner; the ``loop``
-       bench logs the first words after its restart.
+     - ``tdc`` bench, row ``restart_window`` at every corner, from four
+       restarts of the real release path at spread DCO phases in the same
+       deck; the ``loop`` bench logs its restart landing and first words.
    * - 2
      - Loop gains misstated, so peaking and bandwidth leave their limits inside
        the accuracy of normalisation.
@@ -87,12 +88,17 @@ yet and the case stands in ``signoff/pending`` under the key given.
      - The ``loop`` bench runs only the start-code run and the transistor deck,
        and logs its step rate and CPU time.
      - ``loop`` bench figures ``cpu_min``, ``steps`` and ``sim_ns`` at each
-       corner; CI time in the README.
+       corner; CI time in the README. The measured rate puts a one-run lock
+       on transistors at about 100 CPU minutes at tt, so the bench uses the
+       specification's two-run form.
    * - 12
      - DCO amplitude overstated for the planned tail current.
      - minor
      - 5.5 mA tail for 0.8 V differential in the lowest band.
-     - ``dco`` bench prints ``amp_low_v`` and ``amp_high_v``.
+     - ``dco`` bench prints ``amp_low_v`` and ``amp_high_v``. The lowest band
+       reaches 0.63 V at tt, short of 0.8 V, because the coil gives only about
+       197 ohm there; this stands in ``signoff/pending`` as
+       ``dco_amplitude``.
    * - R2-1
      - A reference that is late or lost at power-up sends HOLD straight to
        TRACK with uncalibrated codes, and the loop never locks.
@@ -123,7 +129,8 @@ yet and the case stands in ``signoff/pending`` under the key given.
      - Count converter output edges over 32 REF cycles in each search step; the
        divider holds DIV high for at least 3 ns.
      - Pending: band search not built yet (``review_band_count``). The
-       ``release`` bench covers the DIV high time.
+       counter holds DIV high for 8 of its 15 prescaler periods (4.2 ns), which
+       the ``release`` bench prints as ``div_high_ns``.
    * - R2-5
      - Loss of lock from temperature drift or a change of N has no recovery.
      - major

@@ -82,6 +82,24 @@ Swing collapse on q1
    The converter's load directly on q1 collapsed its swing at 3.9 GHz. A
    two-stage CML output buffer now drives the converter.
 
+Prescaler output stages too slow at ss
+   Divide-by-2 stopped at 4.2 GHz at ss while the core still divided: the
+   converter's pulses shrank to nothing at 2.1 GHz with the counter as its
+   load. The output buffers are 3 units and the converter is twice the size,
+   which gives 4.6 GHz at ss.
+
+Divide-by-3 lost with a faster first flip-flop
+   A 4-unit slave in the first flip-flop made the prescaler divide by 2 with mc
+   high, most likely because q1 changed before the second flip-flop's master
+   had closed. The second master samples q1 after one buffer stage, and both
+   moduli reach 4.5 GHz or more at ss. The race itself was not examined in
+   waveforms.
+
+Unbounded sweep loop in the bench
+   A frequency list built with ``compose`` disappeared behind each new plot,
+   and the sweep loop did not end. The sweep is a ``foreach`` over a literal
+   list.
+
 Edge count rounding in the bench
    An edge count taken as ``mean() * length()`` came out as 6.9999 and failed a
    test for 7. Counts are rounded to the nearest integer.
@@ -139,6 +157,13 @@ CKR too sensitive to the corner
    the lines' 1.41 times, and the capture pulse ran into the next decisions.
    The chain is loaded with NMOS gates.
 
+Replica trimmed to the wrong side
+   The TDC's range is not centred on its middle code, which sits near the top
+   of the range, so the measured release window (412 to 733 ps at tt) lay above
+   the range. The replica's load gates went from 0.8 to 2.2 um, about 150 ps
+   more at tt. A trim made on copies of the divider cells that were later
+   changed had to be made again on the bench's own measured landings.
+
 Middle code off at ff
    The REF offset was mostly inverter delay, and the middle code fell to 10 at
    ff. More of the offset is now an rppd resistor into MOS gates, and the lock
@@ -162,12 +187,17 @@ Runt clock low phase at ss
    counter's clock buffer shrank that to 95 to 115 ps, so the ring missed
    edges. The clock buffer is skewed to give 180 ps low at ss.
 
-Swallow missed at ss (open)
-   At ss the prescaler takes the swallow only when mc reaches its pin within
-   about −30 to +250 ps of its output edge, and the converter alone takes
-   214 ps of that, so the divider counts 30 where s asks for 31. The mc gates
-   inside the prescaler drive 16 um CML gates with edges of about 300 ps at
-   ss. The row ``divider_count`` stands in ``signoff/pending`` at ss.
+Swallow missed at ss
+   At ss the divider counted 30 where s asked for 31. Inside the prescaler the
+   swallow enable turns on about 210 ps after mc rises but turns off about
+   40 ps after it falls, so the prescaler saw mc for about 170 ps less than the
+   pulse, and at ss that window fell between two of its sampling phases.
+   Moving mc earlier or later could not serve all three corners (one inverter
+   pair passed with about 20 ps of margin, two lost the first cycle at tt). The
+   counter now delays only the falling edge of mc, through four inverters and
+   a NAND driver, which stretches the pulse from 587 to 793 ps at ss. The
+   ``release`` bench counts 31, 31, 30, 30 including the restart period at
+   every corner.
 
 Loop bench
 ----------
@@ -196,34 +226,30 @@ Truncation tolerance cut by XSPICE
    which doubles the step count. Every loop deck sets ``xtrtol=7``, so the
    start-code runs and the loop share one step law.
 
-Restart landing outside the TDC range (open)
-   In the first loop with every block on transistors, the first DIV edge after
-   the restart landed 1153 ps after REF against a TDC lock point near 631 ps, so
-   every word was saturated. The restart path of the loop deck and the TDC's
-   replica of it disagree; see the rows ``restart_window`` and
-   ``lock_typical``.
+Restart landing outside the TDC range
+   The first loop with every block on transistors landed its first DIV edge
+   1153 ps after REF, outside the TDC, and every word was saturated. That run
+   simulated an earlier prescaler and an AC-coupled converter, whose first
+   edges after a hold were late, so the counter released DIV one prescaler
+   period late. With the current blocks the landing is 482 ps. The loop bench
+   also placed its start against a wrong lock point of the TDC (631 ps instead
+   of the TDC bench's 386 ps at the time), which it now takes from the TDC
+   bench at tt.
 
-Logic in d_cosim
-----------------
+Start run and loop deck disagreed by one DCO period
+   The restart run predicted a landing of 482 ps while the loop landed at
+   718 ps, because the logic holds the codes at zero for the first 0.43 ns and
+   the DCO had not settled by the release. The restart run now copies the
+   logic's preset timing.
 
-Brackets in node names
-   ngspice rejects ``word[3]`` in an XSPICE port list. The loop decks name bits
-   with an underscore (``word_3``).
+False miscount
+   Counting DCO edges between DIV edges slipped by one when DIV fell 0.6 ps
+   after a DCO edge in one period and 256 ps after it in the next. The count
+   now divides each DIV interval by the mean DCO period inside it.
 
-Ports wider than 32 bits
-   The Icarus interface keeps each port in one 32-bit word, so bits 32 to 39 of
-   the word were lost. A wrapper splits the word into 8 and 32 bits.
-
-No reset edge at the start
-   d_cosim starts Icarus with ``rst_n`` already low, so no falling edge is seen
-   and the outputs stayed unknown until the first CKR edge. The codes, ``arm``
-   and the flags also follow the level of ``rst_n``.
-
-Double clocking in the threshold band
-   An input bridge with a 0.4 to 0.6 vdd window passes an unknown state, and
-   Icarus counts both 0 to x and x to 1 as rising edges. The bridges use a
-   single threshold at vdd/2.
-
-Default d_cosim delay
-   d_cosim delays its outputs by 1 ns unless told otherwise. The model sets
-   200 ps, which stands for the flops' clock-to-output delay.
+TDC and retime on transistors in the settling run
+   With behavioural DCO and divider and the TDC and retime on transistors, the
+   settling run advanced 8.7 ns of simulated time a CPU minute, so it would
+   take about 62 CPU minutes; a larger maximum step did not help because the
+   analog DCO stand-in holds the step at 5 ps. The settling run uses the TDC
+   and retime stand-ins as well, and its log says so.
