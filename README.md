@@ -17,7 +17,7 @@ rather than an acquisition.
 
 ```
         +----------------------------- DIV <-- counter <-- cml2cmos <-- prescaler <-- dco_buffer <--+
-        v                                   (TSPC 4+1 bit)               (2/3 CML)                   |
+        v                                 (TSPC, M = 15, S)              (2/3 CML)                   |
 REF -+-> tdc --> retime --> logic --> coarse[4:0], fine[7:0] ----------------------> dco <-- coil ---+
      |  (REF through a      (CKR)      | s, arm                                                      |
      |   replica of the release path)  v                                                             |
@@ -85,7 +85,7 @@ fine step 137 to 192 kHz. Its differential amplitude in the lowest band is
 every block with the fabric load, and the logic's power is not included because
 it runs as RTL. Rows of the model, the logic's own bench and the logic's flow
 are not built yet and stand in `signoff/pending` with every other open item.
-CI took 15 minutes on 8 cores.
+CI took 15 to 16 minutes on 8 cores in two runs of the same tree.
 
 ## Using it
 
