@@ -641,7 +641,7 @@ class Bench:
         settle = self.loop_run("loop_settle", behavioural, model_coarse, model_fine, self.args.gear0, cycles,
                                settle_shift, divider_fit, attempts=4)
         settled = self.evaluate("loop_settle", settle, model_coarse, model_fine, SETTLED_CYCLES)
-        name = "loop_settle"
+        settle_name = "loop_settle"
 
         # Rerun once when the start missed its offset
         # The stand-in DCO's phase at the release differs between decks by
@@ -649,12 +649,12 @@ class Bench:
         miss = PHASE_OFFSET - self.start_offset
         if abs(miss) >= 15e-12:
             settle_shift -= miss
-            name = "loop_settle_2"
-            log(f"run {name}: the start was {self.start_offset * 1e12:.1f} ps off, so REF after the release "
+            settle_name = "loop_settle_2"
+            log(f"run {settle_name}: the start was {self.start_offset * 1e12:.1f} ps off, so REF after the release "
                 f"moves by {settle_shift * 1e12:+.0f} ps")
-            settle = self.loop_run(name, behavioural, model_coarse, model_fine, self.args.gear0, cycles,
+            settle = self.loop_run(settle_name, behavioural, model_coarse, model_fine, self.args.gear0, cycles,
                                    settle_shift, divider_fit, attempts=4)
-            settled = self.evaluate(name, settle, model_coarse, model_fine, SETTLED_CYCLES)
+            settled = self.evaluate(settle_name, settle, model_coarse, model_fine, SETTLED_CYCLES)
 
         # Ten cycles on transistors
         log(f"run loop_transistor: every block on transistors, {TRANSISTOR_CYCLES} cycles after the restart, "
@@ -670,7 +670,7 @@ class Bench:
 
         figures = {"settled_ps": settled["settled_ps"]}
         figures.update({name: held[name] for name in ("miscounts", "sign_ok", "power_mw", "ref_spur_dbc")})
-        log(f"settled_ps = {figures['settled_ps']:.3f} from {name}")
+        log(f"settled_ps = {figures['settled_ps']:.3f} from {settle_name}")
         for name in ("miscounts", "sign_ok", "power_mw", "ref_spur_dbc"):
             log(f"{name} = {figures[name]:.6g} from loop_transistor")
         return figures
@@ -679,7 +679,7 @@ class Bench:
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("CORNER", "tt"), choices=sorted(CORNERS))
-    parser.add_argument("--run-dir", default="/tmp/hatlo_loop2/run")
+    parser.add_argument("--run-dir", default=str(ROOT / "build" / "loop"))
     parser.add_argument("--stand-in", default="", help="comma list of " + ", ".join(STAND_INS))
     parser.add_argument("--gear0", type=int, default=24)
     parser.add_argument("--gear1", type=int, default=24)
