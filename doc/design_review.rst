@@ -96,7 +96,8 @@ yet and the case stands in ``signoff/pending`` under the key given.
      - minor
      - 5.5 mA tail for 0.8 V differential in the lowest band.
      - ``dco`` bench prints ``amp_low_v`` and ``amp_high_v``. The lowest band
-       reaches 0.63 V at tt, short of 0.8 V, because the coil gives only about
+       reaches 0.63 V at tt, 27 °C (schematic, a hand run of the ``dco``
+       bench), short of 0.8 V, because the coil gives only about
        197 ohm there; this stands in ``signoff/pending`` as
        ``dco_amplitude``.
    * - R2-1

@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each entry records a failure met while designing a block or a bench, its cause
-and the fix that was kept. Figures are from schematic simulations of the bench
-named in the entry.
+and the fix that was kept. Figures are from schematic simulations of the
+block's own bench, run by hand while designing, unless the entry names another
+run.
 
 Bias
 ----
