@@ -3,120 +3,188 @@
 `timescale 1ps/1ps
 
 // d_cosim lists the pins as the inputs and then the outputs, each group in
-// declaration order with every bus MSB first (ckr ... word[0], coarse[4] ...
-// e[0]). Its Icarus shim mishandles ports wider than 32 bits, so ngspice
-// loads hatlo_logic_cosim, which splits word and keeps the same pin order.
+// declaration order with every bus MSB first (rst_n ... pwdata[0],
+// prdata[15] ... e[0]). Its Icarus shim mishandles ports wider than 32 bits,
+// so ngspice loads hatlo_logic_cosim, which splits word and keeps the same
+// pin order.
 module hatlo_logic #(
-  parameter int GEAR0_CYCLES = 24
+  parameter int GEAR0_CYCLES = 24,
+  parameter int DIV_RISE_STATE = 0
 ) (
-  input  logic              ckr,
   input  logic              rst_n,
-  input  logic              restart,
-  input  logic              n31,
+  input  logic              ckr,
+  input  logic              refr,
+  input  logic              div,
+  input  logic [7:0]        ring,
+  input  logic              wdclk,
+  input  logic              amp_ok,
+  input  logic [39:0]       word,
+  input  logic              strap_n31,
+  input  logic              preset_en,
   input  logic [4:0]        preset_coarse,
   input  logic [7:0]        preset_fine,
-  input  logic [39:0]       word,
+  input  logic              pclk,
+  input  logic              psel,
+  input  logic              penable,
+  input  logic              pwrite,
+  input  logic [3:0]        paddr,
+  input  logic [15:0]       pwdata,
+  output logic [15:0]       prdata,
   output logic [4:0]        coarse,
   output logic [7:0]        fine,
   output logic              s,
   output logic              arm,
   output logic              lock,
   output logic              lol,
+  output logic              lor,
+  output logic              cal_fail,
+  output logic [2:0]        state,
   output logic              gear,
   output logic signed [5:0] e
 );
 
-  localparam int TRACKED_BITS = $clog2(GEAR0_CYCLES + 1);
-  localparam logic [TRACKED_BITS - 1:0] GEAR0_LAST = TRACKED_BITS'(GEAR0_CYCLES - 1);
-
-  logic                      hold;
-  logic                      update;
-  logic                      preset_active;
-  logic                      use_presets;
-  logic                      armed;
-  logic                      locked;
-  logic                      lost;
-  logic                      high_gear;
-  logic                      gear_request;
-  logic                      word_saturated;
-  logic [4:0]                coarse_code;
-  logic [TRACKED_BITS - 1:0] tracked;
+  logic        word_saturated;
+  logic        enable;
+  logic        n31;
+  logic        restart;
+  logic        gear_override;
+  logic        gear_forced;
+  logic        scale_override;
+  logic [9:0]  scale_forced;
+  logic        band_done;
+  logic [7:0]  band_ring;
+  logic [5:0]  band_rises;
+  logic [5:0]  band_falls;
+  logic        hold_toggle;
+  logic        hold;
+  logic        sequencer_arm;
+  logic        watchdog_arm;
+  logic        watchdog_lor;
+  logic        calibrated;
+  logic [15:0] gain;
+  logic [9:0]  scale;
+  logic [7:0]  trade;
+  logic [9:0]  band_count;
+  logic [7:0]  cycles_up;
+  logic [7:0]  cycles_down;
+  logic        ref_toggle;
+  logic        lock_toggle;
+  logic        lol_toggle;
+  logic        cal_fail_toggle;
 
   // Decode the TDC word
   assign e = 6'($countones(word)) - 6'sd20;
   assign word_saturated = word == '0 || word == '1;
 
-  assign s = n31;
-
-  // Restart the divider and discard stale words
-  restart restart_arm (
-    .ckr     (ckr),
-    .rst_n   (rst_n),
-    .request (restart),
-    .arm     (armed),
-    .hold    (hold)
+  sequencer #(.GEAR0_CYCLES(GEAR0_CYCLES), .DIV_RISE_STATE(DIV_RISE_STATE)) control (
+    .ckr             (ckr),
+    .rst_n           (rst_n),
+    .error           (e),
+    .word_saturated  (word_saturated),
+    .amp_ok          (amp_ok),
+    .preset_en       (preset_en),
+    .preset_coarse   (preset_coarse),
+    .preset_fine     (preset_fine),
+    .enable          (enable),
+    .n31             (n31),
+    .restart         (restart),
+    .gear_override   (gear_override),
+    .gear_forced     (gear_forced),
+    .scale_override  (scale_override),
+    .scale_forced    (scale_forced),
+    .band_done       (band_done),
+    .band_ring       (band_ring),
+    .band_rises      (band_rises),
+    .band_falls      (band_falls),
+    .hold_toggle     (hold_toggle),
+    .state           (state),
+    .hold            (hold),
+    .arm             (sequencer_arm),
+    .coarse          (coarse),
+    .fine            (fine),
+    .gear            (gear),
+    .lock            (lock),
+    .lol             (lol),
+    .cal_fail        (cal_fail),
+    .calibrated      (calibrated),
+    .gain            (gain),
+    .scale           (scale),
+    .trade           (trade),
+    .band_count      (band_count),
+    .cycles_up       (cycles_up),
+    .cycles_down     (cycles_down),
+    .ref_toggle      (ref_toggle),
+    .lock_toggle     (lock_toggle),
+    .lol_toggle      (lol_toggle),
+    .cal_fail_toggle (cal_fail_toggle)
   );
 
-  assign update = !hold;
-
-  // Count updates since the restart for the gear change
-  always_ff @(posedge ckr or negedge rst_n) begin
-    if (!rst_n)
-      tracked <= '0;
-    else if (hold)
-      tracked <= '0;
-    else if (tracked != GEAR0_LAST + 1'b1)
-      tracked <= tracked + 1'b1;
-  end
-
-  assign gear_request = tracked >= GEAR0_LAST;
-
-  // Take the presets until the first update
-  always_ff @(posedge ckr or negedge rst_n) begin
-    if (!rst_n) begin
-      preset_active <= 1'b1;
-      coarse_code <= '0;
-    end else if (preset_active) begin
-      coarse_code <= preset_coarse;
-      if (update)
-        preset_active <= 1'b0;
-    end
-  end
-
-  assign coarse = use_presets ? preset_coarse : coarse_code;
-
-  pi_filter filter (
-    .ckr           (ckr),
-    .rst_n         (rst_n),
-    .preset_active (use_presets),
-    .update        (update),
-    .hold          (hold),
-    .gear_request  (gear_request),
-    .error         (e),
-    .preset        (preset_fine),
-    .fine          (fine),
-    .gear          (high_gear),
-    .saturated     ()
+  band_count window (
+    .arm        (arm),
+    .refr       (refr),
+    .div        (div),
+    .ring       (ring),
+    .done       (band_done),
+    .ring_held  (band_ring),
+    .rises_held (band_rises),
+    .falls_held (band_falls)
   );
 
-  lock_detect flags (
-    .ckr            (ckr),
-    .rst_n          (rst_n),
-    .clear          (hold),
-    .update         (update),
-    .error          (e),
-    .word_saturated (word_saturated),
-    .lock           (locked),
-    .lol            (lost)
+  watchdog reference_watch (
+    .wdclk       (wdclk),
+    .rst_n       (rst_n),
+    .ref_toggle  (ref_toggle),
+    .lor         (watchdog_lor),
+    .arm         (watchdog_arm),
+    .hold_toggle (hold_toggle)
+  );
+
+  registers bus (
+    .pclk            (pclk),
+    .rst_n           (rst_n),
+    .psel            (psel),
+    .penable         (penable),
+    .pwrite          (pwrite),
+    .paddr           (paddr),
+    .pwdata          (pwdata),
+    .prdata          (prdata),
+    .strap_n31       (strap_n31),
+    .amp_ok          (amp_ok),
+    .ckr             (ckr),
+    .enable          (enable),
+    .n31             (n31),
+    .restart         (restart),
+    .gear_override   (gear_override),
+    .gear_forced     (gear_forced),
+    .scale_override  (scale_override),
+    .scale_forced    (scale_forced),
+    .state           (state),
+    .gear            (gear),
+    .lock            (lock),
+    .lol             (lol),
+    .cal_fail        (cal_fail),
+    .calibrated      (calibrated),
+    .coarse          (coarse),
+    .fine            (fine),
+    .gain            (gain),
+    .scale           (scale),
+    .trade           (trade),
+    .band_count      (band_count),
+    .cycles_up       (cycles_up),
+    .cycles_down     (cycles_down),
+    .lock_toggle     (lock_toggle),
+    .lol_toggle      (lol_toggle),
+    .cal_fail_toggle (cal_fail_toggle),
+    .lor             (watchdog_lor),
+    .lor_toggle      (hold_toggle),
+    .hold            (hold)
   );
 
   // Set the outputs from the level of rst_n as well as from its edge.
   // d_cosim starts Icarus with rst_n already low, so the flops see no
   // reset edge before the first CKR edge.
-  assign use_presets = preset_active || !rst_n;
-  assign arm = armed || !rst_n;
-  assign gear = high_gear && rst_n;
-  assign lock = locked && rst_n;
-  assign lol = lost && rst_n;
+  assign s = rst_n ? n31 : strap_n31;
+  assign arm = sequencer_arm || watchdog_arm || !rst_n;
+  assign lor = watchdog_lor && rst_n;
 
 endmodule

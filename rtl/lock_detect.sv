@@ -11,6 +11,7 @@ module lock_detect #(
   input  logic              rst_n,
   input  logic              clear,
   input  logic              update,
+  input  logic              lock_enable,
   input  logic signed [5:0] error,
   input  logic              word_saturated,
   output logic              lock,
@@ -42,7 +43,7 @@ module lock_detect #(
       lock <= 1'b0;
       lol <= 1'b0;
     end else if (update) begin
-      if (!in_window)
+      if (!in_window || !lock_enable)
         steady <= '0;
       else if (steady != STEADY_LAST + 1'b1)
         steady <= steady + 1'b1;
@@ -56,7 +57,7 @@ module lock_detect #(
       if (word_saturated && pinned == PINNED_LAST) begin
         lol <= 1'b1;
         lock <= 1'b0;
-      end else if (in_window && steady == STEADY_LAST && !lol) begin
+      end else if (lock_enable && in_window && steady == STEADY_LAST && !lol) begin
         lock <= 1'b1;
       end
     end

@@ -3,79 +3,65 @@
 `timescale 1ps/1ps
 
 module pi_filter (
-  input  logic              ckr,
-  input  logic              rst_n,
-  input  logic              preset_active,
-  input  logic              update,
-  input  logic              hold,
-  input  logic              gear_request,
+  input  logic [20:0]       integral,
   input  logic signed [5:0] error,
-  input  logic [7:0]        preset,
+  input  logic              gear,
+  input  logic              gear_next,
+  input  logic [9:0]        scale,
   output logic [7:0]        fine,
-  output logic              gear,
-  output logic              saturated
+  output logic [20:0]       integral_next
 );
 
-  // The integrator counts in 1/64 of a fine step, so alpha = 5 is 320 and
-  // alpha = 2.5 is 160 in its units, and rho = 1/32 is 2.
-  localparam int FRACTION = 6;
-  localparam logic signed [17:0] INTEGRATOR_MAX = 18'((256 << FRACTION) - 1);
+  // The integrator counts in 1/8192 of a fine step. With the scale in 1/256,
+  // rho = 1/32 then adds exactly e * scale, where six fractional bits would
+  // round it to a few LSB at the low end of the scale. alpha = 2.5 is
+  // 80 * e * scale and alpha = 5 is 160 * e * scale.
+  localparam int FRACTION = 13;
+  localparam logic signed [25:0] INTEGRAL_MAX = 26'((256 << FRACTION) - 1);
 
-  logic [13:0]        integrator;
-  logic [7:0]         fine_code;
-  logic signed [17:0] base;
-  logic signed [17:0] proportional;
-  logic signed [17:0] proportional_next;
-  logic signed [17:0] sum;
-  logic signed [17:0] raw;
-  logic signed [17:0] integrator_sum;
+  logic signed [16:0] product;
+  logic signed [25:0] wide;
+  logic signed [25:0] base;
+  logic signed [25:0] proportional;
+  logic signed [25:0] proportional_next;
+  logic signed [25:0] step;
+  logic signed [25:0] sum;
+  logic signed [25:0] raw;
+  logic signed [25:0] integral_sum;
 
-  function automatic logic signed [17:0] scaled(input logic signed [5:0] value,
-                                                 input logic high_gear);
-    logic signed [17:0] wide;
-    wide = 18'(value);
-    return high_gear ? (wide <<< 7) + (wide <<< 5) : (wide <<< 8) + (wide <<< 6);
+  function automatic logic signed [25:0] gain(input logic signed [25:0] value,
+                                              input logic high_gear);
+    gain = high_gear ? (value <<< 6) + (value <<< 4) : (value <<< 7) + (value <<< 5);
   endfunction
 
   // Sum the paths
   always_comb begin
-    base = preset_active ? 18'(preset) <<< FRACTION : 18'(integrator);
-    proportional = scaled(error, gear);
-    proportional_next = scaled(error, gear_request);
+    product = 17'(error) * 17'(signed'({1'b0, scale}));
+    wide = 26'(product);
+    base = signed'({5'b0, integral});
+    proportional = gain(wide, gear);
+    proportional_next = gain(wide, gear_next);
+    step = gear ? wide : wide <<< 2;
     sum = base + proportional;
     raw = sum >>> FRACTION;
-    integrator_sum = base + (18'(error) <<< 1) + proportional - proportional_next;
-  end
 
-  // A gear change folds the difference of the proportional terms into the
-  // integrator on the last update of the old gear, so the code carries on
-  // from where it was.
-  always_ff @(posedge ckr or negedge rst_n) begin
-    if (!rst_n) begin
-      integrator <= '0;
-      fine_code <= '0;
-      gear <= 1'b0;
-      saturated <= 1'b0;
-    end else if (hold) begin
-      gear <= 1'b0;
-    end else if (update) begin
-      gear <= gear_request;
-      saturated <= raw < 0 || raw > 255;
-      if (raw < 0)
-        fine_code <= 8'd0;
-      else if (raw > 255)
-        fine_code <= 8'd255;
-      else
-        fine_code <= raw[7:0];
-      if (integrator_sum < 0)
-        integrator <= '0;
-      else if (integrator_sum > INTEGRATOR_MAX)
-        integrator <= INTEGRATOR_MAX[13:0];
-      else
-        integrator <= integrator_sum[13:0];
-    end
-  end
+    // Fold the change of the proportional term into the integrator at a
+    // gear change, so the code carries on from where it was
+    integral_sum = base + step + proportional - proportional_next;
 
-  assign fine = preset_active ? preset : fine_code;
+    if (raw < 0)
+      fine = 8'd0;
+    else if (raw > 255)
+      fine = 8'd255;
+    else
+      fine = 8'(raw);
+
+    if (integral_sum < 0)
+      integral_next = '0;
+    else if (integral_sum > INTEGRAL_MAX)
+      integral_next = INTEGRAL_MAX[20:0];
+    else
+      integral_next = 21'(integral_sum);
+  end
 
 endmodule

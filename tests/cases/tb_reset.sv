@@ -5,43 +5,69 @@
 module tb_reset;
 
   localparam int PERIOD = 8000;
-  localparam int OUTPUTS = 24;
+  localparam int OUTPUTS = 45;
   localparam int HELD_EDGES = 3;
   localparam int RELEASED_EDGES = 4;
 
-  // ckr stays unknown and without an edge until the clock starts
+  // The clocks stay unknown and without an edge until they start
   logic ckr;
+  logic refr;
+  logic div;
+  logic wdclk;
+  logic pclk;
   logic clock_on = 1'b0;
 
-  // Known case
+  // Known case, tied as in the loop decks
   logic              rst_n = 1'b0;
-  logic              restart = 1'b0;
-  logic              n31 = 1'b1;
+  logic [7:0]        ring = 8'hFF;
+  logic              amp_ok = 1'b1;
+  logic [39:0]       word = {40{1'b1}} >> 14;
+  logic              strap_n31 = 1'b1;
+  logic              preset_en = 1'b1;
   logic [4:0]        preset_coarse = 5'd17;
   logic [7:0]        preset_fine = 8'd100;
-  logic [39:0]       word = {40{1'b1}} >> 14;
+  logic              psel = 1'b0;
+  logic              penable = 1'b0;
+  logic              pwrite = 1'b0;
+  logic [3:0]        paddr = '0;
+  logic [15:0]       pwdata = '0;
+  logic [15:0]       prdata;
   logic [4:0]        coarse;
   logic [7:0]        fine;
   logic              s;
   logic              arm;
   logic              lock;
   logic              lol;
+  logic              lor;
+  logic              cal_fail;
+  logic [2:0]        state;
   logic              gear;
   logic signed [5:0] e;
 
   // Random case
   logic              random_rst_n = 1'b0;
-  logic              random_restart = 1'b0;
-  logic              random_n31 = 1'b0;
+  logic [7:0]        random_ring = '0;
+  logic              random_amp_ok = 1'b0;
+  logic [39:0]       random_word = '0;
+  logic              random_strap_n31 = 1'b0;
+  logic              random_preset_en = 1'b0;
   logic [4:0]        random_preset_coarse = '0;
   logic [7:0]        random_preset_fine = '0;
-  logic [39:0]       random_word = '0;
+  logic              random_psel = 1'b0;
+  logic              random_penable = 1'b0;
+  logic              random_pwrite = 1'b0;
+  logic [3:0]        random_paddr = '0;
+  logic [15:0]       random_pwdata = '0;
+  logic [15:0]       random_prdata;
   logic [4:0]        random_coarse;
   logic [7:0]        random_fine;
   logic              random_s;
   logic              random_arm;
   logic              random_lock;
   logic              random_lol;
+  logic              random_lor;
+  logic              random_cal_fail;
+  logic [2:0]        random_state;
   logic              random_gear;
   logic signed [5:0] random_e;
 
@@ -51,57 +77,86 @@ module tb_reset;
   bit flagged [OUTPUTS];
   string names [OUTPUTS];
 
-  hatlo_logic known_case (
-    .ckr           (ckr),
-    .rst_n         (rst_n),
-    .restart       (restart),
-    .n31           (n31),
-    .preset_coarse (preset_coarse),
-    .preset_fine   (preset_fine),
-    .word          (word),
-    .coarse        (coarse),
-    .fine          (fine),
-    .s             (s),
-    .arm           (arm),
-    .lock          (lock),
-    .lol           (lol),
-    .gear          (gear),
-    .e             (e)
-  );
+  hatlo_logic known_case (.*);
 
   hatlo_logic random_case (
-    .ckr           (ckr),
     .rst_n         (random_rst_n),
-    .restart       (random_restart),
-    .n31           (random_n31),
+    .ckr           (ckr),
+    .refr          (refr),
+    .div           (div),
+    .ring          (random_ring),
+    .wdclk         (wdclk),
+    .amp_ok        (random_amp_ok),
+    .word          (random_word),
+    .strap_n31     (random_strap_n31),
+    .preset_en     (random_preset_en),
     .preset_coarse (random_preset_coarse),
     .preset_fine   (random_preset_fine),
-    .word          (random_word),
+    .pclk          (pclk),
+    .psel          (random_psel),
+    .penable       (random_penable),
+    .pwrite        (random_pwrite),
+    .paddr         (random_paddr),
+    .pwdata        (random_pwdata),
+    .prdata        (random_prdata),
     .coarse        (random_coarse),
     .fine          (random_fine),
     .s             (random_s),
     .arm           (random_arm),
     .lock          (random_lock),
     .lol           (random_lol),
+    .lor           (random_lor),
+    .cal_fail      (random_cal_fail),
+    .state         (random_state),
     .gear          (random_gear),
     .e             (random_e)
   );
 
-  initial begin : clock
+  // Run REF, refr and CKR from one edge, and the other clocks apart
+  initial begin : reference
     wait (clock_on);
     ckr = 1'b0;
-    forever #(PERIOD / 2) ckr = ~ckr;
+    refr = 1'b0;
+    forever begin
+      #(PERIOD / 8) refr = 1'b1;
+      #(PERIOD / 8) ckr = 1'b1;
+      #(PERIOD / 4) refr = 1'b0;
+      #(PERIOD / 4) ckr = 1'b0;
+      #(PERIOD / 4);
+    end
+  end
+
+  initial begin : feedback
+    wait (clock_on);
+    div = 1'b0;
+    forever #(PERIOD / 3) div = ~div;
+  end
+
+  initial begin : watchdog_clock
+    wait (clock_on);
+    wdclk = 1'b0;
+    forever #4150 wdclk = ~wdclk;
+  end
+
+  initial begin : bus_clock
+    wait (clock_on);
+    pclk = 1'b0;
+    forever #4850 pclk = ~pclk;
   end
 
   // Name the output bits in pin order
   task automatic name_outputs();
     int index = 0;
+    for (int bit_index = 15; bit_index >= 0; bit_index--) names[index++] = $sformatf("prdata[%0d]", bit_index);
     for (int bit_index = 4; bit_index >= 0; bit_index--) names[index++] = $sformatf("coarse[%0d]", bit_index);
     for (int bit_index = 7; bit_index >= 0; bit_index--) names[index++] = $sformatf("fine[%0d]", bit_index);
     names[index++] = "s";
     names[index++] = "arm";
     names[index++] = "lock";
     names[index++] = "lol";
+    names[index++] = "lor";
+    names[index++] = "cal_fail";
+    for (int bit_index = 2; bit_index >= 0; bit_index--) names[index++] = $sformatf("state[%0d]", bit_index);
     names[index++] = "gear";
     for (int bit_index = 5; bit_index >= 0; bit_index--) names[index++] = $sformatf("e[%0d]", bit_index);
   endtask
@@ -125,18 +180,31 @@ module tb_reset;
     $display("checked %s case, %s: %0d unknown at %0t ps", case_name, step, found, $time);
   endtask
 
+  task automatic check_random(input string step);
+    check_outputs("random", step, {random_prdata, random_coarse, random_fine, random_s, random_arm,
+                                   random_lock, random_lol, random_lor, random_cal_fail,
+                                   random_state, random_gear, random_e});
+  endtask
+
   task automatic check_both(input string step);
-    check_outputs("known", step, {coarse, fine, s, arm, lock, lol, gear, e});
-    check_outputs("random", step, {random_coarse, random_fine, random_s, random_arm,
-                                   random_lock, random_lol, random_gear, random_e});
+    check_outputs("known", step, {prdata, coarse, fine, s, arm, lock, lol, lor, cal_fail, state,
+                                  gear, e});
+    check_random(step);
   endtask
 
   task automatic randomize_inputs();
-    random_restart = 1'($random(seed));
-    random_n31 = 1'($random(seed));
+    random_ring = 8'($random(seed));
+    random_amp_ok = 1'($random(seed));
+    random_word = {8'($random(seed)), 32'($random(seed))};
+    random_strap_n31 = 1'($random(seed));
+    random_preset_en = 1'($random(seed));
     random_preset_coarse = 5'($random(seed));
     random_preset_fine = 8'($random(seed));
-    random_word = {8'($random(seed)), 32'($random(seed))};
+    random_psel = 1'($random(seed));
+    random_penable = 1'($random(seed));
+    random_pwrite = 1'($random(seed));
+    random_paddr = 4'($random(seed));
+    random_pwdata = 16'($random(seed));
   endtask
 
   initial begin
@@ -149,9 +217,7 @@ module tb_reset;
     for (int step = 1; step <= 3; step++) begin
       randomize_inputs();
       #1000;
-      check_outputs("random", $sformatf("reset without clock, inputs %0d", step + 1),
-                    {random_coarse, random_fine, random_s, random_arm,
-                     random_lock, random_lol, random_gear, random_e});
+      check_random($sformatf("reset without clock, inputs %0d", step + 1));
     end
 
     // Clock with reset held
@@ -165,7 +231,7 @@ module tb_reset;
     end
 
     // Release in the low phase with the lock-point word
-    #(PERIOD / 4);
+    #(PERIOD / 8);
     word = {40{1'b1}} >> 20;
     rst_n = 1'b1;
     random_rst_n = 1'b1;

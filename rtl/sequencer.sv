@@ -1,0 +1,806 @@
+// Loop sequencer
+
+`timescale 1ps/1ps
+
+module sequencer #(
+  parameter int GEAR0_CYCLES = 24,
+  parameter int DIV_RISE_STATE = 0
+) (
+  input  logic              ckr,
+  input  logic              rst_n,
+  input  logic signed [5:0] error,
+  input  logic              word_saturated,
+  input  logic              amp_ok,
+  input  logic              preset_en,
+  input  logic [4:0]        preset_coarse,
+  input  logic [7:0]        preset_fine,
+
+  // Register controls
+  input  logic              enable,
+  input  logic              n31,
+  input  logic              restart,
+  input  logic              gear_override,
+  input  logic              gear_forced,
+  input  logic              scale_override,
+  input  logic [9:0]        scale_forced,
+
+  // Band count, held on refr
+  input  logic              band_done,
+  input  logic [7:0]        band_ring,
+  input  logic [5:0]        band_rises,
+  input  logic [5:0]        band_falls,
+
+  // Watchdog
+  input  logic              hold_toggle,
+
+  output logic [2:0]        state,
+  output logic              hold,
+  output logic              arm,
+  output logic [4:0]        coarse,
+  output logic [7:0]        fine,
+  output logic              gear,
+  output logic              lock,
+  output logic              lol,
+  output logic              cal_fail,
+
+  // Read-back
+  output logic              calibrated,
+  output logic [15:0]       gain,
+  output logic [9:0]        scale,
+  output logic [7:0]        trade,
+  output logic [9:0]        band_count,
+  output logic [7:0]        cycles_up,
+  output logic [7:0]        cycles_down,
+  output logic              ref_toggle,
+  output logic              lock_toggle,
+  output logic              lol_toggle,
+  output logic              cal_fail_toggle
+);
+
+  typedef enum logic [2:0] {
+    START = 3'd0,
+    BAND = 3'd1,
+    ACQUIRE = 3'd2,
+    NORMALISE = 3'd3,
+    TRACK = 3'd4,
+    LOCKED = 3'd5,
+    HOLD = 3'd6,
+    CAL_FAIL = 3'd7
+  } state_t;
+
+  typedef enum logic [2:0] {
+    FIRST_WAIT,
+    FIRST_RUN,
+    SECOND_WAIT,
+    SECOND_RUN,
+    CLIMB,
+    LEG,
+    BACK,
+    MIDDLE
+  } run_t;
+
+  // Start and band search
+  localparam logic [8:0] START_CYCLES = 9'd32;
+  localparam logic [8:0] AMP_CYCLES = 9'd250;
+  localparam logic [9:0] BAND_TARGET = 10'd480;
+  localparam logic [7:0] BAND_FINE = 8'd64;
+  localparam logic [8:0] BAND_SETTLE = 9'd8;
+  localparam logic [8:0] BAND_TIMEOUT = 9'd63;
+
+  // ACQUIRE starts in the middle of the fine codes that the search leaves
+  // (64 to 64 plus one coarse step), so its word does not sit at the TDC's
+  // end long enough to raise LOL.
+  localparam logic [7:0] ACQUIRE_FINE = 8'd128;
+  localparam logic [3:0] SETTLE_LAST = 4'd7;
+  localparam logic [8:0] ACQUIRE_CYCLES = 9'd256;
+
+  // Normalisation runs, in codes of the word and fine steps
+  localparam logic [7:0] RUN_STEP = 8'd16;
+  localparam logic signed [6:0] RUN_CODES = 7'sd12;
+  localparam logic signed [5:0] CLIMB_WORD = 6'sd16;
+  localparam logic signed [5:0] LEG_END_WORD = -6'sd4;
+  localparam logic [7:0] COMPENSATION = 8'd64;
+  localparam logic [7:0] WAIT_TIMEOUT = 8'd127;
+  localparam logic [7:0] RUN_TIMEOUT = 8'd254;
+
+  // Scale in 1/256, taken from the register within the range that the
+  // normalisation accepts
+  localparam logic [9:0] SCALE_UNITY = 10'd256;
+  localparam logic [9:0] SCALE_LOW = 10'd128;
+  localparam logic [9:0] SCALE_HIGH = 10'd512;
+
+  // Trades of a coarse step
+  localparam logic [7:0] TRADE_MARGIN = 8'd32;
+  localparam logic [7:0] ACQUIRE_RAIL = 8'd15;
+  localparam logic [5:0] TRADE_HOLDOFF = 6'd32;
+
+  localparam logic [2:0] RELOCK_TRIES = 3'd4;
+  localparam int TRACKED_BITS = $clog2(GEAR0_CYCLES + 1);
+  localparam logic [TRACKED_BITS - 1:0] GEAR0_LAST = TRACKED_BITS'(GEAR0_CYCLES - 1);
+
+  state_t                    current;
+  state_t                    next;
+  logic                      entering;
+  logic                      fresh;
+  logic                      in_reset;
+  logic [1:0]                arm_history;
+  logic                      word_valid;
+  logic                      hold_seen;
+  logic                      n31_seen;
+  logic                      n_changed;
+  logic [1:0]                amp_sync;
+  logic                      amp_seen;
+  logic [1:0]                ready_sync;
+  logic                      tracking;
+  logic [8:0]                cycles;
+  logic                      finished;
+  logic                      failed;
+  logic [2:0]                relocks;
+
+  // Codes and filter
+  logic [4:0]                coarse_code;
+  logic [7:0]                fine_code;
+  logic [20:0]               integral;
+  logic [7:0]                whole;
+  logic                      gear_code;
+  logic                      gear_next;
+  logic [9:0]                scale_in_use;
+  logic [9:0]                scale_forced_clamped;
+  logic [7:0]                filter_fine;
+  logic [20:0]               filter_integral;
+  logic [TRACKED_BITS - 1:0] tracked;
+  logic [3:0]                settle;
+  logic                      settled;
+  logic                      error_small;
+
+  // Band search
+  logic [2:0]                band_bit;
+  logic [4:0]                band_result;
+  logic [4:0]                band_trial;
+  logic [4:0]                band_final;
+  logic [4:0]                band_next_trial;
+  logic                      band_checking;
+  logic                      band_armed;
+  logic [1:0]                band_retries;
+  logic                      band_ready;
+  logic                      band_valid;
+  logic [9:0]                band_decoded;
+  logic                      band_fast;
+
+  // Normalisation
+  run_t                      run_phase;
+  logic                      upward;
+  logic                      upward_next;
+  logic [7:0]                compensation_next;
+  logic [7:0]                compensation;
+  logic signed [5:0]         level;
+  logic signed [5:0]         level_next;
+  logic signed [5:0]         mark;
+  logic [7:0]                run;
+  logic [7:0]                first_cycles;
+  logic [7:0]                second_cycles;
+  logic [7:0]                leg_cycles;
+  logic [5:0]                leg_drop;
+  logic                      runs_measured;
+  logic                      leg_measured;
+  logic [7:0]                second_fine;
+  logic [7:0]                leg_fine;
+  logic                      arithmetic_done;
+  logic                      arithmetic_failed;
+
+  // Trades
+  logic [5:0]                trade_wait;
+  logic                      trade_down;
+  logic                      trade_up;
+  logic                      trading;
+  logic                      acquire_traded;
+  logic [7:0]                rail_start;
+  logic [20:0]               trade_integral;
+  logic [7:0]                trade_fine;
+  logic [20:0]               integral_raised;
+  logic [20:0]               integral_lowered;
+
+  logic                      locked;
+  logic                      lost;
+  logic                      lock_seen;
+  logic                      lol_seen;
+
+  // Decode the band count
+  band_decode #(.DIV_RISE_STATE(DIV_RISE_STATE)) decode (
+    .ring  (band_ring),
+    .rises (band_rises),
+    .falls (band_falls),
+    .valid (band_valid),
+    .count (band_decoded)
+  );
+
+  pi_filter filter (
+    .integral      (integral),
+    .error         (error),
+    .gear          (gear_code),
+    .gear_next     (gear_next),
+    .scale         (scale_in_use),
+    .fine          (filter_fine),
+    .integral_next (filter_integral)
+  );
+
+  lock_detect flags (
+    .ckr            (ckr),
+    .rst_n          (rst_n),
+    .clear          (!tracking || !word_valid || hold),
+    .update         (tracking && word_valid),
+    .lock_enable    (current == TRACK || current == LOCKED),
+    .error          (error),
+    .word_saturated (word_saturated),
+    .lock           (locked),
+    .lol            (lost)
+  );
+
+  calibration arithmetic (
+    .ckr           (ckr),
+    .rst_n         (rst_n),
+    .clear         (entering && next == NORMALISE),
+    .runs_measured (runs_measured),
+    .leg_measured  (leg_measured),
+    .first_cycles  (first_cycles),
+    .second_cycles (second_cycles),
+    .leg_cycles    (leg_cycles),
+    .leg_drop      (leg_drop),
+    .compensation  (compensation),
+    .gain          (gain),
+    .scale         (scale),
+    .trade         (trade),
+    .done          (arithmetic_done),
+    .failed        (arithmetic_failed)
+  );
+
+  // Words from the arm cycle and the two after it are stale or lack the
+  // DIV edge that the divider reset swallowed
+  assign word_valid = !arm && arm_history == 2'b00;
+  assign hold = hold_toggle != hold_seen;
+  assign n_changed = n31 != n31_seen;
+  assign amp_seen = amp_sync[1];
+  assign tracking = current == ACQUIRE || current == NORMALISE || current == TRACK
+                    || current == LOCKED;
+  assign whole = integral[20:13];
+  assign error_small = error >= -6'sd1 && error <= 6'sd1;
+  assign settled = word_valid && error_small && settle == SETTLE_LAST;
+  assign band_ready = ready_sync[1] && cycles >= BAND_SETTLE;
+  assign band_fast = band_decoded > BAND_TARGET;
+
+  // Choose the gains
+  always_comb begin
+    if (scale_forced < SCALE_LOW)
+      scale_forced_clamped = SCALE_LOW;
+    else if (scale_forced > SCALE_HIGH)
+      scale_forced_clamped = SCALE_HIGH;
+    else
+      scale_forced_clamped = scale_forced;
+
+    if (current == ACQUIRE || current == NORMALISE) begin
+      gear_next = 1'b0;
+      scale_in_use = SCALE_UNITY;
+    end else begin
+      if (gear_override)
+        gear_next = gear_forced;
+      else if (current == TRACK)
+        gear_next = tracked >= GEAR0_LAST;
+      else
+        gear_next = 1'b1;
+      if (scale_override)
+        scale_in_use = scale_forced_clamped;
+      else if (calibrated)
+        scale_in_use = scale;
+      else
+        scale_in_use = SCALE_UNITY;
+    end
+  end
+
+  // Step the band search
+  always_comb begin
+    band_final = band_fast ? band_trial : band_result;
+    band_next_trial = band_final | (5'd1 << (band_bit - 3'd1));
+  end
+
+  // Set up the normalisation. Its coarse step goes up from a fine code in
+  // the upper half and down from the lower half, so that the fine change of
+  // up to 64 steps made against it stays in range, unless the band is the
+  // first or the last. The fine change slows the word's fall, so more
+  // cycles fit inside the TDC. level is the word with its sign chosen so
+  // that the first run and the coarse step move it down.
+  always_comb begin
+    upward_next = coarse_code == 5'd0 || (whole >= 8'd128 && coarse_code != 5'd31);
+    if (upward_next)
+      compensation_next = whole - RUN_STEP < COMPENSATION ? whole - RUN_STEP : COMPENSATION;
+    else
+      compensation_next = 8'd239 - whole < COMPENSATION ? 8'd239 - whole : COMPENSATION;
+    level_next = upward_next ? error : -error;
+    level = upward ? error : -error;
+    second_fine = upward ? whole - RUN_STEP : whole + RUN_STEP;
+    leg_fine = upward ? whole - RUN_STEP - compensation : whole + RUN_STEP + compensation;
+  end
+
+  // Trade a coarse step when the fine code nears a rail. ACQUIRE also steps
+  // the coarse code once its code reaches a rail with the word at the same
+  // end of the TDC, because the count resolution of the search (0.21%, up
+  // to 66 fine steps at a low fine gain) can leave the target just beyond
+  // the fine codes of the band it found. It steps once, restarts the
+  // divider, since the phase has left the TDC by an unknown amount, and
+  // starts the new band one trade from the rail.
+  always_comb begin
+    if (current == ACQUIRE) begin
+      trade_down = filter_fine <= ACQUIRE_RAIL && error <= -6'sd20 && coarse_code != 5'd0;
+      trade_up = filter_fine >= 8'd255 - ACQUIRE_RAIL && error >= 6'sd20 && coarse_code != 5'd31;
+    end else begin
+      trade_down = fine_code < TRADE_MARGIN && coarse_code != 5'd0;
+      trade_up = fine_code > 8'd255 - TRADE_MARGIN && coarse_code != 5'd31;
+    end
+    trading = word_valid && trade_wait == '0 && (trade_down || trade_up)
+              && (current == LOCKED || (current == ACQUIRE && !acquire_traded));
+    integral_raised = 21'(integral) + {trade, 13'd0} < integral
+                      ? '1 : integral + {trade, 13'd0};
+    integral_lowered = integral < {trade, 13'd0} ? '0 : integral - {trade, 13'd0};
+    trade_integral = trade_down ? integral_raised : integral_lowered;
+    trade_fine = trade_down ? (9'(fine_code) + 9'(trade) > 9'd255 ? 8'd255 : fine_code + trade)
+                 : (fine_code < trade ? 8'd0 : fine_code - trade);
+    rail_start = trade_down ? trade : 8'd255 - trade;
+  end
+
+  // Choose the next state
+  always_comb begin
+    next = current;
+    entering = 1'b0;
+    if (fresh) begin
+      if (preset_en)
+        next = TRACK;
+      else
+        next = START;
+      entering = 1'b1;
+    end else if (hold && current != CAL_FAIL) begin
+      next = HOLD;
+      entering = 1'b1;
+    end else if (restart) begin
+      next = START;
+      entering = 1'b1;
+    end else if (!enable && current != START && current != CAL_FAIL) begin
+      next = START;
+      entering = 1'b1;
+    end else begin
+      case (current)
+        START: begin
+          if (enable && amp_seen && cycles >= START_CYCLES - 9'd1) begin
+            next = BAND;
+            entering = 1'b1;
+          end else if (enable && cycles >= AMP_CYCLES - 9'd1) begin
+            next = CAL_FAIL;
+            entering = 1'b1;
+          end
+        end
+        BAND: begin
+          if (n_changed) begin
+            next = BAND;
+            entering = 1'b1;
+          end else if (failed) begin
+            next = CAL_FAIL;
+            entering = 1'b1;
+          end else if (finished) begin
+            next = ACQUIRE;
+            entering = 1'b1;
+          end
+        end
+        ACQUIRE, NORMALISE, TRACK, LOCKED: begin
+          if (lost || n_changed) begin
+            if (lost && relocks == RELOCK_TRIES - 3'd1)
+              next = CAL_FAIL;
+            else
+              next = BAND;
+            entering = 1'b1;
+          end else if (current == ACQUIRE) begin
+            if (cycles >= ACQUIRE_CYCLES - 9'd1) begin
+              next = CAL_FAIL;
+              entering = 1'b1;
+            end else if (settled) begin
+              if (whole < RUN_STEP || whole > 8'd255 - RUN_STEP)
+                next = CAL_FAIL;
+              else
+                next = NORMALISE;
+              entering = 1'b1;
+            end
+          end else if (current == NORMALISE) begin
+            if (failed) begin
+              next = CAL_FAIL;
+              entering = 1'b1;
+            end else if (finished) begin
+              next = TRACK;
+              entering = 1'b1;
+            end
+          end else if (current == TRACK && locked) begin
+            next = LOCKED;
+            entering = 1'b1;
+          end
+        end
+        HOLD: begin
+          if (calibrated)
+            next = TRACK;
+          else
+            next = START;
+          entering = 1'b1;
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  // Run the states
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n) begin
+      current <= START;
+      fresh <= 1'b1;
+      arm <= 1'b1;
+      arm_history <= '0;
+      hold_seen <= 1'b0;
+      n31_seen <= 1'b0;
+      amp_sync <= '0;
+      ready_sync <= '0;
+      cycles <= '0;
+      finished <= 1'b0;
+      failed <= 1'b0;
+      relocks <= '0;
+      coarse_code <= 5'd16;
+      fine_code <= 8'd128;
+      integral <= {8'd128, 13'd0};
+      gear_code <= 1'b0;
+      tracked <= '0;
+      settle <= '0;
+      calibrated <= 1'b0;
+      band_bit <= '0;
+      band_result <= '0;
+      band_trial <= '0;
+      band_checking <= 1'b0;
+      band_armed <= 1'b0;
+      band_retries <= '0;
+      band_count <= '0;
+      run_phase <= FIRST_WAIT;
+      upward <= 1'b1;
+      compensation <= '0;
+      mark <= '0;
+      run <= '0;
+      first_cycles <= '0;
+      second_cycles <= '0;
+      leg_cycles <= '0;
+      leg_drop <= '0;
+      runs_measured <= 1'b0;
+      leg_measured <= 1'b0;
+      trade_wait <= '0;
+      acquire_traded <= 1'b0;
+      ref_toggle <= 1'b0;
+      lock_seen <= 1'b0;
+      lol_seen <= 1'b0;
+      lock_toggle <= 1'b0;
+      lol_toggle <= 1'b0;
+      cal_fail_toggle <= 1'b0;
+    end else begin
+      fresh <= 1'b0;
+      arm <= 1'b0;
+      arm_history <= {arm_history[0], arm};
+      hold_seen <= hold_toggle;
+      n31_seen <= n31;
+      amp_sync <= {amp_sync[0], amp_ok};
+      ready_sync <= {ready_sync[0], band_done};
+      ref_toggle <= !ref_toggle;
+      if (cycles != '1)
+        cycles <= cycles + 9'd1;
+
+      // Mark flag events for the sticky register bits
+      lock_seen <= locked;
+      lol_seen <= lost;
+      if (locked && !lock_seen)
+        lock_toggle <= !lock_toggle;
+      if (lost && !lol_seen)
+        lol_toggle <= !lol_toggle;
+
+      if (entering) begin
+        current <= next;
+        cycles <= '0;
+        finished <= 1'b0;
+        failed <= 1'b0;
+        gear_code <= 1'b0;
+        case (next)
+          START: begin
+            arm <= 1'b1;
+            coarse_code <= 5'd16;
+            fine_code <= 8'd128;
+            calibrated <= 1'b0;
+            relocks <= '0;
+          end
+
+          // Search from the middle band. arm stays low for this cycle and
+          // rises on the next, so that each count starts on a rising edge
+          // of arm even after START.
+          BAND: begin
+            calibrated <= 1'b0;
+            if (lost)
+              relocks <= relocks + 3'd1;
+            band_bit <= 3'd4;
+            band_result <= '0;
+            band_trial <= 5'd16;
+            band_checking <= 1'b0;
+            band_retries <= '0;
+            band_armed <= 1'b0;
+            coarse_code <= 5'd16;
+            fine_code <= BAND_FINE;
+          end
+
+          ACQUIRE: begin
+            arm <= 1'b1;
+            coarse_code <= band_result;
+            fine_code <= ACQUIRE_FINE;
+            integral <= {ACQUIRE_FINE, 13'd0};
+            settle <= '0;
+            trade_wait <= '0;
+            acquire_traded <= 1'b0;
+          end
+
+          // Hold the integrator and step the fine code down the word first
+          NORMALISE: begin
+            upward <= upward_next;
+            compensation <= compensation_next;
+            mark <= level_next;
+            run <= '0;
+            run_phase <= FIRST_WAIT;
+            runs_measured <= 1'b0;
+            leg_measured <= 1'b0;
+            fine_code <= upward_next ? whole + RUN_STEP : whole - RUN_STEP;
+          end
+
+          TRACK: begin
+            tracked <= '0;
+            if (fresh) begin
+              coarse_code <= preset_coarse;
+              fine_code <= preset_fine;
+              integral <= {preset_fine, 13'd0};
+              calibrated <= 1'b0;
+            end else if (current == NORMALISE) begin
+              calibrated <= 1'b1;
+            end
+          end
+
+          LOCKED: begin
+            relocks <= '0;
+            trade_wait <= TRADE_HOLDOFF;
+            gear_code <= gear_code;
+          end
+
+          CAL_FAIL: begin
+            coarse_code <= 5'd16;
+            fine_code <= 8'd128;
+            calibrated <= 1'b0;
+            cal_fail_toggle <= !cal_fail_toggle;
+          end
+
+          default: ;
+        endcase
+      end else begin
+        case (current)
+          START: begin
+            arm <= 1'b1;
+            if (!enable)
+              cycles <= '0;
+          end
+
+          // Decide one bit a count, then check a search that ends on a
+          // rail once more at that rail's far fine code
+          BAND: begin
+            if (!band_armed) begin
+              band_armed <= 1'b1;
+              arm <= 1'b1;
+              cycles <= '0;
+            end else if (band_ready) begin
+              cycles <= '0;
+              arm <= 1'b1;
+              if (!band_valid) begin
+                if (band_retries == 2'd2)
+                  failed <= 1'b1;
+                band_retries <= band_retries + 2'd1;
+              end else begin
+                band_count <= band_decoded;
+                band_retries <= '0;
+                if (band_checking) begin
+                  arm <= 1'b0;
+                  if (band_result == 5'd0 ? band_decoded < BAND_TARGET : band_fast)
+                    failed <= 1'b1;
+                  else
+                    finished <= 1'b1;
+                end else begin
+                  band_result <= band_final;
+                  if (band_bit != 3'd0) begin
+                    band_bit <= band_bit - 3'd1;
+                    band_trial <= band_next_trial;
+                    coarse_code <= band_next_trial;
+                  end else if (band_final == 5'd0 || band_final == 5'd31) begin
+                    band_checking <= 1'b1;
+                    coarse_code <= band_final;
+                    fine_code <= band_final == 5'd0 ? 8'd0 : 8'd255;
+                  end else begin
+                    arm <= 1'b0;
+                    finished <= 1'b1;
+                  end
+                end
+              end
+            end else if (cycles >= BAND_TIMEOUT) begin
+              failed <= 1'b1;
+            end
+          end
+
+          ACQUIRE: begin
+            if (trading) begin
+              arm <= 1'b1;
+              acquire_traded <= 1'b1;
+              coarse_code <= trade_down ? coarse_code - 5'd1 : coarse_code + 5'd1;
+              integral <= {rail_start, 13'd0};
+              fine_code <= rail_start;
+              trade_wait <= TRADE_HOLDOFF;
+              settle <= '0;
+            end else if (word_valid) begin
+              integral <= filter_integral;
+              fine_code <= filter_fine;
+              settle <= error_small ? settle + 4'd1 : 4'd0;
+              if (trade_wait != '0)
+                trade_wait <= trade_wait - 6'd1;
+            end
+          end
+
+          NORMALISE: begin
+            run <= run + 8'd1;
+            case (run_phase)
+              FIRST_WAIT: begin
+                if (level < mark) begin
+                  mark <= level;
+                  run <= '0;
+                  run_phase <= FIRST_RUN;
+                end else if (run >= WAIT_TIMEOUT) begin
+                  failed <= 1'b1;
+                end
+              end
+              FIRST_RUN: begin
+                if (7'(level) <= 7'(mark) - RUN_CODES) begin
+                  first_cycles <= run + 8'd1;
+                  fine_code <= second_fine;
+                  mark <= level;
+                  run <= '0;
+                  run_phase <= SECOND_WAIT;
+                end else if (run >= RUN_TIMEOUT) begin
+                  failed <= 1'b1;
+                end
+              end
+              SECOND_WAIT: begin
+                if (level > mark) begin
+                  mark <= level;
+                  run <= '0;
+                  run_phase <= SECOND_RUN;
+                end else begin
+                  mark <= level < mark ? level : mark;
+                  if (run >= WAIT_TIMEOUT)
+                    failed <= 1'b1;
+                end
+              end
+              SECOND_RUN: begin
+                if (7'(level) >= 7'(mark) + RUN_CODES) begin
+                  second_cycles <= run + 8'd1;
+                  runs_measured <= 1'b1;
+                  run <= '0;
+                  run_phase <= CLIMB;
+                end else if (run >= RUN_TIMEOUT) begin
+                  failed <= 1'b1;
+                end
+              end
+
+              // Keep climbing to the top of the TDC, then step the coarse code
+              CLIMB: begin
+                if (level >= CLIMB_WORD) begin
+                  coarse_code <= upward ? coarse_code + 5'd1 : coarse_code - 5'd1;
+                  fine_code <= leg_fine;
+                  run <= '0;
+                  run_phase <= LEG;
+                end else if (run >= RUN_TIMEOUT) begin
+                  failed <= 1'b1;
+                end
+              end
+
+              // The first word after the step is from before it and the
+              // second moved part of a cycle, so measure from the second
+              LEG: begin
+                if (run == 8'd1) begin
+                  mark <= level;
+                end else if (run >= 8'd2 && level <= LEG_END_WORD) begin
+                  leg_cycles <= run - 8'd1;
+                  leg_drop <= 6'(mark - level);
+                  coarse_code <= upward ? coarse_code - 5'd1 : coarse_code + 5'd1;
+                  fine_code <= second_fine;
+                  leg_measured <= 1'b1;
+                  run <= '0;
+                  run_phase <= BACK;
+                end else if (run >= RUN_TIMEOUT) begin
+                  failed <= 1'b1;
+                end
+              end
+
+              BACK: begin
+                if (level >= 6'sd0) begin
+                  run <= '0;
+                  run_phase <= MIDDLE;
+                end else if (run >= RUN_TIMEOUT) begin
+                  failed <= 1'b1;
+                end
+              end
+
+              // Hold the phase at the middle with the filter running until
+              // the division is done
+              MIDDLE: begin
+                if (word_valid) begin
+                  integral <= filter_integral;
+                  fine_code <= filter_fine;
+                end
+                if (arithmetic_done)
+                  finished <= 1'b1;
+                else if (run >= RUN_TIMEOUT)
+                  failed <= 1'b1;
+              end
+
+              default: ;
+            endcase
+
+            if (arithmetic_failed)
+              failed <= 1'b1;
+          end
+
+          TRACK: begin
+            if (word_valid) begin
+              integral <= filter_integral;
+              fine_code <= filter_fine;
+              gear_code <= gear_next;
+              if (tracked != GEAR0_LAST + 1'b1)
+                tracked <= tracked + 1'b1;
+            end
+          end
+
+          LOCKED: begin
+            if (word_valid) begin
+              if (trading) begin
+                coarse_code <= trade_down ? coarse_code - 5'd1 : coarse_code + 5'd1;
+                integral <= trade_integral;
+                fine_code <= trade_fine;
+                trade_wait <= TRADE_HOLDOFF;
+              end else begin
+                integral <= filter_integral;
+                fine_code <= filter_fine;
+                gear_code <= gear_next;
+                if (trade_wait != '0)
+                  trade_wait <= trade_wait - 6'd1;
+              end
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // Set the outputs from the level of rst_n as well as from its edge.
+  // d_cosim starts Icarus with rst_n already low, so the flops see no
+  // reset edge before the first CKR edge.
+  assign in_reset = !rst_n || fresh;
+  assign state = !rst_n ? (preset_en ? TRACK : START)
+                 : hold && current != CAL_FAIL ? HOLD
+                 : fresh ? (preset_en ? TRACK : START) : current;
+  assign coarse = in_reset ? (preset_en ? preset_coarse : 5'd16) : coarse_code;
+  assign fine = in_reset ? (preset_en ? preset_fine : 8'd128) : fine_code;
+  assign gear = gear_code && rst_n;
+  assign lock = locked && rst_n && !hold;
+  assign lol = lost && rst_n;
+  assign cal_fail = current == CAL_FAIL && rst_n;
+  assign cycles_up = upward ? first_cycles : second_cycles;
+  assign cycles_down = upward ? second_cycles : first_cycles;
+
+endmodule
