@@ -1,0 +1,81 @@
+// Vernier TDC
+
+`timescale 1ps/1fs
+
+// The word counts the stages at which DIV came before REF: 20 ones when DIV
+// lands at tdc_middle after REF at the pins, one more for each tdc_step
+// earlier. It is all set below tdc_range_high and all clear above
+// tdc_range_low or when no DIV edge comes. The lines restart on CKR.
+module tdc (
+  input  logic        ref_clk,
+  input  logic        div,
+  input  logic        ckr,
+  output logic [39:0] t,
+  output logic        refr,
+  output real         delay,
+  output logic        landed
+);
+
+  import model_params::*;
+
+  real  ref_time;
+  real  div_time;
+  logic ref_seen;
+  logic div_seen;
+
+  function automatic int ones(real div_delay_ps);
+    int count;
+    if (div_delay_ps >= tdc_range_low * 1e12)
+      return 0;
+    if (div_delay_ps <= tdc_range_high * 1e12)
+      return 40;
+    count = 20 + int'($floor((tdc_middle * 1e12 - div_delay_ps) / (tdc_step * 1e12) + 0.5));
+    return count < 0 ? 0 : count > 40 ? 40 : count;
+  endfunction
+
+  function automatic logic [39:0] thermometer(int count);
+    return count == 0 ? 40'd0 : ~40'd0 >> (40 - count);
+  endfunction
+
+  initial begin
+    t = '0;
+    refr = 1'b0;
+    delay = 0.0;
+    landed = 1'b0;
+    ref_seen = 1'b0;
+    div_seen = 1'b0;
+  end
+
+  task automatic decide();
+    delay = div_time - ref_time;
+    landed = 1'b1;
+    t = thermometer(ones(delay));
+  endtask
+
+  always @(posedge ref_clk) begin
+    ref_time = $realtime;
+    ref_seen = 1'b1;
+    if (div_seen)
+      decide();
+  end
+
+  always @(posedge div)
+    if (!div_seen) begin
+      div_time = $realtime;
+      div_seen = 1'b1;
+      if (ref_seen)
+        decide();
+    end
+
+  always @(posedge ckr) begin
+    ref_seen <= 1'b0;
+    div_seen <= 1'b0;
+    landed <= 1'b0;
+    t <= '0;
+  end
+
+  // REF through the release replica
+  always @(posedge ref_clk) refr <= #(refr_delay * 1e12) 1'b1;
+  always @(negedge ref_clk) refr <= #(refr_delay * 1e12) 1'b0;
+
+endmodule
