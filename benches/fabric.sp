@@ -7,6 +7,7 @@ Hatlo fabric clock path
 .include ../build/netlist/dco_buffer.spice
 .include ../build/netlist/div2.spice
 .include ../build/netlist/fabric_buffer.spice
+.include ../build/netlist/wdclk.spice
 
 .param vdd=1.2 cml_cm=1.0
 .param fdco=3.875g drop=0.28
@@ -23,6 +24,7 @@ vdiv vdd_div 0 {vdd}
 vcml vcml 0 {vcml}
 vfab vdd_fab 0 {vdd}
 vref vdd_ref 0 {vdd}
+vwd vdd_wd 0 {vdd}
 
 * bias the tails from the replica-swing loop
 xbias ib_dco ib_buf1 ib_buf0 ib_psc ib_div2 vdd_ref 0 bias
@@ -38,6 +40,12 @@ xbuf inp inn clkp clkn ib_buf1 vdd_buf 0 dco_buffer
 xdiv clkp clkn divp divn ib_div2 vcml vdd_div 0 div2
 xfab divp divn clk_fabric vdd_fab 0 fabric_buffer
 xload clk_fabric 0 cap_cmim w=25.82u l=25.82u m=1
+
+* load div2 with the watchdog clock, as in the pll, its output into 10 fF and a logic input
+xwd divp divn wdclk vdd_wd 0 wdclk
+xcwd wdclk 0 cparasitic C=10f
+xwln wdclkb wdclk 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xwlp wdclkb wdclk vdd_wd vdd_wd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * start the divider off its balanced point, which the symmetric deck would otherwise hold
 .ic v(divp)={vcml} v(divn)={vcml - drop}

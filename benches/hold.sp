@@ -25,9 +25,35 @@ Ib vdd ib 100u
 XMb ib ib vss vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1
 Vck ck 0 {vdd-0.1}
 Xpsc ck ck mcl rst outp outn ib vdd vss prescaler
-Xcnt clkl vss rst mcl div vdd vss counter
+Xcnt clkl vss rst mcl div ring7 ring6 ring5 ring4 ring3 ring2 ring1 ring0 vdd vss counter
 XLn clkl vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XLp clkl vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+
+* Load each ring tap with 10 fF of wire and a logic input
+XLoad_ring7_n ring7b ring7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_ring7_p ring7b ring7 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_ring7 ring7 vss cparasitic C=10f
+XLoad_ring6_n ring6b ring6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_ring6_p ring6b ring6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_ring6 ring6 vss cparasitic C=10f
+XLoad_ring5_n ring5b ring5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_ring5_p ring5b ring5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_ring5 ring5 vss cparasitic C=10f
+XLoad_ring4_n ring4b ring4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_ring4_p ring4b ring4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_ring4 ring4 vss cparasitic C=10f
+XLoad_ring3_n ring3b ring3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_ring3_p ring3b ring3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_ring3 ring3 vss cparasitic C=10f
+XLoad_ring2_n ring2b ring2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_ring2_p ring2b ring2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_ring2 ring2 vss cparasitic C=10f
+XLoad_ring1_n ring1b ring1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_ring1_p ring1b ring1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_ring1 ring1 vss cparasitic C=10f
+XLoad_ring0_n ring0b ring0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_ring0_p ring0b ring0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_ring0 ring0 vss cparasitic C=10f
 
 .tran 1n 4.2u 0 2n
 

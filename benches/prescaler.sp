@@ -40,7 +40,33 @@ xcout out vss cparasitic C=3f
 * counter on the converter output, running with s and rst held low
 vs s 0 0
 vcr crst 0 0
-xcnt out s crst mcc div vdd vss counter
+xcnt out s crst mcc div ring7 ring6 ring5 ring4 ring3 ring2 ring1 ring0 vdd vss counter
+
+* load each ring tap with 10 fF of wire and a logic input
+xload_ring7_n ring7b ring7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xload_ring7_p ring7b ring7 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xwire_ring7 ring7 vss cparasitic c=10f
+xload_ring6_n ring6b ring6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xload_ring6_p ring6b ring6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xwire_ring6 ring6 vss cparasitic c=10f
+xload_ring5_n ring5b ring5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xload_ring5_p ring5b ring5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xwire_ring5 ring5 vss cparasitic c=10f
+xload_ring4_n ring4b ring4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xload_ring4_p ring4b ring4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xwire_ring4 ring4 vss cparasitic c=10f
+xload_ring3_n ring3b ring3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xload_ring3_p ring3b ring3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xwire_ring3 ring3 vss cparasitic c=10f
+xload_ring2_n ring2b ring2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xload_ring2_p ring2b ring2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xwire_ring2 ring2 vss cparasitic c=10f
+xload_ring1_n ring1b ring1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xload_ring1_p ring1b ring1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xwire_ring1 ring1 vss cparasitic c=10f
+xload_ring0_n ring0b ring0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xload_ring0_p ring0b ring0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xwire_ring0 ring0 vss cparasitic c=10f
 
 * counter mc output on its own net, loaded like the prescaler's mc input
 xlmn vss mcc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1

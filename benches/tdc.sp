@@ -23,7 +23,7 @@ XRtn tn inn 0 rppd w=4u l=1.54u m=1 b=0
 Xbuf inp inn bp bn ib_buf0 vdd 0 dco_buffer
 Xpsc bp bn mc rst pp pn ib_psc vdd 0 prescaler
 Xconv pp pn clk vdd 0 cml2cmos
-Xcnt clk s rst mc div vdd 0 counter
+Xcnt clk s rst mc div ring7 ring6 ring5 ring4 ring3 ring2 ring1 ring0 vdd 0 counter
 Xpr ref arm rst vdd 0 phase_reset
 XSn s 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XSp s 0 vdrv vdrv sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -61,7 +61,7 @@ XNo3 divt divm 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * TDC into its retime bank
 Xtdc ref divt t39 t38 t37 t36 t35 t34 t33 t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20
-+ t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 vtdc 0 tdc
++ t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 refr vtdc 0 tdc
 Xret ref t39 t38 t37 t36 t35 t34 t33 t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20
 + t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 + ckr w39 w38 w37 w36 w35 w34 w33 w32 w31 w30 w29 w28 w27 w26 w25 w24 w23 w22 w21 w20
@@ -69,6 +69,35 @@ Xret ref t39 t38 t37 t36 t35 t34 t33 t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22
 
 * logic clock input
 XCckr ckr 0 cparasitic C=20f
+
+* load each ring tap and refr with 10 fF of wire and a logic input
+XLoad_ring7_n ring7b ring7 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_ring7_p ring7b ring7 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_ring7 ring7 0 cparasitic C=10f
+XLoad_ring6_n ring6b ring6 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_ring6_p ring6b ring6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_ring6 ring6 0 cparasitic C=10f
+XLoad_ring5_n ring5b ring5 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_ring5_p ring5b ring5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_ring5 ring5 0 cparasitic C=10f
+XLoad_ring4_n ring4b ring4 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_ring4_p ring4b ring4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_ring4 ring4 0 cparasitic C=10f
+XLoad_ring3_n ring3b ring3 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_ring3_p ring3b ring3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_ring3 ring3 0 cparasitic C=10f
+XLoad_ring2_n ring2b ring2 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_ring2_p ring2b ring2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_ring2 ring2 0 cparasitic C=10f
+XLoad_ring1_n ring1b ring1 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_ring1_p ring1b ring1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_ring1 ring1 0 cparasitic C=10f
+XLoad_ring0_n ring0b ring0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_ring0_p ring0b ring0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_ring0 ring0 0 cparasitic C=10f
+XLoad_refr_n refrb refr 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLoad_refr_p refrb refr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XWire_refr refr 0 cparasitic C=10f
 
 .control
 set num_threads=1

@@ -23,11 +23,14 @@ T {mc} 75 -26 0 1 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=div dir=out}
 L 4 80 0 100 0 {}
 T {div} 75 -6 0 1 0.2 0.2 {}
-B 5 97.5 17.5 102.5 22.5 {name=vdd dir=inout}
+B 5 97.5 17.5 102.5 22.5 {name=ring[7:0] dir=out}
 L 4 80 20 100 20 {}
-T {vdd} 75 14 0 1 0.2 0.2 {}
-B 5 97.5 37.5 102.5 42.5 {name=vss dir=inout}
+T {ring[7:0]} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=vdd dir=inout}
 L 4 80 40 100 40 {}
-T {vss} 75 34 0 1 0.2 0.2 {}
+T {vdd} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=vss dir=inout}
+L 4 80 60 100 60 {}
+T {vss} 75 54 0 1 0.2 0.2 {}
 T {@symname} -60 -55 0 0 0.25 0.25 {}
 T {@name} -60 85 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 960 -100 960 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 1020 -100 1020 -100 -20 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=ref dir=in}
 L 4 -120 0 -100 0 {}
 T {ref} -95 -6 0 0 0.2 0.2 {}
@@ -182,20 +182,29 @@ T {word[0]} 95 794 0 1 0.2 0.2 {}
 B 5 117.5 817.5 122.5 822.5 {name=div dir=out}
 L 4 100 820 120 820 {}
 T {div} 95 814 0 1 0.2 0.2 {}
-B 5 117.5 837.5 122.5 842.5 {name=clk_fabric dir=out}
+B 5 117.5 837.5 122.5 842.5 {name=ring[7:0] dir=out}
 L 4 100 840 120 840 {}
-T {clk_fabric} 95 834 0 1 0.2 0.2 {}
-B 5 117.5 857.5 122.5 862.5 {name=dco_p dir=out}
+T {ring[7:0]} 95 834 0 1 0.2 0.2 {}
+B 5 117.5 857.5 122.5 862.5 {name=refr dir=out}
 L 4 100 860 120 860 {}
-T {dco_p} 95 854 0 1 0.2 0.2 {}
-B 5 117.5 877.5 122.5 882.5 {name=dco_n dir=out}
+T {refr} 95 854 0 1 0.2 0.2 {}
+B 5 117.5 877.5 122.5 882.5 {name=wdclk dir=out}
 L 4 100 880 120 880 {}
-T {dco_n} 95 874 0 1 0.2 0.2 {}
-B 5 117.5 897.5 122.5 902.5 {name=vdd dir=inout}
+T {wdclk} 95 874 0 1 0.2 0.2 {}
+B 5 117.5 897.5 122.5 902.5 {name=clk_fabric dir=out}
 L 4 100 900 120 900 {}
-T {vdd} 95 894 0 1 0.2 0.2 {}
-B 5 117.5 917.5 122.5 922.5 {name=vss dir=inout}
+T {clk_fabric} 95 894 0 1 0.2 0.2 {}
+B 5 117.5 917.5 122.5 922.5 {name=dco_p dir=out}
 L 4 100 920 120 920 {}
-T {vss} 95 914 0 1 0.2 0.2 {}
+T {dco_p} 95 914 0 1 0.2 0.2 {}
+B 5 117.5 937.5 122.5 942.5 {name=dco_n dir=out}
+L 4 100 940 120 940 {}
+T {dco_n} 95 934 0 1 0.2 0.2 {}
+B 5 117.5 957.5 122.5 962.5 {name=vdd dir=inout}
+L 4 100 960 120 960 {}
+T {vdd} 95 954 0 1 0.2 0.2 {}
+B 5 117.5 977.5 122.5 982.5 {name=vss dir=inout}
+L 4 100 980 120 980 {}
+T {vss} 95 974 0 1 0.2 0.2 {}
 T {@symname} -60 -45 0 0 0.25 0.25 {}
-T {@name} -60 965 0 0 0.2 0.2 {}
+T {@name} -60 1025 0 0 0.2 0.2 {}

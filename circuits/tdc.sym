@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 840 -80 840 -80 -20 {}
+P 4 5 -80 -20 80 -20 80 860 -80 860 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=ref dir=in}
 L 4 -100 0 -80 0 {}
 T {ref} -75 -6 0 0 0.2 0.2 {}
@@ -134,11 +134,14 @@ T {t[1]} 75 754 0 1 0.2 0.2 {}
 B 5 97.5 777.5 102.5 782.5 {name=t[0] dir=out}
 L 4 80 780 100 780 {}
 T {t[0]} 75 774 0 1 0.2 0.2 {}
-B 5 97.5 797.5 102.5 802.5 {name=vdd dir=inout}
+B 5 97.5 797.5 102.5 802.5 {name=refr dir=out}
 L 4 80 800 100 800 {}
-T {vdd} 75 794 0 1 0.2 0.2 {}
-B 5 97.5 817.5 102.5 822.5 {name=vss dir=inout}
+T {refr} 75 794 0 1 0.2 0.2 {}
+B 5 97.5 817.5 102.5 822.5 {name=vdd dir=inout}
 L 4 80 820 100 820 {}
-T {vss} 75 814 0 1 0.2 0.2 {}
+T {vdd} 75 814 0 1 0.2 0.2 {}
+B 5 97.5 837.5 102.5 842.5 {name=vss dir=inout}
+L 4 80 840 100 840 {}
+T {vss} 75 834 0 1 0.2 0.2 {}
 T {@symname} -60 -45 0 0 0.25 0.25 {}
-T {@name} -60 845 0 0 0.2 0.2 {}
+T {@name} -60 865 0 0 0.2 0.2 {}
