@@ -1,0 +1,307 @@
+"""Block fit tests"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hatlo import fit
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# TDC log
+def test_tdc_log_of_a_run():
+    trial = fit.parse_tdc_log((CASES / "fit_tdc.log").read_text(), 560e-12, 1.2)
+    assert trial.delay == pytest.approx(560.7738e-12, abs=1e-15)
+    assert trial.ckr_delay == pytest.approx(4476.4745e-12, abs=1e-15)
+    assert trial.refr_delay == pytest.approx(591.1675e-12, abs=1e-15)
+    assert trial.ones == 18
+    assert list(trial.word[:18]) == [True] * 18 and not trial.word[18:].any()
+    assert trial.margin[0] == pytest.approx(1.123645e-09 - 8.449425e-10, abs=1e-16)
+
+
+def test_tdc_log_with_a_missing_stage_fails():
+    text = (CASES / "fit_tdc.log").read_text()
+    cut = text.index("fit_tdc: stage 39")
+    with pytest.raises(fit.FitError, match="stages"):
+        fit.parse_tdc_log(text[:cut], 560e-12, 1.2)
+
+
+def test_tdc_log_with_unsettled_bits():
+    text = (CASES / "fit_tdc.log").read_text()
+    start = text.index("fit_tdc: stage 5\n")
+    one = text[:start] + text[start:].replace("level = 1.187014e+00", "level = 6.5e-01", 1)
+    trial = fit.parse_tdc_log(one, 560e-12, 1.2)
+    assert trial.word[5] and trial.ones == 18
+    low = text[:start] + text[start:].replace("level = 1.187014e+00", "level = 5.5e-01", 1)
+    assert not fit.parse_tdc_log(low, 560e-12, 1.2).word[5]
+    start = one.index("fit_tdc: stage 6\n")
+    two = one[:start] + one[start:].replace("level = 1.187014e+00", "level = 6.5e-01", 1)
+    with pytest.raises(fit.FitError, match="bit 5 at 0.650 V, bit 6"):
+        fit.parse_tdc_log(two, 560e-12, 1.2)
+
+
+def test_tdc_log_without_a_ref_edge_fails():
+    text = (CASES / "fit_tdc.log").read_text().replace("tref = 1.848335e-10", "tref = -1.000000e+00")
+    with pytest.raises(fit.FitError, match="ref never rose"):
+        fit.parse_tdc_log(text, 560e-12, 1.2)
+
+
+# TDC search
+class Thermometer:
+    """A vernier whose bit k is set while DIV comes less than threshold[k] after REF.
+
+    Each arbiter has its own balance, the last stage's 8 ps above the middle
+    ones and the first's 4 ps below, and the margin of stage k falls up to
+    1.3 times as fast as DIV moves, as on transistors at tt.
+    """
+
+    def __init__(self, seed, step=11.5e-12):
+        rng = np.random.default_rng(seed)
+        self.threshold = 776e-12 - step * np.arange(fit.STAGES) + rng.normal(0, 0.15 * step, fit.STAGES)
+        self.balance = 68e-12 + rng.normal(0, 0.5e-12, fit.STAGES)
+        self.balance[0] -= 4e-12
+        self.balance[-1] += 8e-12
+        self.slope = 1 + 0.3 * np.arange(fit.STAGES) / fit.STAGES
+        self.trials = 0
+
+    def trial(self, source):
+        self.trials += 1
+        delay = source + 0.8e-12
+        margin = self.balance + self.slope * (self.threshold - delay)
+        return fit.TdcTrial(delay=delay, source=source, ckr_delay=4.4e-9, refr_delay=0.5e-9,
+                            margin=margin, word=delay < self.threshold)
+
+    def boundary(self, ones):
+        return np.sort(self.threshold)[::-1][ones - 1]
+
+
+def search(tdc):
+    trials = [tdc.trial(fit.TDC_GUESS)]
+    for ones in fit.TDC_BOUNDARIES:
+        while True:
+            below, above = fit.pin_bracket(trials, ones)
+            if above - below <= fit.TDC_TOLERANCE[ones]:
+                break
+            assert len(trials) < fit.TDC_TRIALS
+            delay = fit.next_tdc_delay(trials, ones, fit.TDC_TOLERANCE[ones])
+            trials.append(tdc.trial(delay - 0.8e-12))
+    return fit.tdc_result(trials, fit.TDC_TOLERANCE)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3, 4, 5])
+def test_search_finds_the_middle_within_half_a_picosecond(seed):
+    tdc = Thermometer(seed)
+    result = search(tdc)
+    print(f"seed {seed}: {tdc.trials} trials, middle {result.middle * 1e12:.2f} ps")
+    assert result.middle == pytest.approx(0.5 * (tdc.boundary(20) + tdc.boundary(21)), abs=0.5e-12)
+    assert result.low == pytest.approx(tdc.boundary(1), abs=1e-12)
+    assert result.high == pytest.approx(tdc.boundary(40), abs=1e-12)
+    assert result.step == pytest.approx((tdc.boundary(1) - tdc.boundary(40)) / 39, rel=0.01)
+    assert result.high < result.middle < result.low
+    assert tdc.trials <= fit.TDC_TRIALS
+
+
+def test_result_from_hand_made_brackets():
+    word = lambda ones: np.arange(fit.STAGES) < ones
+    trials = [fit.TdcTrial(delay, 0.0, 4.4e-9, 0.5e-9, np.zeros(fit.STAGES), word(ones))
+              for delay, ones in [(300e-12, 40), (300.8e-12, 39), (540e-12, 21), (540.6e-12, 20),
+                                  (552e-12, 20), (552.4e-12, 19), (770e-12, 1), (771e-12, 0)]]
+    result = fit.tdc_result(trials, fit.TDC_TOLERANCE)
+    assert result.middle == pytest.approx(0.5 * (540.3e-12 + 552.2e-12), abs=1e-16)
+    assert result.low == pytest.approx(770.5e-12, abs=1e-16)
+    assert result.high == pytest.approx(300.4e-12, abs=1e-16)
+    assert result.step == pytest.approx((770.5e-12 - 300.4e-12) / 39, abs=1e-16)
+    assert result.uncertainty == pytest.approx(0.25 * (0.6e-12 + 0.4e-12), abs=1e-16)
+
+
+def test_result_with_an_open_bracket_fails():
+    word = lambda ones: np.arange(fit.STAGES) < ones
+    trials = [fit.TdcTrial(delay, 0.0, 4.4e-9, 0.5e-9, np.zeros(fit.STAGES), word(ones))
+              for delay, ones in [(540e-12, 21), (545e-12, 20), (552.4e-12, 19)]]
+    with pytest.raises(fit.FitError, match="not bracketed"):
+        fit.tdc_result(trials, fit.TDC_TOLERANCE)
+
+
+# DCO
+def sine(frequency, stop=20e-9, step=5e-12, phase=0.3):
+    time = np.arange(0.0, stop, step)
+    return time, 0.8 * np.sin(2 * math.pi * frequency * time + phase)
+
+
+def test_window_frequency_of_a_sine():
+    time, value = sine(3.87e9)
+    crossings = fit.rising_crossings(time, value)
+    window = fit.DcoWindow(11, 0, 5e-9, 7.5e-9)
+    assert fit.window_frequency(crossings, window) == pytest.approx(3.87e9, rel=1e-5)
+    with pytest.raises(fit.FitError, match="tank periods"):
+        fit.window_frequency(crossings, fit.DcoWindow(11, 0, 5e-9, 5.8e-9))
+
+
+def test_dco_windows_and_their_end():
+    text = "fit_dco: window 10 128 6.45E-08 6.7E-08\nfit_dco: window 24 255 1.25E-08 1.5E-08 b\nfit_dco: done\n"
+    windows = fit.parse_dco_windows(text)
+    assert windows[0] == fit.DcoWindow(10, 128, 6.45e-8, 6.7e-8, "")
+    assert windows[1].tank == "b" and windows[1].fine == 255
+    with pytest.raises(fit.FitError, match="end"):
+        fit.parse_dco_windows(text.replace("fit_dco: done", ""))
+    with pytest.raises(fit.FitError, match="range"):
+        fit.parse_dco_windows("fit_dco: window 40 0 1e-9 2e-9\nfit_dco: done\n")
+
+
+def lc_points(weights, bands, fines, inductance=1e-9, fixed=1.45e-12, per_coarse=20e-15, per_step=0.15e-15):
+    points = []
+    for band in bands:
+        for fine in fines:
+            capacitance = fixed + band * per_coarse + per_step * fit.fine_capacitance(fine, weights)
+            points.append((band, fine, 1 / (2 * math.pi * math.sqrt(inductance * capacitance))))
+    return points
+
+
+def test_dco_fit_finds_a_halved_bit():
+    weights = (1, 2, 4, 8, 16, 32, 32, 128)
+    singles = [0] + [1 << bit for bit in range(8)] + [255]
+    points = lc_points(weights, [10], singles) + lc_points(weights, [16], [0, 128, 255])
+    result = fit.dco_result(points, 10)
+    scale = 255 / sum(weights)
+    assert result.bit_weights == pytest.approx([weight * scale for weight in weights], rel=1e-6)
+    assert result.bit_weights[6] == pytest.approx(result.bit_weights[5], rel=1e-6)
+    assert result.error < 1e-9
+    assert result.law_error < 1e-9
+    assert sorted(result.table) == [10, 16]
+
+
+def test_dco_fit_without_a_single_bit_fails():
+    weights = (1, 2, 4, 8, 16, 32, 64, 128)
+    points = lc_points(weights, [10], [0, 1, 2, 4, 8, 16, 64, 128, 255])
+    with pytest.raises(fit.FitError, match="single-bit"):
+        fit.dco_result(points, 10)
+
+
+def test_target_fine_within_and_beyond_a_band():
+    column = {0: 3.91e9, 255: 3.866e9}
+    middle = 1 / math.sqrt(0.5 * (1 / 3.91e9 ** 2 + 1 / 3.866e9 ** 2))
+    assert fit.target_fine(column, middle) == pytest.approx(127.5, abs=1e-6)
+    assert fit.target_fine(column, 3.95e9) < 0
+    assert fit.target_fine(column, 3.85e9) > 255
+
+
+def test_tank_file_must_pair_its_columns(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a_p) v(a_n) v(b_p) v(b_n)\n0 1 0 2 0\n1e-12 1.1 0 2.1 0\n")
+    time, tanks = fit.read_tank(good)
+    assert sorted(tanks) == ["a", "b"] and tanks["b"][1] == pytest.approx(2.1)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(a_p) v(b_n)\n0 1 0\n1e-12 1 0\n")
+    with pytest.raises(fit.FitError, match="not a tank"):
+        fit.read_tank(bad)
+
+
+# Release
+def restart_waves(period=258e-12, latency=300e-12, reset_after=120e-12, div_after=380e-12, count=31,
+                  second_late=0, late_restart=None, step=2e-12):
+    """A restart that gives two DIV edges, then six short ones at shifted DCO phases.
+
+    The divider counts falling tank edges, its first counted edge is the
+    first after REF + latency, and the prescaler's output toggles 60 ps
+    after every counted edge from the second on.
+    """
+    releases = [11e-9] + [30e-9 + index * (12 + 1 / 6) * period for index in range(6)]
+    time = np.arange(0.0, releases[-1] + 2e-9, step)
+    tank = np.sin(2 * math.pi * time / period)
+    falling = np.arange(0.5, 2 * time[-1] / period) * period
+    ref = np.zeros_like(time)
+    arm = np.zeros_like(time)
+    rst = np.zeros_like(time)
+    output = np.ones_like(time)
+    div = np.zeros_like(time)
+    arm[time < releases[0] - 3e-9] = 1.2
+    for number, release in enumerate(releases):
+        ref[(time > release) & (time < release + 1e-9)] = 1.2
+        if number:
+            arm[(time > release - 1.5e-9) & (time < release - 0.8e-9)] = 1.2
+            rst[(time > release - 1.5e-9) & (time < release + reset_after)] = 1.2
+        else:
+            rst[time < release + reset_after] = 1.2
+        stop = releases[number + 1] - 1.5e-9 if number + 1 < len(releases) else time[-1]
+        counted = falling[falling > release + latency + (period if number == late_restart else 0)]
+        for toggle in counted[1:] + 60e-12:
+            if toggle < stop:
+                output[time >= toggle] *= -1
+        if number == 0:
+            first_div = counted[count - 1] + div_after
+            second_div = counted[2 * count - 1 + second_late] + div_after
+            div[((time > first_div) & (time < first_div + 4e-9)) | ((time > second_div) & (time < stop))] = 1.2
+    waves = {"dco_p": 0.6 + 0.2 * tank, "dco_n": 0.6 - 0.2 * tank, "ref": ref, "arm": arm, "rst": rst,
+             "div": div, "psc_p": 0.9 + 0.15 * output, "psc_n": 0.9 - 0.15 * output}
+    return time, waves
+
+
+def test_release_of_known_restarts():
+    time, waves = restart_waves()
+    result = fit.release_result(time, waves, 1.2)
+    assert result.counted == "falling"
+    assert result.restarts == 7
+    assert result.release_delay == pytest.approx(300e-12, abs=result.uncertainty + 1e-12)
+    assert result.uncertainty < 258e-12 / 5
+    assert result.div_delay == pytest.approx(380e-12, abs=3e-12)
+    assert result.reset_delay == pytest.approx(120e-12, abs=3e-12)
+    assert result.period == pytest.approx(258e-12, rel=1e-3)
+
+
+def test_release_with_a_miscount_fails():
+    time, waves = restart_waves(second_late=1)
+    with pytest.raises(fit.FitError, match="count is not 31"):
+        fit.release_result(time, waves, 1.2)
+
+
+def test_release_with_restarts_that_disagree_fails():
+    time, waves = restart_waves(late_restart=3)
+    with pytest.raises(fit.FitError, match="restarts disagree"):
+        fit.release_result(time, waves, 1.2)
+
+
+# Parameter file
+def test_params_round_trip(tmp_path):
+    tdc = fit.TdcFit(11.5e-12, 535e-12, 776e-12, 327e-12, 4.48e-9, 0.59e-9, 0.3e-12, 14)
+    weights = (1, 2, 4, 8, 16, 32, 64, 128)
+    dco = fit.dco_result(lc_points(weights, [10], [0] + [1 << bit for bit in range(8)] + [255])
+                         + lc_points(weights, [16], [0, 128, 255]), 10)
+    release = fit.ReleaseFit(296e-12, 379e-12, 639e-12, "falling", 21e-12, 258e-12, 119e-12, 7)
+    path = tmp_path / "tt.params"
+    with pytest.raises(fit.FitError, match="dco_tempco"):
+        fit.write_params(path, tdc, dco, release, {"comment": "Made by a test", "corner": "tt", "temp": 27})
+    dco = fit.DcoFit(**{**dco.__dict__, "tempco": 3.7e-5})
+    fit.write_params(path, tdc, dco, release, {"comment": "Made by a test", "corner": "tt", "temp": 27})
+    assert path.read_text().startswith("# Made by a test\n")
+    params = fit.read_params(path)
+    assert params["corner"] == "tt" and params["temp"] == 27
+    assert params["tdc_middle"] == pytest.approx(535e-12)
+    assert params["dco_table_coarse"] == [10, 16] and params["dco_table_fine"] == [0, 255]
+    assert len(params["dco_f_16"]) == 2 and len(params["dco_fine_weights"]) == 8
+    assert params["amp_settle"] == pytest.approx(1e-6)
+    assert params["div_delay"] == pytest.approx(379e-12)
+    assert params["fit_error_release"] == pytest.approx(21e-12)
+
+
+def test_garbled_params_fail(tmp_path):
+    path = tmp_path / "bad.params"
+    path.write_text("corner tt\ntdc_step 11.5e-12\ntdc_step 12e-12\n")
+    with pytest.raises(fit.FitError, match="twice"):
+        fit.read_params(path)
+    path.write_text("corner tt\ntdc_step eleven\n")
+    with pytest.raises(fit.FitError, match="not a number"):
+        fit.read_params(path)
+    with pytest.raises(fit.FitError, match="cannot read"):
+        fit.read_params(tmp_path / "missing.params")
+
+
+# Corners
+def test_corner_header_from_the_limits():
+    header = fit.corner_header("ss")
+    assert "cornerMOSlv.lib mos_ss" in header and "cornerRES.lib res_wcs" in header
+    assert ".temp 125" in header and ".param vdd=1.14" in header
+    with pytest.raises(fit.FitError, match="no single corner"):
+        fit.corner_header("nokit")
