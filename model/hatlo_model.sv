@@ -34,7 +34,7 @@ module hatlo_model;
     "fm_hz", "amp_ps", "ref_hz", "ref_start_ns", "ref_noise_ps", "amp_never", "fine_gain",
     "temp_c", "ramp_to_c", "ramp_us", "after_lock", "loss_ns", "loss_state", "loss_entry",
     "loss_delay", "offset_state", "offset_ppm", "kick_ppm", "n_write", "step_ps",
-    "drift_ppm", "drift_us"
+    "drift_ppm", "drift_us", "preset"
   };
   string SCENARIOS[$] = {"cold_start", "relock", "phase_step", "modulation", "registers"};
 
@@ -46,6 +46,7 @@ module hatlo_model;
   int    n31 = 1;
   int    cycles;
   real   phase_ps = 0.0;
+  int    preset = 0;
   int    preset_coarse_code = -1;
   int    preset_fine_code = -1;
   real   fm_hz = 0.0;
@@ -311,6 +312,7 @@ module hatlo_model;
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("n31=%d", n31));
     void'($value$plusargs("phase_ps=%f", phase_ps));
+    void'($value$plusargs("preset=%d", preset));
     void'($value$plusargs("coarse=%d", preset_coarse_code));
     void'($value$plusargs("fine=%d", preset_fine_code));
     void'($value$plusargs("fm_hz=%f", fm_hz));
@@ -337,6 +339,8 @@ module hatlo_model;
       cycles = scenario == "phase_step" ? 40 : scenario == "cold_start" ? 1500 : 2500;
     if (!(n31 inside {0, 1}))
       fatal("+n31 takes 0 or 1");
+    if (!(preset inside {0, 1}))
+      fatal("+preset takes 0 or 1");
     if (cycles < 1 || cycles > 2000000)
       fatal("+cycles must be 1 to 2000000");
     if (ref_hz < 50e6 || ref_hz > 200e6)
@@ -768,7 +772,8 @@ module hatlo_model;
     phase_state = seed_state(seed, 0);
     dco_start_phase = uniform(phase_state);
 
-    if (scenario == "phase_step") begin
+    // Start from preset codes with the nominal gains on phase_step or +preset=1
+    if (scenario == "phase_step" || preset == 1) begin
       if (preset_coarse_code < 0 || preset_fine_code < 0)
         pick_preset();
       if (preset_coarse_code > 31 || preset_fine_code > 255)
