@@ -12,11 +12,19 @@ PARENTS := divider pll
 LEAVES := $(filter-out $(PARENTS),$(patsubst circuits/%.sch,%,$(wildcard circuits/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/coil.spice
 
-.PHONY: all build netlist cosim test loop fit model budget layout flow datasheet clean
+.PHONY: all deps build netlist cosim model-build test loop fit model budget layout flow datasheet clean
 
 all: build
 
-build: netlist cosim
+# Python packages, installed once per machine
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+build: deps netlist cosim model-build
 
 # Leaf netlists from the schematics
 netlist: $(NETLISTS)
@@ -51,6 +59,18 @@ build/cosim/hatlo_logic.vvp: $(LOGIC_RTL)
 	@mkdir -p build/cosim
 	iverilog -g2012 -Wall -s hatlo_logic_cosim -o $@ $(LOGIC_RTL)
 
+# Verilator image of the model around the logic
+MODEL_SOURCES := model/model_params.sv $(filter-out model/model_params.sv,$(wildcard model/*.sv)) $(wildcard model/*.cpp)
+
+model-build: build/model/hatlo_model
+
+build/model/hatlo_model: $(LOGIC_RTL) $(wildcard model/*.sv model/*.cpp)
+	@mkdir -p build/model
+	verilator --binary --timing -j 1 -Wno-fatal -Wno-ZERODLY --top-module hatlo_model \
+	  -Mdir build/model/obj -o ../hatlo_model $(MODEL_SOURCES) $(LOGIC_RTL) >build/model/build.log 2>&1 \
+	  || { tail -40 build/model/build.log; rm -f $@; exit 1; }
+	@grep -E '^%Warning' build/model/build.log || true
+
 # Tests of the project's own code
 test: build
 	$(PYTHON) -m pytest -q tests
@@ -59,8 +79,17 @@ test: build
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# Block fits at a corner by hand, written to the committed parameter set
+fit: deps netlist
+	@mkdir -p model/params
+	$(PYTHON) -m hatlo.fit --corner $(CORNER) --out model/params/$(CORNER).params
+
+# Model bench at a corner by hand, as sign-off runs it
+model: build model-build
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 # Parts of the specification not built yet
-fit model budget layout flow datasheet:
+budget layout flow datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

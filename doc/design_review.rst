@@ -3,10 +3,15 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading and arithmetic
 with small discrete-time models of the loop, and no circuit was simulated in the
-review. A second reading of the plan added the cases R2-1 to R2-5. This table
-keeps each failing case, its severity, the fix in the design and the test or run
-that covers it. "Pending" means that the part which carries the fix is not built
-yet and the case stands in ``signoff/pending`` under the key given.
+review. A second reading of the plan added the cases R2-1 to R2-5. The first
+closed loop was then read against its netlists, benches and logs (L1 to L12),
+and the revised plan was read once more with a discrete-time model of the loop
+(R3-1 to R3-5). This table keeps each failing case, its severity, the fix in
+the design and the test or run that covers it. "Pending" means that the part
+which carries the fix is not built yet and the case stands in
+``signoff/pending`` under the key given. Logic bench cases are the named cases
+of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
+``tests/test_logic.py``.
 
 .. list-table::
    :header-rows: 1
@@ -33,9 +38,11 @@ yet and the case stands in ``signoff/pending`` under the key given.
      - major
      - alpha = 2.5, rho = 1/32 at 1.45 cycles of latency (gear 1), alpha = 5 in
        gear 0.
-     - Logic tests of both gears (``tests/test_logic.py``); bandwidth and
-       peaking rows pending with the model (``hatlo:spec:bandwidth``,
-       ``hatlo:spec:peaking``).
+     - Icarus tests of both gears; ``model`` bench rows ``bandwidth`` and
+       ``peaking`` at every corner; logic bench cases ``gain_low`` and
+       ``gain_high`` (fine gain 0.75 and 1.25 before normalisation);
+       ``tests/test_zdomain.py`` holds the model against a z-domain
+       calculation of the same gains.
    * - 3
      - Sampling the word on the falling edge of CKR leaves half a cycle for the
        filter, which the slow library cannot meet.
@@ -54,7 +61,9 @@ yet and the case stands in ``signoff/pending`` under the key given.
      - LOR and HOLD rely on clocks that stop.
      - major
      - The watchdog runs on the divide-by-2 output divided by 16.
-     - Pending: the watchdog is not built yet (``logic``).
+     - Icarus watchdog test; logic bench cases ``ref_late`` (no REF for
+       3 us at power-up) and ``ref_loss_locked``; ``model`` bench row
+       ``relock`` at every corner.
    * - 6
      - A dynamic phase_reset node cannot hold an armed restart for 2 us at 125 C.
      - major
@@ -64,12 +73,16 @@ yet and the case stands in ``signoff/pending`` under the key given.
      - Band search deciding at fine = 128 leaves the needed code past 255.
      - major
      - The search decides at fine = 64.
-     - Pending: band search not built yet (``logic``, ``hatlo:spec:cold_start``).
+     - ``model`` bench row ``cold_start`` at every corner (N = 30 and 31,
+       eight DCO start phases each); logic bench cases ``cold_start_n30``,
+       ``cold_start_n31``, ``gain_low``.
    * - 8
      - Normalisation biased by leftover frequency error.
      - major
      - Start from the locked phase and take K = (12/32)(1/n+ + 1/n-).
-     - Pending: normalisation not built yet (``logic``).
+     - Icarus test of K with n+ and n- unequal in both orders; logic bench
+       case ``offset_at_normalise`` (200 ppm added at NORMALISE's entry, K
+       within 10%).
    * - 9
      - The transistor run cannot settle from codes fitted elsewhere.
      - major
@@ -107,7 +120,10 @@ yet and the case stands in ``signoff/pending`` under the key given.
      - A ``calibrated`` flag, set when normalisation succeeds and cleared by
        reset, restart or a change of N; HOLD leaves to TRACK only when it is
        set, and otherwise to START.
-     - Pending: sequencer not built yet (``review_late_reference``).
+     - Icarus test of the HOLD exit with and without the flag; logic bench
+       cases ``ref_late``, ``ref_loss_band``, ``ref_loss_normalise`` and
+       ``lol_then_loss``; fault ``logic_hold_uncalibrated`` fails
+       ``logic_bench``.
    * - R2-2
      - TDC quantisation with little noise makes a limit cycle of about 3 ps rms
        that a white-noise budget does not show.
@@ -122,19 +138,143 @@ yet and the case stands in ``signoff/pending`` under the key given.
      - Add alpha times e to the integrator once the word is unsaturated, and
        enter normalisation only after the word has stayed within one code of
        the middle.
-     - Pending: normalisation not built yet (``review_normalise_entry``).
+     - The revised plan drops the fold (R3-1). NORMALISE starts only after
+       ACQUIRE has held the word within one code for 8 cycles, and K is taken
+       as (12/32)(1/n+ + 1/n-), which cancels a leftover frequency error.
+       Logic bench case ``offset_at_normalise``.
    * - R2-4
      - The band search uses the sign of a saturated TDC word, whose level
        depends on DIV's high time, and can invert.
      - major
      - Count converter output edges over 32 REF cycles in each search step; the
        divider holds DIV high for at least 3 ns.
-     - Pending: band search not built yet (``review_band_count``). The
-       counter holds DIV high for 8 of its 15 prescaler periods (4.2 ns), which
-       the ``release`` bench prints as ``div_high_ns``.
+     - Icarus test of the count decode over every ring state, both sides of
+       the wrap and the two-bit step; logic bench cases ``range_above`` and
+       ``range_below`` (CAL_FAIL) and the cold starts; ``model`` bench row
+       ``cold_start``.
    * - R2-5
      - Loss of lock from temperature drift or a change of N has no recovery.
      - major
      - On LOL or a change of N return to BAND, and trade one coarse step for its
        fine equivalent before the fine code reaches a rail.
-     - Pending: sequencer not built yet (``review_drift_recovery``).
+     - Logic bench cases ``n_change``, ``lol_then_loss``, ``trade_drift``
+       (1.5% of DCO drift each way while locked) and ``temperature_ss`` and
+       ``temperature_ff`` (-40 to 125 C and back while locked).
+   * - L1
+     - The settling run replaced the TDC, retime and bias as well as the
+       oscillator and dividers, with the tt step and lock point at every
+       corner.
+     - blocker
+     - Only the oscillator and the dividers are stand-ins, fitted at the corner
+       in the same bench. The TDC, retime, bias and logic stay real.
+     - ``loop`` bench at every corner (its log names each block's form); rows
+       ``lock_typical`` and ``lock_corners``; ``tests/test_loop_deck.py``
+       checks that the settling deck places the stand-in on the removed nets
+       alone.
+   * - L2
+     - ``settled_ps`` was the spread of the last 16 phases around their own
+       mean, and the phases sat on the 5 ps step grid.
+     - blocker
+     - Lock is the largest distance of DIV from this corner's TDC middle-code
+       point, measured in the same bench. DIV in the settling run is an analog
+       edge of the stand-in's integrated phase.
+     - ``tests/test_measure.py`` (a frozen, a drifting and a 20 ps offset loop
+       fail); ``tests/test_loop_stand_in.py`` (the DIV phase is not quantised
+       to the step).
+   * - L3
+     - ``sign_ok`` compared the frequency change with the logic's own word.
+     - major
+     - The sign comes from the measured DIV phase at the pins before and after
+       the first correction.
+     - ``tests/test_measure.py`` (a swapped REF and DIV gives 0); row
+       ``lock_sign``.
+   * - L4
+     - The transistor cycles and the settling run disagreed, and the
+       transistor run had not settled.
+     - major
+     - The transistor run lasts 14 cycles from its own start codes with a
+       55 ps step, and its phase trajectory is compared with the model
+       started from the same codes and phase.
+     - Row ``agreement``; ``tests/test_measure.py`` (a factor of 2 in one
+       trajectory fails).
+   * - L5
+     - DCO amplitude from 0.33 to 1.39 V over the corners.
+     - blocker
+     - An analog amplitude loop sets the tail.
+     - Pending: the amplitude loop is not built yet (``dco_amplitude``).
+   * - L6
+     - The ``dco`` bench takes frequency from a kick's ringing.
+     - major
+     - Measure a settled oscillation, with start-up and amplitude rows.
+     - Pending (``review_dco_settled``). The ``model`` and ``loop`` benches
+       already take their DCO fits from a settled oscillation.
+   * - L7
+     - The replica-swing loop biases its replica at another Vds than the
+       prescaler tails, and the swing collapses at one crossing.
+     - major
+     - A true half-circuit replica.
+     - Pending (``crossings``).
+   * - L8
+     - The stretched mc edge can reach the prescaler after its sampling edge.
+     - major
+     - Time mc from the prescaler's own phase and hold its margin in a row.
+     - Pending (``review_mc_margin``).
+   * - L9
+     - Measures inside the ``tdc`` bench's tap loop are never reset, and the
+       arbiters have no mismatch samples.
+     - major
+     - Reset and check each measure, simulate the ramp, add rows and samples.
+     - Pending (``review_tdc_bench``).
+   * - L10
+     - The mod-15 Johnson ring is not self-correcting.
+     - minor
+     - A 4-bit counter, or a correcting term listed in the datasheet. LOL
+       already leads to BAND, which restarts the divider.
+     - Pending (``counter_structure``); logic bench case ``lol_then_loss``.
+   * - L11
+     - Unequal stage-1 weights in the prescaler, and only outp is measured.
+     - minor
+     - Equal weights, every CML node measured.
+     - Pending (``review_prescaler_nodes``).
+   * - L12
+     - The block benches drive the buffer with a fixed sine, not the
+       calibrated DCO's amplitude and common mode.
+     - minor
+     - Drive at both ends of the 0.6 to 0.9 V window through a real source
+       impedance.
+     - Pending (``review_bench_drive``). The ``wdclk`` bench already drives
+       0.6 and then 0.9 V.
+   * - R3-1
+     - Gear 0 with rho = 1/32 and the alpha-e fold keeps cold starts in
+       ACQUIRE past 256 cycles.
+     - blocker
+     - Gear 0 is alpha = 5, rho = 1/8, and the fold is dropped.
+     - Icarus tests of the gains; ``model`` bench row ``cold_start`` at every
+       corner over eight start phases at N = 30 and 31.
+   * - R3-2
+     - A digital tail code cannot cover the amplitude spread.
+     - blocker
+     - An analog amplitude loop, and START waits for amp_ok.
+     - Logic bench case ``amp_never`` (CAL_FAIL after 2 us). The amplitude
+       loop itself is pending (``dco_amplitude``).
+   * - R3-3
+     - The band-search window ran to the CKR sample, and the ring and DIV
+       count were sampled apart.
+     - blocker
+     - The window closes on the 32nd refr edge after the release, and the
+       ring and both DIV edge counts are captured together on it.
+     - Icarus test of the decode; logic bench cases ``range_above``,
+       ``range_below`` and the cold starts.
+   * - R3-4
+     - The calibrated flag survived LOL into BAND.
+     - major
+     - BAND clears the flag on entry; LOL and a change of N act in every
+       tracking state.
+     - Logic bench cases ``lol_then_loss`` and ``n_change``.
+   * - R3-5
+     - The coarse and fine trade was measured in TDC codes and landed 20% off.
+     - major
+     - NORMALISE steps the coarse code by one and takes the ratio of slopes.
+     - Logic bench cases ``temperature_ss``, ``temperature_ff`` and
+       ``trade_drift`` (LOCK held through the trades, the trade value read
+       back within 10%).

@@ -200,6 +200,93 @@ Swallow missed at ss
    ``release`` bench counts 31, 31, 30, 30 including the restart period at
    every corner.
 
+Watchdog clock
+--------------
+
+Name clash in the tdc netlist
+   The refr tap's wire capacitor ``CWT1`` met the existing ``CWt1``, and
+   ngspice, which ignores case, stopped the ``tdc`` bench with "device already
+   exists". The capacitor is ``CWrefrn``.
+
+Converter too weak at ss, -40 C
+   A scaled copy of the divider's converter never crossed the next inverter's
+   threshold at ss, -40 C, and at ss, 125 C its duty fell to 30% at 4.6 GHz,
+   because a single inverter held at its own threshold runs below threshold
+   there and has a gain under 1. The converter is a chain of three AC-coupled
+   self-biased inverters.
+
+Operating point of the TSPC chain
+   TSPC flops without a reset made gmin and source stepping fail at ss, -40 C,
+   and one run stalled for 13 minutes in its operating point. Each flop has a
+   weak keeper on qn, the next flop is clocked from qn, and the cell carries a
+   nodeset of its start state.
+
+A larger converter cost div2 its margin
+   A 6/12 um first stage loaded div2 until it skipped cycles at 4.6 GHz, ss,
+   125 C. The first stage is 4/8 um, which still runs at 4.45 GHz at ss,
+   -40 C.
+
+Fits
+----
+
+TDC thresholds from the line edges
+   Thresholds computed from the line edges of one DIV delay sat about 18 ps
+   off the captured word at tt (bits 19 and 20 at 564 and 553 ps, while the
+   word's own boundaries are 546.4 to 547.0 and 534.7 to 535.7 ps), because
+   the fast line slows as more arbiters see DIV first. The fit brackets each
+   boundary of the captured word at the pins, and the line edges only choose
+   the next trial.
+
+One restart left the release delay uncertain
+   A single restart fixed the release delay only to half a DCO period, since
+   the DCO edge just after the reset falls may or may not be counted. The fit
+   takes seven restarts at shifted DCO phases.
+
+Word read too early at ss
+   Read 0.3 ns after CKR, the retimed word held bits at mid-rail at ss. The
+   fit reads it 0.6 ns after CKR.
+
+Logic
+-----
+
+ACQUIRE from fine 64 stayed saturated
+   The band search leaves the needed fine code between 64 and 64 plus a coarse
+   step, and from fine 64 the word stayed saturated for up to 33 cycles near
+   the top of that range, which set LOL. ACQUIRE starts at fine 128, the
+   middle of that range.
+
+Band resolution left the target past the fine rail
+   With the fine gain 25% low, the search's resolution of one pulse (up to
+   66 fine steps) left the needed code above 255, and the ``gain_low`` case
+   ended in CAL_FAIL after four returns to BAND. When the fine code reaches a
+   rail with the word saturated the same way, ACQUIRE steps the coarse code
+   once and restarts the divider.
+
+NORMALISE runs cut short
+   The ±16 runs were limited to 126 cycles and the ``offset_at_normalise``
+   case failed. They may last 254 cycles, and the filter holds the phase at
+   the middle while the gain is divided out.
+
+Every trade cleared LOCK
+   A coarse and fine trade cleared the lock detector, so LOCK dropped for 32
+   cycles at each trade in the ``trade_drift`` case. The trade leaves the lock
+   detector alone.
+
+Model
+-----
+
+No reset in Verilator for a late reference
+   With ``rst_n`` low from time zero, Verilator never reset the flops that saw
+   no CKR edge, so with a late REF the register enable stayed at 0. The model
+   drives ``rst_n`` high and then low 0.5 ns later.
+
+Frequency error at NORMALISE's entry
+   With 400 ppm added at NORMALISE's entry, on top of what ACQUIRE leaves, the
+   +16 run never moved the word 12 codes and the loop ended in CAL_FAIL. 300
+   and -400 ppm lock. The logic bench case adds 200 ppm, about the 9.5 fine
+   steps that the plan expects after ACQUIRE, and the limit itself is not yet
+   raised.
+
 Loop bench
 ----------
 

@@ -5,8 +5,12 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,682 +18,1024 @@ import numpy as np
 from hatlo import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-BEHAVIOURAL = ROOT / "benches" / "behavioural"
+BENCHES = ROOT / "benches"
+NETLISTS = ROOT / "build" / "netlist"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 RATIO = 31
 REF_HZ = 125e6
 REF_PERIOD = 1 / REF_HZ
 TARGET_HZ = RATIO * REF_HZ
 STEP = 5e-12
+REF_START = 1e-9
+PHASE_STEP = 55e-12
+
+# DIV edges after the release in each loop run
+SETTLE_CYCLES = 28
 SETTLED_CYCLES = 16
-TRANSISTOR_CYCLES = 10
-RELEASE_EDGE = 1
-PHASE_OFFSET = 55e-12
-# Place the start against the TDC's middle code, between the thresholds of
-# bits 19 and 20 (564 and 553 ps) in the TDC bench at tt. This only sets
-# where the first valid word lands, which the log prints at every corner.
-TDC_LOCK = 559e-12
-# Logic reset edge (0.23 ns) plus the cosim and bridge delays
-PRESET_LOAD = 0.433e-9
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 27),
-    "ss": ("mos_ss", "res_wcs", "cap_wcs", 1.14, 125),
-    "ff": ("mos_ff", "res_bcs", "cap_bcs", 1.26, -40),
-}
-STAND_INS = ("bias", "dco", "divider", "tdc", "retime")
-DIVIDER_LEAVES = ("prescaler", "cml2cmos", "counter", "phase_reset")
+TRANSISTOR_CYCLES = 14
 
+# Stand-in checks: the drift run's fine offset, and the bounds on the DIV
+# phase's distance from a straight line and on the landing's fit error
+DRIFT_FINE = 16
+DRIFT_CYCLES = 12
+GRID_LIMIT = 0.5e-12
+LANDING_LIMIT = 1e-12
 
-def bits(name, high):
-    return [f"{name}_{index}" for index in range(high, -1, -1)]
+# Start-code runs: the first fine code held while the tank settles, then
+# two more, each measured over the end of its segment. The band run holds
+# its first code until the DCO's bias has settled, and records the bias and
+# DCO nodes over the last STATE_WINDOW of that segment.
+WIDE_CODES = {"first": 6e-9, "segment": 3e-9, "settle": 1e-9}
+BAND_CODES = {"first": 70e-9, "segment": 4.5e-9, "settle": 1.5e-9}
+STATE_WINDOW = 8e-9
 
+RUNS_AT_ONCE = 3
+MODEL_SEED = 1
 
-def code_bits(value, width):
-    return [(value >> index) & 1 for index in range(width - 1, -1, -1)]
+STAND_IN_CELLS = ("coil", "dco", "dco_buffer", "divider", "div2", "fabric_buffer", "wdclk")
+FRONT_CELLS = ("tdc", "retime")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+PASSIVE_MODELS = ("cparasitic", "cap_cmim", "rppd", "rsil", "rhigh")
+DECKS = ("loop_codes", "loop_logic", "loop_restart", "loop_stand_in", "loop_settle", "loop_transistor")
+FRAGMENTS = ("loop_ref.sp", "loop_pins.sp", "logic_cosim.inc")
+LOGIC_OUTPUTS = ["arm", "s", "gear", "lock"] + [f"coarse_{k}" for k in range(5)] + \
+    [f"fine_{k}" for k in range(8)] + [f"e_{k}" for k in range(6)] + [f"state_{k}" for k in range(3)]
+
+_log_lock = threading.Lock()
 
 
 def log(message):
-    print(message, file=sys.stderr, flush=True)
+    with _log_lock:
+        print(message, file=sys.stderr, flush=True)
 
 
 class Failure(RuntimeError):
     pass
 
 
-# Deck parts
-def ref_driver(start, shift, stop):
-    """REF from a PWL source through two kit inverters on their own supply.
+# Netlists
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str
+    line: str
 
-    Every REF edge after the releasing one (edge 1, since the logic holds arm
-    until its first CKR) is moved by shift, so the first DIV edge after the
-    restart can be placed at a chosen phase.
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    directions: dict
+    elements: list
+
+
+def statements(text):
+    """Lines with their continuations joined, the PININFO comment kept whole."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("*+") and joined and joined[-1].lower().startswith("*.pininfo"):
+            joined[-1] += " " + line[2:]
+        elif line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line:
+            joined.append(line)
+    return joined
+
+
+def parse_element(line):
+    words = line.split()
+    kind = words[0][0].lower()
+    if kind == "x":
+        plain = [word for word in words[1:] if "=" not in word]
+        if not plain:
+            raise Failure(f"instance without a subcircuit: {line}")
+        return Element(words[0], plain[:-1], plain[-1].lower(), line)
+    if kind in "rclvib":
+        return Element(words[0], words[1:3], kind, line)
+    if kind in "eg":
+        return Element(words[0], words[1:5], kind, line)
+    raise Failure(f"element of unknown kind in a netlist: {line}")
+
+
+def read_subckts(text):
+    """Every subcircuit of a netlist text, by lower-case name."""
+    found = {}
+    current = None
+    for line in statements(text):
+        lower = line.lower()
+        if lower.startswith(".subckt"):
+            words = line.split()
+            ports = [word for word in words[2:] if "=" not in word]
+            current = Subckt(words[1].lower(), ports, {}, [])
+            found[current.name] = current
+        elif lower.startswith(".ends"):
+            current = None
+        elif current is None:
+            continue
+        elif lower.startswith("*.pininfo"):
+            for item in line.split()[1:]:
+                port, _, direction = item.rpartition(":")
+                bus = re.match(r"(\S+)\[(\d+):(\d+)\]$", port)
+                if bus:
+                    first, last = int(bus.group(2)), int(bus.group(3))
+                    step = 1 if last >= first else -1
+                    for index in range(first, last + step, step):
+                        current.directions[f"{bus.group(1)}[{index}]"] = direction.upper()
+                else:
+                    current.directions[port] = direction.upper()
+        elif line[0] in "*.$":
+            continue
+        else:
+            current.elements.append(parse_element(line))
+    return found
+
+
+def node_name(port):
+    """Deck node for a subcircuit port: brackets become an underscore, vss is ground."""
+    if port.lower() == "vss":
+        return "0"
+    return re.sub(r"\[(\d+)\]$", r"_\1", port)
+
+
+def instance_line(ports, subckt):
+    return f"xpll {' '.join(node_name(port) for port in ports)} {subckt}"
+
+
+def is_passive(element):
+    return element.model in PASSIVE_MODELS or element.model in ("r", "c", "l")
+
+
+def gate_loads(subckts, cell, nets, ports, prefix):
+    """Copies of the devices that load the given ports of a cell, at any depth.
+
+    nets are the nets outside on the cell's ports. Each MOS device whose gate
+    sits on one of the ports is copied with drain and source on its bulk, so
+    it keeps its gate capacitance. Passives from such a port to a supply are
+    copied as they are.
     """
-    points = ["0 0"]
-    edge = 0
-    while True:
-        rise = start + edge * REF_PERIOD + (shift if edge > RELEASE_EDGE else 0.0)
-        if rise > stop:
-            break
-        points += [f"{rise:.6g} 0", f"{rise + 50e-12:.6g} {{vdd}}", f"{rise + 4e-9:.6g} {{vdd}}",
-                   f"{rise + 4.05e-9:.6g} 0"]
-        edge += 1
-    return "\n".join([
-        "* Reference through a kit inverter pair",
-        "vref_supply vdd_ref 0 {vdd}",
-        f"vref_source ref_source 0 pwl({' '.join(points)})",
-        "xref_p1 ref_mid ref_source vdd_ref vdd_ref sg13_lv_pmos w=4u l=0.13u ng=2 m=1",
-        "xref_n1 ref_mid ref_source 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1",
-        "xref_p2 ref ref_mid vdd_ref vdd_ref sg13_lv_pmos w=8u l=0.13u ng=4 m=1",
-        "xref_n2 ref ref_mid 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1",
-    ])
+    supplies = {"vdd", "vss", "0"}
+    lines = []
+
+    def visit(name, mapping, path):
+        for element in subckts[name].elements:
+            words = element.line.split()
+            rest = " ".join(words[1 + len(element.nodes):])
+            copy = f"{element.name[0]}{prefix}{path}{element.name}"
+            if element.model in MOS_MODELS:
+                gate, bulk = mapping.get(element.nodes[1]), mapping.get(element.nodes[3])
+                if gate is not None and gate not in supplies:
+                    if bulk not in supplies:
+                        raise Failure(f"{path}{element.name} of {cell} has its bulk on {element.nodes[3]}")
+                    lines.append(f"{copy} {bulk} {gate} {bulk} {bulk} {rest}")
+            elif is_passive(element):
+                ends = [mapping.get(node) for node in element.nodes[:2]]
+                if None not in ends and any(end in supplies for end in ends) \
+                        and any(end not in supplies for end in ends):
+                    lines.append(f"{copy} {' '.join(ends)} {rest}")
+            elif element.model in subckts:
+                child = subckts[element.model]
+                inner = {port: mapping[net] for port, net in zip(child.ports, element.nodes) if net in mapping}
+                if any(net not in supplies for net in inner.values()):
+                    visit(element.model, inner, f"{path}{element.name}_")
+
+    outer = dict(zip(subckts[cell].ports, nets))
+    visit(cell, {port: net for port, net in outer.items() if port in ports or net in supplies}, "")
+    return lines
 
 
-def bias_bench():
-    """Bias voltages from diode-connected unit devices fed by 100 uA."""
-    lines = ["* Bench bias in place of the bias block"]
-    for name in ("ib_dco", "ib_buf1", "ib_buf0", "ib_psc", "ib_div2"):
-        lines.append(f"i{name} vdd {name} 100u")
-        lines.append(f"x{name} {name} {name} 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1")
-    return "\n".join(lines)
+def derive(subckts, top, name, removed, stand_in=None):
+    """A copy of subcircuit top without the instances of the removed cells.
 
-
-def core(stand_ins, have, front=False, dco_fit="", divider_fit="", tdc_fit=""):
-    """Block instances of the PLL for a deck, flat when any block is a stand-in.
-
-    The front alone (no tdc and retime) serves the start-code runs, since
-    neither block loads the tank.
+    Every input port of a removed instance whose net still joins the rest is
+    loaded by copies of its gate devices. With stand_in, one instance of that
+    stand-in takes the place of the DCO, its buffers and the divider, on the
+    nets that the removed dco, divider and wdclk instances used. Nets left
+    joining nothing active lose their wire loads, and ports on such nets go.
+    Returns the subcircuit text and its ports.
     """
-    codes = " ".join(bits("coarse", 4) + bits("fine", 7))
-    words = " ".join(bits("word", 39))
-    taps = " ".join(bits("t", 39))
-    if not stand_ins:
-        if front:
-            return f"xpll ref {codes} s arm div clk_fabric dco_p dco_n vdd 0 pll_front"
-        return f"xpll ref {codes} s arm ckr {words} div clk_fabric dco_p dco_n vdd 0 pll"
+    parent = subckts[top]
+    supplies = {"vdd", "vss", "0"}
+    gone = [element for element in parent.elements if element.model in removed]
+    kept = [element for element in parent.elements if element.model not in removed]
+    active_nets = {node for element in kept if not is_passive(element) for node in element.nodes}
+    added = []
 
-    lines = ["* PLL blocks, some as stand-ins"]
-    if "bias" in stand_ins:
-        lines.append(bias_bench())
-    else:
-        lines.append("xbias ib_dco ib_buf1 ib_buf0 ib_psc ib_div2 vdd 0 bias")
-    if "dco" in stand_ins:
-        lines.append(f"xdco dco_p dco_n {codes} ib_dco vdd 0 dco_model {dco_fit}")
-    else:
-        lines.append("xcoil dco_p dco_n vdd coil")
-        lines.append(f"xdco dco_p dco_n {codes} ib_dco vdd 0 dco")
-    if have("dco_buffer") and "dco" not in stand_ins:
-        lines.append("xbuf1 dco_p dco_n buf1_p buf1_n ib_buf1 vdd 0 dco_buffer")
-        lines.append("xbuf0 dco_p dco_n buf0_p buf0_n ib_buf0 vdd 0 dco_buffer")
-        clock = "buf1_p buf1_n"
-    else:
-        clock = "dco_p dco_n"
-    divider = f"divider_model {divider_fit}" if "divider" in stand_ins else "divider"
-    lines.append(f"xdivider {clock} s ref arm div ib_psc vdd 0 {divider}")
-    if not front:
-        lines.append(f"xtdc ref div {taps} vdd 0 {f'tdc_model {tdc_fit}' if 'tdc' in stand_ins else 'tdc'}")
-        retime = "retime_model" if "retime" in stand_ins else "retime"
-        lines.append(f"xretime ref {taps} ckr {words} vdd 0 {retime}")
-    if "dco" not in stand_ins and have("dco_buffer") and have("div2") and have("fabric_buffer"):
-        lines.append("xdiv2 buf0_p buf0_n half_p half_n ib_div2 vdd vdd 0 div2")
-        lines.append("xfabric half_p half_n clk_fabric vdd 0 fabric_buffer")
-        lines.append("xfabric_load clk_fabric 0 cap_cmim w=25.82e-6 l=25.82e-6 m=1")
-    return "\n".join(lines)
+    # Stand-in on the nets of the blocks it replaces
+    if stand_in:
+        def nets_of(cell):
+            found = [element for element in gone if element.model == cell]
+            if len(found) > 1:
+                raise Failure(f"{top} holds {len(found)} {cell} instances")
+            return dict(zip(subckts[cell].ports, found[0].nodes)) if found else {}
+
+        dco, divider, wdclk = nets_of("dco"), nets_of("divider"), nets_of("wdclk")
+        if not dco or not divider:
+            raise Failure(f"{top} needs a dco and a divider instance for the stand-in")
+        pins = [dco[f"coarse[{k}]"] for k in range(4, -1, -1)] + [dco[f"fine[{k}]"] for k in range(7, -1, -1)]
+        pins += [divider[port] for port in ("s", "ref", "arm", "div")]
+        pins += [divider.get(f"ring[{k}]", f"stand_in_ring_{k}") for k in range(7, -1, -1)]
+        pins += [wdclk.get("wdclk", "stand_in_wdclk"), "vdd", "vss"]
+        added.append(f"xstand_in {' '.join(pins)} {stand_in}")
+        active_nets.update(pins)
+
+    # Gate loads of the removed blocks' inputs
+    for element in gone:
+        cell = subckts[element.model]
+        inputs = [port for port, net in zip(cell.ports, element.nodes)
+                  if cell.directions.get(port) == "I" and net in active_nets and net not in supplies]
+        if inputs:
+            added += gate_loads(subckts, element.model, element.nodes, inputs, f"load_{element.name}_")
+
+    lines = [element.line for element in kept
+             if not is_passive(element) or any(node in active_nets for node in element.nodes if node not in supplies)]
+    ports = [port for port in parent.ports if port in active_nets or port in supplies]
+    text = "\n".join([f".subckt {name} {' '.join(ports)}"] + lines + added + [".ends", ""])
+    return text, ports
+
+
+# Logic pins
+@dataclass
+class LogicPins:
+    inputs: list
+    outputs: list
+    image: str
+
+
+def read_logic_pins(text):
+    """Input and output nodes of the logic's d_cosim fragment, and its image path."""
+    lines = statements(text)
+    kinds = {}
+    for line in lines:
+        found = re.match(r"\.model\s+(\S+)\s+(\w+)", line, re.I)
+        if found:
+            kinds[found.group(1).lower()] = found.group(2).lower()
+    inputs, outputs = [], []
+    for line in lines:
+        if not line.lower().startswith("a"):
+            continue
+        groups = re.findall(r"\[([^\]]*)\]", line)
+        model = line.rsplit("]", 1)[-1].split()[0].lower() if "]" in line else ""
+        if kinds.get(model) == "adc_bridge" and groups:
+            inputs += groups[0].split()
+        elif kinds.get(model) == "dac_bridge" and len(groups) >= 2:
+            outputs += groups[1].split()
+    images = re.findall(r'sim_args\s*=\s*\[\s*"([^"]+)"', text)
+    if not inputs or not outputs or len(images) != 1:
+        raise Failure("the logic fragment holds no adc input list, dac output list or single image path")
+    return LogicPins(inputs, outputs, images[0])
+
+
+def driven_nodes(texts):
+    """Nodes that any element of the given deck texts connects to."""
+    nodes = set()
+    for text in texts:
+        for line in statements(text):
+            if line[0] in "*.":
+                continue
+            try:
+                element = parse_element(line)
+            except Failure:
+                continue
+            nodes.update(element.nodes)
+    return nodes
+
+
+# Waveforms
+def pwl_points(time, value, tolerance=1e-6):
+    """Corners of a piecewise-linear waveform, the points where its slope changes."""
+    time, value = measure._check_signal(time, value)
+    keep = [0]
+    for index in range(1, time.size - 1):
+        start = keep[-1]
+        slope = (value[index + 1] - value[start]) / (time[index + 1] - time[start])
+        if abs(value[start] + slope * (time[index] - time[start]) - value[index]) > tolerance:
+            keep.append(index)
+    keep.append(time.size - 1)
+    return [(float(time[index]), float(value[index])) for index in keep]
+
+
+def code_values(data, name, width, high):
+    """Code on bit nets name_k, MSB first, at every time point."""
+    value = np.zeros(data["time"].size, dtype=int)
+    for index in range(width - 1, -1, -1):
+        value = 2 * value + (data[f"v({name}_{index})"] > high)
+    return value
+
+
+def code_changes(time, values, after):
+    """Instants after a given time at which a code changes, and the code after each."""
+    index = np.nonzero((values[1:] != values[:-1]) & (time[1:] > after))[0] + 1
+    return time[index], values[index]
+
+
+@dataclass
+class DcoLaw:
+    """1/f^2 = a + b*coarse + c*fine, fitted from the DCO runs of this bench."""
+
+    a: float
+    b: float
+    c: float
+
+    def frequency(self, coarse, fine):
+        return 1 / np.sqrt(self.a + self.b * np.asarray(coarse) + self.c * np.asarray(fine))
+
+    def fine_for(self, coarse, frequency):
+        return (frequency**-2 - self.a - self.b * coarse) / self.c
+
+
+@dataclass
+class Run:
+    data: dict
+    cpu_min: float
+    sim_ns: float
+
+
+def ones(word):
+    return bin(int(word)).count("1")
 
 
 class Bench:
-    def __init__(self, args):
-        self.args = args
-        self.run_dir = Path(os.environ.get("SIGNOFF_DIR") or args.run_dir).resolve()
-        self.run_dir.mkdir(parents=True, exist_ok=True)
-        self.corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-        self.header = self.header_file()
-        self.vdd = self.read_vdd()
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        self.netlists = [Path(netlist)] if netlist else sorted((ROOT / "build" / "netlist").glob("*.spice"))
-        self.netlists = [path for path in self.netlists if path.stem not in ("pll", "divider")]
-        self.stand_ins = [name for name in args.stand_in.split(",") if name]
-        for name in self.stand_ins:
-            if name not in STAND_INS:
-                raise Failure(f"no stand-in for {name}")
-        self.cells = self.defined_cells()
-        self.lock = args.tdc_lock_ps * 1e-12 if args.tdc_lock_ps is not None else TDC_LOCK
-        self.tdc_fit = f"replica_delay={self.lock:.4g}"
-        self.dco_points = []
-        self.dco_fit = ""
-        self.runs = {}
-        self.start_offset = math.nan
-        self.cpu = 0.0
-        self.steps = 0
-        self.sim_ns = 0.0
-
-    # Setup
-    def header_file(self):
-        path = os.environ.get("SIGNOFF_HEADER")
-        if path:
-            return Path(path).resolve()
-        mos, res, cap, vdd, temp = CORNERS[self.args.corner]
-        header = self.run_dir / "header.sp"
-        header.write_text("\n".join([
-            f"* {self.args.corner} corner",
-            f".lib {MODELS}/cornerMOSlv.lib {mos}",
-            f".lib {MODELS}/cornerRES.lib {res}",
-            f".lib {MODELS}/cornerCAP.lib {cap}",
-            f".temp {temp}",
-            f".param vdd={vdd}",
-            ""]))
-        return header
-
-    def read_vdd(self):
+    def __init__(self):
+        self.header = self.environment("SIGNOFF_HEADER")
+        self.netlist = self.environment("SIGNOFF_NETLIST")
+        self.run_dir = self.environment("SIGNOFF_DIR", folder=True)
+        self.corner = os.environ.get("SIGNOFF_CORNER") or self.run_dir.name
         found = re.findall(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", self.header.read_text(), re.M | re.I)
         if not found:
             raise Failure(f"{self.header} sets no vdd")
-        return float(found[-1])
+        self.vdd = float(found[-1])
+        self.runs = {}
+        self.deck_locks = {deck: threading.Lock() for deck in DECKS}
+        self.figures = {}
+        self.failures = []
 
-    def defined_cells(self):
-        cells = set()
-        for path in self.netlists:
-            cells.update(name.lower() for name in
-                         re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(), re.M | re.I))
-        return cells
-
-    def have(self, cell):
-        return cell in self.cells
-
-    def check_blocks(self):
-        needed = {"bias": ["bias"], "dco": ["dco", "coil"], "divider": list(DIVIDER_LEAVES),
-                  "tdc": ["tdc"], "retime": ["retime"]}
-        for block, cells in needed.items():
-            if block in self.stand_ins:
-                continue
-            missing = [cell for cell in cells if not self.have(cell)]
-            if missing:
-                raise Failure(f"{block} needs {', '.join(missing)}, which the netlists lack")
-
-    def front_netlist(self):
-        """The pll subcircuit without tdc and retime, wire loads kept."""
-        text = (ROOT / "build" / "netlist" / "pll.spice").read_text()
-        statements = re.sub(r"\n\+", " ", text).splitlines()
-        kept = []
-        for line in statements:
-            words = line.split()
-            if words and words[0].lower() == ".subckt":
-                if words[1].lower() != "pll":
-                    raise Failure("pll.spice holds another subcircuit")
-                ports = [word for word in words[2:] if not re.match(r"(ckr|word\[\d+\])$", word)]
-                line = " ".join([".subckt", "pll_front"] + ports)
-            elif words and words[0][0] in "xX" and words[-1].lower() in ("tdc", "retime"):
-                continue
-            elif words and words[0][0] in "xX" and re.match(r"(t\[\d+\]|ckr)$", words[1]):
-                continue
-            kept.append(line)
-        path = self.run_dir / "pll_front.spice"
-        path.write_text("\n".join(kept) + "\n")
+    @staticmethod
+    def environment(name, folder=False):
+        value = os.environ.get(name)
+        if not value:
+            raise Failure(f"{name} is not set: run the bench through signoff sim (make loop CORNER=tt)")
+        path = Path(value).resolve()
+        if not (path.is_dir() if folder else path.is_file()):
+            raise Failure(f"{name} names {path}, which does not exist")
         return path
 
-    def includes(self, stand_ins, front=False):
-        lines = [f".include {self.header}"]
-        lines += [f".include {path}" for path in self.netlists]
-        if "divider" not in stand_ins:
-            lines.append(f".include {ROOT / 'build' / 'netlist' / 'divider.spice'}")
-        if not stand_ins:
-            lines.append(f".include {self.front_netlist() if front else ROOT / 'build' / 'netlist' / 'pll.spice'}")
-        for name in stand_ins:
-            if name != "bias":
-                lines.append(f".include {BEHAVIOURAL / (name + '_model.sp')}")
-        return "\n".join(lines)
+    # Setup
+    def prepare(self):
+        """Copy the decks into the run folder and write the files they include."""
+        (self.run_dir / ".spiceinit").write_text(SPICEINIT.read_text())
+        for deck in DECKS:
+            shutil.copy(BENCHES / f"{deck}.sp", self.run_dir)
+        for fragment in FRAGMENTS:
+            shutil.copy(BENCHES / fragment, self.run_dir)
+        shutil.copy(BENCHES / "behavioural" / "dco_divider.sp", self.run_dir)
+        shutil.copy(self.header, self.run_dir / "corner.spice")
+        if self.netlist != (self.run_dir / "leaves.spice").resolve():
+            shutil.copy(self.netlist, self.run_dir / "leaves.spice")
+        for parent in ("divider", "pll"):
+            source = NETLISTS / f"{parent}.spice"
+            if not source.is_file():
+                raise Failure(f"{source} is missing: run make netlist")
+            shutil.copy(source, self.run_dir / f"{parent}.spice")
+        (self.run_dir / "netlists.spice").write_text("\n".join([
+            "* block netlists of this run",
+            ".include leaves.spice",
+            ".include divider.spice",
+            ".include pll.spice",
+            ".include dco_divider.sp", ""]))
 
-    def logic(self, gear0):
-        """The logic's deck fragment, pointed at a build with this bench's gear 0 length."""
-        vvp = self.run_dir / "logic.vvp"
-        sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-        command = ["iverilog", "-g2012", "-s", "hatlo_logic_cosim",
-                   f"-Phatlo_logic_cosim.GEAR0_CYCLES={gear0}", "-o", str(vvp)] + sources
-        result = subprocess.run(command, capture_output=True, text=True)
-        if result.returncode:
-            raise Failure("iverilog failed:\n" + result.stderr)
-        text = (ROOT / "benches" / "logic_cosim.inc").read_text()
-        text, count = re.subn(r'sim_args=\["[^"]*"\]', f'sim_args=["{vvp}"]', text)
-        if count != 1:
-            raise Failure("logic_cosim.inc holds no sim_args to point at the build")
-        return text
+        # Parents and their ports
+        text = "\n".join(path.read_text() for path in (self.run_dir / "leaves.spice", self.run_dir / "divider.spice",
+                                                       self.run_dir / "pll.spice"))
+        self.subckts = read_subckts(text)
+        for cell in ("pll", "divider", "dco", "tdc", "retime", "bias"):
+            if cell not in self.subckts:
+                raise Failure(f"the netlists define no {cell}")
+        stand_in = read_subckts((self.run_dir / "dco_divider.sp").read_text())
+        self.subckts.update(stand_in)
+        pll = self.subckts["pll"]
+        log(f"pll ports: {' '.join(pll.ports)}")
+        missing = [port for port in ("refr", "wdclk", "ring[0]") if port not in pll.ports]
+        if missing:
+            log(f"pll lacks the ports {', '.join(missing)} of the new port list")
+
+        # Transistor, front, stand-in and settling forms of the PLL
+        law = "law_a={law_a} law_b={law_b} law_c={law_c} lead={lead}"
+        forms = {
+            "transistor": (None, None),
+            "front": (FRONT_CELLS, None),
+            "stand_in": (FRONT_CELLS + STAND_IN_CELLS, f"dco_divider {law}"),
+            "settle": (STAND_IN_CELLS, f"dco_divider {law}"),
+        }
+        self.ports = {}
+        for form, (removed, stand_in_line) in forms.items():
+            if removed is None:
+                subckt, body, ports = "pll", "", pll.ports
+            else:
+                subckt = f"pll_{form}"
+                body, ports = derive(self.subckts, "pll", subckt, set(removed), stand_in_line)
+            self.ports[form] = ports
+            comment = {"transistor": "every block on transistors",
+                       "front": "without tdc and retime, whose inputs load REF and DIV",
+                       "stand_in": "the stand-in for DCO and dividers, without tdc and retime",
+                       "settle": "the stand-in for DCO and dividers, bias, tdc and retime on transistors"}[form]
+            (self.run_dir / f"{form}.spice").write_text(
+                f"* pll, {comment}\n{body}{instance_line(ports, subckt)}\n")
+        log("settling run: bias, tdc and retime on transistors, the logic as RTL in d_cosim, and "
+            f"{', '.join(STAND_IN_CELLS)} replaced by the stand-in dco_divider fitted at {self.corner}")
+        log("transistor run: every block on transistors, the logic as RTL in d_cosim")
+
+    def prepare_logic(self):
+        """Copy the logic's image beside the decks and check its pins against them."""
+        fragment = (self.run_dir / "logic_cosim.inc").read_text()
+        self.logic = read_logic_pins(fragment)
+        image = Path(self.logic.image)
+        source = image if image.is_absolute() else ROOT / image
+        if not source.is_file():
+            raise Failure(f"{source} is missing: run make cosim")
+        newest = max((path.stat().st_mtime for path in (ROOT / "rtl").glob("*.sv")), default=0)
+        if source.stat().st_mtime < newest:
+            raise Failure(f"{source} is older than rtl/: run make cosim")
+        if not image.is_absolute():
+            (self.run_dir / image).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(source, self.run_dir / image)
+        missing = [name for name in LOGIC_OUTPUTS if name not in self.logic.outputs]
+        if missing:
+            raise Failure(f"the logic drives no {', '.join(missing)}")
+        self.check_logic_inputs()
+
+    def check_logic_inputs(self):
+        """Each logic input is driven by the deck or a pll port, in every deck with the logic."""
+        pins = (self.run_dir / "loop_pins.sp").read_text()
+        for deck, form in (("loop_settle", "settle"), ("loop_transistor", "transistor"), ("loop_logic", None)):
+            texts = [pins, (self.run_dir / f"{deck}.sp").read_text()]
+            nodes = driven_nodes(texts)
+            if form:
+                nodes.update(node_name(port) for port in self.ports[form])
+            missing = [name for name in self.logic.inputs if name not in nodes]
+            if missing:
+                raise Failure(f"{deck} drives no logic input {', '.join(missing)}")
+        log("logic pins: register bus tied low, amp_ok tied high at the logic's pin (the amplitude loop is "
+            "built later), strap_n31 and preset_en high with the preset codes")
 
     # Running
-    # XSPICE devices cut trtol to 1 and so double the step count, so every
-    # deck here sets xtrtol to the analog default and keeps one step law.
-    def simulate(self, name, deck):
-        path = self.run_dir / f"{name}.sp"
-        path.write_text(deck)
-        spiceinit = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-        (self.run_dir / ".spiceinit").write_text(spiceinit.read_text())
-        environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(self.run_dir / f"{name}.log", "w") as output:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.run_dir, env=environment,
-                                    stdout=output, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
-        self.cpu += minutes
-        text = (self.run_dir / f"{name}.log").read_text(errors="replace")
-        if result.returncode or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small",
-                                          text, re.M):
-            lines = [line for line in text.splitlines() if re.search(r"error|abort|too small", line, re.I)]
-            raise Failure(f"{name}: ngspice failed (exit {result.returncode}): " + " | ".join(lines[:5]))
-        data = measure.read_wrdata(self.run_dir / f"{name}.txt")
-        self.steps += data["time"].size
-        self.sim_ns += data["time"][-1] * 1e9
-        self.runs[name] = (data["time"][-1] * 1e9, data["time"].size, minutes)
-        log(f"{name}: sim_ns {data['time'][-1] * 1e9:.1f}, steps {data['time'].size}, cpu_min {minutes:.2f}")
+    def simulate(self, deck, label, params):
+        """Run one deck in the run folder with its parameters, and read its waveforms."""
+        with self.deck_locks[deck]:
+            lines = [f"* {label}: values of this run, written by python3 -m hatlo.loop"]
+            lines += [f".param {name}={value:.10g}" if isinstance(value, float) else f".param {name}={value}"
+                      for name, value in params.items()]
+            text = "\n".join(lines) + "\n"
+            (self.run_dir / f"{deck}.param").write_text(text)
+            (self.run_dir / f"{label}.param").write_text(text)
+            output = self.run_dir / f"{deck}.txt"
+            if output.exists():
+                output.unlink()
+            environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
+            with open(self.run_dir / f"{label}.log", "w") as stream:
+                process = subprocess.Popen(["ngspice", "-b", f"{deck}.sp"], cwd=self.run_dir, env=environment,
+                                           stdout=stream, stderr=subprocess.STDOUT)
+                _, status, usage = os.wait4(process.pid, 0)
+                process.returncode = os.waitstatus_to_exitcode(status)
+            minutes = (usage.ru_utime + usage.ru_stime) / 60
+            text = (self.run_dir / f"{label}.log").read_text(errors="replace")
+            if process.returncode or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small",
+                                               text, re.M):
+                found = [line for line in text.splitlines() if re.search(r"error|abort|too small", line, re.I)]
+                raise Failure(f"{label}: ngspice failed (exit {process.returncode}): " + " | ".join(found[:5]))
+            if not output.is_file():
+                raise Failure(f"{label}: ngspice wrote no {output.name}")
+            output.rename(self.run_dir / f"{label}.txt")
+        data = measure.read_wrdata(self.run_dir / f"{label}.txt")
+        sim_ns = data["time"][-1] * 1e9
+        self.runs[label] = Run(data, minutes, sim_ns)
+        log(f"{label}: sim_ns {sim_ns:.1f}, steps {data['time'].size}, cpu_min {minutes:.2f}, "
+            f"{sim_ns / max(minutes, 1e-9):.1f} ns per CPU minute")
         return data
 
-    def control(self, stop, vectors, name):
-        return "\n".join([
-            ".control",
-            "set num_threads=1",
-            f"tran {STEP:g} {stop:g} 0 {STEP:g}",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=12",
-            f"wrdata {name}.txt " + " ".join(vectors),
-            ".endc",
-        ])
+    def edges(self, data, name, rising=True):
+        return measure.edges(data["time"], data[f"v({name})"], self.vdd / 2, rising)
+
+    def dco_edges(self, data):
+        return measure.edges(data["time"], data["v(dco_p)"] - data["v(dco_n)"], 0.0)
 
     # Start codes
-    def fine_sources(self, coarse, fines, first, segment):
-        """Coarse held from the operating point, fine stepped through its segments."""
-        lines = [f"v{net} {net} 0 {level * self.vdd:g}"
-                 for net, level in zip(bits("coarse", 4), code_bits(coarse, 5))]
-        for bit_index, net in enumerate(bits("fine", 7)):
-            points = []
-            for number, fine in enumerate(fines):
-                level = code_bits(fine, 8)[bit_index] * self.vdd
-                start = 0 if number == 0 else first + (number - 1) * segment
-                stop = first + number * segment
-                points += [f"{start + (20e-12 if number else 0):g} {level:g}", f"{stop:g} {level:g}"]
-            lines.append(f"v{net} {net} 0 pwl({' '.join(points)})")
-        return "\n".join(lines)
-
-    def kick(self):
-        """Unbalance the tank at the operating point so the DCO starts at once."""
-        return f".ic v(dco_p)={self.vdd + 0.15:g} v(dco_n)={self.vdd - 0.15:g}"
-
-    def dco_run(self, name, stand_ins, coarse, fines, first=8e-9, segment=4.5e-9, settle=1.5e-9):
-        stop = first + (len(fines) - 1) * segment
-        deck = "\n".join([
-            f"* DCO start codes, {name}",
-            self.includes(stand_ins, front=True),
-            ".option method=trap xtrtol=7",
-            "vdd vdd 0 {vdd}",
-            ref_driver(2e-9, 0.0, stop),
-            "vs s 0 {vdd}",
-            "varm arm 0 {vdd}",
-            self.fine_sources(coarse, fines, first, segment),
-            core(stand_ins, self.have, front=True, dco_fit=self.dco_fit),
-            self.kick(),
-            self.control(stop, ["v(dco_p)", "v(dco_n)"], name),
-            ".end", ""])
-        data = self.simulate(name, deck)
-        edges = measure.edges(data["time"], data["v(dco_p)"] - data["v(dco_n)"], 0.0)
+    def codes_run(self, label, coarse, fines, timing, save_from=0.0):
+        """DCO frequency at three fine codes of one band, each from the settled end of its segment."""
+        params = {"time_step": STEP, "first": timing["first"], "segment": timing["segment"], "save_from": save_from,
+                  "ref_start": REF_START, "ref_shift": 0.0, "period": REF_PERIOD, "release_edge": 1,
+                  "coarse": coarse}
+        params.update({f"fine_{letter}": fine for letter, fine in zip("abc", fines)})
+        data = self.simulate("loop_codes", label, params)
+        edges = measure.edges(data["time"], data["dco_p"] - data["dco_n"], 0.0)
         found = []
         for number, fine in enumerate(fines):
-            end = first + number * segment
-            inside = edges[(edges > end - segment + settle) & (edges < end)]
+            end = timing["first"] + number * timing["segment"]
+            inside = edges[(edges > end - timing["segment"] + timing["settle"]) & (edges < end)]
             if inside.size < 6:
-                raise Failure(f"{name}: DCO gives {inside.size} edges at coarse {coarse} fine {fine}")
+                raise Failure(f"{label}: the DCO gives {inside.size} edges at coarse {coarse} fine {fine}")
             frequency = (inside.size - 1) / (inside[-1] - inside[0])
-            log(f"{name}: coarse {coarse:2d} fine {fine:3d} -> {frequency / 1e9:.5f} GHz")
+            log(f"{label}: coarse {coarse:2d} fine {fine:3d} -> {frequency / 1e9:.6f} GHz")
             found.append(frequency)
-            if name.startswith("codes_"):
-                self.dco_points.append((coarse, fine, frequency))
-        return found
+        return np.array(found), data, edges
 
-    def start_codes(self, stand_ins, prefix):
-        """Coarse band and fine code nearest the target, found in this deck and step."""
-        goal = 1 / TARGET_HZ**2
+    def state_nodes(self):
+        """Nodes of the bias and DCO instances of pll, and the nets on the bias outputs."""
+        pll = self.subckts["pll"]
+        nodes = []
+        for cell in ("bias", "dco"):
+            found = [element for element in pll.elements if element.model == cell]
+            if len(found) != 1:
+                raise Failure(f"pll holds {len(found)} {cell} instances")
+            inside = self.subckts[cell]
+            nets = sorted({node for element in inside.elements for node in element.nodes}
+                          - set(inside.ports) - {"0"})
+            nodes += [f"xpll.{found[0].name}.{net}".lower() for net in nets if "[" not in net]
+            if cell == "bias":
+                nodes += [f"xpll.{net}".lower() for net in found[0].nodes if net not in ("vdd", "vss")]
+        return nodes
 
-        # Fit 1/f^2 = a + b*coarse + c*fine
-        low, high = self.dco_run(prefix + "_1", stand_ins, 12, [64, 192])
-        (other,) = self.dco_run(prefix + "_2", stand_ins, 20, [128])
-        c = (1 / high**2 - 1 / low**2) / 128
-        b = (1 / other**2 - (1 / low**2 + 64 * c)) / 8
-        a = 1 / low**2 - 12 * b - 64 * c
+    def start_codes(self):
+        """Start codes nearest the target, the DCO law near them, and the DCO's running state.
+
+        Two bands give the law for the band estimate. The chosen band holds
+        the estimate until the DCO's bias has settled, which gives the state
+        that the transistor decks start from, and then two more fine codes
+        for the law near the start codes, with its worst error at the three.
+        """
+        nodes = self.state_nodes()
+        (self.run_dir / "state_save.spice").write_text(
+            "* vectors that the start-code runs keep\n.save v(dco_p) v(dco_n)\n"
+            + "".join(f"+ v({node})\n" for node in nodes))
+        fines = np.array([64.0, 128.0, 192.0])
+        slopes, intercepts = [], []
+        for label, band in (("codes_low", 12), ("codes_high", 20)):
+            measured, _, _ = self.codes_run(label, band, [int(fine) for fine in fines], WIDE_CODES)
+            slope, intercept = np.polyfit(fines, measured**-2, 1)
+            slopes.append(slope)
+            intercepts.append(intercept)
+        c = float(np.mean(slopes))
+        b = (intercepts[1] - intercepts[0]) / 8
+        a = intercepts[0] - 12 * b
         if b <= 0 or c <= 0:
-            raise Failure("DCO codes do not lower the frequency")
-        coarse = int(np.clip(round((goal - a - c * 128) / b), 0, 31))
-        fine = int(np.clip(round((goal - a - b * coarse) / c), 0, 255))
-        log(f"first estimate: coarse {coarse} fine {fine}")
+            raise Failure("the DCO codes do not lower the frequency")
+        wide = DcoLaw(a, b, c)
+        coarse = int(np.clip(round((TARGET_HZ**-2 - a - 128 * c) / b), 0, 31))
+        fine = int(np.clip(round(wide.fine_for(coarse, TARGET_HZ)), 24, 231))
+        log(f"first estimate from bands 12 and 20: coarse {coarse} fine {fine}")
 
-        # Interpolate on the chosen band
-        fines = [int(np.clip(fine - 24, 0, 207)), int(np.clip(fine - 24, 0, 207)) + 48]
-        ends = self.dco_run(prefix + "_3", stand_ins, coarse, fines)
-        slope = (1 / ends[1]**2 - 1 / ends[0]**2) / (fines[1] - fines[0])
-        fine = int(round(fines[0] + (goal - 1 / ends[0]**2) / slope))
-        if not 0 <= fine <= 255:
-            raise Failure(f"fine code {fine} for {TARGET_HZ / 1e9} GHz lies outside band {coarse}")
-        predicted = 1 / math.sqrt(1 / ends[0]**2 + slope * (fine - fines[0]))
-        log(f"start codes: coarse {coarse} fine {fine}, {predicted / 1e9:.5f} GHz predicted, "
-            f"{-0.5 * slope * TARGET_HZ**3 / 1e3:.0f} kHz a fine step")
-        return coarse, fine, predicted
+        # Settled state and law near the start codes
+        near = np.array([fine, fine - 24, fine + 24], dtype=float)
+        save_from = BAND_CODES["first"] - STATE_WINDOW
+        measured, data, edges = self.codes_run("codes_band", coarse, [int(code) for code in near], BAND_CODES,
+                                               save_from)
+        window = edges[edges < BAND_CODES["first"]]
+        grid = np.linspace(window[0], window[-1], 4001)
+        lines = [f"* bias and DCO nodes at coarse {coarse} fine {fine} after {BAND_CODES['first'] * 1e9:.0f} ns "
+                 "on the front, averaged over whole DCO periods"]
+        lines += [f".ic v({node})={np.mean(np.interp(grid, data['time'], data[node])):.6g}" for node in nodes]
+        (self.run_dir / "dco_state.spice").write_text("\n".join(lines) + "\n")
+        slope, intercept = np.polyfit(near, measured**-2, 1)
+        law = DcoLaw(intercept - b * coarse, b, slope)
+        error = float(np.max(np.abs(law.frequency(coarse, near) / measured - 1)))
+        start = int(round(law.fine_for(coarse, TARGET_HZ)))
+        if not 0 <= start <= 255:
+            raise Failure(f"fine code {start} for {TARGET_HZ / 1e9} GHz lies outside band {coarse}")
+        step = float(law.frequency(coarse, start) - law.frequency(coarse, start + 1))
+        log(f"DCO law near the start: 1/f^2 = {law.a:.6g} + {law.b:.6g}*coarse + {law.c:.6g}*fine, worst "
+            f"error {error * 1e6:.1f} ppm at the three codes of band {coarse} "
+            f"({error * TARGET_HZ / step:.2f} fine steps)")
+        log(f"start codes: coarse {coarse} fine {start}, {law.frequency(coarse, start) / 1e9:.6f} GHz, "
+            f"{step / 1e3:.0f} kHz per fine step")
+        return coarse, start, law, error
 
-    # Restart
-    def divider_instance(self):
-        found = re.findall(r"^\s*(x\S+)\s.*\sdivider\s*$", (ROOT / "build" / "netlist" / "pll.spice").read_text(),
-                           re.M | re.I)
-        if len(found) != 1:
-            raise Failure("pll.spice holds no single divider instance")
-        return found[0].lower()
-
-    def restart_run(self, name, stand_ins, coarse, fine, divider_fit=""):
-        """The front alone through one restart, arm timed as the logic times it."""
-        start = self.args.ref_start
-        arm_fall = start + 4.7e-9
-        stop = start + (RELEASE_EDGE + 2) * REF_PERIOD + 2e-9
-        inner = [] if stand_ins else [f"xpll.{self.divider_instance()}.{net}" for net in ("rst", "psc_out")]
-        vectors = ["v(ref)", "v(arm)", "v(div)", "v(dco_p)", "v(dco_n)"] + [f"v({net})" for net in inner]
-        # Load the codes when the logic loads its presets
-        # The first DIV edge moves by a whole DCO period when the DCO's phase
-        # at the release moves by a few ps, so the codes follow the loop deck's
-        # history: zero until the logic's reset edge plus its output delay.
-        sources = [f"v{net} {net} 0 pwl(0 0 {PRESET_LOAD - 15e-12:g} 0 {PRESET_LOAD + 15e-12:g} {level * self.vdd:g})"
-                   for net, level in zip(bits("coarse", 4) + bits("fine", 7),
-                                         code_bits(coarse, 5) + code_bits(fine, 8))]
-        deck = "\n".join([
-            f"* Divider restart, {name}",
-            self.includes(stand_ins, front=True),
-            ".option method=trap xtrtol=7",
-            "vdd vdd 0 {vdd}",
-            ref_driver(start, 0.0, stop),
-            "vs s 0 {vdd}",
-            f"varm arm 0 pwl(0 0 0.42n 0 0.45n {{vdd}} {arm_fall:g} {{vdd}} {arm_fall + 30e-12:g} 0)",
-            "\n".join(sources),
-            core(stand_ins, self.have, front=True, dco_fit=self.dco_fit, divider_fit=divider_fit),
-            self.kick(),
-            self.control(stop, vectors, name),
-            ".end", ""])
-        data = self.simulate(name, deck)
+    # Logic alone through the restart
+    def logic_run(self, coarse, fine, tdc):
+        refr_delay = getattr(tdc, "refr_delay", None)
+        if refr_delay is None or not math.isfinite(refr_delay):
+            log("logic run: the TDC fit gives no refr delay, so refr follows REF directly (only BAND reads it)")
+            refr_delay = 0.0
+        params = {"time_step": STEP, "stop_time": REF_START + 10 * REF_PERIOD, "ref_start": REF_START,
+                  "period": REF_PERIOD, "ckr_delay": tdc.ckr_delay, "refr_delay": refr_delay,
+                  "coarse": coarse, "fine": fine}
+        data = self.simulate("loop_logic", "logic", params)
         time = data["time"]
-        half = self.vdd / 2
-        ref = measure.edges(time, data["v(ref)"], half)
-        div = measure.edges(time, data["v(div)"], half)
-        dco = measure.edges(time, data["v(dco_p)"] - data["v(dco_n)"], 0.0)
-        fall = measure.edges(time, data["v(arm)"], half, rising=False)
-        release, first, landing = measure.restart_landing(ref, div, fall[0], REF_PERIOD)
-        if not np.isclose(release, ref[RELEASE_EDGE], atol=1e-12):
-            raise Failure(f"{name}: the divider was released by another REF edge than edge {RELEASE_EDGE}")
-        after = div[div > release]
-        if after.size < 2:
-            raise Failure(f"{name}: only {after.size} DIV edges after the restart")
+        fall = self.edges(data, "arm", rising=False)
+        rise = self.edges(data, "arm")
+        if fall.size == 0:
+            raise Failure("logic: arm never falls within ten REF periods")
+        release_edge = int(math.floor((fall[0] - REF_START) / REF_PERIOD)) + 1
+        release = REF_START + release_edge * REF_PERIOD
+        if release - fall[0] < 1e-9 or np.any((rise > fall[0]) & (rise < release + 1e-9)):
+            raise Failure(f"logic: arm falls at {fall[0] * 1e9:.2f} ns, too close to REF edge {release_edge}")
+        sample = np.searchsorted(time, release)
+        high = self.vdd / 2
+        loaded = (code_values(data, "coarse", 5, high)[sample], code_values(data, "fine", 8, high)[sample])
+        if loaded != (coarse, fine):
+            raise Failure(f"logic: codes {loaded} at the release, not the presets {(coarse, fine)}")
+        log(f"logic: arm falls at {fall[0] * 1e9:.3f} ns, so REF edge {release_edge} releases the divider")
+
+        # Replay files, held after the release
+        stop = np.searchsorted(time, release + 1e-9)
+
+        def sources(names):
+            lines = []
+            for name in names:
+                points = pwl_points(time[:stop], data[f"v({name})"][:stop])
+                lines.append(f"v{name} {name} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
+            return lines
+
+        codes = [f"coarse_{k}" for k in range(4, -1, -1)] + [f"fine_{k}" for k in range(7, -1, -1)]
+        (self.run_dir / "logic_arm.spice").write_text(
+            "\n".join(["* arm and s from the logic's own run"] + sources(["arm", "s"])) + "\n")
+        (self.run_dir / "logic_codes.spice").write_text(
+            "\n".join(["* codes from the logic's own run"] + sources(codes)) + "\n")
+        return release_edge
+
+    # Restart on transistors
+    def restart_run(self, release_edge):
+        stop = REF_START + (release_edge + 2) * REF_PERIOD + 2e-9
+        params = {"time_step": STEP, "stop_time": stop, "ref_start": REF_START, "ref_shift": 0.0,
+                  "period": REF_PERIOD, "release_edge": release_edge}
+        data = self.simulate("loop_restart", "restart", params)
+        landing = self.landing("restart", data, release_edge)
+        dco = self.dco_edges(data)
+        release = REF_START + release_edge * REF_PERIOD
         period = float(np.median(np.diff(dco[(dco > release - 2e-9) & (dco < release)])))
-        counts = [int(np.count_nonzero((dco > release) & (dco <= first))), int(measure.dco_counts(dco, after[:2])[0])]
-        log(f"{name}: released by REF at {release * 1e9:.3f} ns, first DIV at {first * 1e9:.3f} ns, "
-            f"landing {landing * 1e12:.1f} ps after the next REF edge")
-        log(f"{name}: {counts[0]} DCO periods from the releasing REF edge to the first DIV edge, "
-            f"{counts[1]} in the first DIV period, DCO period {period * 1e12:.2f} ps")
-        if inner:
-            rst_fall = measure.edges(time, data[f"v({inner[0]})"], half, rising=False)
-            rst_fall = rst_fall[rst_fall > release][0]
-            clock = measure.edges(time, data[f"v({inner[1]})"], half)
-            clock = clock[(clock > rst_fall) & (clock < first)]
-            log(f"{name}: rst falls {(rst_fall - release) * 1e12:.0f} ps after REF, first prescaler output edge "
-                f"{(clock[0] - rst_fall) * 1e12:.0f} ps later, DIV follows prescaler output edge {clock.size} "
-                f"by {(first - clock[-1]) * 1e12:.0f} ps")
-        return {"landing": landing, "dco_period": period, "to_first": int(counts[0]), "first_count": int(counts[1])}
+        div = self.edges(data, "div")
+        after = div[div > release]
+        counts = measure.dco_counts(dco, after[:2]) if after.size >= 2 else []
+        log(f"restart: first DIV lands {landing * 1e12:.1f} ps after the REF edge after the release, "
+            f"DCO period {period * 1e12:.2f} ps, first DIV period {list(counts)} DCO periods")
+        return landing
 
-    # Loop
-    def loop_run(self, name, stand_ins, coarse, fine, gear0, cycles, shift=0.0, divider_fit="", attempts=1):
-        """One loop transient. XSPICE event handling has stopped decks of
-        stand-ins on a time step too small, so those are retried with REF
-        moved by a few ps."""
-        for attempt in range(attempts):
-            try:
-                return self.loop_deck(name, stand_ins, coarse, fine, gear0, cycles,
-                                      self.args.ref_start + 1.7e-12 * attempt, shift, divider_fit)
-            except Failure as error:
-                if "Timestep too small" not in str(error) or attempt + 1 == attempts:
-                    raise
-                log(f"{name}: time step too small, retried with REF {1.7 * (attempt + 1):.1f} ps later")
+    def landing(self, label, data, release_edge):
+        ref = self.edges(data, "ref")
+        div = self.edges(data, "div")
+        fall = self.edges(data, "arm", rising=False)
+        if fall.size == 0:
+            raise Failure(f"{label}: arm never falls")
+        release, _, landing = measure.restart_landing(ref, div, fall[0], REF_PERIOD)
+        if not np.isclose(release, ref[release_edge], atol=1e-12):
+            raise Failure(f"{label}: another REF edge than edge {release_edge} released the divider")
+        return landing
 
-    def loop_deck(self, name, stand_ins, coarse, fine, gear0, cycles, ref_start, shift, divider_fit):
-        stop = ref_start + (cycles + 1) * REF_PERIOD + 1e-9 + max(shift, 0.0)
-        presets = []
-        for net, level in zip(bits("preset_coarse", 4) + bits("preset_fine", 7),
-                              code_bits(coarse, 5) + code_bits(fine, 8)):
-            presets.append(f"v{net} {net} 0 {level * self.vdd:g}")
-        vectors = ["v(ref)", "v(div)", "v(ckr)", "v(dco_p)", "v(dco_n)", "v(arm)", "i(vdd)", "v(vdd)"]
-        vectors += [f"v({net})" for net in bits("coarse", 4) + bits("fine", 7) + bits("e", 5) + ["gear", "lock"]]
-        deck = "\n".join([
-            f"* Closed loop at N = 31, {name}",
-            self.includes(stand_ins),
-            ".option method=trap xtrtol=7",
-            "vdd vdd 0 {vdd}",
-            ref_driver(ref_start, shift, stop),
-            "* Logic controls",
-            "* Pulse rst_n low so the logic sees a reset edge",
-            "vrst_n rst_n 0 pwl(0 {vdd} 0.2n {vdd} 0.23n 0 1.2n 0 1.23n {vdd})",
-            "vrestart restart 0 0",
-            "vn31 n31 0 {vdd}",
-            "\n".join(presets),
-            self.logic(gear0),
-            core(stand_ins, self.have, dco_fit=self.dco_fit, divider_fit=divider_fit, tdc_fit=self.tdc_fit),
-            self.kick(),
-            self.control(stop, vectors, name),
-            ".end", ""])
-        return self.simulate(name, deck)
+    # Stand-in fit
+    def fit_stand_in(self, coarse, fine, law, landing, release_edge):
+        """Lead of the divider stand-in from the transistor landing, and its phase check.
 
-    def fit_dco_model(self):
-        """Tank constants of the DCO stand-in from this bench's transistor DCO runs."""
-        inductance = 1e-9
-        rows = np.array([[1.0, coarse, fine] for coarse, fine, _ in self.dco_points])
-        capacitance = np.array([1 / ((2 * math.pi * frequency) ** 2 * inductance)
-                                for _, _, frequency in self.dco_points])
-        fixed, per_coarse, per_fine = np.linalg.lstsq(rows, capacitance, rcond=None)[0]
-        worst = np.max(np.abs(rows @ [fixed, per_coarse, per_fine] - capacitance) / capacitance)
-        log(f"DCO stand-in fit: {fixed * 1e15:.1f} fF + {per_coarse * 1e15:.3f} fF a coarse step "
-            f"+ {per_fine * 1e15:.4f} fF a fine step, worst error {worst * 1e2:.3f}% of C")
-        self.dco_fit = f"cap_fixed={fixed:.6g} cap_coarse={per_coarse:.6g} cap_fine={per_fine:.6g}"
+        The first run holds the fine code DRIFT_FINE steps off, so DIV walks
+        against REF: its phase must lie on a straight line, not on the step
+        grid. The landing there gives the stand-in's fixed delay, and the lead
+        follows for the start codes, which the second run checks.
+        """
+        trial = 33.5
+        stop = REF_START + (release_edge + 1 + DRIFT_CYCLES) * REF_PERIOD + 1e-9
+        params = {"time_step": STEP, "stop_time": stop, "ref_start": REF_START, "ref_shift": 0.0,
+                  "period": REF_PERIOD, "release_edge": release_edge, "coarse": coarse, "fine": fine,
+                  "drift_fine": DRIFT_FINE, "law_a": law.a, "law_b": law.b, "law_c": law.c, "lead": trial}
+        data = self.simulate("loop_stand_in", "stand_in_drift", params)
+        first = self.landing("stand_in_drift", data, release_edge)
+        phase = measure.phase_errors(self.edges(data, "ref"), self.edges(data, "div"))
+        phase = phase[-DRIFT_CYCLES:]
+        residual = measure.line_residual(phase)
+        drift = float(np.mean(np.diff(phase)))
+        log(f"stand-in drift: DIV walks {drift * 1e12:+.3f} ps per cycle at fine {fine + DRIFT_FINE}, "
+            f"largest distance from a straight line {residual * 1e12:.3f} ps over {phase.size} cycles "
+            f"against {GRID_LIMIT * 1e12:.1f} ps allowed, so the DIV phase is "
+            + ("not quantised to the 5 ps step" if residual <= GRID_LIMIT else "held to the time step"))
+        if residual > GRID_LIMIT:
+            raise Failure("stand-in: the DIV phase sits on the time-step grid")
 
-    def evaluate(self, name, data, coarse, fine, held):
-        time = data["time"]
-        half = self.vdd / 2
-        ref = measure.edges(time, data["v(ref)"], half)
-        div = measure.edges(time, data["v(div)"], half)
-        ckr = measure.edges(time, data["v(ckr)"], half)
-        dco = measure.edges(time, data["v(dco_p)"] - data["v(dco_n)"], 0.0)
-        if div.size < held + 2:
-            raise Failure(f"only {div.size} DIV edges")
+        # Lead for the start codes
+        offset = first - trial / law.frequency(coarse, fine + DRIFT_FINE)
+        lead = float((landing - offset) * law.frequency(coarse, fine))
+        params.update(drift_fine=0, lead=lead, stop_time=REF_START + (release_edge + 2) * REF_PERIOD + 1e-9)
+        data = self.simulate("loop_stand_in", "stand_in_fit", params)
+        fitted = self.landing("stand_in_fit", data, release_edge)
+        log(f"stand-in fit: lead {lead:.4f} DCO cycles from the release to the first DIV edge, landing "
+            f"{fitted * 1e12:.2f} ps against {landing * 1e12:.2f} ps on transistors")
+        if abs(fitted - landing) > LANDING_LIMIT:
+            raise Failure(f"stand-in: landing off the transistors' by {(fitted - landing) * 1e12:.2f} ps")
+        return lead, fitted, residual
 
-        # Codes at each CKR edge
-        def code(names, instant):
-            value = 0
-            for net in names:
-                value = 2 * value + int(np.interp(instant, time, data[f"v({net})"]) > half)
-            return value
+    # Loop runs
+    def loop_params(self, coarse, fine, release_edge, shift, cycles):
+        stop = REF_START + (release_edge + cycles) * REF_PERIOD + 2e-9
+        return {"time_step": STEP, "stop_time": stop, "ref_start": REF_START, "ref_shift": shift,
+                "period": REF_PERIOD, "release_edge": release_edge, "coarse": coarse, "fine": fine}
 
-        log("cycle   ckr_ns  coarse  fine  e  gear  phase_ps")
+    def trajectory(self, label, data, release_edge, middle, cycles):
+        """DIV phases at the pins after the release, against the middle-code point, with a log table."""
+        ref = self.edges(data, "ref")
+        div = self.edges(data, "div")
+        ckr = self.edges(data, "ckr")
+        fall = self.edges(data, "arm", rising=False)
+        if fall.size == 0:
+            raise Failure(f"{label}: arm never falls")
+        release, _, _ = measure.restart_landing(ref, div, fall[0], REF_PERIOD)
+        if not np.isclose(release, ref[release_edge], atol=1e-12):
+            raise Failure(f"{label}: another REF edge than edge {release_edge} released the divider")
+        div = div[div > release]
+        if div.size < cycles:
+            raise Failure(f"{label}: {div.size} DIV edges after the release, {cycles} wanted")
+        div = div[:cycles]
         phase = measure.phase_errors(ref, div)
-        rows = []
-        for number, instant in enumerate(ckr):
-            sample = instant + 1.5e-9
-            if sample > time[-1]:
+        high = self.vdd / 2
+        time = data["time"]
+        coarse = code_values(data, "coarse", 5, high)
+        fine = code_values(data, "fine", 8, high)
+        errors = code_values(data, "e", 6, high)
+        errors = np.where(errors >= 32, errors - 64, errors)
+        state = code_values(data, "state", 3, high)
+        log(f"{label}: cycle, DIV after REF less the middle code point (ps), then at the next CKR edge the "
+            "codes, e, gear, state and the ones of the captured word")
+        for number, edge in enumerate(div):
+            later = ckr[ckr > edge]
+            if later.size == 0:
                 break
-            error = code(bits("e", 5), sample)
-            error = error - 64 if error >= 32 else error
-            nearest = np.argmin(np.abs(div - instant)) if div.size else None
-            near = phase[nearest] * 1e12 if nearest is not None and abs(div[nearest] - instant) < 4e-9 else math.nan
-            row = (number, instant, code(bits("coarse", 4), sample), code(bits("fine", 7), sample), error,
-                   code(["gear"], sample), near)
-            rows.append(row)
-            log(f"{row[0]:5d} {row[1] * 1e9:8.2f} {row[2]:6d} {row[3]:5d} {row[4]:3d} {row[5]:4d} {row[6]:9.1f}")
+            sample = min(np.searchsorted(time, later[0] + 1e-9), time.size - 1)
+            word = (int(round(data["word_upper"][sample])) << 20) | int(round(data["word_lower"][sample]))
+            log(f"{label}: {number:3d} {(phase[number] - middle) * 1e12:8.2f}  coarse {coarse[sample]:2d} "
+                f"fine {fine[sample]:3d} e {errors[sample]:+3d} gear {int(data['v(gear)'][sample] > high)} "
+                f"state {state[sample]} ones {ones(word):2d}")
+        return div, phase, release
 
-        # Restart and first word
-        arm_fall = measure.edges(time, data["v(arm)"], half, rising=False)
-        if arm_fall.size == 0:
-            raise Failure("arm never falls")
-        released = div[div > arm_fall[0]]
-        if released.size < held + 1:
-            raise Failure(f"only {released.size} DIV edges after the restart")
-        first_div = released[0]
-        later = [row for row in rows if row[1] > first_div]
-        if not later:
-            raise Failure(f"{name}: no CKR edge after the first DIV edge")
-        log(f"{name}: first word after the restart e = {later[0][4]:+d} codes for DIV {later[0][6]:.1f} ps "
-            f"after REF (CKR at {later[0][1] * 1e9:.2f} ns)")
+    @staticmethod
+    def check_start(label, phase, tdc):
+        log(f"{label}: first DIV {(phase - tdc.middle) * 1e12:+.1f} ps from the middle code point, "
+            f"{PHASE_STEP * 1e12:.0f} ps planned")
+        if not tdc.high < phase < tdc.low:
+            raise Failure(f"{label}: the first DIV edge lands outside the TDC's range")
 
-        # Settling
-        settled = measure.settled_deviation(phase[div > arm_fall[0]], held)
-        lock_phase = float(np.mean(phase[-held:]))
+    def settle_run(self, coarse, fine, law, lead, release_edge, landing, tdc):
+        middle = tdc.middle
+        shift = landing - middle - PHASE_STEP
+        params = self.loop_params(coarse, fine, release_edge, shift, SETTLE_CYCLES)
+        params.update(law_a=law.a, law_b=law.b, law_c=law.c, lead=lead)
+        log(f"settle: REF edges after the release move {shift * 1e12:+.1f} ps so DIV starts "
+            f"{PHASE_STEP * 1e12:.0f} ps late, {SETTLE_CYCLES} cycles")
+        data = self.simulate("loop_settle", "settle", params)
+        div, phase, _ = self.trajectory("settle", data, release_edge, middle, SETTLE_CYCLES)
+        self.check_start("settle", phase[0], tdc)
+        grid = np.mod(div, STEP)
+        log(f"settle: DIV edges fall at {np.unique(np.round(grid * 1e15)).size} distinct places within the "
+            f"5 ps step over {div.size} edges")
+        settled = measure.settled_distance(phase, middle, SETTLED_CYCLES)
+        run = self.runs["settle"]
+        log(f"settle: {run.sim_ns / run.cpu_min:.1f} ns of simulated time per CPU minute")
+        return settled
 
-        # First word on the moved REF edges
-        # A stand-in divider gives its first DIV edge before the first moved
-        # REF edge, so the first word that counts is the one after that edge.
-        valid = [row for row in rows if ref.size > RELEASE_EDGE + 1 and row[1] > ref[RELEASE_EDGE + 1]]
-        self.start_offset = math.nan
-        if valid and not math.isnan(valid[0][6]):
-            self.start_offset = valid[0][6] * 1e-12 - lock_phase
-            log(f"{name}: first word on the moved REF edges e = {valid[0][4]:+d} codes, DIV "
-                f"{self.start_offset * 1e12:+.1f} ps from the settled phase")
+    def transistor_run(self, coarse, fine, law, release_edge, landing, tdc):
+        middle = tdc.middle
+        shift = landing - middle - PHASE_STEP
+        params = self.loop_params(coarse, fine, release_edge, shift, TRANSISTOR_CYCLES)
+        log(f"transistor: REF edges after the release move {shift * 1e12:+.1f} ps so DIV starts "
+            f"{PHASE_STEP * 1e12:.0f} ps late, {TRANSISTOR_CYCLES} cycles")
+        data = self.simulate("loop_transistor", "transistor", params)
+        div, phase, release = self.trajectory("transistor", data, release_edge, middle, TRANSISTOR_CYCLES)
+        self.check_start("transistor", phase[0], tdc)
+        time = data["time"]
+        dco = self.dco_edges(data)
+        figures = {"miscounts": measure.miscounts(dco, div, RATIO)}
+        log(f"transistor: DCO periods per DIV period {list(measure.dco_counts(dco, div))}")
 
-        # Count
-        counted = dco[(dco >= released[0] - 1e-9)]
-        misses = measure.miscounts(dco, released, RATIO) if counted.size else RATIO
-
-        # Sign of the first correction
-        # The code seen after CKR edge k was computed from the word shown in
-        # the row before it, so that word is the error being corrected.
-        changed = [index for index, row in enumerate(rows) if (row[2], row[3]) != (coarse, fine)]
-        sign_ok = 0
-        if changed and changed[0] > 0:
-            index = changed[0]
-            instant = rows[index][1]
-            error = rows[index - 1][4]
-            before = dco[(dco > instant - REF_PERIOD) & (dco < instant)]
-            after = dco[(dco > instant + 0.5e-9) & (dco < instant + 0.5e-9 + REF_PERIOD)]
-            shift = (after.size - 1) / (after[-1] - after[0]) - (before.size - 1) / (before[-1] - before[0])
-            sign_ok = int(error * shift < 0)
-            log(f"{name}: first correction at {instant * 1e9:.2f} ns: word error {error:+d} codes, fine {fine} -> "
-                f"{rows[index][3]}, DCO {shift / 1e6:+.2f} MHz")
+        # First correction, its sign and rate from the pins
+        high = self.vdd / 2
+        codes = code_values(data, "coarse", 5, high) * 256 + code_values(data, "fine", 8, high)
+        before = codes[np.searchsorted(time, release)]
+        changes, after = code_changes(time, codes, release)
+        if changes.size == 0:
+            log("transistor: the codes never move after the release, so sign_ok = 0")
+            figures["sign_ok"] = 0
+            correction_time = div[0]
         else:
-            log(f"{name}: the codes never moved")
+            values = np.concatenate(([before], after))
+            frequencies = law.frequency(values // 256, values % 256)
+            result = measure.first_correction(div, phase, dco, middle, changes, frequencies, RATIO, REF_PERIOD)
+            figures["sign_ok"] = int(result.ok)
+            correction_time = result.change_time
+            log(f"transistor: first correction at {result.change_time * 1e9:.2f} ns, codes "
+                f"{before // 256}/{before % 256} -> {after[0] // 256}/{after[0] % 256}, DIV phase error "
+                f"{result.error * 1e12:+.1f} ps, DIV phase move per cycle {result.drift_before * 1e12:+.2f} ps "
+                f"before and {result.drift_after * 1e12:+.2f} ps after, DCO move over {RATIO} periods "
+                f"{result.dco_move * 1e12:+.2f} ps against {result.expected * 1e12:+.2f} ps that the codes give "
+                f"({result.pull * 1e12:+.2f} ps of it from the change), all at the pins")
 
-        # Power and spur over the locked cycles
-        start = ref[ref <= div[-held]][-1]
-        stop = ref[-1]
+        # Power and spur after the first correction
+        ref = self.edges(data, "ref")
+        window = ref[(ref > correction_time) & (ref < div[-1])]
+        if window.size < 2:
+            raise Failure("transistor: less than a REF period after the first correction")
+        start, stop = window[0], window[-1]
         power = -measure.average_power(time, data["v(vdd)"], data["i(vdd)"], start, stop)
-        spur = measure.reference_spur_dbc(dco[(dco >= start) & (dco <= stop)], REF_HZ)
-        figures = {"settled_ps": settled * 1e12, "miscounts": misses, "sign_ok": sign_ok,
-                   "power_mw": power * 1e3, "ref_spur_dbc": spur}
-        log(f"{name}: phase over the last {held} cycles {lock_phase * 1e12:.1f} ps, "
-            + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
-        return figures
+        figures["power_mw"] = power * 1e3
+        figures["ref_spur_dbc"] = measure.reference_spur_dbc(dco[(dco >= start) & (dco <= stop)], REF_HZ)
+        log(f"transistor: power and spur over {window.size - 1} REF periods from {start * 1e9:.2f} ns, "
+            "the logic excluded since it runs as RTL")
+        run = self.runs["transistor"]
+        log(f"transistor: {run.sim_ns / run.cpu_min:.1f} ns of simulated time per CPU minute")
+        return figures, phase - middle
 
+    # Fits and model
+    def fits(self, name):
+        try:
+            from hatlo import fit
+        except ImportError as error:
+            raise Failure(f"hatlo.fit is missing ({error}), so this corner's fits cannot run") from error
+        folder = self.run_dir / f"fit_{name}"
+        folder.mkdir(exist_ok=True)
+        netlists = [self.run_dir / name for name in ("leaves.spice", "divider.spice", "pll.spice")]
+        return fit, fit.Fits(self.header, netlists, folder)
+
+    def fit_tdc(self):
+        fit, fits = self.fits("tdc")
+        try:
+            tdc = fits.tdc()
+        except fit.FitError as error:
+            raise Failure(f"TDC fit: {error}") from error
+        log(f"TDC fit: step {tdc.step * 1e12:.2f} ps, middle code point DIV {tdc.middle * 1e12:.2f} ps after REF "
+            f"at the pins, all set below {tdc.high * 1e12:.1f} ps and all clear from {tdc.low * 1e12:.1f} ps, CKR "
+            f"{tdc.ckr_delay * 1e9:.3f} ns after REF, {fits.cpu_minutes:.2f} CPU minutes")
+        return tdc
+
+    def model_trajectory(self, tdc, coarse, fine, start_phase):
+        """The model's phase-step response from the transistor run's codes and first phase."""
+        fit, fits = self.fits("model")
+        try:
+            from hatlo import model_run
+        except ImportError as error:
+            raise Failure(f"hatlo.model_run is missing ({error})") from error
+        try:
+            dco = fits.dco()
+            release = fits.release(coarse, fine)
+            params = self.run_dir / f"{self.corner}.params"
+            fit.write_params(params, tdc, dco, release,
+                             {"comment": f"fits of the loop bench at {self.corner}, python3 -m hatlo.loop",
+                              "corner": self.corner, "temp": fits.temp})
+        except fit.FitError as error:
+            raise Failure(f"fits for the model: {error}") from error
+        log(f"model: parameters in {params}, fits for the model took {fits.cpu_minutes:.2f} CPU minutes")
+        try:
+            image = model_run.build()
+            trace = model_run.run(params, "phase_step", MODEL_SEED, self.run_dir / "model_phase_step.trace",
+                                  image=image, n31=1, coarse=int(coarse), fine=int(fine),
+                                  phase_ps=float(start_phase * 1e12),
+                                  cycles=TRANSISTOR_CYCLES + 8)
+        except model_run.ModelError as error:
+            raise Failure(f"model: {error}") from error
+        landed = np.nonzero(np.isfinite(trace.phase))[0]
+        if landed.size < TRANSISTOR_CYCLES or np.any(np.diff(landed[:TRANSISTOR_CYCLES]) != 1):
+            raise Failure(f"model: {landed.size} cycles with a DIV edge, {TRANSISTOR_CYCLES} in a row wanted")
+        phase = trace.phase[landed[:TRANSISTOR_CYCLES]]
+        if abs(phase[0] - start_phase) > 1e-12:
+            raise Failure(f"model: first phase {phase[0] * 1e12:.2f} ps, not the {start_phase * 1e12:.2f} ps asked")
+        return phase
+
+    # Bench
     def run(self):
-        self.check_blocks()
-        log(f"loop bench at {self.corner}, vdd {self.vdd} V, form {self.args.form}, "
-            f"stand-ins: {', '.join(self.stand_ins) or 'none'}")
-        origin = "given" if self.args.tdc_lock_ps is not None else "the TDC bench's figure at tt"
-        log(f"TDC lock point: DIV {self.lock * 1e12:.0f} ps after REF ({origin}), "
-            f"start offset {PHASE_OFFSET * 1e12:.0f} ps")
-        coarse, fine, _ = self.start_codes(self.stand_ins, "codes")
-        restart = self.restart_run("restart", self.stand_ins, coarse, fine)
-        shift = restart["landing"] - (self.lock + PHASE_OFFSET)
-        log(f"restart: REF edges after the release move by {shift * 1e12:+.0f} ps, so the first DIV edge "
-            f"lands {PHASE_OFFSET * 1e12:.0f} ps after the lock point")
-        if self.args.form == "transistor":
-            cycles = 2 + self.args.gear0 + self.args.gear1 + SETTLED_CYCLES
-            data = self.loop_run("loop_transistor", self.stand_ins, coarse, fine, self.args.gear0, cycles, shift)
-            figures = self.evaluate("loop_transistor", data, coarse, fine, SETTLED_CYCLES)
-        else:
-            figures = self.two_runs(coarse, fine, restart, shift)
-        figures.update({"sim_ns": self.sim_ns, "steps": self.steps, "cpu_min": self.cpu})
-        for name, value in figures.items():
+        total_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log(f"loop bench at {self.corner}, vdd {self.vdd} V, header {self.header}")
+        self.prepare()
+        self.prepare_logic()
+        with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+            tdc_job = pool.submit(self.fit_tdc)
+            coarse, fine, law, law_error = self.start_codes()
+            tdc = tdc_job.result()
+            middle = tdc.middle
+            release_edge = self.logic_run(coarse, fine, tdc)
+            landing = self.restart_run(release_edge)
+            lead, stand_in_landing, _ = self.fit_stand_in(coarse, fine, law, landing, release_edge)
+
+            settle_job = pool.submit(self.settle_run, coarse, fine, law, lead, release_edge, stand_in_landing, tdc)
+            transistor_job = pool.submit(self.transistor_run, coarse, fine, law, release_edge, landing, tdc)
+            try:
+                transistor, measured = transistor_job.result()
+                self.figures.update(transistor)
+                for name in transistor:
+                    log(f"{name} = {transistor[name]:.6g} from the transistor run")
+            except (Failure, measure.MeasureError) as error:
+                self.fail(f"transistor run: {error}")
+                measured = None
+            if measured is not None:
+                try:
+                    model = self.model_trajectory(tdc, coarse, fine, measured[0])
+                    agreement = measure.trajectory_difference(measured, model, measured[0])
+                    self.figures["agreement_pct"] = agreement * 100
+                    for number, (ours, theirs) in enumerate(zip(measured, model)):
+                        log(f"agreement: {number:3d} transistors {ours * 1e12:+8.2f} ps, "
+                            f"model {theirs * 1e12:+8.2f} ps")
+                    log(f"agreement_pct = {agreement * 100:.3g} from the transistor run and the model's phase_step")
+                except (Failure, measure.MeasureError) as error:
+                    self.fail(f"agreement: {error}. No agreement figure is printed, and the bench fails")
+            try:
+                self.figures["settled_ps"] = settle_job.result() * 1e12
+                log(f"settled_ps = {self.figures['settled_ps']:.4g} from the settling run, last "
+                    f"{SETTLED_CYCLES} cycles against the middle code point {middle * 1e12:.2f} ps")
+            except (Failure, measure.MeasureError) as error:
+                self.fail(f"settling run: {error}")
+
+        # CPU
+        total_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        total = (total_after.ru_utime + total_after.ru_stime - total_before.ru_utime - total_before.ru_stime) / 60
+        ours = sum(run.cpu_min for run in self.runs.values())
+        for label, run in self.runs.items():
+            log(f"cpu_min {run.cpu_min:7.2f}  {label}")
+        log(f"cpu_min {total - ours:7.2f}  fits, model and builds")
+        log(f"cpu_min {total:7.2f}  total of the loop bench at {self.corner}")
+        self.figures["cpu_min"] = total
+        for name, value in self.figures.items():
             print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        if self.failures:
+            log("loop: failed: " + "; ".join(self.failures))
+            return 1
         return 0
 
-    def fit_divider_model(self, coarse, fine, landing):
-        """Release delay of the divider stand-in that lands its first DIV edge as the transistors do.
+    def fail(self, message):
+        log(f"loop: {message}")
+        self.failures.append(message)
 
-        The landing moves in whole DCO periods as the release delay crosses a
-        DCO edge, so one correction after a trial run is kept.
-        """
-        behavioural = list(STAND_INS)
-        trial = 20e-12
-        first = self.restart_run("model_restart_1", behavioural, coarse, fine, f"release_delay={trial:.4g}")
-        delay = max(trial + landing - first["landing"], 1e-12)
-        fit = f"release_delay={delay:.4g}"
-        second = self.restart_run("model_restart_2", behavioural, coarse, fine, fit)
-        log(f"divider stand-in fit: release delay {delay * 1e12:.0f} ps, first DIV {second['landing'] * 1e12:.1f} ps "
-            f"against {landing * 1e12:.1f} ps on transistors, first DIV period {second['first_count']} DCO periods")
-        return fit, second
 
-    def two_runs(self, coarse, fine, restart, shift):
-        """Settling with behavioural oscillator and dividers, then ten cycles on transistors from lock."""
-        # Stand-ins fitted at this corner
-        self.fit_dco_model()
-        behavioural = list(STAND_INS)
-        model_coarse, model_fine, _ = self.start_codes(behavioural, "model_codes")
-        divider_fit, model_restart = self.fit_divider_model(model_coarse, model_fine, restart["landing"])
-        log("loop_settle: the TDC and retime run as stand-ins too, which departs from the specification's wording. "
-            "On transistors they ran 8.7 ns a CPU minute at tt with the other blocks as stand-ins, "
-            "so the settling run would take about 60 CPU minutes.")
+def captured_words(data, settle=1e-9):
+    """The retimed word a settle time after each CKR edge, from its two packed 20-bit halves."""
+    for name in ("v(ckr)", "word_upper", "word_lower"):
+        if name not in data:
+            raise Failure(f"the waveforms hold no {name}")
+    time = data["time"]
+    high = 0.5 * float(np.max(data["v(ckr)"]))
+    words = []
+    for edge in measure.edges(time, data["v(ckr)"], high):
+        if edge + settle > time[-1]:
+            break
+        index = int(np.searchsorted(time, edge + settle))
+        halves = [float(data[name][index]) for name in ("word_upper", "word_lower")]
+        if any(half != round(half) or not 0 <= half < 2**20 for half in halves):
+            raise Failure(f"the word after the CKR edge at {edge * 1e9:.2f} ns is not two 20-bit numbers")
+        words.append((int(halves[0]) << 20) | int(halves[1]))
+    return words
 
-        # Settling run
-        settle_shift = model_restart["landing"] - (self.lock + PHASE_OFFSET)
-        log(f"run loop_settle: behavioural bias, DCO, divider, TDC and retime, the logic in d_cosim, "
-            f"REF after the release moved by {settle_shift * 1e12:+.0f} ps")
-        cycles = 2 + self.args.gear0 + self.args.gear1 + SETTLED_CYCLES
-        settle = self.loop_run("loop_settle", behavioural, model_coarse, model_fine, self.args.gear0, cycles,
-                               settle_shift, divider_fit, attempts=4)
-        settled = self.evaluate("loop_settle", settle, model_coarse, model_fine, SETTLED_CYCLES)
-        settle_name = "loop_settle"
 
-        # Rerun once when the start missed its offset
-        # The stand-in DCO's phase at the release differs between decks by
-        # a few tens of ps, so the REF move is corrected from the run itself.
-        miss = PHASE_OFFSET - self.start_offset
-        if abs(miss) >= 15e-12:
-            settle_shift -= miss
-            settle_name = "loop_settle_2"
-            log(f"run {settle_name}: the start was {self.start_offset * 1e12:.1f} ps off, so REF after the release "
-                f"moves by {settle_shift * 1e12:+.0f} ps")
-            settle = self.loop_run(settle_name, behavioural, model_coarse, model_fine, self.args.gear0, cycles,
-                                   settle_shift, divider_fit, attempts=4)
-            settled = self.evaluate(settle_name, settle, model_coarse, model_fine, SETTLED_CYCLES)
+def compare_words(source, folder, step):
+    """Rerun a settling deck at another step and compare every captured word with the first run."""
+    source, folder = Path(source).resolve(), Path(folder).resolve()
+    if folder.exists():
+        raise Failure(f"{folder} exists already")
+    def ignore(_, names):
+        return [name for name in names if name.startswith(("fit_", "model_"))
+                or (name.endswith(".txt") and name != "settle.txt")]
 
-        # Ten cycles on transistors
-        log(f"run loop_transistor: every block on transistors, {TRANSISTOR_CYCLES} cycles after the restart, "
-            f"REF after the release moved by {shift * 1e12:+.0f} ps")
-        data = self.loop_run("loop_transistor", self.stand_ins, coarse, fine, self.args.gear0,
-                             1 + TRANSISTOR_CYCLES, shift)
-        held = self.evaluate("loop_transistor", data, coarse, fine, TRANSISTOR_CYCLES - 2)
-        sim_ns, _, minutes = self.runs["loop_transistor"]
-        rate = sim_ns / minutes
-        one_run = (cycles + 1) * REF_PERIOD * 1e9 + 1
-        log(f"loop_transistor: {rate:.2f} ns of simulated time a CPU minute, so a one-run lock on transistors "
-            f"({one_run:.0f} ns) would take about {one_run / rate:.0f} CPU minutes")
-
-        figures = {"settled_ps": settled["settled_ps"]}
-        figures.update({name: held[name] for name in ("miscounts", "sign_ok", "power_mw", "ref_spur_dbc")})
-        log(f"settled_ps = {figures['settled_ps']:.3f} from {settle_name}")
-        for name in ("miscounts", "sign_ok", "power_mw", "ref_spur_dbc"):
-            log(f"{name} = {figures[name]:.6g} from loop_transistor")
-        return figures
+    shutil.copytree(source, folder, ignore=ignore)
+    text = (folder / "settle.param").read_text()
+    text, count = re.subn(r"^\.param time_step=\S+$", f".param time_step={step:.6g}", text, flags=re.M)
+    if count != 1:
+        raise Failure(f"{source / 'settle.param'} sets no time_step")
+    (folder / "loop_settle.param").write_text(text)
+    log(f"compare: running loop_settle.sp in {folder} at a {step * 1e12:g} ps step")
+    with open(folder / "settle_reference.log", "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", "loop_settle.sp"], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT, env=dict(os.environ, PDK_ROOT=str(PDK_ROOT),
+                                                                      PDK="ihp-sg13g2"))
+        _, status, usage = os.wait4(process.pid, 0)
+    minutes = (usage.ru_utime + usage.ru_stime) / 60
+    if os.waitstatus_to_exitcode(status):
+        raise Failure(f"compare: ngspice failed, see {folder / 'settle_reference.log'}")
+    words, phases = [], []
+    for path in (folder / "settle.txt", folder / "loop_settle.txt"):
+        data = measure.read_wrdata(path)
+        words.append(captured_words(data))
+        high = 0.5 * float(np.max(data["v(ckr)"]))
+        ref = measure.edges(data["time"], data["v(ref)"], high)
+        div = measure.edges(data["time"], data["v(div)"], high)
+        fall = measure.edges(data["time"], data["v(arm)"], high, rising=False)
+        phases.append(measure.phase_errors(ref, div[div > ref[ref > fall[0]][0]]))
+    count = min(len(words[0]), len(words[1]))
+    differ = [index for index in range(count) if words[0][index] != words[1][index]]
+    for index in range(count):
+        log(f"compare: word {index:3d} at 5 ps {words[0][index]:010x} ({ones(words[0][index]):2d} ones), "
+            f"at {step * 1e12:g} ps {words[1][index]:010x} ({ones(words[1][index]):2d} ones)")
+    for index in range(min(phases[0].size, phases[1].size)):
+        log(f"compare: DIV {index:3d} after REF {phases[0][index] * 1e12:8.2f} ps at 5 ps, "
+            f"{phases[1][index] * 1e12:8.2f} ps at {step * 1e12:g} ps")
+    print(f"words_compared = {count}")
+    print(f"words_differing = {len(differ)}")
+    print(f"reference_cpu_min = {minutes:.4g}")
+    return 1 if differ or len(words[0]) != len(words[1]) else 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("CORNER", "tt"), choices=sorted(CORNERS))
-    parser.add_argument("--run-dir", default=str(ROOT / "build" / "loop"))
-    parser.add_argument("--stand-in", default="", help="comma list of " + ", ".join(STAND_INS))
-    parser.add_argument("--gear0", type=int, default=24)
-    parser.add_argument("--gear1", type=int, default=24)
-    parser.add_argument("--ref-start", type=float, default=3e-9)
-    parser.add_argument("--form", default="two-run", choices=["two-run", "transistor"])
-    parser.add_argument("--tdc-lock-ps", type=float, default=None,
-                        help="DIV delay after REF at the TDC's middle code, in ps")
+    parser.add_argument("--compare-words", metavar="RUN_DIR",
+                        help="rerun the settling deck of a finished run at --step-ps and compare its words")
+    parser.add_argument("--into", default="/tmp/hatlo/loop/reference", help="folder for the rerun")
+    parser.add_argument("--step-ps", type=float, default=1.0)
     args = parser.parse_args(argv)
     try:
-        return Bench(args).run()
+        if args.compare_words:
+            return compare_words(args.compare_words, args.into, args.step_ps * 1e-12)
+        return Bench().run()
     except (Failure, measure.MeasureError, OSError) as error:
         log(f"loop: {error}")
         return 1

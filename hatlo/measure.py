@@ -1,6 +1,7 @@
 """Waveform measurements"""
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -47,12 +48,15 @@ def read_wrdata(path):
     if names is not None and len(names) == width:
         if names[0] != "time":
             raise MeasureError(f"{path} does not start with a time column")
-        shared = all(name != "time" for name in names[1:])
-        if shared:
-            data = {name: table[:, column] for column, name in enumerate(names)}
+        pairs = width % 2 == 0 and all(names[column] == "time" for column in range(0, width, 2))
+        if not pairs:
+            # Writing all vectors repeats the scale as a vector of its own
+            data = {}
+            for column, name in enumerate(names):
+                if name == "time" and column and not np.array_equal(table[:, column], table[:, 0]):
+                    raise MeasureError(f"{path} has a second time column that differs from the first")
+                data.setdefault(name, table[:, column])
         else:
-            if width % 2:
-                raise MeasureError(f"{path} has an odd number of columns")
             data = {"time": table[:, 0]}
             for column in range(1, width, 2):
                 data[names[column]] = table[:, column]
@@ -144,13 +148,142 @@ def phase_errors(ref_edges, div_edges):
     return error
 
 
-def settled_deviation(phase, cycles):
-    """Largest distance of the last cycles phase values from their own mean."""
+def settled_distance(phase, middle, cycles):
+    """Largest distance of the last cycles phase values from the middle-code point.
+
+    A loop that drifts, sits off its point or never corrects fails here,
+    since no spread around the window's own mean enters.
+    """
     phase = np.asarray(phase, dtype=float)
-    if phase.size < cycles or cycles < 2:
+    if cycles < 1 or phase.ndim != 1 or phase.size < cycles:
         raise MeasureError(f"settling needs {cycles} phase values, got {phase.size}")
-    window = phase[-cycles:]
-    return float(np.max(np.abs(window - window.mean())))
+    if not (np.all(np.isfinite(phase)) and math.isfinite(middle)):
+        raise MeasureError("phase or middle-code point is not finite")
+    return float(np.max(np.abs(phase[-cycles:] - middle)))
+
+
+def line_residual(values):
+    """Largest distance of evenly spaced values from their least-squares line.
+
+    A DIV phase that drifts steadily lies on a line. One quantised to the
+    time step leaves a staircase whose residual reaches half a step.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 3:
+        raise MeasureError("a line residual needs at least three values")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("values hold a number that is not finite")
+    index = np.arange(values.size)
+    slope, offset = np.polyfit(index, values, 1)
+    return float(np.max(np.abs(values - (offset + slope * index))))
+
+
+@dataclass(frozen=True)
+class Correction:
+    """The first code correction, measured at the pins.
+
+    error is the DIV phase against the middle-code point at the last DIV edge
+    before the change, positive when DIV is late. drift_before and drift_after
+    are the DIV phase moves per cycle over the whole DIV periods before and
+    after the change (drift_before is nan when the change comes in the first
+    DIV period). dco_move is the move of the DCO's own edges over ratio DCO
+    periods from the start of that period after the change, expected the move
+    that the codes give there through the DCO fit, and pull the part of it
+    that the change adds.
+    """
+
+    change_time: float
+    error: float
+    drift_before: float
+    drift_after: float
+    dco_move: float
+    expected: float
+    pull: float
+    ok: bool
+
+
+def cycles_end(start, cycles, change_times, frequencies):
+    """Time at which a clock whose frequency steps at change_times has run the given cycles from start."""
+    bounds = np.concatenate((change_times, [np.inf]))
+    segment = int(np.searchsorted(change_times, start, side="right"))
+    time, count = start, 0.0
+    while True:
+        reach = (bounds[segment] - time) * frequencies[segment]
+        if count + reach >= cycles:
+            return time + (cycles - count) / frequencies[segment]
+        count += reach
+        time = bounds[segment]
+        segment += 1
+
+
+def first_correction(div_edges, phase, dco_edges, middle, change_times, frequencies, ratio, ref_period,
+                     tolerance=0.4):
+    """Check that the first code change pulls the phase toward the middle at its rate.
+
+    change_times are the instants at which the DCO codes change, and
+    frequencies holds the DCO frequency before the first change and after
+    each change, one more value than change_times. The period after the
+    change starts at the first DIV edge after it, and a later change counts
+    for its share. The check passes when the DIV phase error and its move
+    after the change have opposite signs, the change of frequency opposes
+    the error, and the DCO's own move lies within tolerance of the one the
+    codes give. The rate comes from the DCO edges rather than from DIV, since
+    the divider's delay settles over its first periods after a restart.
+    """
+    div_edges = np.asarray(div_edges, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    dco_edges = np.asarray(dco_edges, dtype=float)
+    change_times = np.asarray(change_times, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if div_edges.ndim != 1 or div_edges.shape != phase.shape or dco_edges.ndim != 1:
+        raise MeasureError("DIV edges and phases must be 1-D arrays of equal length")
+    if change_times.ndim != 1 or frequencies.shape != (change_times.size + 1,):
+        raise MeasureError("frequencies need one value more than change times")
+    if change_times.size == 0:
+        raise MeasureError("the codes never change")
+    values = np.concatenate((div_edges, phase, dco_edges, change_times, frequencies, [middle, ratio, ref_period]))
+    if not np.all(np.isfinite(values)) or np.any(frequencies <= 0) or ratio <= 0 or ref_period <= 0:
+        raise MeasureError("correction input holds a value that is not finite or positive")
+    if np.any(np.diff(div_edges) <= 0) or np.any(np.diff(change_times) <= 0) or np.any(np.diff(dco_edges) <= 0):
+        raise MeasureError("DIV edges, DCO edges and change times must increase")
+
+    # Periods around the first change
+    first = change_times[0]
+    last_before = int(np.searchsorted(div_edges, first)) - 1
+    if last_before < 0 or last_before + 2 >= div_edges.size:
+        raise MeasureError("the first code change needs a DIV edge before it and a whole DIV period after it")
+    drift_before = phase[last_before] - phase[last_before - 1] if last_before >= 1 else math.nan
+    drift_after = phase[last_before + 2] - phase[last_before + 1]
+
+    # DCO move over the period after the change
+    start_index = int(np.searchsorted(dco_edges, div_edges[last_before + 1])) - 1
+    if start_index < 0 or start_index + int(ratio) >= dco_edges.size:
+        raise MeasureError("the DCO edges do not cover the period after the change")
+    start = dco_edges[start_index]
+    dco_move = dco_edges[start_index + int(ratio)] - start - ref_period
+
+    # Move that the codes give
+    expected = cycles_end(start, ratio, change_times, frequencies) - start - ref_period
+    pull = expected - (ratio / frequencies[0] - ref_period)
+    if abs(pull) <= 1e-9 * ref_period:
+        raise MeasureError("the code change leaves the DCO frequency unchanged")
+    error = phase[last_before] - middle
+    ok = bool(error * pull < 0 and error * drift_after < 0 and abs(dco_move / expected - 1) <= tolerance)
+    return Correction(first, float(error), float(drift_before), float(drift_after), float(dco_move),
+                      float(expected), float(pull), ok)
+
+
+def trajectory_difference(measured, model, step):
+    """Largest difference of two phase trajectories over the same cycles, as a share of the step."""
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if measured.ndim != 1 or measured.shape != model.shape or measured.size < 2:
+        raise MeasureError("trajectories must be 1-D arrays of equal length, at least two cycles")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model)) and math.isfinite(step)):
+        raise MeasureError("a trajectory or the step is not finite")
+    if step == 0:
+        raise MeasureError("the step is zero")
+    return float(np.max(np.abs(measured - model)) / abs(step))
 
 
 def dco_counts(dco_edges, div_edges):

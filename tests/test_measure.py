@@ -69,8 +69,8 @@ def test_phase_sign_and_value():
     ref = np.arange(10) * 8e-9 + 1e-9
     late = ref + 55e-12
     early = ref - 30e-12
-    assert measure.phase_errors(ref, late) == pytest.approx(np.full(10, 55e-12))
-    assert measure.phase_errors(ref, early) == pytest.approx(np.full(10, -30e-12))
+    assert measure.phase_errors(ref, late) == pytest.approx(np.full(10, 55e-12), abs=1e-16)
+    assert measure.phase_errors(ref, early) == pytest.approx(np.full(10, -30e-12), abs=1e-16)
 
 
 def test_phase_rejects_unpaired_edge():
@@ -83,19 +83,249 @@ def test_phase_rejects_unpaired_edge():
         measure.phase_errors(ref, [])
 
 
-def test_settled_deviation_picks_largest_either_order():
-    phase = np.concatenate((np.full(20, 50e-12), np.zeros(16)))
-    phase[-16:] = 1e-12
-    phase[-10] = 4e-12
-    phase[-3] = -6e-12
-    mean = phase[-16:].mean()
-    expected = abs(-6e-12 - mean)
-    assert measure.settled_deviation(phase, 16) == pytest.approx(expected)
+# Settling against the middle-code point
+LOCK_LIMIT = 10e-12
+MIDDLE = 559e-12
+
+
+def frozen_loop(cycles, start, drift):
+    """Phases of a loop whose codes never move: the start offset plus a steady drift."""
+    return MIDDLE + start + drift * np.arange(cycles)
+
+
+def test_settled_distance_known_answer():
+    print("checking a loop settling to within 3 ps of its point")
+    phase = MIDDLE + 55e-12 * np.exp(-np.arange(30) / 3.0)
+    phase[-16:] = MIDDLE + np.array([1, -2, 0.5, 3, -1, 0, 2, -0.5, 1, 0, -1, 0.5, 1, -2.5, 0, 1]) * 1e-12
+    assert measure.settled_distance(phase, MIDDLE, 16) == pytest.approx(3e-12, abs=1e-18)
+    assert measure.settled_distance(phase, MIDDLE, 16) < LOCK_LIMIT
+
+
+def test_settled_distance_fails_frozen_drifting_and_offset_loops():
+    print("checking a frozen, a drifting and an offset loop against the 10 ps limit")
+    frozen = frozen_loop(30, 55e-12, 0.145e-12)
+    assert measure.settled_distance(frozen, MIDDLE, 16) == pytest.approx(55e-12 + 29 * 0.145e-12, abs=1e-16)
+    drifting = frozen_loop(30, 0.0, 1e-12)
+    assert measure.settled_distance(drifting, MIDDLE, 16) == pytest.approx(29e-12, abs=1e-16)
+    offset = frozen_loop(30, 20e-12, 0.0)
+    assert measure.settled_distance(offset, MIDDLE, 16) == pytest.approx(20e-12, abs=1e-16)
+    for phase in (frozen, drifting, offset):
+        assert measure.settled_distance(phase, MIDDLE, 16) > LOCK_LIMIT
+
+
+def test_settled_distance_picks_largest_either_order():
+    print("checking the worst distance on either side and at either end of the window")
+    phase = np.full(20, MIDDLE)
+    phase[-12] = MIDDLE + 4e-12
+    phase[-3] = MIDDLE - 6e-12
+    assert measure.settled_distance(phase, MIDDLE, 16) == pytest.approx(6e-12, abs=1e-16)
     swapped = phase.copy()
-    swapped[-10], swapped[-3] = phase[-3], phase[-10]
-    assert measure.settled_deviation(swapped, 16) == pytest.approx(expected)
+    swapped[-12], swapped[-3] = phase[-3], phase[-12]
+    assert measure.settled_distance(swapped, MIDDLE, 16) == pytest.approx(6e-12, abs=1e-16)
+    mirrored = 2 * MIDDLE - phase
+    assert measure.settled_distance(mirrored, MIDDLE, 16) == pytest.approx(6e-12, abs=1e-16)
+    early = phase.copy()
+    early[-17] = MIDDLE + 50e-12
+    assert measure.settled_distance(early, MIDDLE, 16) == pytest.approx(6e-12, abs=1e-16)
+
+
+def test_settled_distance_rejects_short_or_garbled():
     with pytest.raises(measure.MeasureError):
-        measure.settled_deviation(phase[:10], 16)
+        measure.settled_distance(np.full(10, MIDDLE), MIDDLE, 16)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_distance(np.append(np.full(20, MIDDLE), math.nan), MIDDLE, 16)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_distance(np.full(20, MIDDLE), math.nan, 16)
+
+
+# Time-step grid
+def test_line_residual_known_answer():
+    assert measure.line_residual([0.0, 0.0, 3.0]) == pytest.approx(1.0)
+    assert measure.line_residual(2e-12 + 0.37e-12 * np.arange(30)) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_line_residual_sees_a_phase_on_the_step_grid():
+    print("checking a DIV phase drifting 0.37 ps per cycle, free and on a 5 ps grid")
+    phase = 541.3e-12 + 0.37e-12 * np.arange(30)
+    assert measure.line_residual(phase) < 1e-15
+    gridded = np.round(phase / 5e-12) * 5e-12
+    assert measure.line_residual(gridded) > 1e-12
+
+
+def test_line_residual_rejects_garbled():
+    with pytest.raises(measure.MeasureError):
+        measure.line_residual([1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.line_residual([1.0, math.inf, 2.0])
+
+
+# First correction
+RATIO = 31
+REF_PERIOD = 8e-9
+F0 = RATIO / REF_PERIOD
+
+
+def dco_edges_from(start, change_times, frequencies, count):
+    """Edges of a DCO whose frequency steps at change_times, from start on."""
+    edges = [start]
+    bounds = list(change_times) + [math.inf]
+    for _ in range(count - 1):
+        time, segment = edges[-1], int(np.searchsorted(change_times, edges[-1], side="right"))
+        left = 1.0
+        while (bounds[segment] - time) * frequencies[segment] < left:
+            left -= (bounds[segment] - time) * frequencies[segment]
+            time = bounds[segment]
+            segment += 1
+        edges.append(time + left / frequencies[segment])
+    return np.array(edges)
+
+
+def correction_case(step_fraction, later=None, offset=0.0, settling=0.0):
+    """DIV landing 55 ps late, then one code change between the fourth and fifth DIV edges.
+
+    offset is the DCO's relative frequency error before the change, and
+    settling the extra divider delay of the first DIV edge, which halves
+    each period after it.
+    """
+    first = 3 * REF_PERIOD + MIDDLE + 55e-12
+    start = F0 * (1 + offset)
+    change_times = [first + 3 * REF_PERIOD + 2e-9]
+    frequencies = [start, start * (1 + step_fraction)]
+    if later is not None:
+        change_times.append(change_times[0] + REF_PERIOD)
+        frequencies.append(start * (1 + later))
+    dco = dco_edges_from(first - 250e-12, change_times, frequencies, RATIO * 10 + 2)
+    edges = dco[0:RATIO * 10:RATIO] + 250e-12 + settling * 0.5 ** np.arange(10)
+    ref = REF_PERIOD * np.arange(20)
+    return edges, measure.phase_errors(ref, edges), dco, change_times, frequencies
+
+
+def check(case, middle=MIDDLE, change_times=None, frequencies=None, phase=None):
+    edges, measured, dco, times, found = case
+    return measure.first_correction(edges, measured if phase is None else phase, dco, middle,
+                                    times if change_times is None else change_times,
+                                    found if frequencies is None else frequencies, RATIO, REF_PERIOD)
+
+
+def test_first_correction_known_answer():
+    print("checking a correction that pulls a late DIV in by about 8 ps per cycle")
+    result = check(correction_case(1e-3))
+    assert result.error == pytest.approx(55e-12, abs=1e-15)
+    assert result.drift_before == pytest.approx(0.0, abs=1e-15)
+    assert result.drift_after == pytest.approx(RATIO / (F0 * 1.001) - REF_PERIOD, rel=1e-6, abs=1e-18)
+    assert result.dco_move == pytest.approx(result.drift_after, rel=1e-6, abs=1e-18)
+    assert result.expected == pytest.approx(result.dco_move, rel=1e-6, abs=1e-18)
+    assert result.pull == pytest.approx(result.expected, rel=1e-6, abs=1e-18)
+    assert result.ok
+
+
+def test_first_correction_counts_a_later_change_by_its_share():
+    print("checking a second code change inside the period after the first")
+    case = correction_case(1e-3, later=0.5e-3)
+    result = check(case)
+    assert result.expected == pytest.approx(result.dco_move, rel=1e-6, abs=1e-18)
+    assert result.ok
+    alone = check(case, change_times=case[3][:1], frequencies=case[4][:2])
+    assert alone.expected != pytest.approx(result.expected, rel=0.05)
+
+
+def test_first_correction_with_a_dco_offset_before_it():
+    print("checking a correction from a DCO running 300 ppm slow")
+    result = check(correction_case(1e-3, offset=-3e-4))
+    assert result.drift_before == pytest.approx(RATIO / (F0 * 0.9997) - REF_PERIOD, rel=1e-6, abs=1e-18)
+    assert result.expected == pytest.approx(result.dco_move, rel=1e-6, abs=1e-18)
+    assert result.ok
+
+
+def test_first_correction_through_a_settling_divider():
+    print("checking a correction while the divider's delay settles by 20 ps")
+    result = check(correction_case(1e-3, settling=20e-12))
+    assert result.drift_after == pytest.approx(RATIO / (F0 * 1.001) - REF_PERIOD - 0.625e-12, rel=1e-6, abs=1e-18)
+    assert result.dco_move == pytest.approx(result.expected, rel=1e-6, abs=1e-18)
+    assert result.ok
+
+
+def test_first_correction_fails_a_swapped_sign():
+    print("checking a correction that pushes a late DIV further out")
+    result = check(correction_case(-1e-3))
+    assert result.drift_after > 0 and result.error > 0
+    assert not result.ok
+    print("checking an early DIV pushed earlier still")
+    case = correction_case(1e-3)
+    mirrored = check(case, phase=2 * MIDDLE - case[1])
+    assert mirrored.error < 0
+    assert not mirrored.ok
+
+
+def test_first_correction_fails_a_wrong_correction_on_a_fast_dco():
+    print("checking a DCO fast enough to pull DIV in while the codes push it out")
+    result = check(correction_case(-1e-3, offset=2e-3))
+    assert result.drift_after < 0 and result.error > 0
+    assert result.expected == pytest.approx(result.dco_move, rel=1e-6, abs=1e-18)
+    assert result.pull > 0
+    assert not result.ok
+
+
+def test_first_correction_fails_a_rate_off_by_two_either_way():
+    print("checking a correction at twice and at half the rate of its codes")
+    claimed = [F0, F0 * 1.001]
+    assert not check(correction_case(2e-3), frequencies=claimed).ok
+    assert not check(correction_case(0.5e-3), frequencies=claimed).ok
+
+
+def test_first_correction_rejects_garbled():
+    case = correction_case(1e-3)
+    edges, phase, dco, change_times, frequencies = case
+    with pytest.raises(measure.MeasureError):
+        check(case, change_times=[], frequencies=frequencies[:1])
+    with pytest.raises(measure.MeasureError):
+        check(case, phase=phase[:-1])
+    with pytest.raises(measure.MeasureError):
+        check(case, frequencies=frequencies[:1])
+    with pytest.raises(measure.MeasureError):
+        check(case, change_times=[edges[0] - 1e-9])
+    with pytest.raises(measure.MeasureError):
+        check(case, change_times=[edges[-1] - 1e-9])
+    with pytest.raises(measure.MeasureError):
+        check(case, middle=math.nan)
+    with pytest.raises(measure.MeasureError):
+        check(case, frequencies=[F0, F0])
+    with pytest.raises(measure.MeasureError):
+        check(case, frequencies=[F0, -F0])
+    with pytest.raises(measure.MeasureError):
+        check((edges, phase, dco[:100], change_times, frequencies))
+
+
+# Agreement of two trajectories
+def test_trajectory_difference_known_answer_and_factor_of_two():
+    print("checking the model against the transistors, equal and with one trajectory doubled")
+    step = 55e-12
+    measured = step * np.exp(-np.arange(14) / 4.0)
+    model = measured + np.where(np.arange(14) == 5, 3e-12, 0.0)
+    assert measure.trajectory_difference(measured, model, step) == pytest.approx(3 / 55)
+    doubled = 2 * measured
+    assert measure.trajectory_difference(measured, doubled, step) == pytest.approx(1.0)
+    assert measure.trajectory_difference(measured, doubled, step) > 0.2
+
+
+def test_trajectory_difference_either_order():
+    measured = np.zeros(10)
+    model = np.zeros(10)
+    model[2] = 4e-12
+    model[7] = -9e-12
+    assert measure.trajectory_difference(measured, model, 55e-12) == pytest.approx(9 / 55)
+    assert measure.trajectory_difference(model, measured, 55e-12) == pytest.approx(9 / 55)
+    model[2], model[7] = model[7], model[2]
+    assert measure.trajectory_difference(measured, model, -55e-12) == pytest.approx(9 / 55)
+
+
+def test_trajectory_difference_rejects_garbled():
+    with pytest.raises(measure.MeasureError):
+        measure.trajectory_difference(np.zeros(10), np.zeros(9), 55e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.trajectory_difference(np.zeros(10), np.full(10, math.nan), 55e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.trajectory_difference(np.zeros(10), np.zeros(10), 0.0)
 
 
 # Counting
@@ -170,6 +400,16 @@ def test_read_wrdata_layouts(tmp_path):
     pairs.write_text(" 0 0 0 1\n 1e-9 0.5 1e-9 0.8\n 2e-9 1 2e-9 0.6\n")
     data = measure.read_wrdata(pairs)
     assert data["v2"] == pytest.approx([1, 0.8, 0.6])
+    named = tmp_path / "named.txt"
+    named.write_text(" time v(a) time v(b)\n 0 0 0 1\n 1e-9 0.5 1e-9 0.8\n 2e-9 1 2e-9 0.6\n")
+    assert measure.read_wrdata(named)["v(b)"] == pytest.approx([1, 0.8, 0.6])
+    everything = tmp_path / "all.txt"
+    everything.write_text(" time a time b\n 0 0 0 1\n 1e-9 0.5 1e-9 0.8\n 2e-9 1 2e-9 0.6\n 3e-9 1 3e-9 0.5\n")
+    assert measure.read_wrdata(everything)["b"] == pytest.approx([1, 0.8, 0.6, 0.5])
+    repeated = tmp_path / "repeated.txt"
+    repeated.write_text(" time a b time c\n 0 0 1 0 2\n 1e-9 0.5 0.8 1e-9 3\n")
+    data = measure.read_wrdata(repeated)
+    assert list(data) == ["time", "a", "b", "c"] and data["c"] == pytest.approx([2, 3])
 
 
 def test_read_wrdata_rejects_garbled(tmp_path):
@@ -179,6 +419,7 @@ def test_read_wrdata_rejects_garbled(tmp_path):
         ("word.txt", " 0 0\n 1e-9 abc\n"),
         ("back.txt", " 0 0\n 2e-9 1\n 1e-9 0\n"),
         ("nan.txt", " 0 0\n 1e-9 nan\n"),
+        ("twotimes.txt", " time a time b c\n 0 0 0 1 1\n 1e-9 0.5 2e-9 0.8 1\n"),
     ]:
         path = tmp_path / name
         path.write_text(text)
@@ -193,8 +434,8 @@ def test_landing_of_a_divider_one_period_later():
     ref = 3e-9 + 8e-9 * np.arange(4)
     div = np.array([2.0e-9, 19.0e-9 + 489e-12, 27.0e-9 + 489e-12])
     release, first, landing = measure.restart_landing(ref, div, 7.8e-9, 8e-9)
-    assert release == pytest.approx(11e-9)
-    assert first == pytest.approx(19.489e-9)
+    assert release == pytest.approx(11e-9, abs=1e-15)
+    assert first == pytest.approx(19.489e-9, abs=1e-15)
     assert landing == pytest.approx(489e-12, abs=1e-15)
 
 

@@ -16,86 +16,98 @@ inside the TDC's range, and the loop starts from a sub-period phase correction
 rather than an acquisition.
 
 ```
-        +----------------------------- DIV <-- counter <-- cml2cmos <-- prescaler <-- dco_buffer <--+
-        v                                 (TSPC, M = 15, S)              (2/3 CML)                   |
-REF -+-> tdc --> retime --> logic --> coarse[4:0], fine[7:0] ----------------------> dco <-- coil ---+
-     |  (REF through a      (CKR)      | s, arm                                                      |
-     |   replica of the release path)  v                                                             |
-     +------------------------------> phase_reset --> rst of counter and prescaler                   |
-        CLK_FABRIC <-- fabric_buffer <-- div2 <-- dco_buffer <---------------------------------------+
+        +-------------------------- DIV, ring <-- counter <-- cml2cmos <-- prescaler <-- dco_buffer <--+
+        v                                 (TSPC, M = 15, S)              (2/3 CML)                      |
+REF -+-> tdc --> retime --> logic --> coarse[4:0], fine[7:0] -------------------------> dco <-- coil ---+
+     |  (REF through a      (CKR)      ^ | s, arm                                                       |
+     |   replica of the    refr -------+ v                                                              |
+     |   release path)                                                                                  |
+     +------------------------------> phase_reset --> rst of counter and prescaler                      |
+        wdclk (div2 / 16) --> logic watchdog                                                            |
+        CLK_FABRIC <-- fabric_buffer <-- div2 <-- dco_buffer <------------------------------------------+
 bias (constant-gm DCO tail, replica-swing CML tails) --> dco, dco_buffer, prescaler, div2
 ```
 
+## Start-up and calibration
+
+The logic runs on CKR, which is REF delayed by a replica of the TDC's slow line.
+After reset the sequencer waits for the DCO's amplitude (amp_ok) and 32 CKR
+cycles, then searches the coarse band, acquires, measures the loop gain and
+tracks. Every step that restarts the divider discards the two words that
+follow the restart.
+
+| State | What it does | Leaves |
+|---|---|---|
+| START | codes at mid-range, calibrated flag cleared, divider held | to BAND after amp_ok and 32 cycles, to CAL_FAIL when amp_ok is missing after 250 cycles |
+| BAND | clears the calibrated flag, then a 5-step binary search of the coarse code at fine 64. Each step restarts the divider and counts the prescaler pulses over 32 REF periods as 15 times the DIV edges plus the ring's state, against 480 | to ACQUIRE, or to CAL_FAIL when the target lies outside the DCO's range |
+| ACQUIRE | restarts at fine 128, PI filter in gear 0 with nominal gains | once the word has stayed within ±1 code for 8 cycles, or CAL_FAIL after 256 cycles |
+| NORMALISE | from the locked phase with the integrator held, fine +16 and −16 runs give K = (12/32)(1/n+ + 1/n−) and a coarse step against the fine steps gives the trade value; sets the calibrated flag | to TRACK, or CAL_FAIL when K is outside 0.5 to 2 times nominal |
+| TRACK | gains scaled by K_nominal/K, gear 0 for 24 cycles, then gear 1 | to LOCKED after 32 cycles within ±2 codes |
+| LOCKED | trades one coarse step for its fine equivalent when the fine code comes within 32 steps of a rail | to BAND on LOL (8 saturated words) or a change of N, as from ACQUIRE, NORMALISE and TRACK |
+| HOLD | entered when the watchdog sees no REF edge for four wdclk cycles: codes held, divider armed | on the first returning REF edge, to TRACK with the calibrated flag set, else to START |
+| CAL_FAIL | codes parked, flag set | by a register restart |
+
+The PI filter computes fine = I + α·e and I ← I + ρ·e, with e in TDC codes from
+the middle (a positive e means DIV is early). Gear 0 has α = 5 and ρ = 1/8, gear 1
+α = 2.5 and ρ = 1/32, both scaled by K_nominal/K with K_nominal = 0.030 codes per
+fine step per cycle. The integrator carries 13 fractional bits, so ρ times the
+scale is exact.
+
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone
-(`signoff run signoff/hatlo.toml`, 2026-12-21), on the schematics with junction
-areas and estimated wire loads. No block has been drawn yet, so no figure comes
-from an extracted layout, and the model is not built yet. The corners are tt
-(1.2 V, 27 °C), ss (1.14 V, 125 °C, slow passives) and ff (1.26 V, −40 °C, fast
-passives). A row's figure is its worst over the corners that the row names.
+RESULTS
 
-| Row | Limit | Figure | Bench and corners |
-|---|---|---|---|
-| DCO lowest frequency | ≤ 3.73 GHz | 3.620 GHz | `dco`, every corner at −40 and 125 °C |
-| DCO highest frequency | ≥ 3.90 GHz | 4.017 GHz | `dco`, every corner at −40 and 125 °C |
-| Coarse band overlap | ≥ 25% | 37.4% | `dco`, every corner at −40 and 125 °C |
-| Prescaler, divide by 2 | ≥ 4.3 GHz | 4.6 GHz | `prescaler`, ss |
-| Prescaler, divide by 3 | ≥ 4.3 GHz | 4.5 GHz | `prescaler`, ss |
-| Prescaler swing | 200 to 400 mV | 225 to 347 mV | `prescaler`, every corner |
-| Fabric clock duty | 47 to 53% | 49.7 to 50.7% | `fabric`, 16 mismatch samples at tt, CML common mode at 0.8, 1.0 and 1.2 |
-| TDC step | ≤ 18 ps | 14.1 ps (11.5 at tt) | `tdc`, every corner |
-| TDC range | ≥ 268.1 ps | 389.5 ps | `tdc`, every corner |
-| Restart window inside the TDC range | ≥ 0 ps | 30.0 ps (ff) | `tdc`, four restarts of the real divider, every corner |
-| Lock at the typical corner | ≤ 10 ps | 3.13 ps | `loop`, settling run, tt |
-| Lock at every corner | ≤ 10 ps | 3.13 ps | `loop`, settling run, every corner |
-| Feedback count on transistors | 0 miscounts | 0 | `loop`, ten cycles on transistors, every corner |
-| Sign of the first correction | 1 | 1 | `loop`, ten cycles on transistors, every corner |
-| Power with the 1 pF fabric load | ≤ 80 mW | 23.7 mW | `loop`, ten cycles on transistors, tt |
-| Reference spur (stretch) | ≤ −45 dBc | −54.2 dBc at tt, −45.1 dBc at ff | `loop`, ten cycles on transistors, codes still settling |
+## Register map
 
-The project's own rows hold the parts that the plan relies on.
+The bus is APB-style on pclk, which is asynchronous to CKR. Every field crosses
+through two-flop synchronisers, so allow four CKR cycles between writes.
 
-| Row | Limit | Figure | Bench and corners |
-|---|---|---|---|
-| Replica-swing readout | 200 to 400 mV | 282 to 317 mV | `bias`, every corner at −40 and 125 °C |
-| Bias start-up after a 1 us ramp | ≤ 1500 ns | 874 ns | `bias`, every corner at −40 and 125 °C |
-| Armed divider reset held 4 us | ≥ 90% of vdd | 99.999% | `hold`, ss |
-| Divider count after a restart (31, 31, 30, 30) | 1 | 1 | `release`, every corner |
-| Word settled before CKR | ≥ 0 ps | 337 ps | `tdc`, every corner |
-| Captured word errors | 0 | 0 | `tdc`, every corner |
-| TDC monotonic | 1 | 1 | `tdc`, every corner |
-| Unknown logic outputs after reset | 0 | 0 | `logic`, Icarus, RTL |
+| Address | Name | Access | Fields | Reset |
+|---|---|---|---|---|
+| 0x0 | CONTROL | RW | [0] enable, [1] N select (1 for N = 31), [2] restart (write 1, reads 0), [3] gear override, [4] forced gear, [5] scale override | enable 1, N select from strap_n31 |
+| 0x1 | SCALE_OVERRIDE | RW | [9:0] scale in 1/256, clamped to 128 to 512 | 256 |
+| 0x2 | STATUS | RO | [2:0] state, [3] gear, [4] LOCK, [5] LOL, [6] LOR, [7] CAL_FAIL, [8] calibrated, [9] amp_ok (the tail is set by the analog amplitude loop), [10] N = 31 in use | |
+| 0x3 | FLAGS | W1C | sticky [0] LOCK, [1] LOL, [2] LOR, [3] CAL_FAIL | 0 |
+| 0x4 | CODES | RO | [12:8] coarse, [7:0] fine | |
+| 0x5 | GAIN | RO | K in 1/65536 code per fine step per cycle | 1966 |
+| 0x6 | SCALE | RO | [9:0] K_nominal/K from NORMALISE, in 1/256 | 256 |
+| 0x7 | TRADE | RO | [7:0] fine steps per coarse step | 136 |
+| 0x8 | BAND_COUNT | RO | [9:0] prescaler pulses counted in the last search step | 0 |
+| 0x9 | RUNS | RO | [7:0] n+ cycles, [15:8] n− cycles | 0 |
 
-The closed loop is judged in the specification's two-run form, because the
-loop bench measured 9.8 ns of simulated time a CPU minute with every block on
-transistors at tt, so a one-run lock of about 537 ns would take about 55 CPU
-minutes. The settling run uses behavioural DCO, divider, TDC and retime with the
-real logic in d_cosim. It starts 55 ps late in phase, and its first valid word
-reads −5 codes. The second run holds every analog block on transistors for ten
-reference cycles after a restart and gives the count, the sign of the first
-correction, the power and the spur. Each figure in the bench's log names the run
-that made it. Using stand-ins for the TDC and retime in the settling run departs
-from the specification's wording, and `signoff/pending` says so.
+The straps strap_n31, preset_en, preset_coarse and preset_fine are read during
+reset. With preset_en high the logic skips calibration and enters TRACK from the
+preset codes with a restart, which the loop benches use.
 
-Other figures from the same run: the DCO's coarse step is 21 to 22 MHz and its
-fine step 137 to 192 kHz. Its differential amplitude in the lowest band is
-0.63 V at tt (schematic, hand run of the `dco` bench), 0.33 V at ss, −40 °C and
-1.04 V at ff, 125 °C. The loop bench's transistor run at tt drew 23.7 mW from
-every block with the fabric load, and the logic's power is not included because
-it runs as RTL. Rows of the model, the logic's own bench and the logic's flow
-are not built yet and stand in `signoff/pending` with every other open item.
-CI took 15 to 16 minutes on 8 cores in two runs of the same tree.
+## Model
+
+The model is real-number SystemVerilog in `model/`, built by Verilator
+(`make model-build`) around the logic in `rtl/`, unchanged. It holds one module
+per block: a REF source that can start late, stop, return, step and be phase
+modulated; a DCO whose frequency comes from a table of the codes (measured
+bands, fine-bit weights and a 1/f² law for the other bands) with a temperature
+ramp on the tank capacitance; the prescaler, the Johnson ring counter and
+phase_reset, restarting after the fitted release delay from a seeded DCO phase;
+the TDC with its fitted step, middle-code point and range; retime, the watchdog
+clock and amp_ok after a settling time. The amplitude loop is not built yet, so
+amp_ok comes 1 us after power-up, the plan's figure.
+
+Its parameters come from ngspice runs of the real blocks at a corner
+(`hatlo/fit.py`). The `model` bench makes these fits at its own corner in the
+same run and then runs cold start, relock and a swept phase modulation.
+`make fit CORNER=ss` runs the fits by hand and writes `model/params/ss.params`,
+which the logic bench reads. `make model CORNER=ss` runs the whole model bench.
 
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45
 with its XSPICE code models and the Icarus library for d_cosim, xschem, Icarus
-Verilog, Python 3 with the packages in `requirements.txt`, and the `signoff`
-command. `signoff` is the project's sign-off tool: it runs the benches at every
-corner and holds each figure to the specification. Only a run whose last line is
-`SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything
-that failed is listed in `signoff/pending`.
+Verilog, Verilator 5, Python 3, and the `signoff` command. The make targets
+install the Python packages in `requirements.txt` on first use. `signoff` is
+the project's sign-off tool: it runs the benches at every corner and holds each
+figure to the specification. Only a run whose last line is `SIGNOFF PASS` is
+signed off. A last line of `SIGNOFF OPEN` means that everything that failed is
+listed in `signoff/pending`.
 
 On a fresh machine, run the closed loop at the typical corner with
 
@@ -106,10 +118,11 @@ and run the tests with
     make test
 
 `make loop CORNER=ss` runs another corner. `make netlist` writes the SPICE
-netlists of the schematics into `build/netlist/`, and `make cosim` builds the
-Icarus image of the logic that the loop deck runs through d_cosim. CI runs
-`.ci/run`, which installs the Python packages, builds everything, runs
-`make test` and then `signoff run` on each configuration in `signoff/`.
+netlists of the schematics into `build/netlist/`, `make cosim` builds the Icarus
+image of the logic that the loop decks run through d_cosim, and
+`make model-build` builds the model. CI runs `.ci/run`, which installs the
+packages, builds everything, runs `make test` and then `signoff run` on each
+configuration in `signoff/`, and prints the CPU minutes that sign-off took.
 
 ## Layout of the repository
 
@@ -117,8 +130,22 @@ Icarus image of the logic that the loop deck runs through d_cosim. CI runs
 |---|---|
 | `circuits/` | one xschem schematic and symbol per block, and the coil model |
 | `rtl/` | the loop logic in SystemVerilog |
-| `benches/` | ngspice decks of the block benches, the d_cosim fragment and the behavioural stand-ins |
-| `hatlo/` | the loop bench and the measurement code |
+| `model/` | the real-number model around the logic, and the parameter sets that `make fit` wrote |
+| `benches/` | ngspice decks of the block benches, the fits and the loop runs, the d_cosim fragment, and `behavioural/` with the oscillator and divider stand-in of the settling run |
+| `hatlo/` | the command benches (`loop`, `model`, `logic`), the fits and the measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `tests/` | tests of the measurement code and the logic, with their inputs in `tests/cases/` |
+| `tests/` | tests of the measurement code, the fits and the logic, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review table and the record of design failures |
+
+| Block | Schematic | Bench | Rows |
+|---|---|---|---|
+| bias | `circuits/bias.sch` | `benches/bias.sp` | bias_swing, bias_start |
+| dco, coil | `circuits/dco.sch`, `circuits/coil.spice` | `benches/dco.sp` | dco_low, dco_high, dco_overlap |
+| prescaler, cml2cmos, dco_buffer | `circuits/prescaler.sch` and others | `benches/prescaler.sp` | prescaler_div2, prescaler_div3, prescaler_swing |
+| counter, phase_reset | `circuits/counter.sch`, `circuits/phase_reset.sch` | `benches/release.sp`, `benches/hold.sp` | divider_count, reset_hold |
+| tdc, retime | `circuits/tdc.sch`, `circuits/retime.sch` | `benches/tdc.sp` | tdc_step, tdc_range, restart_window, word_valid, word_errors, tdc_monotonic |
+| div2, fabric_buffer | `circuits/div2.sch`, `circuits/fabric_buffer.sch` | `benches/fabric.sp` | fabric_duty |
+| wdclk | `circuits/wdclk.sch` | `benches/wdclk.sp` | wdclk_ratio, wdclk_start |
+| logic | `rtl/` | `hatlo/logic_bench.py` | logic_bench, logic_reset |
+| the model | `model/` | `hatlo/model_bench.py` | cold_start, relock, bandwidth, peaking |
+| the closed loop | `circuits/pll.sch` | `hatlo/loop.py` | lock_typical, lock_corners, lock_count, lock_sign, power, agreement, ref_spur |
