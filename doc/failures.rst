@@ -341,3 +341,16 @@ TDC and retime on transistors in the settling run
    take about 62 CPU minutes; a larger maximum step did not help because the
    analog DCO stand-in holds the step at 5 ps. The settling run uses the TDC
    and retime stand-ins as well, and its log says so.
+
+Transistor run at ff lands outside the TDC
+   In the repaired loop bench at ff the transistor run found the first DIV
+   edge after the restart outside the TDC's range, and the bench stopped
+   before it printed its figures, although the settling run at ff had reached
+   7.29 ps from the middle-code point. The cause has not been examined yet.
+
+Repaired loop bench disagreed with the model at ss
+   A hand run of the repaired bench at ss gave sign_ok 0 and an agreement of
+   27.8%: the model's phase step decayed from 41 ps to 7 ps over ten cycles
+   while the transistors' fell from 27 ps to 0. The cause has not been
+   examined yet.
+

@@ -55,7 +55,68 @@ scale is exact.
 
 ## Results
 
-RESULTS
+The figures below come from one run of `.ci/run` on a clean clone
+(`signoff run signoff/hatlo.toml`, 2026-12-22), except where a row names a hand
+run, on the schematics with junction
+areas and estimated wire loads. No block has been drawn yet, so no figure comes
+from an extracted layout. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C,
+slow passives) and ff (1.26 V, −40 °C, fast passives). A row's figure is its
+worst over the corners that the row names. The run column says what made the
+figure: a block bench on the schematic, the loop bench's settling run (the
+oscillator and dividers as stand-ins fitted at the corner, every other block on
+transistors, the logic as RTL), its transistor run (every analog block on
+transistors for 14 cycles, the logic as RTL), or the model (fitted at the corner
+in the same bench).
+
+| Row | Limit | Figure | Run | Met |
+|---|---|---|---|---|
+| DCO lowest frequency | ≤ 3.73 GHz | 3.620 GHz | `dco` bench, every corner at −40 and 125 °C | yes |
+| DCO highest frequency | ≥ 3.90 GHz | 4.017 GHz | `dco` bench, every corner at −40 and 125 °C | yes |
+| Coarse band overlap | ≥ 25% | 37.4% | `dco` bench, every corner at −40 and 125 °C | yes |
+| Prescaler, divide by 2 | ≥ 4.3 GHz | 4.6 GHz | `prescaler` bench, ss | yes |
+| Prescaler, divide by 3 | ≥ 4.3 GHz | 4.5 GHz | `prescaler` bench, ss | yes |
+| Prescaler swing | 200 to 400 mV | 225 to 347 mV | `prescaler` bench, every corner | yes |
+| Fabric clock duty | 47 to 53% | 49.95 to 51.14% | `fabric` bench, 16 mismatch samples at tt, CML common mode at 0.8, 1.0 and 1.2 | yes |
+| TDC step | ≤ 18 ps | 14.0 ps (11.5 at tt) | `tdc` bench, every corner | yes |
+| TDC range | ≥ 268.1 ps | 388.9 ps | `tdc` bench, every corner | yes |
+| Lock at the typical corner | ≤ 10 ps | 7.5 ps | `loop` bench, settling run, tt (a hand run of the same bench; see below) | yes |
+| Lock at every corner | ≤ 10 ps | 7.29 ps at ff in the bench's log, but no sign-off figure at ff (bench error), ss not finished | `loop` bench, settling run, every corner | no |
+| Feedback count on transistors | 0 miscounts | 0 at tt, no figure at ff | `loop` bench, transistor run, every corner | no |
+| Sign of the first correction | 1 | 1 at tt, no figure at ff | `loop` bench, transistor run, every corner | no |
+| Power with the 1 pF fabric load | ≤ 80 mW | 24.2 mW | `loop` bench, transistor run, tt | yes |
+| Model against transistors, phase step | ≤ 20% | 19.2% at tt (hand run), no figure at ff | `loop` bench, transistor run and model, every corner | no |
+| Reference spur (stretch) | ≤ −45 dBc | −60.4 dBc at tt | `loop` bench, transistor run | yes |
+| Cold start | ≤ 8 us | 4.63 us (ss) | model, N = 30 and 31, 8 DCO start phases each, every corner | yes |
+| Relock after 2 us without REF | ≤ 1.5 us | 0.71 us (ff) | model, 8 DCO start phases, every corner | yes |
+| Bandwidth after normalisation | 1.5 to 3 MHz | 2.01 to 2.08 MHz | model, REF phase modulated at 8 or more frequencies, every corner | yes |
+| Peaking after normalisation | ≤ 1.5 dB | 0.99 dB (ff) | model, same sweep | yes |
+| Integrated jitter | ≤ 1.5 ps | not built | the noise budget comes later | no |
+| Logic bench failures | 0 | 0 | `logic` bench, Verilator around the model, 18 cases | yes |
+| Unknown logic outputs after reset | 0 | 0 | `logic` bench, Icarus, RTL | yes |
+| Logic through the OpenROAD flow | no violation, no negative slack | not built | | no |
+
+The project's own rows hold the parts that the plan relies on.
+
+| Row | Limit | Figure | Run | Met |
+|---|---|---|---|---|
+| Restart window inside the TDC range | ≥ 0 ps | 30.0 ps (ff) | `tdc` bench, four restarts of the real divider, every corner | yes |
+| Word settled before CKR | ≥ 0 ps | 333 ps (ff) | `tdc` bench, every corner | yes |
+| Captured word errors | 0 | 1 (ss) | `tdc` bench, every corner | no |
+| TDC monotonic | 1 | 1 | `tdc` bench, every corner | yes |
+| Replica-swing readout | 200 to 400 mV | 282 to 317 mV | `bias` bench, every corner at −40 and 125 °C | yes |
+| Bias start-up after a 1 us ramp | ≤ 1500 ns | 874 ns | `bias` bench, every corner at −40 and 125 °C | yes |
+| Armed divider reset held 4 us | ≥ 90% of vdd | 99.999% | `hold` bench, ss | yes |
+| Divider count after a restart (31, 31, 30, 30) | 1 | 1 | `release` bench, every corner | yes |
+| Watchdog clock divides by 16 | 1 | 1 | `wdclk` bench, every corner at −40 and 125 °C, 0.6 and 0.9 V of tank swing | yes |
+| Watchdog clock start | ≤ 20 ns | 8.4 ns (ss, −40 °C) | `wdclk` bench, every corner at −40 and 125 °C | yes |
+
+The loop bench at ff stops with an error after its settling run, because its
+transistor run finds the first DIV edge after the restart outside the TDC's
+range, so sign-off takes no loop figure at ff. This run of `.ci/run` had not
+finished its ss loop bench, or the faults, when the results above were taken,
+and the figures marked as a hand run come from `signoff sim signoff/hatlo.toml
+loop --corner tt` on the same tree. `signoff/pending` lists every row that is
+not met, with its reason.
 
 ## Register map
 
