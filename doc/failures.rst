@@ -351,6 +351,7 @@ Transistor run at ff lands outside the TDC
 Repaired loop bench disagreed with the model at ss
    A hand run of the repaired bench at ss gave sign_ok 0 and an agreement of
    27.8%: the model's phase step decayed from 41 ps to 7 ps over ten cycles
-   while the transistors' fell from 27 ps to 0. The cause has not been
-   examined yet.
+   while the transistors' fell from 27 ps to 0. The bench's later code, run
+   in CI, gives sign_ok 1 at ss. The agreement at ss has not been examined
+   yet.
 

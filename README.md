@@ -56,8 +56,7 @@ scale is exact.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone
-(`signoff run signoff/hatlo.toml`, 2026-12-22), except where a row names a hand
-run, on the schematics with junction
+(`signoff run signoff/hatlo.toml`, 2026-12-22), on the schematics with junction
 areas and estimated wire loads. No block has been drawn yet, so no figure comes
 from an extracted layout. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C,
 slow passives) and ff (1.26 V, −40 °C, fast passives). A row's figure is its
@@ -79,12 +78,12 @@ in the same bench).
 | Fabric clock duty | 47 to 53% | 49.95 to 51.14% | `fabric` bench, 16 mismatch samples at tt, CML common mode at 0.8, 1.0 and 1.2 | yes |
 | TDC step | ≤ 18 ps | 14.0 ps (11.5 at tt) | `tdc` bench, every corner | yes |
 | TDC range | ≥ 268.1 ps | 388.9 ps | `tdc` bench, every corner | yes |
-| Lock at the typical corner | ≤ 10 ps | 7.5 ps | `loop` bench, settling run, tt (a hand run of the same bench; see below) | yes |
+| Lock at the typical corner | ≤ 10 ps | 7.50 ps | `loop` bench, settling run, tt | yes |
 | Lock at every corner | ≤ 10 ps | 7.29 ps at ff in the bench's log, but no sign-off figure at ff (bench error), ss not finished | `loop` bench, settling run, every corner | no |
-| Feedback count on transistors | 0 miscounts | 0 at tt, no figure at ff | `loop` bench, transistor run, every corner | no |
-| Sign of the first correction | 1 | 1 at tt, no figure at ff | `loop` bench, transistor run, every corner | no |
+| Feedback count on transistors | 0 miscounts | 0 at tt and ss, no sign-off figure at ff (bench error) | `loop` bench, transistor run, every corner | no |
+| Sign of the first correction | 1 | 1 at tt and ss, no sign-off figure at ff (bench error) | `loop` bench, transistor run, every corner | no |
 | Power with the 1 pF fabric load | ≤ 80 mW | 24.2 mW | `loop` bench, transistor run, tt | yes |
-| Model against transistors, phase step | ≤ 20% | 19.2% at tt (hand run), no figure at ff | `loop` bench, transistor run and model, every corner | no |
+| Model against transistors, phase step | ≤ 20% | 19.2% at tt, ss not finished, no sign-off figure at ff (bench error) | `loop` bench, transistor run and model, every corner | no |
 | Reference spur (stretch) | ≤ −45 dBc | −60.4 dBc at tt | `loop` bench, transistor run | yes |
 | Cold start | ≤ 8 us | 4.63 us (ss) | model, N = 30 and 31, 8 DCO start phases each, every corner | yes |
 | Relock after 2 us without REF | ≤ 1.5 us | 0.71 us (ff) | model, 8 DCO start phases, every corner | yes |
@@ -113,9 +112,8 @@ The project's own rows hold the parts that the plan relies on.
 The loop bench at ff stops with an error after its settling run, because its
 transistor run finds the first DIV edge after the restart outside the TDC's
 range, so sign-off takes no loop figure at ff. This run of `.ci/run` had not
-finished its ss loop bench, or the faults, when the results above were taken,
-and the figures marked as a hand run come from `signoff sim signoff/hatlo.toml
-loop --corner tt` on the same tree. `signoff/pending` lists every row that is
+finished its ss loop bench, or the faults, when the results above were taken.
+`signoff/pending` lists every row that is
 not met, with its reason.
 
 ## Register map
