@@ -79,11 +79,11 @@ in the same bench).
 | TDC step | ≤ 18 ps | 14.0 ps (11.5 at tt) | `tdc` bench, every corner | yes |
 | TDC range | ≥ 268.1 ps | 388.9 ps | `tdc` bench, every corner | yes |
 | Lock at the typical corner | ≤ 10 ps | 7.50 ps | `loop` bench, settling run, tt | yes |
-| Lock at every corner | ≤ 10 ps | 7.29 ps at ff in the bench's log, but no sign-off figure at ff (bench error), ss not finished | `loop` bench, settling run, every corner | no |
+| Lock at every corner | ≤ 10 ps | 7.82 ps at ss; 7.29 ps at ff in the bench's log, but no sign-off figure at ff (bench error) | `loop` bench, settling run, every corner | no |
 | Feedback count on transistors | 0 miscounts | 0 at tt and ss, no sign-off figure at ff (bench error) | `loop` bench, transistor run, every corner | no |
 | Sign of the first correction | 1 | 1 at tt and ss, no sign-off figure at ff (bench error) | `loop` bench, transistor run, every corner | no |
 | Power with the 1 pF fabric load | ≤ 80 mW | 24.2 mW | `loop` bench, transistor run, tt | yes |
-| Model against transistors, phase step | ≤ 20% | 19.2% at tt, ss not finished, no sign-off figure at ff (bench error) | `loop` bench, transistor run and model, every corner | no |
+| Model against transistors, phase step | ≤ 20% | 27.8% at ss (19.2% at tt), no sign-off figure at ff (bench error) | `loop` bench, transistor run and model, every corner | no |
 | Reference spur (stretch) | ≤ −45 dBc | −60.4 dBc at tt | `loop` bench, transistor run | yes |
 | Cold start | ≤ 8 us | 4.63 us (ss) | model, N = 30 and 31, 8 DCO start phases each, every corner | yes |
 | Relock after 2 us without REF | ≤ 1.5 us | 0.71 us (ff) | model, 8 DCO start phases, every corner | yes |
@@ -111,8 +111,9 @@ The project's own rows hold the parts that the plan relies on.
 
 The loop bench at ff stops with an error after its settling run, because its
 transistor run finds the first DIV edge after the restart outside the TDC's
-range, so sign-off takes no loop figure at ff. This run of `.ci/run` had not
-finished its ss loop bench, or the faults, when the results above were taken.
+range, so sign-off takes no loop figure at ff. The faults of this run of `.ci/run` had not finished when the results above
+were taken. Its spec check read 26 of 35 items passed, every failed item being
+in `signoff/pending`.
 `signoff/pending` lists every row that is
 not met, with its reason.
 
