@@ -4,9 +4,14 @@ TDC fit, one REF and DIV pair
 .include fit_corner.spice
 .include fit_blocks.spice
 .param delay=560p
+.param ref_start=100p
+.param edge=50p
 .param after_ckr=0.6n
-.option method=trap
+.option method=trap klu
 .csparam vsup={vdd}
+.csparam delay={delay}
+.csparam ref_start={ref_start}
+.csparam edge={edge}
 .csparam after_ckr={after_ckr}
 
 * power the drivers apart from the blocks
@@ -14,14 +19,14 @@ Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * drive REF as the loop deck does, through a kit inverter pair
-Vref refs 0 pwl(0 0 0.1n 0 0.15n {vdd})
+Vref refs 0 pwl(0 0 {ref_start} 0 {ref_start+edge} {vdd})
 XPr1 refm refs vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XNr1 refm refs 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XPr2 ref refm vdrv vdrv sg13_lv_pmos w=8u l=0.13u ng=4 m=1
 XNr2 ref refm 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 
 * drive DIV through a kit inverter pair, delay after REF
-Vdiv divs 0 pwl(0 0 {0.1n+delay} 0 {0.15n+delay} {vdd})
+Vdiv divs 0 pwl(0 0 {ref_start+delay} 0 {ref_start+edge+delay} {vdd})
 XPd1 divm divs vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XNd1 divm divs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XPd2 div divm vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2 m=1
@@ -89,16 +94,51 @@ XCt0 t0 0 cparasitic C=2f
 set num_threads=1
 let vh = vsup/2
 
-* run until CKR rises, then until the retime's capture pulse has ended
-* The word settled about 0.5 ns after CKR at ss. The stop bound of 20 ns
+* set DIV's source edge from delay
+* A session of several trials sets delay before each and sends the lines below again.
+let div_start = ref_start + delay
+let div_top = div_start + edge
+alter @vdiv[pwl] = [ 0 0 $&div_start 0 $&div_top $&vsup ]
+
+* run until CKR rises and the retime's capture pulse has ended
+* An arbiter near its balance can resolve late in the pulse and still set
+* its bit, so the word counts only once the pulse is over. The 20 ns bound
 * only guards a CKR that never rises.
 stop when v(ckr) > $&vh
 tran 5p 20n 0 5p
-let last = length(time) - 1
-let tstop = time[last] + after_ckr
 delete all
-stop when time > $&tstop
+stop when v(xret.ckp) > $&vh
 resume
+delete all
+stop when v(xret.ckp) < $&vh
+resume
+
+* then until every word bit has settled, at most after_ckr
+let chunks = 0
+let unsettled = 1
+while unsettled > 0
+  if chunks * 25p >= after_ckr
+    break
+  end
+  let last = length(time) - 1
+  let unsettled = 0
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
+    let level = v(w$k)[last]
+    if level > 0.2 * vsup
+      if level < 0.8 * vsup
+        let unsettled = unsettled + 1
+      end
+    end
+  end
+  if unsettled > 0
+    let tstop = time[last] + 25p
+    delete all
+    stop when time > $&tstop
+    resume
+  end
+  let chunks = chunks + 1
+end
+delete all
 let last = length(time) - 1
 let tend = time[last]
 print tend

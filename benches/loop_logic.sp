@@ -1,8 +1,8 @@
 Loop logic from reset to the divider's release, alone
 
-* The transistor restart deck replays the arm and code outputs recorded
-* here, so its DCO sees the codes of the loop decks up to the release. The
-* loop bench copies this deck into its run folder and runs it there.
+* Gives the REF edge that releases the divider in the loop decks, and the
+* arm and s outputs that the stand-in deck replays. The loop bench copies
+* this deck into its run folder and runs it there.
 .include corner.spice
 .include loop_logic.param
 .include logic_cosim.inc

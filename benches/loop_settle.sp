@@ -10,7 +10,7 @@ Closed loop at N = 31, settling run
 .include logic_cosim.inc
 .include loop_pins.sp
 .include loop_ref.sp
-.option method=trap xtrtol=7
+.option method=trap xtrtol=7 klu
 .func bit(value, k) {floor(value/2**k) - 2*floor(value/2**(k+1))}
 .csparam tstep={time_step}
 .csparam tstop={stop_time}

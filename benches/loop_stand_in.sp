@@ -9,7 +9,7 @@ Oscillator and divider stand-in through a restart
 .include stand_in.spice
 .include loop_ref.sp
 .include logic_arm.spice
-.option method=trap xtrtol=7
+.option method=trap xtrtol=7 klu
 .func bit(value, k) {floor(value/2**k) - 2*floor(value/2**(k+1))}
 .csparam tstep={time_step}
 .csparam tstop={stop_time}

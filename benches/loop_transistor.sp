@@ -9,7 +9,7 @@ Closed loop at N = 31, transistor run
 .include logic_cosim.inc
 .include loop_pins.sp
 .include loop_ref.sp
-.option method=trap xtrtol=7
+.option method=trap xtrtol=7 klu
 .func bit(value, k) {floor(value/2**k) - 2*floor(value/2**(k+1))}
 .csparam tstep={time_step}
 .csparam tstop={stop_time}
@@ -18,9 +18,11 @@ Closed loop at N = 31, transistor run
 * the PLL's supply, apart from REF's
 vdd vdd 0 {vdd}
 
-* start the bias and DCO nodes where they run, and unbalance the tank
+* start the bias and DCO nodes where they run, and kick the tank with 30 fC
+* An unbalanced tank in .ic moves the operating point of the buffer and
+* divider nodes, whose delay then settles over about 19 ns of the run.
 .include dco_state.spice
-.ic v(dco_p)={vdd+0.15} v(dco_n)={vdd-0.15}
+ikick dco_p dco_n pulse(0 1m 20p 10p 10p 30p 1)
 
 * keep the vectors that the bench reads
 .save v(ref) v(div) v(ckr) v(dco_p) v(dco_n) v(vdd) i(vdd) v(coarse_4) v(coarse_3) v(coarse_2)

@@ -346,12 +346,52 @@ Transistor run at ff lands outside the TDC
    In the repaired loop bench at ff the transistor run found the first DIV
    edge after the restart outside the TDC's range, and the bench stopped
    before it printed its figures, although the settling run at ff had reached
-   7.29 ps from the middle-code point. The cause has not been examined yet.
+   7.29 ps from the middle-code point. The restart run drove the front alone,
+   and its first DIV edge could land a whole DCO period from the loop deck's
+   where the prescaler's first edge fell close to the release. The restart
+   run now runs the transistor deck itself up to its first DIV edge.
 
 Repaired loop bench disagreed with the model at ss
    A hand run of the repaired bench at ss gave sign_ok 0 and an agreement of
    27.8%: the model's phase step decayed from 41 ps to 7 ps over ten cycles
    while the transistors' fell from 27 ps to 0. The bench's later code, run
-   in CI, gives sign_ok 1 at ss. The agreement at ss has not been examined
-   yet.
+   in CI, gives sign_ok 1 at ss. The transistor deck started the tank from
+   an unbalanced .ic, which moved the operating point of the buffer and
+   divider nodes, so the delay from the tank to DIV shrank by 20 ps at ss
+   (14.5 at tt, 10.6 at ff) over about 19 ns after the release, before any
+   code changed. The model lacks that drift. The deck now starts the tank
+   with a 30 fC current kick; a hand run at ss gave 11.2% against the same
+   model.
 
+
+Z-domain check applied each code a cycle early
+   The z-domain calculation's hold made a code act one cycle before its own
+   convention, so a latency of L there meant L - 1, and the model matched it
+   best at 2.5 cycles where CKR implies 1.56. The hold now takes the codes of
+   the right edges; a test fails one extra cycle of latency.
+
+TDC fit read the word inside the capture pulse
+   The fit read the captured word 0.6 ns after CKR, still inside the retime's
+   capture pulse, and missed a bit that an arbiter near its balance set late
+   in the pulse. It moved boundary 40 by 2.7 ps and the middle by 0.8 ps at
+   ss. The fit now reads the word after the pulse has ended.
+
+Top arbiter flips late near its balance
+   At ss, with DIV 375 ps after REF, the arbiter of stage 39 is cut off with
+   its node a half charged, and its output flips back 0.9 ns after its
+   decision, into the retime's capture, so one captured word differs from the
+   thermometer code. The tdc bench now takes each tap's last change for
+   word_valid, which reads -302 ps at ss. Not mended yet: the arbiter needs
+   regeneration.
+
+Captured words at 5 ps against 1 ps over a whole settling run
+   A 1 ps reference run of the settling deck at tt gave 2 of 29 captured
+   words one code apart from the 5 ps run (cycles 4 and 8), which moved the
+   DIV phase by up to 1.8 ps for four cycles. The runs then agreed within
+   0.23 ps, and settled_ps read 7.03 ps at 1 ps against 7.22 ps at 5 ps.
+
+KLU at the start-code operating point
+   With KLU the start-code deck found no operating point at ff (time step too
+   small at a prescaler node). That deck keeps the default solver; the other
+   loop decks, the TDC fit and the tdc bench use KLU, which gave the same
+   waveforms there.

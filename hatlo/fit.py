@@ -25,9 +25,11 @@ STAGES = 40
 MIDDLE_ONES = 20
 TDC_GUESS = 560e-12
 TDC_STEP_GUESS = 12e-12
-TDC_OVERSHOOT = 0.3e-12
 TDC_SLOPE_GUESS = 0.15
-TDC_BOUND_MARGIN = 0.5e-12
+TDC_TILT = 0.004
+TDC_TILT_SPREAD = 0.002
+TDC_MISMATCH = 0.3e-12
+TDC_AIM = 0.7
 TDC_TRIALS = 24
 # Brackets of the boundaries, by the number of ones below each
 TDC_BOUNDARIES = (21, 20, 40, 1)
@@ -74,6 +76,23 @@ def header_value(text, pattern, what):
     if not found:
         raise FitError(f"the corner header sets no {what}")
     return float(found[-1])
+
+
+SPICE_FAILURE = re.compile(r"^\s*Error\b|simulation\(s\) aborted|Timestep too small|\bfailed!", re.M | re.I)
+
+
+def failure_lines(text):
+    lines = [line.strip() for line in text.splitlines() if re.search(r"error|abort|too small|failed", line, re.I)]
+    return " | ".join(lines[:4])
+
+
+def split_control(deck):
+    """The netlist of a deck without its .end, and the lines of its control block but quit."""
+    match = re.search(r"^\.control\n(.*?)^\.endc\n", deck, re.M | re.S)
+    if not match:
+        raise FitError("the deck holds no .control block")
+    control = [line for line in match.group(1).splitlines() if line.strip() and line.strip() != "quit"]
+    return deck[:match.start()], control
 
 
 def subckt_ports(netlists, name):
@@ -175,113 +194,128 @@ def pin_bracket(trials, ones):
     return (max(below) if below else math.nan), (min(above) if above else math.nan)
 
 
-def balance_estimate(trials, stage):
-    """Arbiter balance for a stage, as a margin.
+def stage_bounds(trials):
+    """Bounds on each stage's arbiter balance: above the margins at which its bit was clear, below those at which it was set.
 
-    Each stage's balance lies above the margins at which it was clear and
-    below those at which it was set. The narrowest such bracket is taken,
-    preferring the stage itself and its neighbours, since the arbiters are
-    one circuit but see slightly different edges. The last set and first
-    clear bit of every trial, pooled over the stages, give a bracket of
-    about a step from the first trial on. The estimate is then kept
-    TDC_BOUND_MARGIN inside the bounds that the stage itself has shown.
+    A side that no trial has shown is infinite.
     """
     margins = np.array([trial.margin for trial in trials])
     words = np.array([trial.word for trial in trials])
-    best = None
-    for index in range(STAGES):
-        clear = margins[~words[:, index], index]
-        taken = margins[words[:, index], index]
-        if clear.size and taken.size and clear.max() < taken.min():
-            score = taken.min() - clear.max() + 0.5e-12 * abs(index - stage)
-            if best is None or score < best[0]:
-                best = (score, 0.5 * (taken.min() + clear.max()))
-    set_edges = [trial.margin[trial.ones - 1] for trial in trials if trial.ones > 0]
-    clear_edges = [trial.margin[trial.ones] for trial in trials if trial.ones < STAGES]
-    if set_edges and clear_edges and max(clear_edges) < min(set_edges):
-        score = min(set_edges) - max(clear_edges) + 0.5e-12 * STAGES
-        if best is None or score < best[0]:
-            best = (score, 0.5 * (min(set_edges) + max(clear_edges)))
-    balance = best[1] if best is not None else float(np.mean(set_edges + clear_edges))
-
-    # keep inside the stage's own bounds
-    clear = margins[~words[:, stage], stage]
-    taken = margins[words[:, stage], stage]
-    if clear.size and balance < clear.max() + TDC_BOUND_MARGIN:
-        balance = clear.max() + TDC_BOUND_MARGIN
-    if taken.size and balance > taken.min() - TDC_BOUND_MARGIN:
-        balance = taken.min() - TDC_BOUND_MARGIN
-    if clear.size and taken.size and clear.max() < taken.min():
-        balance = min(max(balance, clear.max()), taken.min())
-    return balance
+    return np.where(~words, margins, -np.inf).max(axis=0), np.where(words, margins, np.inf).min(axis=0)
 
 
-def predict_boundary(trials, ones):
-    """Estimate of the boundary from the stage margins of the trials.
+def balance_bounds(trials, stage):
+    """Interval that holds the arbiter balance of a stage, as a margin.
 
-    The bit that flips is stage ones - 1, whose margin falls as DIV moves
-    later. The margin falls faster than DIV moves, because REF's fast line
-    slows as the arbiters ahead of the stage see DIV first, so the slope
-    comes from the two trials whose margins lie nearest the balance. Without
-    them it is taken as 1 + TDC_SLOPE_GUESS from the middle stage on and
-    less before it, since the first stage has no arbiter ahead of it.
+    The arbiters are one circuit, but their balance rises along the line by
+    about TDC_TILT of itself per stage, since the edges there are slower.
+    Every stage's bounds, moved by that tilt, bound the stage asked for,
+    widened by TDC_TILT_SPREAD per stage of distance and by TDC_MISMATCH.
+    The narrowest bracket of any stage gives the balance's level for the
+    tilt. Where the moved bounds disagree, the stage's own bounds stand.
     """
-    stage = min(max(ones - 1, 0), STAGES - 1)
-    balance = balance_estimate(trials, stage)
-    near = sorted(trials, key=lambda trial: abs(trial.margin[stage] - balance))
+    lower, upper = stage_bounds(trials)
+    shown = np.isfinite(lower) & np.isfinite(upper) & (lower < upper)
+    if shown.any():
+        narrowest = int(np.argmin(np.where(shown, upper - lower, np.inf)))
+        level = 0.5 * (lower[narrowest] + upper[narrowest])
+    else:
+        level = 0.5 * (np.max(lower[np.isfinite(lower)], initial=0.0) + np.min(upper[np.isfinite(upper)], initial=0.0))
+    distance = stage - np.arange(STAGES)
+    shift = TDC_TILT * abs(level) * distance
+    slack = TDC_TILT_SPREAD * abs(level) * np.abs(distance) + np.where(distance == 0, 0.0, TDC_MISMATCH)
+    low = float(np.max(lower + shift - slack))
+    high = float(np.min(upper + shift + slack))
+    if low < high:
+        return low, high
+    return float(lower[stage]), float(upper[stage])
+
+
+def margin_delay(trials, stage, margin):
+    """DIV delay at the pins at which a stage's margin would equal the given one.
+
+    The margin falls faster than DIV moves, because REF's fast line slows
+    as the arbiters ahead of the stage see DIV first, so the slope comes
+    from the two trials whose margins lie nearest. Without them it is taken
+    as 1 + TDC_SLOPE_GUESS from the middle stage on and less before it,
+    since the first stage has no arbiter ahead of it.
+    """
+    near = sorted(trials, key=lambda trial: abs(trial.margin[stage] - margin))
     nearest = near[0]
     slope = 1 + TDC_SLOPE_GUESS * min(stage, MIDDLE_ONES) / MIDDLE_ONES
     for other in near[1:]:
-        if abs(other.margin[stage] - balance) > 3 * TDC_STEP_GUESS:
-            break
         if abs(other.delay - nearest.delay) > 0.5e-12:
             measured = -(other.margin[stage] - nearest.margin[stage]) / (other.delay - nearest.delay)
             if 0.8 < measured < 1.6:
                 slope = measured
             break
-    return nearest.delay + (nearest.margin[stage] - balance) / slope
+    return nearest.delay + (nearest.margin[stage] - margin) / slope
 
 
-def near_bracket(trials, ones, estimate):
-    """The pin bracket, with a side more than two steps from the estimate taken as unknown."""
-    below, above = pin_bracket(trials, ones)
-    far = 2 * TDC_STEP_GUESS
-    return (below if below > estimate - far else math.nan), (above if above < estimate + far else math.nan)
+def boundary_window(trials, ones):
+    """Earliest and latest DIV delay at the pins where the boundary below which
+    the word holds ones set bits can lie, from the balance of stage ones - 1.
+    An unbounded side reaches a step and a half past the other."""
+    stage = min(max(ones - 1, 0), STAGES - 1)
+    low, high = balance_bounds(trials, stage)
+    if not math.isfinite(high):
+        high = low + 1.5 * TDC_STEP_GUESS
+    if not math.isfinite(low):
+        low = high - 1.5 * TDC_STEP_GUESS
+    return margin_delay(trials, stage, high), margin_delay(trials, stage, low)
 
 
 def next_tdc_delay(trials, ones, tolerance):
     """DIV delay at the pins for the next trial on a boundary.
 
-    With one side of the bracket known, the trial goes past the estimate,
-    away from that side, by half the tolerance and TDC_OVERSHOOT, so that it
-    most likely closes a narrow bracket, and its reach past the known side
-    doubles for each trial near the estimate that fell on that side. With
-    both sides known, a bracket under four tolerances is halved, and so is a
-    bracket that the last trial failed to halve, which bounds the trials
-    when the estimate is biased. Otherwise the trial goes past the estimate
-    away from the nearer side.
+    The bracket from the captured words closes at a width of TDC_AIM
+    tolerances: once the window of the boundary lies within that of one
+    side, the trial goes there. While the window is wider, the trial splits
+    it; when it is narrower, the trial goes half that width past the
+    estimate, on the side that leaves the smaller bracket. A side of the
+    bracket more than two steps from the estimate counts as unknown. A
+    bracket that the last trial inside it failed to halve is halved, which
+    bounds the trials when the window is biased.
     """
-    estimate = predict_boundary(trials, ones)
-    below, above = near_bracket(trials, ones, estimate)
-    overshoot = 0.5 * tolerance + TDC_OVERSHOOT
-    if math.isnan(below) and math.isnan(above):
-        return estimate
-    if math.isnan(below) or math.isnan(above):
-        set_side = math.isnan(above)
-        misses = sum(1 for trial in trials
-                     if abs(trial.delay - estimate) < 2 * TDC_STEP_GUESS and (trial.ones >= ones) == set_side)
-        reach = overshoot * 2 ** misses
-        if set_side:
-            return max(estimate + overshoot, below + reach)
-        return min(estimate - overshoot, above - reach)
-    width = above - below
-    earlier = trials[:-1]
-    before, after = near_bracket(earlier, ones, predict_boundary(earlier, ones)) if earlier else (math.nan, math.nan)
-    halved = math.isnan(before) or math.isnan(after) or after - before >= 2 * width
-    if width <= 4 * tolerance or not halved:
-        return below + 0.5 * width
-    target = estimate + overshoot if estimate - below < above - estimate else estimate - overshoot
-    return min(max(target, below + 0.5 * tolerance), above - 0.5 * tolerance)
+    early, late = boundary_window(trials, ones)
+    estimate = 0.5 * (early + late)
+    below, above = pin_bracket(trials, ones)
+    far = 2 * TDC_STEP_GUESS
+    if below < estimate - far:
+        below = math.nan
+    if above > estimate + far:
+        above = math.nan
+    if not math.isnan(below):
+        early = max(early, below)
+    if not math.isnan(above):
+        late = min(late, above)
+    if early > late:
+        early = late = min(max(estimate, early), late)
+    estimate = 0.5 * (early + late)
+    aim = TDC_AIM * tolerance
+
+    # halve a bracket that the last trial did not
+    if not (math.isnan(below) or math.isnan(above)):
+        before, after = pin_bracket(trials[:-1], ones)
+        if before < trials[-1].delay < after < before + 4 * tolerance and above - below > 0.5 * (after - before):
+            return 0.5 * (below + above)
+
+    # close the bracket, split the window or pass the estimate
+    if not math.isnan(below) and below + aim >= late:
+        return below + aim
+    if not math.isnan(above) and above - aim <= early:
+        return above - aim
+    if late - early > aim:
+        target = estimate
+    elif not math.isnan(below) and (math.isnan(above) or estimate - below < above - estimate):
+        target = estimate + 0.5 * aim
+    else:
+        target = estimate - 0.5 * aim
+    if not math.isnan(below):
+        target = max(target, below + 0.1 * tolerance)
+    if not math.isnan(above):
+        target = min(target, above - 0.1 * tolerance)
+    return target
 
 
 def tdc_result(trials, tolerance, boundaries=TDC_BOUNDARIES):
@@ -685,6 +719,63 @@ def read_params(path):
     return params
 
 
+class Session:
+    """An ngspice process in pipe mode that keeps one circuit loaded, so
+    that several trials pay for parsing and the operating point once."""
+
+    def __init__(self, run_dir, name, deck, environment):
+        self.name = name
+        (Path(run_dir) / f"{name}.sp").write_text(deck)
+        self.transcript = open(Path(run_dir) / f"{name}.log", "w")
+        self.commands = 0
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=run_dir, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except OSError as error:
+            self.transcript.close()
+            raise FitError(f"{name}: cannot start ngspice: {error}") from error
+
+    def send(self, lines):
+        """Output of the lines, up to an echoed marker."""
+        self.commands += 1
+        marker = f"fit_session_done_{self.commands}"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in lines) + f"echo {marker}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise FitError(f"{self.name}: ngspice stopped taking commands: {error}") from error
+        output = []
+        for line in self.process.stdout:
+            self.transcript.write(line)
+            if line.strip() == marker:
+                return "".join(output)
+            output.append(line)
+        raise FitError(f"{self.name}: ngspice ended in the middle of a command")
+
+    def cpu_seconds(self):
+        """CPU time of the running process, from /proc."""
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except OSError as error:
+            raise FitError(f"{self.name}: cannot read the CPU time of ngspice: {error}") from error
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self):
+        """End the process and return its CPU minutes."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        for line in self.process.stdout:
+            self.transcript.write(line)
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.transcript.close()
+        return (usage.ru_utime + usage.ru_stime) / 60
+
+
 class Fits:
     """ngspice fits of the blocks at one corner, one thread a run, in run_dir."""
 
@@ -718,10 +809,9 @@ class Fits:
         at once in threads.
         """
         (self.run_dir / f"{name}.sp").write_text(deck)
-        environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
         with open(self.run_dir / f"{name}.log", "w") as output:
             try:
-                process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.run_dir, env=environment,
+                process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.run_dir, env=self.environment(),
                                            stdout=output, stderr=subprocess.STDOUT)
             except OSError as error:
                 raise FitError(f"{name}: cannot start ngspice: {error}") from error
@@ -732,13 +822,13 @@ class Fits:
             self.cpu_minutes += minutes
             self.runs += 1
         text = (self.run_dir / f"{name}.log").read_text(errors="replace")
-        failed = re.search(r"^\s*Error\b|simulation\(s\) aborted|Timestep too small|\bfailed!", text, re.M | re.I)
-        if process.returncode or failed:
-            lines = [line.strip() for line in text.splitlines()
-                     if re.search(r"error|abort|too small|failed", line, re.I)]
-            raise FitError(f"{name}: ngspice failed (exit {process.returncode}): " + " | ".join(lines[:4]))
+        if process.returncode or SPICE_FAILURE.search(text):
+            raise FitError(f"{name}: ngspice failed (exit {process.returncode}): {failure_lines(text)}")
         log(f"{name}: cpu_min {minutes:.2f}")
         return text
+
+    def environment(self):
+        return dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
 
     def deck(self, bench, params):
         """A fit deck with its .param values set."""
@@ -758,10 +848,37 @@ class Fits:
             text = re.sub(r"^meas tran trefr .*\n", "", text, flags=re.M)
         return text
 
-    def tdc_trial(self, number, source):
-        text = self.simulate(f"fit_tdc_{number}", self.tdc_deck(source))
+    def tdc_session(self):
+        """An ngspice session holding the TDC deck, and the control lines of one trial.
+
+        Every trial starts from the same operating point, since both sources
+        are low at time 0, so one batch run finds it and the session starts
+        from it as a nodeset.
+        """
+        netlist, control = split_control(self.tdc_deck(TDC_GUESS))
+        self.simulate("fit_tdc_op", netlist + ".control\nset num_threads=1\nop\nwrnodev fit_tdc_op.ic\nquit\n.endc\n.end\n")
+        try:
+            nodes = (self.run_dir / "fit_tdc_op.ic").read_text()
+        except OSError as error:
+            raise FitError(f"fit_tdc_op: no operating point written: {error}") from error
+        nodesets = re.findall(r"^\.ic (.*)$", nodes, re.M)
+        if not nodesets:
+            raise FitError("fit_tdc_op: the operating point file holds no node")
+        (self.run_dir / "fit_tdc_nodeset.spice").write_text("".join(f".nodeset {line}\n" for line in nodesets))
+        session = Session(self.run_dir, "fit_tdc_session", netlist + ".include fit_tdc_nodeset.spice\n.end\n",
+                          self.environment())
+        return session, control
+
+    def tdc_trial(self, session, control, number, source):
+        before = session.cpu_seconds()
+        text = session.send([f"let delay = {source:.6e}"] + control + ["destroy all"])
+        minutes = (session.cpu_seconds() - before) / 60
+        (self.run_dir / f"fit_tdc_{number}.log").write_text(text)
+        if SPICE_FAILURE.search(text):
+            raise FitError(f"fit_tdc_{number}: ngspice failed: {failure_lines(text)}")
         trial = parse_tdc_log(text, source, self.vdd)
-        log(f"fit_tdc_{number}: DIV {trial.delay * 1e12:.2f} ps after REF at the pins, {trial.ones} ones")
+        log(f"fit_tdc_{number}: cpu_min {minutes:.2f}, DIV {trial.delay * 1e12:.2f} ps after REF at the pins, "
+            f"{trial.ones} ones")
         return trial
 
     def tdc(self, middle_only=False):
@@ -773,18 +890,27 @@ class Fits:
         if "refr" not in [port.lower() for port in subckt_ports(self.netlists, "tdc")]:
             log("fit_tdc: the tdc has no refr port yet, so refr_delay is not measured")
         boundaries = (MIDDLE_ONES + 1, MIDDLE_ONES) if middle_only else TDC_BOUNDARIES
-        trials = [self.tdc_trial(1, TDC_GUESS)]
-        for ones in boundaries:
-            while True:
-                below, above = pin_bracket(trials, ones)
-                if above - below <= TDC_TOLERANCE[ones]:
-                    break
-                if len(trials) >= TDC_TRIALS:
-                    raise FitError(f"the TDC boundaries are not bracketed after {len(trials)} trials")
-                delay = next_tdc_delay(trials, ones, TDC_TOLERANCE[ones])
-                source = delay - float(np.mean([trial.delay - trial.source for trial in trials]))
-                trials.append(self.tdc_trial(len(trials) + 1, source))
-            log(f"fit_tdc: at least {ones} ones up to {below * 1e12:.2f} ps, fewer from {above * 1e12:.2f} ps")
+        session, control = self.tdc_session()
+        trials = []
+        try:
+            trials.append(self.tdc_trial(session, control, 1, TDC_GUESS))
+            for ones in boundaries:
+                while True:
+                    below, above = pin_bracket(trials, ones)
+                    if above - below <= TDC_TOLERANCE[ones]:
+                        break
+                    if len(trials) >= TDC_TRIALS:
+                        raise FitError(f"the TDC boundaries are not bracketed after {len(trials)} trials")
+                    delay = next_tdc_delay(trials, ones, TDC_TOLERANCE[ones])
+                    source = delay - float(np.mean([trial.delay - trial.source for trial in trials]))
+                    trials.append(self.tdc_trial(session, control, len(trials) + 1, source))
+                log(f"fit_tdc: at least {ones} ones up to {below * 1e12:.2f} ps, fewer from {above * 1e12:.2f} ps")
+        finally:
+            minutes = session.close()
+            with self.lock:
+                self.cpu_minutes += minutes
+                self.runs += 1
+            log(f"fit_tdc_session: cpu_min {minutes:.2f} over {len(trials)} trials")
         fit = tdc_result(trials, TDC_TOLERANCE, boundaries)
         log(f"fit_tdc: step {fit.step * 1e12:.3f} ps, middle {fit.middle * 1e12:.2f} ps "
             f"(within {fit.uncertainty * 1e12:.2f} ps), all set below {fit.high * 1e12:.2f} ps, "

@@ -58,7 +58,7 @@ STAND_IN_CELLS = ("coil", "dco", "dco_buffer", "divider", "div2", "fabric_buffer
 FRONT_CELLS = ("tdc", "retime")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 PASSIVE_MODELS = ("cparasitic", "cap_cmim", "rppd", "rsil", "rhigh")
-DECKS = ("loop_codes", "loop_logic", "loop_restart", "loop_stand_in", "loop_settle", "loop_transistor")
+DECKS = ("loop_codes", "loop_logic", "loop_stand_in", "loop_settle", "loop_transistor")
 FRAGMENTS = ("loop_ref.sp", "loop_pins.sp", "logic_cosim.inc")
 LOGIC_OUTPUTS = ["arm", "s", "gear", "lock"] + [f"coarse_{k}" for k in range(5)] + \
     [f"fine_{k}" for k in range(8)] + [f"e_{k}" for k in range(6)] + [f"state_{k}" for k in range(3)]
@@ -612,7 +612,7 @@ class Bench:
             f"{step / 1e3:.0f} kHz per fine step")
         return coarse, start, law, error
 
-    # Logic alone through the restart
+    # Logic alone up to the release
     def logic_run(self, coarse, fine, tdc):
         refr_delay = getattr(tdc, "refr_delay", None)
         if refr_delay is None or not math.isfinite(refr_delay):
@@ -638,7 +638,7 @@ class Bench:
             raise Failure(f"logic: codes {loaded} at the release, not the presets {(coarse, fine)}")
         log(f"logic: arm falls at {fall[0] * 1e9:.3f} ns, so REF edge {release_edge} releases the divider")
 
-        # Replay files, held after the release
+        # Arm and s for the stand-in deck, held after the release
         stop = np.searchsorted(time, release + 1e-9)
 
         def sources(names):
@@ -648,28 +648,27 @@ class Bench:
                 lines.append(f"v{name} {name} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
             return lines
 
-        codes = [f"coarse_{k}" for k in range(4, -1, -1)] + [f"fine_{k}" for k in range(7, -1, -1)]
         (self.run_dir / "logic_arm.spice").write_text(
             "\n".join(["* arm and s from the logic's own run"] + sources(["arm", "s"])) + "\n")
-        (self.run_dir / "logic_codes.spice").write_text(
-            "\n".join(["* codes from the logic's own run"] + sources(codes)) + "\n")
         return release_edge
 
     # Restart on transistors
-    def restart_run(self, release_edge):
-        stop = REF_START + (release_edge + 2) * REF_PERIOD + 2e-9
-        params = {"time_step": STEP, "stop_time": stop, "ref_start": REF_START, "ref_shift": 0.0,
-                  "period": REF_PERIOD, "release_edge": release_edge}
-        data = self.simulate("loop_restart", "restart", params)
+    def restart_run(self, coarse, fine, release_edge):
+        """The transistor deck itself up to its first DIV edge, with REF unshifted.
+
+        The loop run differs from it only in REF edges after the release, so
+        its first DIV edge lands where this one does. A front alone can land
+        a whole DCO period apart where the prescaler's first edge falls close
+        to the release.
+        """
+        params = self.loop_params(coarse, fine, release_edge, 0.0, 1)
+        data = self.simulate("loop_transistor", "restart", params)
         landing = self.landing("restart", data, release_edge)
         dco = self.dco_edges(data)
         release = REF_START + release_edge * REF_PERIOD
         period = float(np.median(np.diff(dco[(dco > release - 2e-9) & (dco < release)])))
-        div = self.edges(data, "div")
-        after = div[div > release]
-        counts = measure.dco_counts(dco, after[:2]) if after.size >= 2 else []
         log(f"restart: first DIV lands {landing * 1e12:.1f} ps after the REF edge after the release, "
-            f"DCO period {period * 1e12:.2f} ps, first DIV period {list(counts)} DCO periods")
+            f"DCO period {period * 1e12:.2f} ps")
         return landing
 
     def landing(self, label, data, release_edge):
@@ -862,13 +861,9 @@ class Bench:
             f"{tdc.ckr_delay * 1e9:.3f} ns after REF, {fits.cpu_minutes:.2f} CPU minutes")
         return tdc
 
-    def model_trajectory(self, tdc, coarse, fine, start_phase):
-        """The model's phase-step response from the transistor run's codes and first phase."""
+    def model_params(self, tdc, coarse, fine):
+        """Fits of this corner for the model, written as its parameter file."""
         fit, fits = self.fits("model")
-        try:
-            from hatlo import model_run
-        except ImportError as error:
-            raise Failure(f"hatlo.model_run is missing ({error})") from error
         try:
             dco = fits.dco()
             release = fits.release(coarse, fine)
@@ -879,6 +874,14 @@ class Bench:
         except fit.FitError as error:
             raise Failure(f"fits for the model: {error}") from error
         log(f"model: parameters in {params}, fits for the model took {fits.cpu_minutes:.2f} CPU minutes")
+        return params
+
+    def model_trajectory(self, params, coarse, fine, start_phase):
+        """The model's phase-step response from the transistor run's codes and first phase."""
+        try:
+            from hatlo import model_run
+        except ImportError as error:
+            raise Failure(f"hatlo.model_run is missing ({error})") from error
         try:
             image = model_run.build()
             trace = model_run.run(params, "phase_step", MODEL_SEED, self.run_dir / "model_phase_step.trace",
@@ -907,33 +910,34 @@ class Bench:
             tdc = tdc_job.result()
             middle = tdc.middle
             release_edge = self.logic_run(coarse, fine, tdc)
-            landing = self.restart_run(release_edge)
+            landing = self.restart_run(coarse, fine, release_edge)
             lead, stand_in_landing, _ = self.fit_stand_in(coarse, fine, law, landing, release_edge)
 
             settle_job = pool.submit(self.settle_run, coarse, fine, law, lead, release_edge, stand_in_landing, tdc)
             transistor_job = pool.submit(self.transistor_run, coarse, fine, law, release_edge, landing, tdc)
+            params_job = pool.submit(self.model_params, tdc, coarse, fine)
             try:
                 transistor, measured = transistor_job.result()
                 self.figures.update(transistor)
                 for name in transistor:
-                    log(f"{name} = {transistor[name]:.6g} from the transistor run")
+                    log(f"{name}: {transistor[name]:.6g} from the transistor run")
             except (Failure, measure.MeasureError) as error:
                 self.fail(f"transistor run: {error}")
                 measured = None
             if measured is not None:
                 try:
-                    model = self.model_trajectory(tdc, coarse, fine, measured[0])
+                    model = self.model_trajectory(params_job.result(), coarse, fine, measured[0])
                     agreement = measure.trajectory_difference(measured, model, measured[0])
                     self.figures["agreement_pct"] = agreement * 100
                     for number, (ours, theirs) in enumerate(zip(measured, model)):
                         log(f"agreement: {number:3d} transistors {ours * 1e12:+8.2f} ps, "
                             f"model {theirs * 1e12:+8.2f} ps")
-                    log(f"agreement_pct = {agreement * 100:.3g} from the transistor run and the model's phase_step")
+                    log(f"agreement_pct: {agreement * 100:.3g} from the transistor run and the model's phase_step")
                 except (Failure, measure.MeasureError) as error:
                     self.fail(f"agreement: {error}. No agreement figure is printed, and the bench fails")
             try:
                 self.figures["settled_ps"] = settle_job.result() * 1e12
-                log(f"settled_ps = {self.figures['settled_ps']:.4g} from the settling run, last "
+                log(f"settled_ps: {self.figures['settled_ps']:.4g} from the settling run, last "
                     f"{SETTLED_CYCLES} cycles against the middle code point {middle * 1e12:.2f} ps")
             except (Failure, measure.MeasureError) as error:
                 self.fail(f"settling run: {error}")
@@ -978,63 +982,151 @@ def captured_words(data, settle=1e-9):
     return words
 
 
-def compare_words(source, folder, step):
-    """Rerun a settling deck at another step and compare every captured word with the first run."""
-    source, folder = Path(source).resolve(), Path(folder).resolve()
-    if folder.exists():
-        raise Failure(f"{folder} exists already")
-    def ignore(_, names):
-        return [name for name in names if name.startswith(("fit_", "model_"))
-                or (name.endswith(".txt") and name != "settle.txt")]
+@dataclass(frozen=True)
+class Comparison:
+    """Two runs of one settling deck, cycle by cycle.
 
-    shutil.copytree(source, folder, ignore=ignore)
-    text = (folder / "settle.param").read_text()
-    text, count = re.subn(r"^\.param time_step=\S+$", f".param time_step={step:.6g}", text, flags=re.M)
-    if count != 1:
-        raise Failure(f"{source / 'settle.param'} sets no time_step")
-    (folder / "loop_settle.param").write_text(text)
-    log(f"compare: running loop_settle.sp in {folder} at a {step * 1e12:g} ps step")
-    with open(folder / "settle_reference.log", "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", "loop_settle.sp"], cwd=folder, stdout=stream,
-                                   stderr=subprocess.STDOUT, env=dict(os.environ, PDK_ROOT=str(PDK_ROOT),
-                                                                      PDK="ihp-sg13g2"))
-        _, status, usage = os.wait4(process.pid, 0)
-    minutes = (usage.ru_utime + usage.ru_stime) / 60
-    if os.waitstatus_to_exitcode(status):
-        raise Failure(f"compare: ngspice failed, see {folder / 'settle_reference.log'}")
-    words, phases = [], []
-    for path in (folder / "settle.txt", folder / "loop_settle.txt"):
-        data = measure.read_wrdata(path)
-        words.append(captured_words(data))
-        high = 0.5 * float(np.max(data["v(ckr)"]))
-        ref = measure.edges(data["time"], data["v(ref)"], high)
-        div = measure.edges(data["time"], data["v(div)"], high)
-        fall = measure.edges(data["time"], data["v(arm)"], high, rising=False)
-        phases.append(measure.phase_errors(ref, div[div > ref[ref > fall[0]][0]]))
-    count = min(len(words[0]), len(words[1]))
-    differ = [index for index in range(count) if words[0][index] != words[1][index]]
-    for index in range(count):
-        log(f"compare: word {index:3d} at 5 ps {words[0][index]:010x} ({ones(words[0][index]):2d} ones), "
-            f"at {step * 1e12:g} ps {words[1][index]:010x} ({ones(words[1][index]):2d} ones)")
-    for index in range(min(phases[0].size, phases[1].size)):
-        log(f"compare: DIV {index:3d} after REF {phases[0][index] * 1e12:8.2f} ps at 5 ps, "
-            f"{phases[1][index] * 1e12:8.2f} ps at {step * 1e12:g} ps")
-    print(f"words_compared = {count}")
-    print(f"words_differing = {len(differ)}")
-    print(f"reference_cpu_min = {minutes:.4g}")
-    return 1 if differ or len(words[0]) != len(words[1]) else 0
+    differing holds the numbers of the cycles whose captured words differ,
+    largest_phase the largest difference of the DIV phases.
+    """
+
+    words: int
+    differing: list
+    phases: int
+    largest_phase: float
+
+
+def compare_captures(words, other_words, phases, other_phases, partial=False):
+    """Captured words and DIV phases of two runs compared in order.
+
+    With partial, the other run may have stopped early and only the cycles
+    it reached count. Otherwise both must hold as many words and phases.
+    """
+    for found in (words, other_words):
+        if not found or any(not isinstance(word, (int, np.integer)) or not 0 <= word < 2**40 for word in found):
+            raise Failure("compare: each run needs at least one captured word, each a 40-bit number")
+    phases, other_phases = np.asarray(phases, dtype=float), np.asarray(other_phases, dtype=float)
+    for found in (phases, other_phases):
+        if found.ndim != 1 or found.size == 0 or not np.all(np.isfinite(found)):
+            raise Failure("compare: each run needs at least one finite DIV phase")
+    if partial:
+        if len(other_words) > len(words) or other_phases.size > phases.size:
+            raise Failure("compare: the shorter run holds more cycles than the full one")
+    elif len(words) != len(other_words) or phases.size != other_phases.size:
+        raise Failure(f"compare: {len(words)} and {len(other_words)} words, {phases.size} and "
+                      f"{other_phases.size} DIV phases")
+    count = min(len(words), len(other_words))
+    differing = [index for index in range(count) if words[index] != other_words[index]]
+    span = min(phases.size, other_phases.size)
+    largest = float(np.max(np.abs(phases[:span] - other_phases[:span])))
+    return Comparison(count, differing, span, largest)
+
+
+def settle_captures(path):
+    """Captured words and DIV phases after the release of a settling run's waveforms."""
+    data = measure.read_wrdata(path)
+    high = 0.5 * float(np.max(data["v(ckr)"]))
+    ref = measure.edges(data["time"], data["v(ref)"], high)
+    div = measure.edges(data["time"], data["v(div)"], high)
+    fall = measure.edges(data["time"], data["v(arm)"], high, rising=False)
+    if fall.size == 0:
+        raise Failure(f"{path}: arm never falls")
+    release = ref[ref > fall[0]]
+    if release.size == 0:
+        raise Failure(f"{path}: no REF edge follows the fall of arm")
+    return captured_words(data), measure.phase_errors(ref, div[div > release[0]]), data["time"].size
+
+
+def param_value(text, name):
+    found = re.findall(rf"^\.param {name}=(\S+)$", text, flags=re.M)
+    if len(found) != 1:
+        raise Failure(f"the settling parameters set {name} {len(found)} times")
+    return float(found[0])
+
+
+def compare_words(source, folder, step, cycles=None, against=None, phase_limit=None):
+    """Compare the captured words and DIV phases of a settling run with another run of its deck.
+
+    Without against, the deck reruns in folder at a fixed step, for all its
+    cycles or the first given number. With against, two finished runs are
+    compared as they are.
+    """
+    source = Path(source).resolve()
+    if against:
+        other = Path(against).resolve() / "settle.txt"
+        label = f"run in {other.parent}"
+        minutes = None
+    else:
+        folder = Path(folder).resolve()
+        if folder.exists():
+            raise Failure(f"{folder} exists already")
+
+        def ignore(_, names):
+            return [name for name in names if name.startswith(("fit_", "model_"))
+                    or (name.endswith(".txt") and name != "settle.txt")]
+
+        shutil.copytree(source, folder, ignore=ignore)
+        text = (folder / "settle.param").read_text()
+        text, count = re.subn(r"^\.param time_step=\S+$", f".param time_step={step:.6g}", text, flags=re.M)
+        if count != 1:
+            raise Failure(f"{source / 'settle.param'} sets no time_step")
+        if cycles:
+            stop = param_value(text, "ref_start") + (param_value(text, "release_edge") + cycles) \
+                * param_value(text, "period") + 2e-9
+            text = re.sub(r"^\.param stop_time=\S+$", f".param stop_time={stop:.6g}", text, flags=re.M)
+        (folder / "loop_settle.param").write_text(text)
+        label = f"rerun at a fixed {step * 1e12:g} ps step"
+        log(f"compare: running loop_settle.sp in {folder} at a fixed {step * 1e12:g} ps step, "
+            + (f"{cycles} cycles" if cycles else "all cycles"))
+        with open(folder / "settle_reference.log", "w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", "loop_settle.sp"], cwd=folder, stdout=stream,
+                                       stderr=subprocess.STDOUT, env=dict(os.environ, PDK_ROOT=str(PDK_ROOT),
+                                                                          PDK="ihp-sg13g2"))
+            _, status, usage = os.wait4(process.pid, 0)
+        minutes = (usage.ru_utime + usage.ru_stime) / 60
+        if os.waitstatus_to_exitcode(status):
+            raise Failure(f"compare: ngspice failed, see {folder / 'settle_reference.log'}")
+        other = folder / "loop_settle.txt"
+    words, phases, points = settle_captures(source / "settle.txt")
+    other_words, other_phases, other_points = settle_captures(other)
+    result = compare_captures(words, other_words, phases, other_phases, partial=bool(cycles) and not against)
+    log(f"compare: run in {source}, {points} time points, against the {label}, {other_points} time points")
+    for index in range(result.words):
+        log(f"compare: word {index:3d} run {words[index]:010x} ({ones(words[index]):2d} ones), "
+            f"other {other_words[index]:010x} ({ones(other_words[index]):2d} ones)"
+            + ("  differs" if index in result.differing else ""))
+    for index in range(result.phases):
+        log(f"compare: DIV {index:3d} after REF {phases[index] * 1e12:9.3f} ps run, "
+            f"{other_phases[index] * 1e12:9.3f} ps other, difference "
+            f"{(other_phases[index] - phases[index]) * 1e12:+.3f} ps")
+    print(f"words_compared = {result.words}")
+    print(f"words_differing = {len(result.differing)}")
+    print(f"phases_compared = {result.phases}")
+    print(f"largest_phase_difference_ps = {result.largest_phase * 1e12:.4g}")
+    if minutes is not None:
+        print(f"reference_cpu_min = {minutes:.4g}")
+    failed = bool(result.differing) or (phase_limit is not None and result.largest_phase > phase_limit)
+    return 1 if failed else 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--compare-words", metavar="RUN_DIR",
-                        help="rerun the settling deck of a finished run at --step-ps and compare its words")
+                        help="rerun the settling deck of a finished run at a fixed --step-ps and compare its "
+                             "captured words and DIV phases")
     parser.add_argument("--into", default="/tmp/hatlo/loop/reference", help="folder for the rerun")
     parser.add_argument("--step-ps", type=float, default=1.0)
+    parser.add_argument("--cycles", type=int, help="rerun only this many cycles after the release")
+    parser.add_argument("--against", metavar="OTHER_RUN_DIR",
+                        help="compare with the settling run of another finished folder instead of a rerun")
+    parser.add_argument("--phase-limit-ps", type=float,
+                        help="fail when a DIV phase differs by more than this as well")
     args = parser.parse_args(argv)
     try:
         if args.compare_words:
-            return compare_words(args.compare_words, args.into, args.step_ps * 1e-12)
+            limit = None if args.phase_limit_ps is None else args.phase_limit_ps * 1e-12
+            return compare_words(args.compare_words, args.into, args.step_ps * 1e-12, args.cycles,
+                                 args.against, limit)
         return Bench().run()
     except (Failure, measure.MeasureError, OSError) as error:
         log(f"loop: {error}")

@@ -19,19 +19,20 @@ def check(alpha, rho, gain, latency):
     if alpha <= 0 or rho < 0 or gain <= 0:
         raise LoopError("alpha and gain must be positive and rho not negative")
     if latency < 1:
-        raise LoopError("the latency must be at least one cycle, since a code follows its word")
+        raise LoopError("the latency must be at least one cycle, since a code loads on the CKR edge after its word's")
 
 
 def hold(w, latency):
     """Share of a cycle's phase advance that each earlier code gives, as a polynomial in w = 1/z.
 
     A code computed from the word of edge n loads latency cycles after that
-    edge and holds one cycle, so the cycle that ends at edge m takes the code
-    of edge m - whole for a share 1 - part and that of m - whole - 1 for part.
+    edge and holds one cycle, from n + latency to n + latency + 1. The cycle
+    that ends at edge m runs from m - 1 to m, so it takes the code of edge
+    m - whole - 1 for a share 1 - part and that of m - whole - 2 for part.
     """
     whole = math.floor(latency)
     part = latency - whole
-    return (1 - part) * w ** whole + part * w ** (whole + 1)
+    return (1 - part) * w ** (whole + 1) + part * w ** (whole + 2)
 
 
 def transfer(frequency, alpha, rho, gain, latency=LATENCY, period=REF_PERIOD):
@@ -50,17 +51,23 @@ def transfer(frequency, alpha, rho, gain, latency=LATENCY, period=REF_PERIOD):
 
 
 def poles(alpha, rho, gain, latency=LATENCY):
-    """Closed-loop poles in z: roots of (1 - w)^2 + gain*(alpha - (alpha - rho)*w)*hold(w) with w = 1/z."""
+    """Closed-loop poles in z: roots of (1 - w)^2 + gain*(alpha - (alpha - rho)*w)*hold(w) with w = 1/z.
+
+    With rho = 0 the filter has no integrator, and the factor 1 - w that
+    both terms then share is divided out, so that no pole sits at z = 1.
+    """
     check(alpha, rho, gain, latency)
     whole = math.floor(latency)
     part = latency - whole
-    shares = np.zeros(whole + 2)
-    shares[whole] = 1 - part
-    shares[whole + 1] = part
-    filter_part = np.array([alpha, -(alpha - rho)])
-    characteristic = np.zeros(whole + 3)
-    characteristic[:3] += [1.0, -2.0, 1.0]
-    characteristic[:whole + 3] += gain * np.convolve(filter_part, shares)
+    shares = np.zeros(whole + 3)
+    shares[whole + 1] = 1 - part
+    shares[whole + 2] = part
+    if rho == 0:
+        characteristic = gain * alpha * shares
+        characteristic[:2] += [1.0, -1.0]
+    else:
+        characteristic = gain * np.convolve([alpha, -(alpha - rho)], shares)
+        characteristic[:3] += [1.0, -2.0, 1.0]
     roots = np.roots(characteristic[::-1])
     return 1 / roots
 

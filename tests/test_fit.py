@@ -1,6 +1,8 @@
 """Block fit tests"""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +22,14 @@ def test_tdc_log_of_a_run():
     assert trial.ones == 18
     assert list(trial.word[:18]) == [True] * 18 and not trial.word[18:].any()
     assert trial.margin[0] == pytest.approx(1.123645e-09 - 8.449425e-10, abs=1e-16)
+
+
+def test_tdc_log_of_a_session_trial():
+    # Stage 39 resolved late in the capture pulse and set its bit
+    trial = fit.parse_tdc_log((CASES / "fit_tdc_session.log").read_text(), 312.88e-12, 1.2)
+    assert trial.ones == 40
+    assert trial.delay == pytest.approx(313.65e-12, abs=0.01e-12)
+    assert trial.ckr_delay == pytest.approx(4476.48e-12, abs=0.01e-12)
 
 
 def test_tdc_log_with_a_missing_stage_fails():
@@ -104,6 +114,71 @@ def test_search_finds_the_middle_within_half_a_picosecond(seed):
     assert tdc.trials <= fit.TDC_TRIALS
 
 
+class TiltedVernier:
+    """A vernier whose margins fall by a step a stage and 1.0 to 1.17 times as
+    fast as DIV moves, and whose arbiter balance rises 0.25 ps a stage along
+    the line with a 0.2 ps spread, as the transistor TDC at tt."""
+
+    def __init__(self, seed, balance=68e-12, step=11.9e-12):
+        rng = np.random.default_rng(seed)
+        stages = np.arange(fit.STAGES)
+        self.margin_at_540 = 300e-12 - step * stages
+        self.slope = 1 + 0.17 * np.minimum(stages, 20) / 20
+        self.balance = balance + 0.25e-12 * (stages - 20) + rng.normal(0, 0.2e-12, fit.STAGES)
+        self.trials = 0
+
+    def trial(self, source):
+        self.trials += 1
+        delay = source + 0.8e-12
+        margin = self.margin_at_540 - self.slope * (delay - 540e-12)
+        return fit.TdcTrial(delay=delay, source=source, ckr_delay=4.4e-9, refr_delay=0.5e-9,
+                            margin=margin, word=margin > self.balance)
+
+    def boundary(self, ones):
+        stage = ones - 1
+        return 540e-12 + (self.margin_at_540[stage] - self.balance[stage]) / self.slope[stage]
+
+
+@pytest.mark.parametrize("seed", range(8))
+def test_search_on_a_tilted_line_takes_few_trials(seed):
+    tdc = TiltedVernier(seed)
+    result = search(tdc)
+    print(f"seed {seed}: {tdc.trials} trials, middle within {result.uncertainty * 1e12:.2f} ps")
+    assert tdc.trials <= 12
+    assert result.middle == pytest.approx(0.5 * (tdc.boundary(20) + tdc.boundary(21)), abs=result.uncertainty)
+    assert result.high == pytest.approx(tdc.boundary(40), abs=1e-12)
+    assert result.low == pytest.approx(tdc.boundary(1), abs=1e-12)
+    assert result.uncertainty <= 0.4e-12
+
+
+def hand_trial(delay, ones, margin):
+    return fit.TdcTrial(delay, 0.0, 4.4e-9, 0.5e-9, np.asarray(margin, dtype=float), np.arange(fit.STAGES) < ones)
+
+
+def test_stage_bounds_from_set_and_clear_bits():
+    first = hand_trial(540e-12, 20, 300e-12 - 12e-12 * np.arange(fit.STAGES))
+    second = hand_trial(536e-12, 21, 305e-12 - 12e-12 * np.arange(fit.STAGES))
+    for trials in ([first, second], [second, first]):
+        lower, upper = fit.stage_bounds(trials)
+        assert lower[20] == pytest.approx(60e-12) and upper[20] == pytest.approx(65e-12)
+        assert lower[19] == -np.inf and upper[19] == pytest.approx(72e-12)
+        assert lower[21] == pytest.approx(53e-12) and upper[21] == np.inf
+
+
+def test_balance_bounds_carry_the_tilt():
+    first = hand_trial(540e-12, 20, 300e-12 - 12e-12 * np.arange(fit.STAGES))
+    second = hand_trial(536e-12, 21, 305e-12 - 12e-12 * np.arange(fit.STAGES))
+    for trials in ([first, second], [second, first]):
+        low, high = fit.balance_bounds(trials, 20)
+        assert (low, high) == (pytest.approx(60e-12), pytest.approx(65e-12))
+        # stage 39 sits 19 stages up the line: the level 62.5 ps tilts by 0.004 a stage
+        low, high = fit.balance_bounds(trials, 39)
+        shift = fit.TDC_TILT * 62.5e-12 * 19
+        slack = fit.TDC_TILT_SPREAD * 62.5e-12 * 19 + fit.TDC_MISMATCH
+        assert low == pytest.approx(60e-12 + shift - slack)
+        assert high == pytest.approx(65e-12 + shift + slack)
+
+
 def test_result_from_hand_made_brackets():
     word = lambda ones: np.arange(fit.STAGES) < ones
     trials = [fit.TdcTrial(delay, 0.0, 4.4e-9, 0.5e-9, np.zeros(fit.STAGES), word(ones))
@@ -123,6 +198,56 @@ def test_result_with_an_open_bracket_fails():
               for delay, ones in [(540e-12, 21), (545e-12, 20), (552.4e-12, 19)]]
     with pytest.raises(fit.FitError, match="not bracketed"):
         fit.tdc_result(trials, fit.TDC_TOLERANCE)
+
+
+# Session
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import sys
+for line in sys.stdin:
+    words = line.split()
+    if words[:1] == ["echo"]:
+        print(" ".join(words[1:]), flush=True)
+    elif words[:1] == ["quit"]:
+        break
+    elif words[:1] == ["crash"]:
+        sys.exit(3)
+    else:
+        print("ran " + line.strip(), flush=True)
+"""
+
+
+def fake_environment(tmp_path):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(FAKE_NGSPICE.replace("/usr/bin/env python3", sys.executable))
+    program.chmod(0o755)
+    return dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_session_returns_the_output_of_each_command(tmp_path):
+    session = fit.Session(tmp_path, "fake", "fake deck\n.end\n", fake_environment(tmp_path))
+    assert session.send(["let delay = 5e-10", "tran 5p 1n"]) == "ran let delay = 5e-10\nran tran 5p 1n\n"
+    assert session.send(["print tend"]) == "ran print tend\n"
+    assert session.cpu_seconds() >= 0
+    assert session.close() >= 0
+    assert "ran print tend" in (tmp_path / "fake.log").read_text()
+
+
+def test_session_that_ends_in_a_command_fails(tmp_path):
+    session = fit.Session(tmp_path, "fake", "fake deck\n.end\n", fake_environment(tmp_path))
+    with pytest.raises(fit.FitError, match="ended in the middle"):
+        session.send(["crash"])
+    session.close()
+
+
+def test_control_lines_of_the_tdc_deck():
+    netlist, control = fit.split_control((fit.BENCHES / "fit_tdc.sp").read_text())
+    assert netlist.rstrip().endswith("XCt0 t0 0 cparasitic C=2f")
+    assert ".control" not in netlist and "quit" not in control
+    assert control[0] == "set num_threads=1" and "tran 5p 20n 0 5p" in control
+    with pytest.raises(fit.FitError, match="no .control"):
+        fit.split_control("deck\nV1 a 0 1\n.end\n")
 
 
 # DCO

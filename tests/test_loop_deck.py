@@ -172,3 +172,46 @@ def test_captured_words_garbled_raise():
     with pytest.raises(loop.Failure):
         loop.captured_words({"time": time, "v(ckr)": ckr, "word_upper": np.full_like(time, 0.5),
                              "word_lower": np.zeros_like(time)})
+
+
+# Word comparison
+def test_compare_captures_known_answer_either_order():
+    print("checking the comparison of words and DIV phases, either run first")
+    words, other = [1, 2, 3, 2**40 - 1], [1, 2, 5, 2**40 - 1]
+    phases, shifted = np.array([50e-12, 40e-12, 30e-12]), np.array([50.02e-12, 39.9e-12, 30e-12])
+    for first, second, one, two in ((words, other, phases, shifted), (other, words, shifted, phases)):
+        result = loop.compare_captures(first, second, one, two)
+        assert result.words == 4 and result.differing == [2] and result.phases == 3
+        assert result.largest_phase == pytest.approx(0.1e-12, rel=1e-6)
+
+
+def test_compare_captures_partial_reference():
+    print("checking that a reference that stopped early is compared over the cycles it reached")
+    result = loop.compare_captures([1, 2, 3], [1, 2], [1e-12, 2e-12, 3e-12], [1e-12, 2.5e-12], partial=True)
+    assert result.words == 2 and result.differing == [] and result.phases == 2
+    assert result.largest_phase == pytest.approx(0.5e-12)
+    with pytest.raises(loop.Failure):
+        loop.compare_captures([1, 2, 3], [1, 2], [1e-12, 2e-12], [1e-12, 2e-12])
+    with pytest.raises(loop.Failure):
+        loop.compare_captures([1, 2], [1, 2, 3], [1e-12], [1e-12], partial=True)
+
+
+def test_compare_captures_rejects_garbled():
+    with pytest.raises(loop.Failure):
+        loop.compare_captures([], [], [1e-12], [1e-12])
+    with pytest.raises(loop.Failure):
+        loop.compare_captures([1.5], [1], [1e-12], [1e-12])
+    with pytest.raises(loop.Failure):
+        loop.compare_captures([2**40], [1], [1e-12], [1e-12])
+    with pytest.raises(loop.Failure):
+        loop.compare_captures([1], [1], [float("nan")], [1e-12])
+
+
+def test_param_value_known_answer_and_garbled():
+    text = "* settle\n.param time_step=5e-12\n.param release_edge=1\n"
+    assert loop.param_value(text, "time_step") == pytest.approx(5e-12)
+    assert loop.param_value(text, "release_edge") == 1
+    with pytest.raises(loop.Failure):
+        loop.param_value(text, "stop_time")
+    with pytest.raises(loop.Failure):
+        loop.param_value(text + ".param time_step=1e-12\n", "time_step")

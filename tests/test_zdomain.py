@@ -29,8 +29,10 @@ def simulate(frequency, alpha, rho, gain, latency, cycles=6000):
         error = ref[n] - div[n]
         code[n] = integral + alpha * error
         integral += rho * error
-        newer = code[n + 1 - whole] if n + 1 - whole >= 0 else 0.0
-        older = code[n - whole] if n - whole >= 0 else 0.0
+
+        # Run the cycle from edge n to n + 1 on the two codes that hold during it
+        newer = code[n - whole] if n - whole >= 0 else 0.0
+        older = code[n - whole - 1] if n - whole - 1 >= 0 else 0.0
         div[n + 1] = div[n] + gain * ((1 - part) * newer + part * older)
     period = int(round(1 / (frequency * zdomain.REF_PERIOD)))
     keep = slice(cycles - period * (cycles // 2 // period), cycles)
@@ -39,14 +41,18 @@ def simulate(frequency, alpha, rho, gain, latency, cycles=6000):
 
 
 def test_first_order_loop_known_answer():
-    # With rho = 0 and one cycle of latency H = aK w / (1 - (1 - aK) w), which
-    # falls 3 dB where cos(wT) = 1 - (aK)^2 / (2 (1 - aK)).
-    gain = 0.2
-    bandwidth, peaking = zdomain.bandwidth_peaking(gain / 0.03, 0.0, 0.03, 1.0)
-    exact = math.acos(1 - gain ** 2 / (2 * (1 - gain))) / (2 * math.pi * zdomain.REF_PERIOD)
+    # With rho = 0, aK = 1/4 and one cycle of latency the code of edge n
+    # moves the cycle that ends at edge n + 2, so H = aK w^2 / (1 - w + aK w^2)
+    # with a double pole at z = 1/2. |H| = 1/4 / (5/4 - cos(wT)) falls 3 dB
+    # where cos(wT) = 5/4 - sqrt(2)/4. A code that moved the cycle ending at
+    # edge n + 1 would give 5.8 MHz, and one that moved n + 3 would peak.
+    bandwidth, peaking = zdomain.bandwidth_peaking(0.25 / 0.03, 0.0, 0.03, 1.0)
+    exact = math.acos(1.25 - math.sqrt(2) / 4) / (2 * math.pi * zdomain.REF_PERIOD)
+    print(f"first order: {bandwidth / 1e6:.4f} MHz against {exact / 1e6:.4f} MHz, {peaking:.2e} dB")
     assert bandwidth == pytest.approx(exact, rel=1e-4)
-    assert exact == pytest.approx(4.458e6, rel=1e-3)
+    assert exact == pytest.approx(9.134e6, rel=1e-3)
     assert peaking == pytest.approx(0.0, abs=1e-6)
+    assert np.sort_complex(zdomain.poles(0.25 / 0.03, 0.0, 0.03, 1.0)) == pytest.approx([0.5, 0.5], abs=1e-6)
 
 
 @pytest.mark.parametrize("frequency", [0.5e6, 2.5e6, 6.25e6])
@@ -56,16 +62,20 @@ def test_transfer_matches_the_difference_equations(frequency):
     assert simulate(frequency, 2.5, 1 / 32, 0.030, 1.45) == pytest.approx(calculated, rel=5e-3)
 
 
-def test_plan_gains_in_gear_1():
-    # The sampled loop gives 1.86 MHz and 0.96 dB. The plan's 2.05 MHz and
-    # 1.0 dB match a continuous-time loop with a one-cycle hold, which sits
-    # 9% higher, so the plan's figures are held within 10%.
+def test_gear_gains():
+    # At K = 0.030 and 1.45 cycles gear 1 is meant to give 2.05 MHz and
+    # 1.0 dB, and gear 0 5.2 MHz and 1.1 dB
     bandwidth, peaking = zdomain.bandwidth_peaking(2.5, 1 / 32, 0.030)
     print(f"gear 1: {bandwidth / 1e6:.3f} MHz, {peaking:.3f} dB")
-    assert bandwidth == pytest.approx(1.861e6, rel=2e-3)
-    assert peaking == pytest.approx(0.960, abs=5e-3)
-    assert bandwidth == pytest.approx(2.05e6, rel=0.10)
-    assert peaking == pytest.approx(1.0, abs=0.1)
+    assert bandwidth == pytest.approx(2.038e6, rel=2e-3)
+    assert peaking == pytest.approx(1.011, abs=5e-3)
+    assert bandwidth == pytest.approx(2.05e6, rel=0.02)
+    assert peaking == pytest.approx(1.0, abs=0.05)
+
+    bandwidth, peaking = zdomain.bandwidth_peaking(5.0, 1 / 8, 0.030)
+    print(f"gear 0: {bandwidth / 1e6:.3f} MHz, {peaking:.3f} dB")
+    assert bandwidth == pytest.approx(5.2e6, rel=0.05)
+    assert peaking == pytest.approx(1.1, abs=0.1)
 
 
 def test_doubled_gain_moves_the_bandwidth():
@@ -105,8 +115,9 @@ def model_sweep(tmp_path, fine_gain):
     return model_bench.minus_3db(frequencies, gains), model_bench.peaking_db(frequencies, gains), gain_true
 
 
+# A cycle of latency moves the bandwidth by 12%, so the bound on it is 7%
 def agree(model, calculated):
-    return abs(model[0] / calculated[0] - 1) < 0.2 and abs(model[1] - calculated[1]) < 0.5
+    return abs(model[0] / calculated[0] - 1) < 0.07 and abs(model[1] - calculated[1]) < 0.5
 
 
 def test_model_against_the_calculation_both_ways(tmp_path):
@@ -122,6 +133,9 @@ def test_model_against_the_calculation_both_ways(tmp_path):
 
     # K doubled in the calculation only
     assert not agree((bandwidth, peaking), zdomain.bandwidth_peaking(2.5, 1 / 32, 2 * gain, latency))
+
+    # A cycle more latency in the calculation only
+    assert not agree((bandwidth, peaking), zdomain.bandwidth_peaking(2.5, 1 / 32, gain, latency + 1))
 
     # K doubled in the model only
     doubled = model_sweep(tmp_path, 2.0)

@@ -1,0 +1,136 @@
+"""TDC bench word checks on known tap waveforms"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+DECK = Path(__file__).parent.parent / "benches" / "tdc.sp"
+SUPPLY = 1.2
+EDGE = 20e-12
+TAPS = 40
+
+# Times of the synthetic second cycle; tap k decides at 9.05 ns + k x 100 ps
+TREF2 = 8e-9
+SAMPLE1 = 6e-9
+SAMPLE2 = 14e-9
+SETTLE1 = 7e-9
+SETTLE2 = 14.8e-9
+TCKR2 = 14.2e-9
+TCKPF2 = 14.75e-9
+LAST_DECISION = 9.05e-9 + 39 * 100e-12 - TREF2
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def block(text, first, stop):
+    lines = text.splitlines()
+    start = lines.index(first)
+    end = next(i for i in range(start + 1, len(lines)) if lines[i].startswith(stop))
+    return lines[start:end]
+
+
+def deck_blocks():
+    text = DECK.read_text()
+    taps = block(text, "* tap margins, decisions and captured words", "* arbiter balance point")
+    valid = block(text, "* word valid before CKR: the latest decision with the slowest last change seen",
+                  "print step_ps")
+    return taps + valid
+
+
+def pwl(start, edges):
+    """PWL text from a start level and (crossing time, new level) pairs with 20 ps ramps."""
+    points = [(0.0, start)]
+    level = start
+    for time, new in edges:
+        points += [(time - EDGE / 2, level), (time + EDGE / 2, new)]
+        level = new
+    return "pwl(" + " ".join(f"{t:.4e} {v:g}" for t, v in points) + ")"
+
+
+def synthetic_deck(t_edges, w_edges, missing=()):
+    """Taps whose slow line falls 50 ps before the fast line rises, t and w high unless given."""
+    lines = ["tdc word check cases", ".subckt taps ground"]
+    for k in range(TAPS):
+        slow1, slow2 = 1.0e-9 + k * 100e-12, 9.0e-9 + k * 100e-12
+        lines.append(f"Vsm{k} sm{k} 0 {pwl(SUPPLY, [(slow1, 0), (5e-9, SUPPLY), (slow2, 0)])}")
+        fast1, fast2 = 1.1e-9 + k * 100e-12, 9.05e-9 + k * 100e-12
+        lines.append(f"Vfq{k} fq{k} 0 {pwl(0, [(fast1, SUPPLY), (5e-9, 0), (fast2, SUPPLY)])}")
+    lines += [".ends", "Xtdc 0 taps"]
+    for k in range(TAPS):
+        if f"t{k}" not in missing:
+            lines.append(f"Vt{k} t{k} 0 {pwl(SUPPLY, t_edges.get(k, []))}")
+        lines.append(f"Vw{k} w{k} 0 {pwl(SUPPLY, w_edges.get(k, []))}")
+    lines += [".control", "tran 10p 16n", f"let vh = {SUPPLY / 2}"]
+    for name, value in [("tref2", TREF2), ("sample1", SAMPLE1), ("sample2", SAMPLE2),
+                        ("settle1", SETTLE1), ("settle2", SETTLE2), ("tckr2", TCKR2),
+                        ("tckpf2", TCKPF2)]:
+        lines.append(f"let {name} = {value}")
+    lines += deck_blocks()
+    lines += ["print changes_found word_errors", "if changes_found > 0.5",
+              "  print word_valid_margin_ps tcq_ps", "end", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(tmp_path, t_edges, w_edges=None, missing=()):
+    path = tmp_path / "words.sp"
+    path.write_text(synthetic_deck(t_edges, w_edges or {}, missing))
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        found = re.match(r"^(\w+)\s+=\s+([-+0-9.eE]+)$", line.strip())
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    return figures, result.stdout
+
+
+def test_still_taps_leave_the_latest_decision(tmp_path):
+    print("checking a word that only holds: margin from the last decision alone")
+    figures, _ = run(tmp_path, {})
+    assert figures["changes_found"] == 1
+    assert figures["word_errors"] == 0
+    assert figures["tcq_ps"] == pytest.approx(0, abs=0.5)
+    assert figures["word_valid_margin_ps"] == pytest.approx((TCKR2 - TREF2 - LAST_DECISION) * 1e12, abs=1)
+
+
+def test_late_flip_of_the_top_tap_counts_from_its_last_crossing(tmp_path):
+    print("checking a top arbiter that falls, then flips back 900 ps after its decision")
+    decision39 = TREF2 + LAST_DECISION
+    decision38 = decision39 - 100e-12
+    t_edges = {39: [(decision39 + 100e-12, 0), (decision39 + 900e-12, SUPPLY)],
+               38: [(decision38 + 50e-12, 0), (decision38 + 300e-12, SUPPLY)]}
+    figures, _ = run(tmp_path, t_edges)
+    assert figures["changes_found"] == 1
+    assert figures["tcq_ps"] == pytest.approx(900, abs=1)
+    assert figures["word_valid_margin_ps"] == pytest.approx(350, abs=1)
+
+
+def test_slowest_change_wins_from_an_upstream_tap(tmp_path):
+    print("checking the other order: a tap below the top changes last")
+    decision39 = TREF2 + LAST_DECISION
+    decision38 = decision39 - 100e-12
+    t_edges = {39: [(decision39 + 100e-12, 0)],
+               38: [(decision38 + 50e-12, 0), (decision38 + 1100e-12, SUPPLY)]}
+    w_edges = {39: [(14.5e-9, 0)]}
+    figures, _ = run(tmp_path, t_edges, w_edges)
+    assert figures["word_errors"] == 0
+    assert figures["tcq_ps"] == pytest.approx(1100, abs=1)
+    assert figures["word_valid_margin_ps"] == pytest.approx(150, abs=1)
+
+
+def test_captured_word_against_the_tap(tmp_path):
+    print("checking that a word captured high against a low tap is an error")
+    decision39 = TREF2 + LAST_DECISION
+    figures, _ = run(tmp_path, {39: [(decision39 + 100e-12, 0)]})
+    assert figures["word_errors"] == 1
+
+
+def test_missing_tap_gives_no_margin(tmp_path):
+    print("checking that a missing tap withholds the word valid margin")
+    figures, output = run(tmp_path, {}, missing=("t39",))
+    assert figures["changes_found"] == 0
+    assert "word_valid_margin_ps" not in figures
+    assert "bit 39 has no level in the second cycle" in output
