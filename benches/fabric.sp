@@ -11,7 +11,7 @@ Hatlo fabric clock path
 
 .param vdd=1.2 cml_cm=1.0
 .param fdco=3.875g drop=0.28
-.param vhalf={vdd/2} tstart=8n tstop=14n
+.param vhalf={vdd/2} tstart=5n tstop=11n
 
 * The div2 outputs sit a mean load drop (drop, 0.28 V at tt) under vcml, so their
 * common mode is vdd - drop with vcml at vdd. Scale it by cml_cm with
@@ -50,8 +50,12 @@ xwlp wdclkb wdclk vdd_wd vdd_wd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 * start the divider off its balanced point, which the symmetric deck would otherwise hold
 .ic v(divp)={vcml} v(divn)={vcml - drop}
 
-.option method=trap
-.tran 1p {tstop} 0 2p
+* A 5 ps maximum step with KLU and a start at 5 ns take about half the CPU time of
+* a 2 ps step from 8 ns: at tt, cml_cm 1.0, mismatch sample 3, the duty read
+* 50.514% against 50.547% (0.17 ps of the 516 ps period). The edges at the
+* 1 pF load are interpolated between points, not taken on the step grid.
+.option method=trap klu
+.tran 1p {tstop} 0 5p
 
 * measure duty over eight periods after the coupling has settled
 .meas tran tr1 when v(clk_fabric)=vhalf rise=1 td=tstart

@@ -192,9 +192,10 @@ of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
      - The transistor cycles and the settling run disagreed, and the
        transistor run had not settled.
      - major
-     - The transistor run lasts 14 cycles from its own start codes with a
+     - The transistor run lasts 12 cycles from its own start codes with a
        55 ps step, and its phase trajectory is compared with the model
-       started from the same codes and phase.
+       started from the same codes and phase. The start band comes from the
+       bench's own DCO fit, so the model reads it from its table.
      - Row ``agreement``; ``tests/test_measure.py`` (a factor of 2 in one
        trajectory fails).
    * - L5

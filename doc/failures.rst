@@ -395,3 +395,49 @@ KLU at the start-code operating point
    small at a prescaler node). That deck keeps the default solver; the other
    loop decks, the TDC fit and the tdc bench use KLU, which gave the same
    waveforms there.
+
+Model took the loop's start band from its law
+   The loop bench chose its start band from two bands of its own start-code
+   runs, while its DCO fit for the model measured the bands that the band
+   search lands in. At tt the loop started in band 11 and the model's table
+   held bands 10 and 16, so the model took band 11 from its law, 48 to 92 ppm
+   off, and agreement read 12.4%. The loop now takes its start band and
+   first estimate from its DCO fit, which picks the band whose target lies
+   nearest mid-range, so the model reads that band from its table; the two
+   start-code runs of other bands are gone. Agreement read 6.46% at tt.
+
+CPU budget
+----------
+
+TDC fit at a wider maximum step
+   A 20 ps maximum step cut a trial of the TDC fit from 0.33 to 0.12 CPU
+   minutes at tt but moved the middle-code point from 541.40 to 545.63 ps
+   (544.47 ps with trtol=1) and the all-set end by 8.5 ps against the 5 ps
+   step; a 50 ps step stopped on a time step too small at the capture. The
+   fit keeps its fixed 5 ps step. The loop and model benches now bracket the
+   range ends within 8 ps, which sets the mean step within 0.2 ps, and the
+   model bench the middle boundaries within 3 ps, since its rows are judged
+   against the model's own middle-code point.
+
+Shorter bias settling in the start-code run
+   Over the 70 ns first segment of the start-code run at tt, the DCO's
+   frequency was 39 ppm (0.9 fine steps) below its value at 70 ns after
+   40 ns, and 13 ppm after 55 ns. The segment stays 70 ns, since the
+   transistor decks start from the state it records.
+
+Fabric bench at a 2 ps step
+   The 48 runs a corner at a 2 ps maximum step from 8 ns took 10.4 CPU
+   minutes at tt. With KLU, a 5 ps maximum step and a start at 5 ns they took
+   4.8, and each of the 48 duty figures moved by at most 0.04% of the period.
+
+Temperature coefficient in the model and loop benches
+   Both benches measured the DCO at the other end of the temperature range,
+   0.6 CPU minutes a run, though none of their runs moves the temperature.
+   They now leave dco_tempco out of their parameter files, and the model
+   refuses another temperature or a ramp with such a file.
+
+Transistor run of 14 cycles
+   The transistor run took 14 CPU minutes at tt for 14 cycles. It now lasts
+   12 cycles, by which the phase has come within 5 ps of the lock point at
+   tt; agreement read 6.46% at tt over 14 cycles and 4.5% at ss and 5.12% at
+   ff over 12 (hand runs of the loop bench).

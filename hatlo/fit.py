@@ -34,6 +34,12 @@ TDC_TRIALS = 24
 # Brackets of the boundaries, by the number of ones below each
 TDC_BOUNDARIES = (21, 20, 40, 1)
 TDC_TOLERANCE = {21: 1.0e-12, 20: 1.0e-12, 40: 2.0e-12, 1: 2.0e-12}
+# The loop bench's lock point needs the middle boundaries to 1 ps, while the
+# range ends only set the model's mean step over 39 bins, where 8 ps is
+# 0.2 ps of step. The model bench judges its rows against the model's own
+# middle-code point, so its middle boundaries need less precision still.
+LOOP_TDC_TOLERANCE = {21: 1.0e-12, 20: 1.0e-12, 40: 8.0e-12, 1: 8.0e-12}
+MODEL_TDC_TOLERANCE = {21: 3.0e-12, 20: 3.0e-12, 40: 8.0e-12, 1: 8.0e-12}
 DCO_TARGETS = (31 * REF_HZ, 30 * REF_HZ)
 
 
@@ -634,7 +640,8 @@ def write_params(path, tdc, dco, release, extra):
     """Write the model's parameter file.
 
     extra holds the header comment (first line), corner and temp, and may
-    hold amp_settle. refr_delay is left out while the tdc has no refr port,
+    hold amp_settle, and tempco_not_measured for a DCO fit without its
+    temperature coefficient. refr_delay is left out while the tdc has no refr port,
     and the model then refuses the file.
     """
     fine = dco.table_fine
@@ -656,7 +663,8 @@ def write_params(path, tdc, dco, release, extra):
               f"dco_law_b {dco.law[1]:.9e}",
               f"dco_law_c {dco.law[2]:.9e}",
               "# relative capacitance change per kelvin",
-              f"dco_tempco {dco.tempco:.6e}",
+              f"dco_tempco {dco.tempco:.6e}" if not extra.get("tempco_not_measured")
+              else "# dco_tempco not measured, so the model runs only at this temperature",
               "# worst relative frequency error at the measured points: the table with the weights, and the law",
               f"fit_error_dco {dco.error:.3e}",
               f"fit_error_law {dco.law_error:.3e}",
@@ -881,12 +889,15 @@ class Fits:
             f"{trial.ones} ones")
         return trial
 
-    def tdc(self, middle_only=False):
+    def tdc(self, middle_only=False, tolerance=None):
         """Step, middle-code point and range of the TDC at the pins, and CKR's and refr's delays.
 
         middle_only brackets the two boundaries of the bin of 20 ones alone,
         in about half the trials, for a bench that needs the lock point only.
+        tolerance maps each boundary to the width within which it is
+        bracketed (TDC_TOLERANCE unless given).
         """
+        tolerance = TDC_TOLERANCE if tolerance is None else tolerance
         if "refr" not in [port.lower() for port in subckt_ports(self.netlists, "tdc")]:
             log("fit_tdc: the tdc has no refr port yet, so refr_delay is not measured")
         boundaries = (MIDDLE_ONES + 1, MIDDLE_ONES) if middle_only else TDC_BOUNDARIES
@@ -897,11 +908,11 @@ class Fits:
             for ones in boundaries:
                 while True:
                     below, above = pin_bracket(trials, ones)
-                    if above - below <= TDC_TOLERANCE[ones]:
+                    if above - below <= tolerance[ones]:
                         break
                     if len(trials) >= TDC_TRIALS:
                         raise FitError(f"the TDC boundaries are not bracketed after {len(trials)} trials")
-                    delay = next_tdc_delay(trials, ones, TDC_TOLERANCE[ones])
+                    delay = next_tdc_delay(trials, ones, tolerance[ones])
                     source = delay - float(np.mean([trial.delay - trial.source for trial in trials]))
                     trials.append(self.tdc_trial(session, control, len(trials) + 1, source))
                 log(f"fit_tdc: at least {ones} ones up to {below * 1e12:.2f} ps, fewer from {above * 1e12:.2f} ps")
@@ -911,7 +922,7 @@ class Fits:
                 self.cpu_minutes += minutes
                 self.runs += 1
             log(f"fit_tdc_session: cpu_min {minutes:.2f} over {len(trials)} trials")
-        fit = tdc_result(trials, TDC_TOLERANCE, boundaries)
+        fit = tdc_result(trials, tolerance, boundaries)
         log(f"fit_tdc: step {fit.step * 1e12:.3f} ps, middle {fit.middle * 1e12:.2f} ps "
             f"(within {fit.uncertainty * 1e12:.2f} ps), all set below {fit.high * 1e12:.2f} ps, "
             f"all clear from {fit.low * 1e12:.2f} ps, CKR {fit.ckr_delay * 1e12:.1f} ps, "
@@ -948,8 +959,14 @@ class Fits:
             found.append((window.coarse, window.fine, frequency))
         return found
 
-    def dco(self, target_hz_list=DCO_TARGETS):
-        """Table of frequency against the codes near the targets, bit weights, law and temperature coefficient."""
+    def dco(self, target_hz_list=DCO_TARGETS, temperature=True, decide_fine=64):
+        """Table of frequency against the codes near the targets, bit weights, law and temperature coefficient.
+
+        Without temperature the coefficient is not measured and stays nan, for
+        a bench whose model runs only at the corner's temperature. Each
+        target's band is the one that the band search lands in, deciding at
+        fine code decide_fine.
+        """
         high, low = max(target_hz_list), min(target_hz_list)
 
         # pick the bands from a rough law of two tanks
@@ -968,9 +985,9 @@ class Fits:
         if not (per_fine > 0 and per_coarse > 0):
             raise FitError(f"{name}: the codes do not lower the frequency")
 
-        # find the bands the search lands in, deciding at fine 64
+        # find the bands the search lands in, deciding at fine decide_fine
         def landing(target):
-            return int(np.clip(math.floor((1 / target ** 2 - offset - 64 * per_fine) / per_coarse), 0, 31))
+            return int(np.clip(math.floor((1 / target ** 2 - offset - decide_fine * per_fine) / per_coarse), 0, 31))
 
         bands = {high: landing(high), low: landing(low)}
         points = []
@@ -991,6 +1008,11 @@ class Fits:
                 raise FitError(f"fit_dco: no measured band reaches {target / 1e9:.4f} GHz")
             bands[target] = band
         fit = dco_result(points, bands[high])
+
+        if not temperature:
+            fit = DcoFit(**{**fit.__dict__, "target_bands": (bands[high], bands[low])})
+            log("fit_dco: temperature coefficient not measured")
+            return fit
 
         # measure the temperature coefficient at the other end
         other = self.other_temperature()
@@ -1042,17 +1064,17 @@ class Fits:
         return fit
 
 
-def fit_all(fits):
+def fit_all(fits, temperature=True, tolerance=None):
     """The TDC fit in one thread, the DCO and release fits in the other, so two ngspice runs share the time."""
     def front():
-        dco = fits.dco()
+        dco = fits.dco(temperature=temperature)
         band = dco.target_bands[0]
         column = {fine: frequency for coarse, fine, frequency in dco.points if coarse == band}
         code = int(np.clip(round(target_fine(column, max(DCO_TARGETS))), 0, 255))
         return dco, fits.release(band, code)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        tdc_job = pool.submit(fits.tdc)
+        tdc_job = pool.submit(fits.tdc, tolerance=tolerance)
         front_job = pool.submit(front)
         tdc = tdc_job.result()
         dco, release = front_job.result()

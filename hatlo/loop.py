@@ -34,7 +34,7 @@ PHASE_STEP = 55e-12
 # DIV edges after the release in each loop run
 SETTLE_CYCLES = 28
 SETTLED_CYCLES = 16
-TRANSISTOR_CYCLES = 14
+TRANSISTOR_CYCLES = 12
 
 # Stand-in checks: the drift run's fine offset, and the bounds on the DIV
 # phase's distance from a straight line and on the landing's fit error
@@ -43,12 +43,13 @@ DRIFT_CYCLES = 12
 GRID_LIMIT = 0.5e-12
 LANDING_LIMIT = 1e-12
 
-# Start-code runs: the first fine code held while the tank settles, then
-# two more, each measured over the end of its segment. The band run holds
-# its first code until the DCO's bias has settled, and records the bias and
-# DCO nodes over the last STATE_WINDOW of that segment.
-WIDE_CODES = {"first": 6e-9, "segment": 3e-9, "settle": 1e-9}
+# Start-code run: the first fine code held until the DCO's bias has
+# settled, with the bias and DCO nodes recorded over the last STATE_WINDOW
+# of that segment, then two more, each measured over the end of its segment.
 BAND_CODES = {"first": 70e-9, "segment": 4.5e-9, "settle": 1.5e-9}
+# The DCO fit picks the band whose target fine code lies above this one by
+# at most about a band's step of 160 codes, so the start lies near mid-range
+DECIDE_FINE = 48
 STATE_WINDOW = 8e-9
 
 RUNS_AT_ONCE = 3
@@ -558,34 +559,31 @@ class Bench:
                 nodes += [f"xpll.{net}".lower() for net in found[0].nodes if net not in ("vdd", "vss")]
         return nodes
 
-    def start_codes(self):
+    def start_codes(self, dco):
         """Start codes nearest the target, the DCO law near them, and the DCO's running state.
 
-        Two bands give the law for the band estimate. The chosen band holds
-        the estimate until the DCO's bias has settled, which gives the state
-        that the transistor decks start from, and then two more fine codes
-        for the law near the start codes, with its worst error at the three.
+        The DCO fit of this bench gives the band and the first estimate. The
+        band holds the estimate on the loop's front until the DCO's bias has
+        settled, which gives the state that the transistor decks start from,
+        and then two more fine codes for the law near the start codes, with
+        its worst error at the three.
         """
+        from hatlo import fit
         nodes = self.state_nodes()
         (self.run_dir / "state_save.spice").write_text(
             "* vectors that the start-code runs keep\n.save v(dco_p) v(dco_n)\n"
             + "".join(f"+ v({node})\n" for node in nodes))
-        fines = np.array([64.0, 128.0, 192.0])
-        slopes, intercepts = [], []
-        for label, band in (("codes_low", 12), ("codes_high", 20)):
-            measured, _, _ = self.codes_run(label, band, [int(fine) for fine in fines], WIDE_CODES)
-            slope, intercept = np.polyfit(fines, measured**-2, 1)
-            slopes.append(slope)
-            intercepts.append(intercept)
-        c = float(np.mean(slopes))
-        b = (intercepts[1] - intercepts[0]) / 8
-        a = intercepts[0] - 12 * b
-        if b <= 0 or c <= 0:
-            raise Failure("the DCO codes do not lower the frequency")
-        wide = DcoLaw(a, b, c)
-        coarse = int(np.clip(round((TARGET_HZ**-2 - a - 128 * c) / b), 0, 31))
-        fine = int(np.clip(round(wide.fine_for(coarse, TARGET_HZ)), 24, 231))
-        log(f"first estimate from bands 12 and 20: coarse {coarse} fine {fine}")
+        coarse = int(dco.target_bands[0])
+        column = {code: frequency for band, code, frequency in dco.points if band == coarse}
+        try:
+            estimate = fit.target_fine(column, TARGET_HZ)
+        except fit.FitError as error:
+            raise Failure(f"start codes: {error}") from error
+        fine = int(np.clip(round(estimate), 24, 231))
+        b = dco.law[1]
+        if b <= 0:
+            raise Failure("the DCO fit's coarse codes do not lower the frequency")
+        log(f"first estimate from the DCO fit: coarse {coarse} fine {fine} ({estimate:.1f} on the fit's deck)")
 
         # Settled state and law near the start codes
         near = np.array([fine, fine - 24, fine + 24], dtype=float)
@@ -853,7 +851,7 @@ class Bench:
     def fit_tdc(self):
         fit, fits = self.fits("tdc")
         try:
-            tdc = fits.tdc()
+            tdc = fits.tdc(tolerance=fit.LOOP_TDC_TOLERANCE)
         except fit.FitError as error:
             raise Failure(f"TDC fit: {error}") from error
         log(f"TDC fit: step {tdc.step * 1e12:.2f} ps, middle code point DIV {tdc.middle * 1e12:.2f} ps after REF "
@@ -861,16 +859,30 @@ class Bench:
             f"{tdc.ckr_delay * 1e9:.3f} ns after REF, {fits.cpu_minutes:.2f} CPU minutes")
         return tdc
 
-    def model_params(self, tdc, coarse, fine):
+    def fit_dco(self):
+        """The DCO fit of this corner, for the start codes and the model.
+
+        Its first band is the one whose fine code for the target lies nearest
+        mid-range, where the loop starts, so that the model reads that band
+        from its table. The phase-step run stays at the corner's temperature.
+        """
+        fit, fits = self.fits("dco")
+        try:
+            dco = fits.dco(temperature=False, decide_fine=DECIDE_FINE)
+        except fit.FitError as error:
+            raise Failure(f"DCO fit: {error}") from error
+        log(f"DCO fit: bands {' '.join(str(band) for band in dco.table)}, {fits.cpu_minutes:.2f} CPU minutes")
+        return dco
+
+    def model_params(self, tdc, dco, coarse, fine):
         """Fits of this corner for the model, written as its parameter file."""
         fit, fits = self.fits("model")
         try:
-            dco = fits.dco()
             release = fits.release(coarse, fine)
             params = self.run_dir / f"{self.corner}.params"
             fit.write_params(params, tdc, dco, release,
                              {"comment": f"fits of the loop bench at {self.corner}, python3 -m hatlo.loop",
-                              "corner": self.corner, "temp": fits.temp})
+                              "corner": self.corner, "temp": fits.temp, "tempco_not_measured": True})
         except fit.FitError as error:
             raise Failure(f"fits for the model: {error}") from error
         log(f"model: parameters in {params}, fits for the model took {fits.cpu_minutes:.2f} CPU minutes")
@@ -906,7 +918,8 @@ class Bench:
         self.prepare_logic()
         with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
             tdc_job = pool.submit(self.fit_tdc)
-            coarse, fine, law, law_error = self.start_codes()
+            dco = self.fit_dco()
+            coarse, fine, law, law_error = self.start_codes(dco)
             tdc = tdc_job.result()
             middle = tdc.middle
             release_edge = self.logic_run(coarse, fine, tdc)
@@ -915,7 +928,7 @@ class Bench:
 
             settle_job = pool.submit(self.settle_run, coarse, fine, law, lead, release_edge, stand_in_landing, tdc)
             transistor_job = pool.submit(self.transistor_run, coarse, fine, law, release_edge, landing, tdc)
-            params_job = pool.submit(self.model_params, tdc, coarse, fine)
+            params_job = pool.submit(self.model_params, tdc, dco, coarse, fine)
             try:
                 transistor, measured = transistor_job.result()
                 self.figures.update(transistor)

@@ -213,10 +213,12 @@ class Bench:
         self.model_runs = 0
 
     def fit(self):
-        tdc, dco, release = fit.fit_all(self.fits)
+        # No run of this bench moves the temperature, and its rows are judged
+        # against the model's own middle-code point
+        tdc, dco, release = fit.fit_all(self.fits, temperature=False, tolerance=fit.MODEL_TDC_TOLERANCE)
         fit.write_params(self.params, tdc, dco, release,
                          {"comment": f"Made by the model bench at {self.corner}", "corner": self.corner,
-                          "temp": self.fits.temp})
+                          "temp": self.fits.temp, "tempco_not_measured": True})
         log(f"model: fits took {self.fits.cpu_minutes:.2f} CPU minutes in {self.fits.runs} ngspice runs, "
             f"parameters in {self.params}")
         return tdc, dco, release

@@ -765,6 +765,8 @@ module hatlo_model;
     void'($value$plusargs("temp_c=%f", temp_start_c));
     ramp_to_c = temp_start_c;
     void'($value$plusargs("ramp_to_c=%f", ramp_to_c));
+    if (!tempco_given && (temp_start_c != temp_c || ramp_to_c != temp_c))
+      fatal($sformatf("%s gives no dco_tempco, so the model runs only at its %.1f C", params_path, temp_c));
     temperature = temp_start_c;
     ref_period = 1e12 / ref_hz;
 

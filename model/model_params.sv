@@ -17,6 +17,7 @@ package model_params;
   real   refr_delay;
   real   amp_settle;
   real   dco_tempco;
+  bit    tempco_given;
   real   law_a;
   real   law_b;
   real   law_c;
@@ -33,10 +34,12 @@ package model_params;
 
   string errors[$];
 
-  // Names the file must give. It may also give dco_fine_weights and fit_error_* figures
-  localparam int REQUIRED_COUNT = 17;
+  // Names the file must give. It may also give dco_fine_weights, fit_error_*
+  // figures and dco_tempco; without dco_tempco the model runs only at the
+  // file's temperature
+  localparam int REQUIRED_COUNT = 16;
   localparam string REQUIRED[REQUIRED_COUNT] = '{
-    "corner", "temp", "dco_law_a", "dco_law_b", "dco_law_c", "dco_tempco",
+    "corner", "temp", "dco_law_a", "dco_law_b", "dco_law_c",
     "tdc_step", "tdc_middle", "tdc_range_low", "tdc_range_high", "release_delay",
     "div_delay", "ckr_delay", "refr_delay", "amp_settle", "fit_error_dco",
     "dco_table_coarse"
@@ -228,7 +231,7 @@ package model_params;
           "dco_law_a":      law_a = values[0];
           "dco_law_b":      law_b = values[0];
           "dco_law_c":      law_c = values[0];
-          "dco_tempco":     dco_tempco = values[0];
+          "dco_tempco":     begin dco_tempco = values[0]; tempco_given = 1; end
           "tdc_step":       tdc_step = values[0];
           "tdc_middle":     tdc_middle = values[0];
           "tdc_range_low":  tdc_range_low = values[0];

@@ -88,17 +88,17 @@ class Thermometer:
         return np.sort(self.threshold)[::-1][ones - 1]
 
 
-def search(tdc):
+def search(tdc, tolerance=fit.TDC_TOLERANCE):
     trials = [tdc.trial(fit.TDC_GUESS)]
     for ones in fit.TDC_BOUNDARIES:
         while True:
             below, above = fit.pin_bracket(trials, ones)
-            if above - below <= fit.TDC_TOLERANCE[ones]:
+            if above - below <= tolerance[ones]:
                 break
             assert len(trials) < fit.TDC_TRIALS
-            delay = fit.next_tdc_delay(trials, ones, fit.TDC_TOLERANCE[ones])
+            delay = fit.next_tdc_delay(trials, ones, tolerance[ones])
             trials.append(tdc.trial(delay - 0.8e-12))
-    return fit.tdc_result(trials, fit.TDC_TOLERANCE)
+    return fit.tdc_result(trials, tolerance)
 
 
 @pytest.mark.parametrize("seed", [1, 2, 3, 4, 5])
@@ -107,11 +107,23 @@ def test_search_finds_the_middle_within_half_a_picosecond(seed):
     result = search(tdc)
     print(f"seed {seed}: {tdc.trials} trials, middle {result.middle * 1e12:.2f} ps")
     assert result.middle == pytest.approx(0.5 * (tdc.boundary(20) + tdc.boundary(21)), abs=0.5e-12)
-    assert result.low == pytest.approx(tdc.boundary(1), abs=1e-12)
-    assert result.high == pytest.approx(tdc.boundary(40), abs=1e-12)
+    assert result.low == pytest.approx(tdc.boundary(1), abs=0.5 * fit.TDC_TOLERANCE[1])
+    assert result.high == pytest.approx(tdc.boundary(40), abs=0.5 * fit.TDC_TOLERANCE[40])
     assert result.step == pytest.approx((tdc.boundary(1) - tdc.boundary(40)) / 39, rel=0.01)
     assert result.high < result.middle < result.low
     assert tdc.trials <= fit.TDC_TRIALS
+
+
+@pytest.mark.parametrize("tolerance", [fit.LOOP_TDC_TOLERANCE, fit.MODEL_TDC_TOLERANCE])
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_search_meets_each_bench_tolerance(seed, tolerance):
+    tdc = Thermometer(seed)
+    result = search(tdc, tolerance)
+    middle = 0.5 * (tdc.boundary(20) + tdc.boundary(21))
+    assert result.middle == pytest.approx(middle, abs=0.25 * (tolerance[20] + tolerance[21]))
+    assert result.low == pytest.approx(tdc.boundary(1), abs=0.5 * tolerance[1])
+    assert result.high == pytest.approx(tdc.boundary(40), abs=0.5 * tolerance[40])
+    assert result.step == pytest.approx((tdc.boundary(1) - tdc.boundary(40)) / 39, abs=0.2e-12)
 
 
 class TiltedVernier:
@@ -146,8 +158,8 @@ def test_search_on_a_tilted_line_takes_few_trials(seed):
     print(f"seed {seed}: {tdc.trials} trials, middle within {result.uncertainty * 1e12:.2f} ps")
     assert tdc.trials <= 12
     assert result.middle == pytest.approx(0.5 * (tdc.boundary(20) + tdc.boundary(21)), abs=result.uncertainty)
-    assert result.high == pytest.approx(tdc.boundary(40), abs=1e-12)
-    assert result.low == pytest.approx(tdc.boundary(1), abs=1e-12)
+    assert result.high == pytest.approx(tdc.boundary(40), abs=0.5 * fit.TDC_TOLERANCE[40])
+    assert result.low == pytest.approx(tdc.boundary(1), abs=0.5 * fit.TDC_TOLERANCE[1])
     assert result.uncertainty <= 0.4e-12
 
 
@@ -409,6 +421,14 @@ def test_params_round_trip(tmp_path):
     assert params["amp_settle"] == pytest.approx(1e-6)
     assert params["div_delay"] == pytest.approx(379e-12)
     assert params["fit_error_release"] == pytest.approx(21e-12)
+    assert params["dco_tempco"] == pytest.approx(3.7e-5)
+
+    # a fit that did not measure the coefficient says so and writes none
+    dco = fit.DcoFit(**{**dco.__dict__, "tempco": math.nan})
+    fit.write_params(path, tdc, dco, release,
+                     {"comment": "Made by a test", "corner": "tt", "temp": 27, "tempco_not_measured": True})
+    assert "dco_tempco" not in fit.read_params(path)
+    assert "# dco_tempco not measured" in path.read_text()
 
 
 def test_garbled_params_fail(tmp_path):

@@ -119,6 +119,25 @@ def test_missing_param_raises(image, tmp_path):
         model_run.run(params, "phase_step", 1, tmp_path / "t.txt", image=image, cycles=5)
 
 
+def without_tempco(tmp_path):
+    params = tmp_path / "no_tempco.params"
+    params.write_text("".join(line for line in NOMINAL.read_text().splitlines(True)
+                              if not line.startswith("dco_tempco")))
+    return params
+
+
+def test_params_without_tempco_run_at_their_temperature(image, tmp_path):
+    trace = model_run.run(without_tempco(tmp_path), "phase_step", 1, tmp_path / "t.txt", image=image, cycles=5)
+    assert np.any(np.isfinite(trace.phase))
+
+
+@pytest.mark.parametrize("arguments", [{"temp_c": 125.0}, {"ramp_to_c": 125.0, "ramp_us": 1.0}])
+def test_params_without_tempco_refuse_another_temperature(image, tmp_path, arguments):
+    with pytest.raises(model_run.ModelError):
+        model_run.run(without_tempco(tmp_path), "phase_step", 1, tmp_path / "t.txt", image=image, cycles=5,
+                      **arguments)
+
+
 @pytest.mark.parametrize("arguments", [{"scenario": "no_such_case"}, {"phase_pss": 55}])
 def test_unknown_name_raises(image, tmp_path, arguments):
     scenario = arguments.pop("scenario", "phase_step")

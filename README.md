@@ -64,7 +64,7 @@ worst over the corners that the row names. The run column says what made the
 figure: a block bench on the schematic, the loop bench's settling run (the
 oscillator and dividers as stand-ins fitted at the corner, every other block on
 transistors, the logic as RTL), its transistor run (every analog block on
-transistors for 14 cycles, the logic as RTL), or the model (fitted at the corner
+transistors for 12 cycles, the logic as RTL), or the model (fitted at the corner
 in the same bench).
 
 | Row | Limit | Figure | Run | Met |
@@ -154,7 +154,10 @@ amp_ok comes 1 us after power-up, the plan's figure.
 
 Its parameters come from ngspice runs of the real blocks at a corner
 (`hatlo/fit.py`). The `model` bench makes these fits at its own corner in the
-same run and then runs cold start, relock and a swept phase modulation.
+same run and then runs cold start, relock and a swept phase modulation. Since
+none of those runs moves the temperature, the bench does not measure the
+DCO's temperature coefficient, and the model refuses another temperature with
+its parameter file.
 `make fit CORNER=ss` runs the fits by hand and writes `model/params/ss.params`,
 which the logic bench reads. `make model CORNER=ss` runs the whole model bench.
 
