@@ -101,9 +101,12 @@ of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
      - The ``loop`` bench runs only the start-code run and the transistor deck,
        and logs its step rate and CPU time.
      - ``loop`` bench figures ``cpu_min``, ``steps`` and ``sim_ns`` at each
-       corner; CI time in the README. The measured rate puts a one-run lock
-       on transistors at about 100 CPU minutes at tt, so the bench uses the
-       specification's two-run form.
+       corner; CI time in the README. The transistor deck now runs 8.8 to
+       10.1 ns of simulated time a CPU minute (clean-clone CI run), so a
+       one-run lock of 28 cycles would take about 23 to 27 CPU minutes a
+       corner, under the specification's 30 minutes; the bench still uses
+       the two-run form, and the one-run form stands in ``signoff/pending``
+       as ``loop_one_run``.
    * - 12
      - DCO amplitude overstated for the planned tail current.
      - minor
@@ -170,7 +173,9 @@ of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
      - ``loop`` bench at every corner (its log names each block's form); rows
        ``lock_typical`` and ``lock_corners``; ``tests/test_loop_deck.py``
        checks that the settling deck places the stand-in on the removed nets
-       alone.
+       alone. A 1 ps run of the settling deck at tt, compared with
+       ``python3 -m hatlo.loop --compare-words``, differed from the 5 ps run
+       in 2 of 29 captured words by one code (Design failures, Loop bench).
    * - L2
      - ``settled_ps`` was the spread of the last 16 phases around their own
        mean, and the phases sat on the 5 ps step grid.

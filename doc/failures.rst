@@ -426,9 +426,10 @@ Shorter bias settling in the start-code run
    transistor decks start from the state it records.
 
 Fabric bench at a 2 ps step
-   The 48 runs a corner at a 2 ps maximum step from 8 ns took 10.4 CPU
-   minutes at tt. With KLU, a 5 ps maximum step and a start at 5 ns they took
-   4.8, and each of the 48 duty figures moved by at most 0.04% of the period.
+   The bench's 48 runs (16 mismatch samples at tt, three CML common modes)
+   at a 2 ps maximum step from 8 ns took 10.4 CPU minutes. With KLU, a 5 ps
+   maximum step and a start at 5 ns they took 4.8, and each of the 48 duty
+   figures moved by at most 0.04% of the period.
 
 Temperature coefficient in the model and loop benches
    Both benches measured the DCO at the other end of the temperature range,

@@ -6,7 +6,7 @@ IHP SG13G2 1.2 V CMOS that multiplies a 125 MHz reference by 30 or 31 on an LC D
 It runs from 1.2 V ±5% over −40 to 125 °C.
 
 A vernier TDC compares the reference (REF) with the feedback clock (DIV), and
-synthesised logic turns the TDC word into the DCO's coarse and fine capacitor
+synthesisable logic turns the TDC word into the DCO's coarse and fine capacitor
 codes. The feedback path is a hybrid divider: a CML 2/3 prescaler at the
 oscillator, a self-biased CML-to-CMOS converter and a TSPC pulse-swallow counter
 pair, so N = 2M + S with M = 15 and S = 0 or 1. Whenever the loop starts tracking,
@@ -55,40 +55,48 @@ scale is exact.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone
-(`signoff run signoff/hatlo.toml`, 2026-12-22), on the schematics with junction
-areas and estimated wire loads. No block has been drawn yet, so no figure comes
-from an extracted layout. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C,
-slow passives) and ff (1.26 V, −40 °C, fast passives). A row's figure is its
-worst over the corners that the row names. The run column says what made the
-figure: a block bench on the schematic, the loop bench's settling run (the
-oscillator and dividers as stand-ins fitted at the corner, every other block on
-transistors, the logic as RTL), its transistor run (every analog block on
-transistors for 12 cycles, the logic as RTL), or the model (fitted at the corner
-in the same bench).
+The figures below come from one run of `.ci/run` on a clean clone of commit
+4617e36 (`signoff run signoff/hatlo.toml`, 2026-12-22, 40 minutes on 8 cores),
+on the schematics with junction areas and estimated wire loads. No block has
+been drawn yet, so no figure comes from an extracted layout. The corners are tt
+(1.2 V, 27 °C), ss (1.14 V, 125 °C, slow passives) and ff (1.26 V, −40 °C, fast
+passives). A row's figure is its worst over the corners that the row names. The
+run column says what made the figure: a block bench on the schematic, the loop
+bench's settling run (the oscillator and dividers as stand-ins fitted at the
+corner, every other block on transistors, the logic as RTL, 28 cycles), its
+transistor run (every analog block on transistors for 12 cycles, the logic as
+RTL), or the model (fitted at the corner in the same bench). The run ended
+`SIGNOFF OPEN`: 29 of 35 spec items passed, every failed item is in
+`signoff/pending`, and each of the five planted faults was caught. CI printed
+199 CPU minutes for sign-off, every bench at every corner and every fault, under
+the 200 that CI allows itself but with little to spare: the loop bench took 38.7
+to 40.7 CPU minutes a corner and the model bench 7.0 to 8.6. The figure
+moves with the machine's load: the same restart run of the loop bench took
+2.51 CPU minutes with three runs on the machine and 2.94 with eight (hand runs
+at tt).
 
 | Row | Limit | Figure | Run | Met |
 |---|---|---|---|---|
-| DCO lowest frequency | ≤ 3.73 GHz | 3.620 GHz | `dco` bench, every corner at −40 and 125 °C | yes |
-| DCO highest frequency | ≥ 3.90 GHz | 4.017 GHz | `dco` bench, every corner at −40 and 125 °C | yes |
-| Coarse band overlap | ≥ 25% | 37.4% | `dco` bench, every corner at −40 and 125 °C | yes |
+| DCO lowest frequency | ≤ 3.73 GHz | 3.620 GHz (ff, −40 °C) | `dco` bench, every corner at −40 and 125 °C | yes |
+| DCO highest frequency | ≥ 3.90 GHz | 4.017 GHz (ss, 125 °C) | `dco` bench, every corner at −40 and 125 °C | yes |
+| Coarse band overlap | ≥ 25% | 37.4% (ss, 125 °C) | `dco` bench, every corner at −40 and 125 °C | yes |
 | Prescaler, divide by 2 | ≥ 4.3 GHz | 4.6 GHz | `prescaler` bench, ss | yes |
 | Prescaler, divide by 3 | ≥ 4.3 GHz | 4.5 GHz | `prescaler` bench, ss | yes |
 | Prescaler swing | 200 to 400 mV | 225 to 347 mV | `prescaler` bench, every corner | yes |
-| Fabric clock duty | 47 to 53% | 49.95 to 51.14% | `fabric` bench, 16 mismatch samples at tt, CML common mode at 0.8, 1.0 and 1.2 | yes |
-| TDC step | ≤ 18 ps | 14.0 ps (11.5 at tt) | `tdc` bench, every corner | yes |
-| TDC range | ≥ 268.1 ps | 388.9 ps | `tdc` bench, every corner | yes |
-| Lock at the typical corner | ≤ 10 ps | 7.50 ps | `loop` bench, settling run, tt | yes |
-| Lock at every corner | ≤ 10 ps | 7.82 ps at ss; 7.29 ps at ff in the bench's log, but no sign-off figure at ff (bench error) | `loop` bench, settling run, every corner | no |
-| Feedback count on transistors | 0 miscounts | 0 at tt and ss, no sign-off figure at ff (bench error) | `loop` bench, transistor run, every corner | no |
-| Sign of the first correction | 1 | 1 at tt and ss, no sign-off figure at ff (bench error) | `loop` bench, transistor run, every corner | no |
+| Fabric clock duty | 47 to 53% | 49.92 to 51.13% | `fabric` bench, 16 mismatch samples at tt, CML common mode at 0.8, 1.0 and 1.2 | yes |
+| TDC step | ≤ 18 ps | 14.04 ps at ss (11.50 at tt, 9.97 at ff) | `tdc` bench, every corner | yes |
+| TDC range | ≥ 268.1 ps | 388.9 ps (ff) | `tdc` bench, every corner | yes |
+| Lock at the typical corner | ≤ 10 ps | 7.87 ps | `loop` bench, settling run, tt | yes |
+| Lock at every corner | ≤ 10 ps | 8.08 ps at ss (7.87 at tt, 7.17 at ff) | `loop` bench, settling run, every corner | yes |
+| Feedback count on transistors | 0 miscounts | 0 | `loop` bench, transistor run, every corner | yes |
+| Sign of the first correction | 1 | 1 | `loop` bench, transistor run, every corner | yes |
 | Power with the 1 pF fabric load | ≤ 80 mW | 24.2 mW | `loop` bench, transistor run, tt | yes |
-| Model against transistors, phase step | ≤ 20% | 27.8% at ss (19.2% at tt), no sign-off figure at ff (bench error) | `loop` bench, transistor run and model, every corner | no |
-| Reference spur (stretch) | ≤ −45 dBc | −60.4 dBc at tt | `loop` bench, transistor run | yes |
-| Cold start | ≤ 8 us | 4.63 us (ss) | model, N = 30 and 31, 8 DCO start phases each, every corner | yes |
-| Relock after 2 us without REF | ≤ 1.5 us | 0.71 us (ff) | model, 8 DCO start phases, every corner | yes |
-| Bandwidth after normalisation | 1.5 to 3 MHz | 2.01 to 2.08 MHz | model, REF phase modulated at 8 or more frequencies, every corner | yes |
-| Peaking after normalisation | ≤ 1.5 dB | 0.99 dB (ff) | model, same sweep | yes |
+| Model against transistors, phase step | ≤ 20% | 6.46% at tt (4.50 at ss, 5.12 at ff) | `loop` bench, transistor run and the model from the same codes and phase, every corner | yes |
+| Reference spur (stretch) | ≤ −45 dBc | −59.0 dBc at ff (−66.4 at tt) | `loop` bench, transistor run, over the nine REF periods after the first correction, while the codes still settle | yes |
+| Cold start | ≤ 8 us | 4.61 us (ss) | model, N = 30 and 31, 8 DCO start phases each, every corner | yes |
+| Relock after 2 us without REF | ≤ 1.5 us | 0.71 us (ff) | model, 8 DCO start phases at N = 30 and 31, every corner | yes |
+| Bandwidth after normalisation | 1.5 to 3 MHz | 2.00 to 2.09 MHz | model, REF phase modulated at 8 or more frequencies, every corner | yes |
+| Peaking after normalisation | ≤ 1.5 dB | 0.98 dB (ff) | model, same sweep | yes |
 | Integrated jitter | ≤ 1.5 ps | not built | the noise budget comes later | no |
 | Logic bench failures | 0 | 0 | `logic` bench, Verilator around the model, 18 cases | yes |
 | Unknown logic outputs after reset | 0 | 0 | `logic` bench, Icarus, RTL | yes |
@@ -98,8 +106,8 @@ The project's own rows hold the parts that the plan relies on.
 
 | Row | Limit | Figure | Run | Met |
 |---|---|---|---|---|
-| Restart window inside the TDC range | ≥ 0 ps | 30.0 ps (ff) | `tdc` bench, four restarts of the real divider, every corner | yes |
-| Word settled before CKR | ≥ 0 ps | 333 ps (ff) | `tdc` bench, every corner | yes |
+| Restart window inside the TDC range | ≥ 0 ps | 29.9 ps (ff) | `tdc` bench, four restarts of the real divider, every corner | yes |
+| Word settled before CKR | ≥ 0 ps | −302 ps at ss (220 at tt, 226 at ff) | `tdc` bench, every corner, each tap's last change | no |
 | Captured word errors | 0 | 1 (ss) | `tdc` bench, every corner | no |
 | TDC monotonic | 1 | 1 | `tdc` bench, every corner | yes |
 | Replica-swing readout | 200 to 400 mV | 282 to 317 mV | `bias` bench, every corner at −40 and 125 °C | yes |
@@ -109,13 +117,14 @@ The project's own rows hold the parts that the plan relies on.
 | Watchdog clock divides by 16 | 1 | 1 | `wdclk` bench, every corner at −40 and 125 °C, 0.6 and 0.9 V of tank swing | yes |
 | Watchdog clock start | ≤ 20 ns | 8.4 ns (ss, −40 °C) | `wdclk` bench, every corner at −40 and 125 °C | yes |
 
-The loop bench at ff stops with an error after its settling run, because its
-transistor run finds the first DIV edge after the restart outside the TDC's
-range, so sign-off takes no loop figure at ff. The faults of this run of `.ci/run` had not finished when the results above
-were taken. Its spec check read 26 of 35 items passed, every failed item being
-in `signoff/pending`.
-`signoff/pending` lists every row that is
-not met, with its reason.
+The planted faults, each a patch that sign-off applies to a copy: a fine-bank
+bit of the DCO sized as its neighbour (`dco_fine_bit`, caught by cold_start,
+11.98 us at tt), the prescaler's modulus control inverted (caught by
+prescaler_div3), HOLD leaving to TRACK without the calibrated flag (caught by
+logic_bench, 3 failures), a reset that no longer clears the lock flag (caught
+by logic_reset) and a keeper in the watchdog clock's third flop as strong as
+its stage (caught by wdclk_ratio).
+`signoff/pending` lists every row that is not met, with its reason.
 
 ## Register map
 
