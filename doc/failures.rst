@@ -442,3 +442,11 @@ Transistor run of 14 cycles
    12 cycles, by which the phase has come within 5 ps of the lock point at
    tt; agreement read 6.46% at tt over 14 cycles and 4.5% at ss and 5.12% at
    ff over 12 (hand runs of the loop bench).
+
+Sign-off CPU minutes at the budget
+   After the cuts above, two clean-clone CI runs of the same benches printed
+   199 and 207 CPU minutes for sign-off against the 200 allowed. The figures
+   of every row were the same; the loop bench alone took 39 to 41 CPU minutes
+   a corner in one run and 43 to 45 in the other. Not mended yet: the budget
+   needs about 20 minutes more of margin, and the loop bench, at about 40 a
+   corner over three corners, is most of it.

@@ -68,12 +68,14 @@ transistor run (every analog block on transistors for 12 cycles, the logic as
 RTL), or the model (fitted at the corner in the same bench). The run ended
 `SIGNOFF OPEN`: 29 of 35 spec items passed, every failed item is in
 `signoff/pending`, and each of the five planted faults was caught. CI printed
-199 CPU minutes for sign-off, every bench at every corner and every fault, under
-the 200 that CI allows itself but with little to spare: the loop bench took 38.7
-to 40.7 CPU minutes a corner and the model bench 7.0 to 8.6. The figure
-moves with the machine's load: the same restart run of the loop bench took
-2.51 CPU minutes with three runs on the machine and 2.94 with eight (hand runs
-at tt).
+199 CPU minutes for sign-off, every bench at every corner and every fault: the
+loop bench took 38.7 to 40.7 CPU minutes a corner and the model bench 7.0 to
+8.6. A second clean-clone run of commit 8367bfd, which changed only the
+documents, gave the same figures and printed 207 CPU minutes, with the loop
+bench at 42.6 to 45.0 a corner, so the sum does not stay under the 200 that CI
+allows itself (`cpu_budget` in `signoff/pending`). The figure moves with the
+machine's load: the same restart run of the loop bench took 2.51 CPU minutes
+with three runs on the machine and 2.94 with eight (hand runs at tt).
 
 | Row | Limit | Figure | Run | Met |
 |---|---|---|---|---|
