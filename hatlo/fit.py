@@ -373,6 +373,10 @@ class DcoFit:
     points: tuple
     target_bands: tuple = ()
 
+    def target_fine(self, band, target):
+        """Fine code at which a measured band reaches the target, as target_fine gives it."""
+        return target_fine({fine: frequency for coarse, fine, frequency in self.points if coarse == band}, target)
+
 
 @dataclass(frozen=True)
 class DcoWindow:
@@ -1069,8 +1073,7 @@ def fit_all(fits, temperature=True, tolerance=None):
     def front():
         dco = fits.dco(temperature=temperature)
         band = dco.target_bands[0]
-        column = {fine: frequency for coarse, fine, frequency in dco.points if coarse == band}
-        code = int(np.clip(round(target_fine(column, max(DCO_TARGETS))), 0, 255))
+        code = int(np.clip(round(dco.target_fine(band, max(DCO_TARGETS))), 0, 255))
         return dco, fits.release(band, code)
 
     with ThreadPoolExecutor(max_workers=2) as pool:

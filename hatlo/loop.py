@@ -574,9 +574,8 @@ class Bench:
             "* vectors that the start-code runs keep\n.save v(dco_p) v(dco_n)\n"
             + "".join(f"+ v({node})\n" for node in nodes))
         coarse = int(dco.target_bands[0])
-        column = {code: frequency for band, code, frequency in dco.points if band == coarse}
         try:
-            estimate = fit.target_fine(column, TARGET_HZ)
+            estimate = dco.target_fine(coarse, TARGET_HZ)
         except fit.FitError as error:
             raise Failure(f"start codes: {error}") from error
         fine = int(np.clip(round(estimate), 24, 231))

@@ -431,6 +431,20 @@ def test_params_round_trip(tmp_path):
     assert "# dco_tempco not measured" in path.read_text()
 
 
+def test_fit_target_fine_reads_its_own_band():
+    weights = (1, 2, 4, 8, 16, 32, 64, 128)
+    points = lc_points(weights, [10], [0] + [1 << bit for bit in range(8)] + [255]) + lc_points(weights, [16], [0, 128, 255])
+    dco = fit.dco_result(points, 10)
+    for band in (10, 16):
+        column = {fine: frequency for coarse, fine, frequency in points if coarse == band}
+        target = 0.5 * (column[0] + column[255])
+        assert dco.target_fine(band, target) == fit.target_fine(column, target)
+        assert 0 < dco.target_fine(band, target) < 255
+    assert dco.target_fine(10, 3.8e9) != dco.target_fine(16, 3.8e9)
+    with pytest.raises(fit.FitError):
+        dco.target_fine(12, 3.8e9)
+
+
 def test_garbled_params_fail(tmp_path):
     path = tmp_path / "bad.params"
     path.write_text("corner tt\ntdc_step 11.5e-12\ntdc_step 12e-12\n")
