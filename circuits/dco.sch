@@ -429,16 +429,17 @@ C {lab_pin.sym} 3650 1580 0 0 {name=l286 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3650 1750 0 0 {name=Cw47 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3650 1720 0 0 {name=l287 sig_type=std_logic lab=fine_sd3}
 C {lab_pin.sym} 3650 1780 0 0 {name=l288 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 1620 0 0 {name=MPF4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 1620 0 0 {name=MPF4 l=0.13u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 1590 0 0 {name=l289 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3980 1620 0 0 {name=l290 sig_type=std_logic lab=fine[4]}
 C {lab_pin.sym} 4020 1650 0 0 {name=l291 sig_type=std_logic lab=fine_sd4}
 C {lab_pin.sym} 4020 1620 0 0 {name=l292 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1780 0 0 {name=MNF4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1780 0 0 {name=MNF4 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 1750 0 0 {name=l293 sig_type=std_logic lab=fine_sd4}
 C {lab_pin.sym} 3980 1780 0 0 {name=l294 sig_type=std_logic lab=fine[4]}
 C {lab_pin.sym} 4020 1810 0 0 {name=l295 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 1780 0 0 {name=l296 sig_type=std_logic lab=vss}
+T {driver: 2 units, one for every 4 varactor pairs} 4040 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4250 1700 0 0 {name=MVP4 l=0.24u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4270 1670 0 0 {name=l297 sig_type=std_logic lab=fine_sd4}
 C {lab_pin.sym} 4230 1700 0 0 {name=l298 sig_type=std_logic lab=outp}
@@ -455,16 +456,17 @@ C {lab_pin.sym} 4650 1580 0 0 {name=l306 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 4650 1750 0 0 {name=Cw49 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 4650 1720 0 0 {name=l307 sig_type=std_logic lab=fine_sd4}
 C {lab_pin.sym} 4650 1780 0 0 {name=l308 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 1620 0 0 {name=MPF5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 1620 0 0 {name=MPF5 l=0.13u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5020 1590 0 0 {name=l309 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4980 1620 0 0 {name=l310 sig_type=std_logic lab=fine[5]}
 C {lab_pin.sym} 5020 1650 0 0 {name=l311 sig_type=std_logic lab=fine_sd5}
 C {lab_pin.sym} 5020 1620 0 0 {name=l312 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 1780 0 0 {name=MNF5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 1780 0 0 {name=MNF5 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5020 1750 0 0 {name=l313 sig_type=std_logic lab=fine_sd5}
 C {lab_pin.sym} 4980 1780 0 0 {name=l314 sig_type=std_logic lab=fine[5]}
 C {lab_pin.sym} 5020 1810 0 0 {name=l315 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5020 1780 0 0 {name=l316 sig_type=std_logic lab=vss}
+T {driver: 4 units, one for every 4 varactor pairs} 5040 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5250 1700 0 0 {name=MVP5 l=0.24u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5270 1670 0 0 {name=l317 sig_type=std_logic lab=fine_sd5}
 C {lab_pin.sym} 5230 1700 0 0 {name=l318 sig_type=std_logic lab=outp}
@@ -481,16 +483,17 @@ C {lab_pin.sym} 5650 1580 0 0 {name=l326 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 5650 1750 0 0 {name=Cw51 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 5650 1720 0 0 {name=l327 sig_type=std_logic lab=fine_sd5}
 C {lab_pin.sym} 5650 1780 0 0 {name=l328 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 1620 0 0 {name=MPF6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 1620 0 0 {name=MPF6 l=0.13u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6020 1590 0 0 {name=l329 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5980 1620 0 0 {name=l330 sig_type=std_logic lab=fine[6]}
 C {lab_pin.sym} 6020 1650 0 0 {name=l331 sig_type=std_logic lab=fine_sd6}
 C {lab_pin.sym} 6020 1620 0 0 {name=l332 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1780 0 0 {name=MNF6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1780 0 0 {name=MNF6 l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 1750 0 0 {name=l333 sig_type=std_logic lab=fine_sd6}
 C {lab_pin.sym} 5980 1780 0 0 {name=l334 sig_type=std_logic lab=fine[6]}
 C {lab_pin.sym} 6020 1810 0 0 {name=l335 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6020 1780 0 0 {name=l336 sig_type=std_logic lab=vss}
+T {driver: 8 units, one for every 4 varactor pairs} 6040 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6250 1700 0 0 {name=MVP6 l=0.24u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6270 1670 0 0 {name=l337 sig_type=std_logic lab=fine_sd6}
 C {lab_pin.sym} 6230 1700 0 0 {name=l338 sig_type=std_logic lab=outp}
@@ -507,16 +510,17 @@ C {lab_pin.sym} 6650 1580 0 0 {name=l346 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 6650 1750 0 0 {name=Cw53 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 6650 1720 0 0 {name=l347 sig_type=std_logic lab=fine_sd6}
 C {lab_pin.sym} 6650 1780 0 0 {name=l348 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7000 1620 0 0 {name=MPF7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 1620 0 0 {name=MPF7 l=0.13u w=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7020 1590 0 0 {name=l349 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6980 1620 0 0 {name=l350 sig_type=std_logic lab=fine[7]}
 C {lab_pin.sym} 7020 1650 0 0 {name=l351 sig_type=std_logic lab=fine_sd7}
 C {lab_pin.sym} 7020 1620 0 0 {name=l352 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7000 1780 0 0 {name=MNF7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 1780 0 0 {name=MNF7 l=0.13u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7020 1750 0 0 {name=l353 sig_type=std_logic lab=fine_sd7}
 C {lab_pin.sym} 6980 1780 0 0 {name=l354 sig_type=std_logic lab=fine[7]}
 C {lab_pin.sym} 7020 1810 0 0 {name=l355 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 7020 1780 0 0 {name=l356 sig_type=std_logic lab=vss}
+T {driver: 16 units, one for every 4 varactor pairs as from bit 3 up, so that every switch node is held alike. With 1 unit in bits 4 to 7 the carry from fine 127 to 128 moved 0.23 mean steps at tt} 7040 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7250 1700 0 0 {name=MVP7 l=0.24u w=0.3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7270 1670 0 0 {name=l357 sig_type=std_logic lab=fine_sd7}
 C {lab_pin.sym} 7230 1700 0 0 {name=l358 sig_type=std_logic lab=outp}
