@@ -111,6 +111,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata fit_dco_tank.txt v(dco_p) v(dco_n)
+* count the time steps
+let steps = length(time)
+print steps
 echo "fit_dco: done"
 quit
 .endc

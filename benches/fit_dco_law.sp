@@ -81,6 +81,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata fit_dco_tank.txt v(a_p) v(a_n) v(b_p) v(b_n)
+* count the time steps
+let steps = length(time)
+print steps
 echo "fit_dco: done"
 quit
 .endc

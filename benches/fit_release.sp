@@ -1,15 +1,16 @@
 Release fit, restarts of the divider from the transistor DCO
-* Set coarse and fine to the codes at the target. The REF edge at 10 ns
-* releases the divider for two DIV periods, and six short restarts follow
-* at REF edges spaced by 12 1/6 DCO periods at 3.875 GHz, so each meets the
-* DCO a sixth of a period further on. fit_corner.spice includes the corner
-* header and fit_blocks.spice the block netlists.
+* Set coarse and fine to the codes at the target. The REF edge at 5 ns, when
+* the kicked tank has reached its amplitude, releases the divider for two DIV
+* periods, and six short restarts follow at REF edges spaced by 12 1/6 DCO
+* periods at 3.875 GHz, so each meets the DCO a sixth of a period further on.
+* fit_corner.spice includes the corner header and fit_blocks.spice the block
+* netlists.
 .include fit_corner.spice
 .include fit_blocks.spice
 .param coarse=11
 .param fine=128
 .param spacing={(12 + 1/6)/(31*125e6)}
-.csparam tstop={29n+5*spacing+1.5n}
+.csparam tstop={24n+5*spacing+1.5n}
 .option method=trap
 
 * power the drivers apart from the blocks
@@ -48,31 +49,31 @@ XSp s 0 vdrv vdrv sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XLn divb div 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XLp divb div vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
-* REF through the loop deck's inverter pair, rising at 2, 10, 18 and 26 ns and for each short restart
+* REF through the loop deck's inverter pair, rising at 1, 5, 13 and 21 ns and for each short restart
 Vref refs 0 pwl(0 0
-+ {2n} 0 {2n+50p} {vdd} {2n+1n} {vdd} {2n+1.05n} 0
-+ {10n} 0 {10n+50p} {vdd} {10n+1n} {vdd} {10n+1.05n} 0
-+ {18n} 0 {18n+50p} {vdd} {18n+1n} {vdd} {18n+1.05n} 0
-+ {26n} 0 {26n+50p} {vdd} {26n+1n} {vdd} {26n+1.05n} 0
-+ {29n+0*spacing} 0 {29n+0*spacing+50p} {vdd} {29n+0*spacing+1n} {vdd} {29n+0*spacing+1.05n} 0
-+ {29n+1*spacing} 0 {29n+1*spacing+50p} {vdd} {29n+1*spacing+1n} {vdd} {29n+1*spacing+1.05n} 0
-+ {29n+2*spacing} 0 {29n+2*spacing+50p} {vdd} {29n+2*spacing+1n} {vdd} {29n+2*spacing+1.05n} 0
-+ {29n+3*spacing} 0 {29n+3*spacing+50p} {vdd} {29n+3*spacing+1n} {vdd} {29n+3*spacing+1.05n} 0
-+ {29n+4*spacing} 0 {29n+4*spacing+50p} {vdd} {29n+4*spacing+1n} {vdd} {29n+4*spacing+1.05n} 0
-+ {29n+5*spacing} 0 {29n+5*spacing+50p} {vdd} {29n+5*spacing+1n} {vdd} {29n+5*spacing+1.05n} 0)
++ {1n} 0 {1n+50p} {vdd} {1n+1n} {vdd} {1n+1.05n} 0
++ {5n} 0 {5n+50p} {vdd} {5n+1n} {vdd} {5n+1.05n} 0
++ {13n} 0 {13n+50p} {vdd} {13n+1n} {vdd} {13n+1.05n} 0
++ {21n} 0 {21n+50p} {vdd} {21n+1n} {vdd} {21n+1.05n} 0
++ {24n+0*spacing} 0 {24n+0*spacing+50p} {vdd} {24n+0*spacing+1n} {vdd} {24n+0*spacing+1.05n} 0
++ {24n+1*spacing} 0 {24n+1*spacing+50p} {vdd} {24n+1*spacing+1n} {vdd} {24n+1*spacing+1.05n} 0
++ {24n+2*spacing} 0 {24n+2*spacing+50p} {vdd} {24n+2*spacing+1n} {vdd} {24n+2*spacing+1.05n} 0
++ {24n+3*spacing} 0 {24n+3*spacing+50p} {vdd} {24n+3*spacing+1n} {vdd} {24n+3*spacing+1.05n} 0
++ {24n+4*spacing} 0 {24n+4*spacing+50p} {vdd} {24n+4*spacing+1n} {vdd} {24n+4*spacing+1.05n} 0
++ {24n+5*spacing} 0 {24n+5*spacing+50p} {vdd} {24n+5*spacing+1n} {vdd} {24n+5*spacing+1.05n} 0)
 XPr1 refm refs vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XNr1 refm refs 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XPr2 ref refm vdrv vdrv sg13_lv_pmos w=8u l=0.13u ng=4 m=1
 XNr2 ref refm 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 
-* arm through a kit inverter, falling at 7 ns and before each short restart
-Varm arms 0 pwl(0 0 7n 0 7.05n {vdd}
-+ {29n+0*spacing-1.6n} {vdd} {29n+0*spacing-1.55n} 0 {29n+0*spacing-0.8n} 0 {29n+0*spacing-0.75n} {vdd}
-+ {29n+1*spacing-1.6n} {vdd} {29n+1*spacing-1.55n} 0 {29n+1*spacing-0.8n} 0 {29n+1*spacing-0.75n} {vdd}
-+ {29n+2*spacing-1.6n} {vdd} {29n+2*spacing-1.55n} 0 {29n+2*spacing-0.8n} 0 {29n+2*spacing-0.75n} {vdd}
-+ {29n+3*spacing-1.6n} {vdd} {29n+3*spacing-1.55n} 0 {29n+3*spacing-0.8n} 0 {29n+3*spacing-0.75n} {vdd}
-+ {29n+4*spacing-1.6n} {vdd} {29n+4*spacing-1.55n} 0 {29n+4*spacing-0.8n} 0 {29n+4*spacing-0.75n} {vdd}
-+ {29n+5*spacing-1.6n} {vdd} {29n+5*spacing-1.55n} 0 {29n+5*spacing-0.8n} 0 {29n+5*spacing-0.75n} {vdd})
+* arm through a kit inverter, falling at 3 ns and before each short restart
+Varm arms 0 pwl(0 0 3n 0 3.05n {vdd}
++ {24n+0*spacing-1.6n} {vdd} {24n+0*spacing-1.55n} 0 {24n+0*spacing-0.8n} 0 {24n+0*spacing-0.75n} {vdd}
++ {24n+1*spacing-1.6n} {vdd} {24n+1*spacing-1.55n} 0 {24n+1*spacing-0.8n} 0 {24n+1*spacing-0.75n} {vdd}
++ {24n+2*spacing-1.6n} {vdd} {24n+2*spacing-1.55n} 0 {24n+2*spacing-0.8n} 0 {24n+2*spacing-0.75n} {vdd}
++ {24n+3*spacing-1.6n} {vdd} {24n+3*spacing-1.55n} 0 {24n+3*spacing-0.8n} 0 {24n+3*spacing-0.75n} {vdd}
++ {24n+4*spacing-1.6n} {vdd} {24n+4*spacing-1.55n} 0 {24n+4*spacing-0.8n} 0 {24n+4*spacing-0.75n} {vdd}
++ {24n+5*spacing-1.6n} {vdd} {24n+5*spacing-1.55n} 0 {24n+5*spacing-0.8n} 0 {24n+5*spacing-0.75n} {vdd})
 XAn arm arms 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XAp arm arms vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
@@ -112,6 +113,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata fit_release_wave.txt v(dco_p) v(dco_n) v(ref) v(arm) v(div) v(xdivider.rst) v(xdivider.psc_p) v(xdivider.psc_n)
+* count the time steps
+let steps = length(time)
+print steps
 echo "fit_release: done"
 quit
 .endc

@@ -143,6 +143,10 @@ let last = length(time) - 1
 let tend = time[last]
 print tend
 
+* count the time steps
+let steps = length(time)
+print steps
+
 * time the edges at the pins
 let tref = -1
 let tdiv = -1

@@ -26,10 +26,17 @@ MIDDLE_ONES = 20
 TDC_GUESS = 560e-12
 TDC_STEP_GUESS = 12e-12
 TDC_SLOPE_GUESS = 0.15
+# The balance's rise along the upper half of the line was 0.0013 of itself
+# per stage at tt, 0.0042 at ff and 0.0055 at ss.
 TDC_TILT = 0.004
-TDC_TILT_SPREAD = 0.002
+TDC_TILT_SPREAD = 0.003
 TDC_MISMATCH = 0.3e-12
-TDC_AIM = 0.7
+# A trial steps 0.78 tolerances from a bracket's side, so the middle-code
+# point lies within 0.39 tolerances. The pin delay less the source delay
+# stayed within 2 fs over a session, so a step lands where it is aimed.
+TDC_AIM = 0.78
+TDC_GRID = 6
+TDC_SLOPE_SPAN = 40e-12
 TDC_TRIALS = 24
 # Brackets of the boundaries, by the number of ones below each
 TDC_BOUNDARIES = (21, 20, 40, 1)
@@ -38,8 +45,15 @@ TDC_TOLERANCE = {21: 1.0e-12, 20: 1.0e-12, 40: 2.0e-12, 1: 2.0e-12}
 # range ends only set the model's mean step over 39 bins, where 8 ps is
 # 0.2 ps of step. The model bench judges its rows against the model's own
 # middle-code point, so its middle boundaries need less precision still.
+# There 8 ps leaves the middle within 4 ps, well inside the 21 ps of the
+# release delay, which places the restart landings against it.
 LOOP_TDC_TOLERANCE = {21: 1.0e-12, 20: 1.0e-12, 40: 8.0e-12, 1: 8.0e-12}
-MODEL_TDC_TOLERANCE = {21: 3.0e-12, 20: 3.0e-12, 40: 8.0e-12, 1: 8.0e-12}
+MODEL_TDC_TOLERANCE = {21: 8.0e-12, 20: 8.0e-12, 40: 8.0e-12, 1: 8.0e-12}
+# The model bench brackets the low end alone, which the restart landings
+# approach, and takes its step over the 20 bins from the middle to that end.
+# The high end then lies 19.5 steps before the middle, where the model's word
+# saturates anyway. That saves two trials of 0.3 to 0.4 CPU minutes each.
+MODEL_TDC_BOUNDARIES = (21, 20, 1)
 DCO_TARGETS = (31 * REF_HZ, 30 * REF_HZ)
 
 
@@ -85,6 +99,21 @@ def header_value(text, pattern, what):
 
 
 SPICE_FAILURE = re.compile(r"^\s*Error\b|simulation\(s\) aborted|Timestep too small|\bfailed!", re.M | re.I)
+STEPS_LINE = re.compile(r"^steps = (.*)$", re.M)
+
+
+def run_steps(text, name):
+    """Time steps that one run or trial printed, from its `print steps` line."""
+    found = STEPS_LINE.findall(text)
+    if len(found) != 1:
+        raise FitError(f"{name}: the log holds {len(found)} step counts, expected one")
+    try:
+        steps = float(found[0])
+    except ValueError as error:
+        raise FitError(f"{name}: the step count {found[0]!r} is not a number") from error
+    if not (math.isfinite(steps) and steps >= 1 and steps == int(steps)):
+        raise FitError(f"{name}: the step count {found[0]!r} is not a whole number of steps")
+    return int(steps)
 
 
 def failure_lines(text):
@@ -136,7 +165,8 @@ class TdcTrial:
 class TdcFit:
     """TDC at the pins, in seconds. DIV delays after REF: the word is all
     clear at and above low, all set below high, and middle is the centre of
-    the bin of 20 ones."""
+    the bin of 20 ones. boundaries lists those bracketed, by the ones below
+    each, so a range end missing from it was placed from the step."""
 
     step: float
     middle: float
@@ -146,6 +176,7 @@ class TdcFit:
     refr_delay: float
     uncertainty: float
     trials: int
+    boundaries: tuple = TDC_BOUNDARIES
 
 
 def parse_tdc_log(text, source, vdd):
@@ -218,7 +249,8 @@ def balance_bounds(trials, stage):
     Every stage's bounds, moved by that tilt, bound the stage asked for,
     widened by TDC_TILT_SPREAD per stage of distance and by TDC_MISMATCH.
     The narrowest bracket of any stage gives the balance's level for the
-    tilt. Where the moved bounds disagree, the stage's own bounds stand.
+    tilt. Where the moved bounds disagree, the spread and the mismatch are
+    doubled up to three times before the stage's own bounds stand.
     """
     lower, upper = stage_bounds(trials)
     shown = np.isfinite(lower) & np.isfinite(upper) & (lower < upper)
@@ -229,11 +261,12 @@ def balance_bounds(trials, stage):
         level = 0.5 * (np.max(lower[np.isfinite(lower)], initial=0.0) + np.min(upper[np.isfinite(upper)], initial=0.0))
     distance = stage - np.arange(STAGES)
     shift = TDC_TILT * abs(level) * distance
-    slack = TDC_TILT_SPREAD * abs(level) * np.abs(distance) + np.where(distance == 0, 0.0, TDC_MISMATCH)
-    low = float(np.max(lower + shift - slack))
-    high = float(np.min(upper + shift + slack))
-    if low < high:
-        return low, high
+    spread = TDC_TILT_SPREAD * abs(level) * np.abs(distance) + np.where(distance == 0, 0.0, TDC_MISMATCH)
+    for widen in (1, 2, 4, 8):
+        low = float(np.max(lower + shift - widen * spread))
+        high = float(np.min(upper + shift + widen * spread))
+        if low < high:
+            return low, high
     return float(lower[stage]), float(upper[stage])
 
 
@@ -241,20 +274,29 @@ def margin_delay(trials, stage, margin):
     """DIV delay at the pins at which a stage's margin would equal the given one.
 
     The margin falls faster than DIV moves, because REF's fast line slows
-    as the arbiters ahead of the stage see DIV first, so the slope comes
-    from the two trials whose margins lie nearest. Without them it is taken
-    as 1 + TDC_SLOPE_GUESS from the middle stage on and less before it,
-    since the first stage has no arbiter ahead of it.
+    as the arbiters ahead of the stage see DIV first. The slope peaks near
+    the stage's own boundary, at about 1 + TDC_SLOPE_GUESS from the middle
+    stage on and less before it, since the first stage has no arbiter ahead
+    of it, and lies nearer 1 far from it. The slope is fitted to the trials
+    within TDC_SLOPE_SPAN of the one whose margin lies nearest, since trials
+    a picosecond apart give it only to a few percent. A margin more than two
+    steps away is reached with the mean of that slope and the peak where
+    that is steeper, or with the mean of 1 and the peak where no slope was
+    fitted.
     """
-    near = sorted(trials, key=lambda trial: abs(trial.margin[stage] - margin))
-    nearest = near[0]
-    slope = 1 + TDC_SLOPE_GUESS * min(stage, MIDDLE_ONES) / MIDDLE_ONES
-    for other in near[1:]:
-        if abs(other.delay - nearest.delay) > 0.5e-12:
-            measured = -(other.margin[stage] - nearest.margin[stage]) / (other.delay - nearest.delay)
-            if 0.8 < measured < 1.6:
-                slope = measured
-            break
+    nearest = min(trials, key=lambda trial: abs(trial.margin[stage] - margin))
+    peak = 1 + TDC_SLOPE_GUESS * min(stage, MIDDLE_ONES) / MIDDLE_ONES
+    local = [trial for trial in trials if abs(trial.delay - nearest.delay) <= TDC_SLOPE_SPAN]
+    fitted = math.nan
+    delays = np.array([trial.delay for trial in local])
+    if delays.size >= 2 and np.ptp(delays) > 2e-12:
+        slope = -np.polyfit(delays, [trial.margin[stage] for trial in local], 1)[0]
+        if 0.8 < slope < 1.6:
+            fitted = float(slope)
+    if abs(nearest.margin[stage] - margin) > 2 * TDC_STEP_GUESS:
+        slope = 0.5 * (1.0 + peak) if math.isnan(fitted) else max(fitted, 0.5 * (fitted + peak))
+    else:
+        slope = peak if math.isnan(fitted) else fitted
     return nearest.delay + (nearest.margin[stage] - margin) / slope
 
 
@@ -275,13 +317,14 @@ def next_tdc_delay(trials, ones, tolerance):
     """DIV delay at the pins for the next trial on a boundary.
 
     The bracket from the captured words closes at a width of TDC_AIM
-    tolerances: once the window of the boundary lies within that of one
-    side, the trial goes there. While the window is wider, the trial splits
-    it; when it is narrower, the trial goes half that width past the
-    estimate, on the side that leaves the smaller bracket. A side of the
-    bracket more than two steps from the estimate counts as unknown. A
-    bracket that the last trial inside it failed to halve is halved, which
-    bounds the trials when the window is biased.
+    tolerances. Once the window of the boundary ends within that width of a
+    known side, the trial goes there. While it ends within TDC_GRID such
+    widths of a side, the trial splits it at a whole number of widths from
+    that side, so that the bracket closes at that width and not between it
+    and the tolerance. Otherwise the trial splits the window at its estimate.
+    A side of the bracket more than two steps from the estimate counts as
+    unknown. A bracket that the last trial inside it failed to halve is
+    halved, which bounds the trials when the window is biased.
     """
     early, late = boundary_window(trials, ones)
     estimate = 0.5 * (early + late)
@@ -306,17 +349,20 @@ def next_tdc_delay(trials, ones, tolerance):
         if before < trials[-1].delay < after < before + 4 * tolerance and above - below > 0.5 * (after - before):
             return 0.5 * (below + above)
 
-    # close the bracket, split the window or pass the estimate
+    # close the bracket or split the window
     if not math.isnan(below) and below + aim >= late:
         return below + aim
     if not math.isnan(above) and above - aim <= early:
         return above - aim
-    if late - early > aim:
-        target = estimate
-    elif not math.isnan(below) and (math.isnan(above) or estimate - below < above - estimate):
-        target = estimate + 0.5 * aim
-    else:
-        target = estimate - 0.5 * aim
+    rise = late - below if not math.isnan(below) else math.inf
+    fall = above - early if not math.isnan(above) else math.inf
+    if rise <= min(fall, TDC_GRID * aim):
+        first, last = math.ceil((early - below) / aim), math.ceil(rise / aim)
+        return below + max(1, (first + last) // 2) * aim
+    if fall <= TDC_GRID * aim:
+        first, last = math.ceil((above - late) / aim), math.ceil(fall / aim)
+        return above - max(1, (first + last) // 2) * aim
+    target = estimate
     if not math.isnan(below):
         target = max(target, below + 0.1 * tolerance)
     if not math.isnan(above):
@@ -327,8 +373,11 @@ def next_tdc_delay(trials, ones, tolerance):
 def tdc_result(trials, tolerance, boundaries=TDC_BOUNDARIES):
     """Figures of the word's bins from the pin brackets of the trials.
 
-    Without the range ends, low and high are nan and the step is the width
-    of the bin of 20 ones.
+    With both range ends the step is their distance over 39 bins. With one
+    end it is the mean of the 20 bins between that end and the bin of 20
+    ones, and the other end lies 19.5 steps from the middle. Without the
+    range ends, low and high are nan and the step is the width of the bin
+    of 20 ones.
     """
     centre = {}
     width = {}
@@ -339,14 +388,27 @@ def tdc_result(trials, tolerance, boundaries=TDC_BOUNDARIES):
                            f"within {tolerance[ones] * 1e12:.1f} ps")
         centre[ones] = 0.5 * (below + above)
         width[ones] = above - below
-    ends = 1 in centre and STAGES in centre
-    return TdcFit(step=(centre[1] - centre[STAGES]) / (STAGES - 1) if ends
-                  else centre[MIDDLE_ONES] - centre[MIDDLE_ONES + 1],
-                  middle=0.5 * (centre[MIDDLE_ONES] + centre[MIDDLE_ONES + 1]),
-                  low=centre[1] if ends else math.nan, high=centre[STAGES] if ends else math.nan,
+    if MIDDLE_ONES not in centre or MIDDLE_ONES + 1 not in centre:
+        raise FitError("the boundaries of the bin of 20 ones are not among those bracketed")
+    middle = 0.5 * (centre[MIDDLE_ONES] + centre[MIDDLE_ONES + 1])
+    reach = MIDDLE_ONES - 0.5
+    if 1 in centre and STAGES in centre:
+        step = (centre[1] - centre[STAGES]) / (STAGES - 1)
+        low, high = centre[1], centre[STAGES]
+    elif 1 in centre:
+        step = (centre[1] - centre[MIDDLE_ONES + 1]) / MIDDLE_ONES
+        low, high = centre[1], middle - reach * step
+    elif STAGES in centre:
+        step = (centre[MIDDLE_ONES] - centre[STAGES]) / MIDDLE_ONES
+        low, high = middle + reach * step, centre[STAGES]
+    else:
+        step = centre[MIDDLE_ONES] - centre[MIDDLE_ONES + 1]
+        low = high = math.nan
+    return TdcFit(step=step, middle=middle, low=low, high=high,
                   ckr_delay=float(np.mean([trial.ckr_delay for trial in trials])),
                   refr_delay=float(np.mean([trial.refr_delay for trial in trials])),
-                  uncertainty=0.25 * (width[MIDDLE_ONES] + width[MIDDLE_ONES + 1]), trials=len(trials))
+                  uncertainty=0.25 * (width[MIDDLE_ONES] + width[MIDDLE_ONES + 1]), trials=len(trials),
+                  boundaries=tuple(boundaries))
 
 
 # DCO
@@ -523,7 +585,9 @@ class ReleaseFit:
     last edge that was not counted (or the reset's fall, if later) and the
     first that was, so release_delay is the middle of the interval that all
     restarts leave and uncertainty its half width. landing is the first DIV
-    less the releasing REF edge less N DCO periods.
+    less the releasing REF edge less N DCO periods. toggle_lag is the time
+    from the counted edge to the prescaler's first toggle after the first
+    restart.
     """
 
     release_delay: float
@@ -534,6 +598,7 @@ class ReleaseFit:
     period: float
     reset_delay: float
     restarts: int = 1
+    toggle_lag: float = math.nan
 
 
 def crossings(time, value, threshold, rising):
@@ -631,10 +696,12 @@ def release_result(time, waves, vdd, ratio=31):
     if abs(second - div_delay) > 0.1 * period:
         raise FitError(f"fit_release: DIV follows its {ratio}th counted edge by {div_delay * 1e12:.1f} ps "
                        f"after the release and by {second * 1e12:.1f} ps a period later, so the count is not {ratio}")
+    first_toggle = toggles[toggles > reset][0]
+    toggle_lag = float(first_toggle - tank_edges[tank_edges < first_toggle][-1])
     return ReleaseFit(release_delay=float(0.5 * (max(lower) + min(upper))), div_delay=float(div_delay),
                       landing=float(div[0] - release - ratio * period), counted=counted,
                       uncertainty=float(0.5 * (min(upper) - max(lower))), period=period,
-                      reset_delay=float(reset - release), restarts=len(restarts))
+                      reset_delay=float(reset - release), restarts=len(restarts), toggle_lag=toggle_lag)
 
 # Parameter file
 AMP_SETTLE = 1.0e-6
@@ -678,6 +745,8 @@ def write_params(path, tdc, dco, release, extra):
               f"tdc_middle {tdc.middle:.6e}",
               f"tdc_range_low {tdc.low:.6e}",
               f"tdc_range_high {tdc.high:.6e}",
+              *[f"# {name} placed 19.5 steps from the middle, not bracketed"
+                for ones, name in ((1, "tdc_range_low"), (STAGES, "tdc_range_high")) if ones not in tdc.boundaries],
               f"fit_error_tdc_middle {tdc.uncertainty:.3e}",
               f"ckr_delay {tdc.ckr_delay:.6e}"]
     if math.isfinite(tdc.refr_delay):
@@ -810,15 +879,16 @@ class Fits:
         (self.run_dir / ".spiceinit").write_text((KIT / ".spiceinit").read_text())
         (self.run_dir / "fit_tank.inc").write_text((BENCHES / "fit_tank.inc").read_text())
         self.cpu_minutes = 0.0
+        self.steps = 0
         self.runs = 0
         self.lock = threading.Lock()
 
     # Running
-    def simulate(self, name, deck):
+    def simulate(self, name, deck, transient=True):
         """Run one deck in batch mode and return its log.
 
         The run's CPU time comes from its own wait4, since two fits may run
-        at once in threads.
+        at once in threads. A transient deck prints its time steps.
         """
         (self.run_dir / f"{name}.sp").write_text(deck)
         with open(self.run_dir / f"{name}.log", "w") as output:
@@ -836,7 +906,10 @@ class Fits:
         text = (self.run_dir / f"{name}.log").read_text(errors="replace")
         if process.returncode or SPICE_FAILURE.search(text):
             raise FitError(f"{name}: ngspice failed (exit {process.returncode}): {failure_lines(text)}")
-        log(f"{name}: cpu_min {minutes:.2f}")
+        steps = run_steps(text, name) if transient else 0
+        with self.lock:
+            self.steps += steps
+        log(f"{name}: cpu_min {minutes:.2f}" + (f", {steps} steps" if transient else ""))
         return text
 
     def environment(self):
@@ -868,7 +941,8 @@ class Fits:
         from it as a nodeset.
         """
         netlist, control = split_control(self.tdc_deck(TDC_GUESS))
-        self.simulate("fit_tdc_op", netlist + ".control\nset num_threads=1\nop\nwrnodev fit_tdc_op.ic\nquit\n.endc\n.end\n")
+        self.simulate("fit_tdc_op", netlist + ".control\nset num_threads=1\nop\nwrnodev fit_tdc_op.ic\nquit\n.endc\n.end\n",
+                      transient=False)
         try:
             nodes = (self.run_dir / "fit_tdc_op.ic").read_text()
         except OSError as error:
@@ -889,22 +963,33 @@ class Fits:
         if SPICE_FAILURE.search(text):
             raise FitError(f"fit_tdc_{number}: ngspice failed: {failure_lines(text)}")
         trial = parse_tdc_log(text, source, self.vdd)
-        log(f"fit_tdc_{number}: cpu_min {minutes:.2f}, DIV {trial.delay * 1e12:.2f} ps after REF at the pins, "
-            f"{trial.ones} ones")
+        steps = run_steps(text, f"fit_tdc_{number}")
+        with self.lock:
+            self.steps += steps
+        log(f"fit_tdc_{number}: cpu_min {minutes:.2f}, {steps} steps, DIV {trial.delay * 1e12:.2f} ps after REF "
+            f"at the pins, {trial.ones} ones")
         return trial
 
-    def tdc(self, middle_only=False, tolerance=None):
+    def tdc(self, middle_only=False, tolerance=None, boundaries=None):
         """Step, middle-code point and range of the TDC at the pins, and CKR's and refr's delays.
 
         middle_only brackets the two boundaries of the bin of 20 ones alone,
         in about half the trials, for a bench that needs the lock point only.
         tolerance maps each boundary to the width within which it is
-        bracketed (TDC_TOLERANCE unless given).
+        bracketed (TDC_TOLERANCE unless given). boundaries names those to
+        bracket, by the ones below each (TDC_BOUNDARIES unless given), and
+        must hold both of the bin of 20 ones.
         """
         tolerance = TDC_TOLERANCE if tolerance is None else tolerance
         if "refr" not in [port.lower() for port in subckt_ports(self.netlists, "tdc")]:
             log("fit_tdc: the tdc has no refr port yet, so refr_delay is not measured")
-        boundaries = (MIDDLE_ONES + 1, MIDDLE_ONES) if middle_only else TDC_BOUNDARIES
+        if middle_only:
+            boundaries = (MIDDLE_ONES + 1, MIDDLE_ONES)
+        boundaries = TDC_BOUNDARIES if boundaries is None else tuple(boundaries)
+        unknown = [ones for ones in boundaries if ones not in TDC_BOUNDARIES]
+        if unknown or MIDDLE_ONES not in boundaries or MIDDLE_ONES + 1 not in boundaries:
+            raise FitError(f"the TDC fit brackets boundaries among {TDC_BOUNDARIES} and both of the middle bin, "
+                           f"not {boundaries}")
         session, control = self.tdc_session()
         trials = []
         try:
@@ -927,9 +1012,13 @@ class Fits:
                 self.runs += 1
             log(f"fit_tdc_session: cpu_min {minutes:.2f} over {len(trials)} trials")
         fit = tdc_result(trials, tolerance, boundaries)
+        ends = []
+        for ones, value, words in ((STAGES, fit.high, "all set below"), (1, fit.low, "all clear from")):
+            placed = ones not in boundaries and math.isfinite(value)
+            ends.append(f"{words} {value * 1e12:.2f} ps{' (placed from the step)' if placed else ''}")
+        ends = ", ".join(ends)
         log(f"fit_tdc: step {fit.step * 1e12:.3f} ps, middle {fit.middle * 1e12:.2f} ps "
-            f"(within {fit.uncertainty * 1e12:.2f} ps), all set below {fit.high * 1e12:.2f} ps, "
-            f"all clear from {fit.low * 1e12:.2f} ps, CKR {fit.ckr_delay * 1e12:.1f} ps, "
+            f"(within {fit.uncertainty * 1e12:.2f} ps), {ends}, CKR {fit.ckr_delay * 1e12:.1f} ps, "
             f"refr {fit.refr_delay * 1e12:.1f} ps, {fit.trials} trials")
         return fit
 
@@ -1068,7 +1157,7 @@ class Fits:
         return fit
 
 
-def fit_all(fits, temperature=True, tolerance=None):
+def fit_all(fits, temperature=True, tolerance=None, boundaries=None):
     """The TDC fit in one thread, the DCO and release fits in the other, so two ngspice runs share the time."""
     def front():
         dco = fits.dco(temperature=temperature)
@@ -1077,7 +1166,7 @@ def fit_all(fits, temperature=True, tolerance=None):
         return dco, fits.release(band, code)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        tdc_job = pool.submit(fits.tdc, tolerance=tolerance)
+        tdc_job = pool.submit(fits.tdc, tolerance=tolerance, boundaries=boundaries)
         front_job = pool.submit(front)
         tdc = tdc_job.result()
         dco, release = front_job.result()

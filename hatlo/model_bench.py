@@ -215,12 +215,13 @@ class Bench:
     def fit(self):
         # No run of this bench moves the temperature, and its rows are judged
         # against the model's own middle-code point
-        tdc, dco, release = fit.fit_all(self.fits, temperature=False, tolerance=fit.MODEL_TDC_TOLERANCE)
+        tdc, dco, release = fit.fit_all(self.fits, temperature=False, tolerance=fit.MODEL_TDC_TOLERANCE,
+                                        boundaries=fit.MODEL_TDC_BOUNDARIES)
         fit.write_params(self.params, tdc, dco, release,
                          {"comment": f"Made by the model bench at {self.corner}", "corner": self.corner,
                           "temp": self.fits.temp, "tempco_not_measured": True})
-        log(f"model: fits took {self.fits.cpu_minutes:.2f} CPU minutes in {self.fits.runs} ngspice runs, "
-            f"parameters in {self.params}")
+        log(f"model: fits took {self.fits.cpu_minutes:.2f} CPU minutes and {self.fits.steps} time steps in "
+            f"{self.fits.runs} ngspice runs, parameters in {self.params}")
         return tdc, dco, release
 
     def run(self, scenario, seed, tag, **plusargs):
@@ -302,6 +303,15 @@ class Bench:
                 "bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking}
 
 
+def cost_figures(minutes, steps):
+    """The bench's CPU minutes and its fits' time steps, as printed figures."""
+    if not (isinstance(minutes, float) and math.isfinite(minutes) and minutes > 0):
+        raise MeasureError(f"the CPU time {minutes!r} is not a positive number of minutes")
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
+        raise MeasureError(f"the fits' step count {steps!r} is not a positive whole number")
+    return {"cpu_min": f"{minutes:.6g}", "steps": str(steps)}
+
+
 def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -322,9 +332,15 @@ def main(argv=None):
     except (fit.FitError, model_run.ModelError, MeasureError, zdomain.LoopError, OSError) as error:
         log(f"model: {error}")
         return 1
-    figures["cpu_min"] = cpu_minutes()
+    try:
+        costs = cost_figures(cpu_minutes(), bench.fits.steps)
+    except MeasureError as error:
+        log(f"model: {error}")
+        return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for name, value in costs.items():
+        print(f"{name} = {value}")
     return 0
 
 

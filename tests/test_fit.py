@@ -32,6 +32,25 @@ def test_tdc_log_of_a_session_trial():
     assert trial.ckr_delay == pytest.approx(4476.48e-12, abs=0.01e-12)
 
 
+def test_tdc_log_with_its_step_count():
+    text = (CASES / "fit_tdc_steps.log").read_text()
+    trial = fit.parse_tdc_log(text, 560e-12, 1.2)
+    assert trial.ones == 18 and trial.delay == pytest.approx(560.7738e-12, abs=1e-15)
+    assert fit.run_steps(text, "fit_tdc_1") == 1085
+
+
+def test_step_counts_that_fail():
+    assert fit.run_steps("tend = 5.3e-09\nsteps = 2.068100000000e+04\n", "run") == 20681
+    for text, message in [("tend = 5.3e-09\n", "0 step counts"),
+                          ("steps = 1.085000e+03\nsteps = 1.085000e+03\n", "2 step counts"),
+                          ("steps = many\n", "not a number"),
+                          ("steps = 1.0855e+03\n", "whole number"),
+                          ("steps = 0.000000e+00\n", "whole number"),
+                          ("steps = nan\n", "whole number")]:
+        with pytest.raises(fit.FitError, match=message):
+            fit.run_steps(text, "run")
+
+
 def test_tdc_log_with_a_missing_stage_fails():
     text = (CASES / "fit_tdc.log").read_text()
     cut = text.index("fit_tdc: stage 39")
@@ -88,9 +107,9 @@ class Thermometer:
         return np.sort(self.threshold)[::-1][ones - 1]
 
 
-def search(tdc, tolerance=fit.TDC_TOLERANCE):
+def search(tdc, tolerance=fit.TDC_TOLERANCE, boundaries=fit.TDC_BOUNDARIES):
     trials = [tdc.trial(fit.TDC_GUESS)]
-    for ones in fit.TDC_BOUNDARIES:
+    for ones in boundaries:
         while True:
             below, above = fit.pin_bracket(trials, ones)
             if above - below <= tolerance[ones]:
@@ -98,7 +117,7 @@ def search(tdc, tolerance=fit.TDC_TOLERANCE):
             assert len(trials) < fit.TDC_TRIALS
             delay = fit.next_tdc_delay(trials, ones, tolerance[ones])
             trials.append(tdc.trial(delay - 0.8e-12))
-    return fit.tdc_result(trials, tolerance)
+    return fit.tdc_result(trials, tolerance, boundaries)
 
 
 @pytest.mark.parametrize("seed", [1, 2, 3, 4, 5])
@@ -191,6 +210,59 @@ def test_balance_bounds_carry_the_tilt():
         assert high == pytest.approx(65e-12 + shift + slack)
 
 
+def test_balance_bounds_widen_where_the_tilt_disagrees():
+    # stage 39 set at 60.5 ps lies below the tilted bounds from stage 20, 60 to 65 ps
+    first = hand_trial(540e-12, 20, 300e-12 - 12e-12 * np.arange(fit.STAGES))
+    second = hand_trial(536e-12, 21, 305e-12 - 12e-12 * np.arange(fit.STAGES))
+    third = hand_trial(320e-12, 40, 60.5e-12 + 12e-12 * (39 - np.arange(fit.STAGES)))
+    shift = fit.TDC_TILT * 62.5e-12 * 19
+    spread = fit.TDC_TILT_SPREAD * 62.5e-12 * 19 + fit.TDC_MISMATCH
+    assert 60e-12 + shift - spread > 60.5e-12
+    for trials in ([first, second, third], [third, second, first]):
+        low, high = fit.balance_bounds(trials, 39)
+        assert low == pytest.approx(60e-12 + shift - 2 * spread)
+        assert high == pytest.approx(60.5e-12)
+
+
+def slope_trials(second_margin, stage=39):
+    margins = []
+    for margin in (-180e-12, second_margin):
+        values = np.full(fit.STAGES, 500e-12)
+        values[stage] = margin
+        margins.append(values)
+    return [hand_trial(540e-12, 20, margins[0]), hand_trial(545e-12, 20, margins[1])]
+
+
+def test_margin_delay_near_and_far():
+    shallow = slope_trials(-185.5e-12)
+    for trials in (shallow, shallow[::-1]):
+        # near: the fitted slope 1.10
+        assert fit.margin_delay(trials, 39, -170e-12) == pytest.approx(540e-12 - 10e-12 / 1.10)
+        # far: halfway to the boundary's slope 1.15
+        assert fit.margin_delay(trials, 39, 70e-12) == pytest.approx(540e-12 - 250e-12 / 1.125)
+    # a slope steeper than the boundary's stays
+    steep = slope_trials(-186.5e-12)
+    for trials in (steep, steep[::-1]):
+        assert fit.margin_delay(trials, 39, 70e-12) == pytest.approx(540e-12 - 250e-12 / 1.30)
+    # one trial: the boundary's slope near, halfway from 1 far
+    assert fit.margin_delay(shallow[:1], 39, -170e-12) == pytest.approx(540e-12 - 10e-12 / 1.15)
+    assert fit.margin_delay(shallow[:1], 39, 70e-12) == pytest.approx(540e-12 - 250e-12 / 1.075)
+    # the first stage has no arbiter ahead, so its boundary slope is 1
+    first = slope_trials(-185e-12, stage=0)
+    assert fit.margin_delay(first, 0, 70e-12) == pytest.approx(540e-12 - 250e-12 / 1.0)
+
+
+def test_search_splits_on_whole_aims_from_a_side():
+    tdc = TiltedVernier(0)
+    trials = [tdc.trial(fit.TDC_GUESS)]
+    for _ in range(2):
+        trials.append(tdc.trial(fit.next_tdc_delay(trials, 21, 1e-12) - 0.8e-12))
+    below, above = fit.pin_bracket(trials, 21)
+    assert below < above and above - below > 2 * fit.TDC_AIM * 1e-12
+    steps = (fit.next_tdc_delay(trials, 21, 1e-12) - below) / (fit.TDC_AIM * 1e-12)
+    assert steps == pytest.approx(round(steps), abs=1e-6) and round(steps) >= 1
+
+
 def test_result_from_hand_made_brackets():
     word = lambda ones: np.arange(fit.STAGES) < ones
     trials = [fit.TdcTrial(delay, 0.0, 4.4e-9, 0.5e-9, np.zeros(fit.STAGES), word(ones))
@@ -204,12 +276,53 @@ def test_result_from_hand_made_brackets():
     assert result.uncertainty == pytest.approx(0.25 * (0.6e-12 + 0.4e-12), abs=1e-16)
 
 
+HAND_BRACKETS = [(300e-12, 40), (300.8e-12, 39), (540e-12, 21), (540.6e-12, 20),
+                 (552e-12, 20), (552.4e-12, 19), (770e-12, 1), (771e-12, 0)]
+
+
+def test_result_with_one_range_end():
+    word = lambda ones: np.arange(fit.STAGES) < ones
+    trials = [fit.TdcTrial(delay, 0.0, 4.4e-9, 0.5e-9, np.zeros(fit.STAGES), word(ones))
+              for delay, ones in HAND_BRACKETS]
+    for order in (trials, trials[::-1]):
+        # the low end: 20 bins from 540.3 to 770.5 ps
+        result = fit.tdc_result(order, fit.TDC_TOLERANCE, (21, 20, 1))
+        assert result.middle == pytest.approx(546.25e-12, abs=1e-16)
+        assert result.step == pytest.approx(11.51e-12, abs=1e-16)
+        assert result.low == pytest.approx(770.5e-12, abs=1e-16)
+        assert result.high == pytest.approx(546.25e-12 - 19.5 * 11.51e-12, abs=1e-16)
+        assert result.boundaries == (21, 20, 1)
+        # the high end: 20 bins from 300.4 to 552.2 ps
+        result = fit.tdc_result(order, fit.TDC_TOLERANCE, (21, 20, 40))
+        assert result.step == pytest.approx(12.59e-12, abs=1e-16)
+        assert result.high == pytest.approx(300.4e-12, abs=1e-16)
+        assert result.low == pytest.approx(546.25e-12 + 19.5 * 12.59e-12, abs=1e-16)
+    with pytest.raises(fit.FitError, match="bin of 20 ones"):
+        fit.tdc_result(trials, fit.TDC_TOLERANCE, (21, 1))
+
+
 def test_result_with_an_open_bracket_fails():
     word = lambda ones: np.arange(fit.STAGES) < ones
     trials = [fit.TdcTrial(delay, 0.0, 4.4e-9, 0.5e-9, np.zeros(fit.STAGES), word(ones))
               for delay, ones in [(540e-12, 21), (545e-12, 20), (552.4e-12, 19)]]
     with pytest.raises(fit.FitError, match="not bracketed"):
         fit.tdc_result(trials, fit.TDC_TOLERANCE)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_model_search_brackets_the_low_end_alone(seed):
+    tdc = TiltedVernier(seed)
+    tolerance = fit.MODEL_TDC_TOLERANCE
+    result = search(tdc, tolerance, fit.MODEL_TDC_BOUNDARIES)
+    print(f"seed {seed}: {tdc.trials} trials")
+    assert tdc.trials <= 8
+    middle = 0.5 * (tdc.boundary(20) + tdc.boundary(21))
+    assert result.middle == pytest.approx(middle, abs=0.25 * (tolerance[20] + tolerance[21]))
+    assert result.low == pytest.approx(tdc.boundary(1), abs=0.5 * tolerance[1])
+    # the step is the mean of the 20 bins up to the low end, and the high end lies 19.5 of them before the middle
+    low_half = (tdc.boundary(1) - tdc.boundary(21)) / 20
+    assert result.step == pytest.approx(low_half, abs=0.5 * (tolerance[1] + tolerance[21]) / 20)
+    assert result.high == pytest.approx(result.middle - 19.5 * result.step, abs=1e-16)
 
 
 # Session
@@ -260,6 +373,52 @@ def test_control_lines_of_the_tdc_deck():
     assert control[0] == "set num_threads=1" and "tran 5p 20n 0 5p" in control
     with pytest.raises(fit.FitError, match="no .control"):
         fit.split_control("deck\nV1 a 0 1\n.end\n")
+    assert "print steps" in control
+
+
+# Batch runs
+# print the deck's lines that begin with "* say "
+FAKE_BATCH = """#!/usr/bin/env python3
+import sys
+for line in open(sys.argv[2]):
+    if line.startswith("* say "):
+        print(line[6:].rstrip())
+"""
+
+
+def fake_fits(tmp_path):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(FAKE_BATCH.replace("/usr/bin/env python3", sys.executable))
+    program.chmod(0o755)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    netlist = tmp_path / "blocks.spice"
+    netlist.write_text(".subckt tdc ref div t0 refr vdd vss\n.ends\n")
+    fits = fit.Fits(header, [netlist], tmp_path / "run")
+    fits.environment = lambda: dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return fits
+
+
+def test_batch_runs_add_their_steps(tmp_path):
+    fits = fake_fits(tmp_path)
+    fits.simulate("first", "* say steps = 2.068100000000e+04\n")
+    fits.simulate("second", "* say No. of Data Rows : 8458\n* say steps = 8.458000000000e+03\n")
+    fits.simulate("op", "* say no transient\n", transient=False)
+    assert fits.steps == 20681 + 8458 and fits.runs == 3
+    with pytest.raises(fit.FitError, match="0 step counts"):
+        fits.simulate("silent", "* say no steps\n")
+    with pytest.raises(fit.FitError, match="not a number"):
+        fits.simulate("garbled", "* say steps = lots\n")
+    assert fits.steps == 20681 + 8458
+
+
+def test_tdc_fit_needs_the_middle_bin(tmp_path):
+    fits = fake_fits(tmp_path)
+    for boundaries in [(21, 1), (20, 40), (21, 20, 7)]:
+        with pytest.raises(fit.FitError, match="both of the middle bin"):
+            fits.tdc(boundaries=boundaries)
 
 
 # DCO
@@ -386,6 +545,7 @@ def test_release_of_known_restarts():
     assert result.div_delay == pytest.approx(380e-12, abs=3e-12)
     assert result.reset_delay == pytest.approx(120e-12, abs=3e-12)
     assert result.period == pytest.approx(258e-12, rel=1e-3)
+    assert result.toggle_lag == pytest.approx(60e-12, abs=3e-12)
 
 
 def test_release_with_a_miscount_fails():
@@ -422,6 +582,14 @@ def test_params_round_trip(tmp_path):
     assert params["div_delay"] == pytest.approx(379e-12)
     assert params["fit_error_release"] == pytest.approx(21e-12)
     assert params["dco_tempco"] == pytest.approx(3.7e-5)
+
+    # a fit that placed its high end says so in a comment, and the file reads the same
+    placed = fit.TdcFit(11.5e-12, 535e-12, 776e-12, 535e-12 - 19.5 * 11.5e-12, 4.48e-9, 0.59e-9, 0.3e-12, 8,
+                        boundaries=fit.MODEL_TDC_BOUNDARIES)
+    fit.write_params(path, placed, dco, release, {"comment": "Made by a test", "corner": "tt", "temp": 27})
+    assert "# tdc_range_high placed 19.5 steps from the middle, not bracketed" in path.read_text()
+    assert "tdc_range_low placed" not in path.read_text()
+    assert fit.read_params(path)["tdc_range_high"] == pytest.approx(535e-12 - 19.5 * 11.5e-12)
 
     # a fit that did not measure the coefficient says so and writes none
     dco = fit.DcoFit(**{**dco.__dict__, "tempco": math.nan})

@@ -169,3 +169,18 @@ def test_garbled_sweeps_fail():
         bench.peaking_db(frequencies, gains[:-1])
     with pytest.raises(bench.MeasureError, match="positive"):
         bench.minus_3db(frequencies, -gains)
+
+
+# Costs
+def test_cost_figures_print_whole_steps():
+    assert bench.cost_figures(5.38112, 55186) == {"cpu_min": "5.38112", "steps": "55186"}
+    # a count past six digits keeps every digit
+    assert bench.cost_figures(6.0, 1234567)["steps"] == "1234567"
+
+
+def test_garbled_costs_fail():
+    for minutes, steps, message in [(5.4, 0, "step count"), (5.4, -3, "step count"), (5.4, 55186.0, "step count"),
+                                    (5.4, True, "step count"), (0.0, 55186, "CPU time"),
+                                    (math.nan, 55186, "CPU time"), (5, 55186, "CPU time")]:
+        with pytest.raises(bench.MeasureError, match=message):
+            bench.cost_figures(minutes, steps)
