@@ -80,5 +80,8 @@ echo "startup_ns = $&startup_ns"
 echo "power_mw = $&power_mw"
 echo "swing_startup_ns = $&swing_startup_ns"
 echo "step_overshoot_pct = $&step_overshoot_pct"
+
+* log the CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -145,5 +145,8 @@ if failures > 0
 else
   print fmin_ghz fmax_ghz overlap_min_pct amp_low_v amp_high_v coarse_step_mhz fine_step_khz dco_current_ma dco_power_mw failures
 end
+
+* log the CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -89,4 +89,11 @@ xwlp wdclkb wdclk vdd_wd vdd_wd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 .meas tran buffer_mw param='-1000*vdd*ibuf'
 .meas tran bias_mw param='-1000*vdd*ibias'
 
+* log the CPU time of the run
+* Run and quit inside .control, since batch mode would otherwise run the analysis again after it.
+.control
+run
+shell sh $ROOT/benches/cpu_time.sh
+quit
+.endc
 .end

@@ -65,4 +65,12 @@ XWire_ring0 ring0 vss cparasitic C=10f
 .meas tran release_ps param='release_s*1e12'
 .meas tran rst_end find v(rst) at=4.19u
 .meas tran released param='(rst_armed > 0.9*supply) && (rst_end < 0.1*supply) ? 1 : 0'
+
+* log the CPU time of the run
+* Run and quit inside .control, since batch mode would otherwise run the analysis again after it.
+.control
+run
+shell sh $ROOT/benches/cpu_time.sh
+quit
+.endc
 .end

@@ -215,6 +215,9 @@ if $ok_b > 0.5
 else
   echo "error: the 3.875 GHz divide-by-3 run lost an edge"
 end
+
+* log the CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

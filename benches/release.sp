@@ -109,4 +109,12 @@ XSp s ss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 .meas tran i_cnt avg i(vcnt) from=15n to=31n
 .meas tran counter_mw param='-1e3*i_cnt*supply'
 .meas tran divider_mw param='-1e3*(i_all+i_cnt)*supply'
+
+* log the CPU time of the run
+* Run and quit inside .control, since batch mode would otherwise run the analysis again after it.
+.control
+run
+shell sh $ROOT/benches/cpu_time.sh
+quit
+.endc
 .end

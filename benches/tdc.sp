@@ -427,6 +427,9 @@ if window_ok > 0.5
 else
   echo "tdc: no word check, the stop time is too early"
 end
+
+* log the CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 quit
 .endc
 .end

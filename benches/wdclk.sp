@@ -129,6 +129,9 @@ if ratio_ok > 0.5
   echo "duty_pct = $&duty_pct"
   echo "power_uw = $&power_uw"
 end
+
+* log the CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import resource
 import re
 import subprocess
 import sys
@@ -552,10 +553,10 @@ CASES = [
 
 
 def run_case(case, image, run_dir):
-    """Run one case; a case that cannot run fails."""
+    """Run one case and count its model cycles; a case that cannot run fails."""
+    traces = []
     try:
         params = params_file(case.corner)
-        traces = []
         for number, plusargs in enumerate(case.runs, start=1):
             log(f"case {case.name}, run {number} of {len(case.runs)}: {case.scenario} at {case.corner} "
                 f"from {params}")
@@ -565,11 +566,11 @@ def run_case(case, image, run_dir):
     except (Failure, model_run.ModelError, KeyError, IndexError, ValueError, TypeError) as error:
         verdict = Verdict()
         verdict.require(False, f"cannot run: {str(error).splitlines()[0] if str(error) else type(error).__name__}")
-    return verdict
+    return verdict, sum(len(trace.phase) for trace in traces)
 
 
 def run_model(run_dir, selected=None, image=None):
-    """Run the cases and return the number that failed."""
+    """Run the cases and return the number that failed and the REF cycles that the model ran."""
     cases = [case for case in CASES if not selected or case.name in selected]
     unknown = set(selected or ()) - {case.name for case in CASES}
     if unknown:
@@ -580,13 +581,14 @@ def run_model(run_dir, selected=None, image=None):
         raise Failure(str(error)) from error
     case_dir = run_dir / "cases"
     case_dir.mkdir(parents=True, exist_ok=True)
-    failures = 0
+    failures = cycles = 0
     for case in cases:
-        verdict = run_case(case, image, case_dir)
+        verdict, ran = run_case(case, image, case_dir)
         failures += not verdict.passed
+        cycles += ran
         print(f"case {case.name} ({case.corner}): {'pass' if verdict.passed else 'FAIL'} | "
               f"expected: {case.expected} | seen: {verdict.seen()}", flush=True)
-    return failures
+    return failures, cycles
 
 
 def main(argv=None):
@@ -610,8 +612,14 @@ def main(argv=None):
                 unknowns = run_reset(rtl_dir, run_dir)
                 print(f"reset_unknowns = {unknowns}", flush=True)
             if args.part in ("all", "model"):
-                failures = run_model(run_dir, args.case, args.image)
+                failures, cycles = run_model(run_dir, args.case, args.image)
                 print(f"failures = {failures}", flush=True)
+
+                # report the cost, counting a REF cycle of the model as a step
+                usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+                log(f"logic_bench: {cycles} REF cycles of the model counted as its steps")
+                print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.4g}", flush=True)
+                print(f"steps = {cycles}", flush=True)
     except (Failure, OSError) as error:
         log(f"logic_bench: {error}")
         return 1

@@ -174,8 +174,9 @@ def test_path_order_checks():
 
 def test_case_without_parameters_fails(tmp_path):
     case = logic_bench.Case("no_corner", "xx", "cold_start", {}, "a lock", logic_bench.each(logic_bench.judge_cold_start))
-    verdict = logic_bench.run_case(case, tmp_path / "none", tmp_path)
+    verdict, cycles = logic_bench.run_case(case, tmp_path / "none", tmp_path)
     assert not verdict.passed
+    assert cycles == 0
     assert "cannot run" in verdict.seen()
 
 
@@ -184,8 +185,9 @@ def test_case_with_garbled_image_fails(tmp_path):
     fake.write_text("#!/bin/sh\necho scenario = cold_start\n")
     fake.chmod(0o755)
     case = logic_bench.CASES[0]
-    verdict = logic_bench.run_case(case, fake, tmp_path)
+    verdict, cycles = logic_bench.run_case(case, fake, tmp_path)
     assert not verdict.passed
+    assert cycles == 0
 
 
 # Bench cases on the model
@@ -201,6 +203,8 @@ def test_good_cases_pass(tmp_path, image):
     result = run_cases(tmp_path, image, "cold_start_n31", "amp_never")
     assert result.returncode == 0
     assert figure(result, "failures") == 0
+    assert figure(result, "steps") > 400
+    assert float(next(line for line in result.stdout.splitlines() if line.startswith("cpu_min = ")).split("=")[1]) >= 0
     lines = [line for line in result.stdout.splitlines() if line.startswith("case ")]
     assert len(lines) == 2
     assert all(": pass | expected: " in line and " | seen: " in line for line in lines)
