@@ -7,12 +7,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/hatlo.toml
+RUNS ?= build/runs
+HAND_RUN = $(PYTHON) -m hatlo.hand_run $(CONFIG) $@ --corner '$(CORNER)' --out '$(RUNS)/$@/$(CORNER)'
 
 PARENTS := divider pll
 LEAVES := $(filter-out $(PARENTS),$(patsubst circuits/%.sch,%,$(wildcard circuits/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/coil.spice
 
-.PHONY: all deps build netlist cosim model-build test loop fit model budget layout flow datasheet clean
+.PHONY: all deps build netlist cosim model-build test loop fit model budget layout flow datasheet clean help
 
 all: build
 
@@ -75,18 +77,23 @@ build/model/hatlo_model: $(LOGIC_RTL) $(wildcard model/*.sv model/*.cpp)
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# Closed loop on transistors at N = 31
-loop: build
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+# Closed loop on transistors at N = 31, in a folder of its corner
+# Check the corner's name before the build, so that a wrong name fails at once.
+loop:
+	@$(HAND_RUN) --check
+	@$(MAKE) --no-print-directory build
+	@$(HAND_RUN)
 
 # Block fits at a corner by hand, written to the committed parameter set
 fit: deps netlist
 	@mkdir -p model/params
 	$(PYTHON) -m hatlo.fit --corner $(CORNER) --out model/params/$(CORNER).params
 
-# Model bench at a corner by hand, as sign-off runs it
-model: build model-build
-	signoff sim $(CONFIG) model --corner $(CORNER)
+# Model bench at a corner by hand, as sign-off runs it, in a folder of its corner
+model:
+	@$(HAND_RUN) --check
+	@$(MAKE) --no-print-directory build
+	@$(HAND_RUN)
 
 # Parts of the specification not built yet
 budget layout flow datasheet:
@@ -94,3 +101,18 @@ budget layout flow datasheet:
 
 clean:
 	rm -rf build
+
+help:
+	@echo "make loop         the closed loop on transistors at N = 31, at CORNER, into $(RUNS)/loop/CORNER"
+	@echo "make fit          the block fits at CORNER, written to model/params/CORNER.params"
+	@echo "make model        the model bench at CORNER, fits included, into $(RUNS)/model/CORNER"
+	@echo "make budget       the noise budget (not built yet)"
+	@echo "make layout       the drawn prescaler through DRC, LVS and extraction (not built yet)"
+	@echo "make flow         the logic through the kit's OpenROAD flow (not built yet)"
+	@echo "make datasheet    the datasheet (not built yet)"
+	@echo "make netlist      the SPICE netlists of the schematics, into build/netlist"
+	@echo "make cosim        the Icarus image of the logic that the loop decks run through d_cosim"
+	@echo "make model-build  the Verilator image of the model around the logic"
+	@echo "make test         the tests of the project's own code"
+	@echo "make clean        removes build/, every run included"
+	@echo "CORNER is a corner of signoff/hatlo.limits.toml, tt unless given."
