@@ -1,11 +1,15 @@
-Closed loop at N = 31, transistor run
+Closed loop at N = 31 on transistors
 
-* Every block runs on transistors and the logic as RTL. The loop bench
-* copies this deck into its run folder and runs it there.
+* Every block runs on transistors and the logic as RTL through d_cosim. The
+* loop bench writes loop_transistor.param and dco_state.spice beside this
+* deck and runs it in its run folder. It halts the run 2 ns after the
+* divider's release, moves the later REF edges so that the first DIV edge
+* lands 55 ps after the TDC's middle-code point, and resumes. It then writes
+* the shift it applied as ref_shift, so a batch run of the deck repeats its
+* run but for the time points that the halt added.
 .include corner.spice
 .include loop_transistor.param
 .include netlists.spice
-.include transistor.spice
 .include logic_cosim.inc
 .include loop_pins.sp
 .include loop_ref.sp
@@ -17,6 +21,13 @@ Closed loop at N = 31, transistor run
 
 * the PLL's supply, apart from REF's
 vdd vdd 0 {vdd}
+
+* place the whole PLL
+xpll ref coarse_4 coarse_3 coarse_2 coarse_1 coarse_0 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++ s arm ckr word_39 word_38 word_37 word_36 word_35 word_34 word_33 word_32 word_31 word_30 word_29 word_28 word_27
++ word_26 word_25 word_24 word_23 word_22 word_21 word_20 word_19 word_18 word_17 word_16 word_15 word_14 word_13 word_12
++ word_11 word_10 word_9 word_8 word_7 word_6 word_5 word_4 word_3 word_2 word_1 word_0 div ring_7 ring_6 ring_5 ring_4
++ ring_3 ring_2 ring_1 ring_0 refr wdclk clk_fabric dco_p dco_n vdd 0 pll
 
 * start the bias and DCO nodes where they run, and kick the tank with 30 fC
 * An unbalanced tank in .ic moves the operating point of the buffer and
@@ -32,7 +43,7 @@ ikick dco_p dco_n pulse(0 1m 20p 10p 10p 30p 1)
 + v(word_31) v(word_30) v(word_29) v(word_28) v(word_27) v(word_26) v(word_25) v(word_24) v(word_23) v(word_22)
 + v(word_21) v(word_20) v(word_19) v(word_18) v(word_17) v(word_16) v(word_15) v(word_14) v(word_13) v(word_12)
 + v(word_11) v(word_10) v(word_9) v(word_8) v(word_7) v(word_6) v(word_5) v(word_4) v(word_3) v(word_2)
-+ v(word_1) v(word_0)
++ v(word_1) v(word_0) v(xpll.x6.psc_p) v(xpll.x6.psc_n)
 
 .control
 set num_threads=1

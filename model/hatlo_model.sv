@@ -358,6 +358,8 @@ module hatlo_model;
   endfunction
 
   // Pick the preset codes nearest the target with the fine code nearest mid-range
+  // Keep the fine code 48 steps from either rail. LOCKED trades a coarse step
+  // within 32 steps of a rail, and a preset run has no measured trade value.
   function automatic void pick_preset();
     real target;
     real best;
@@ -365,7 +367,7 @@ module hatlo_model;
     target = ref_hz * strap_ratio();
     best = 1e30;
     for (int band = 0; band < 32; band++)
-      for (int code = 0; code < 256; code++) begin
+      for (int code = 48; code < 208; code++) begin
         error = (dco_frequency(band, code, temp_start_c, fine_gain) - target) / target;
         error = (error < 0.0 ? -error : error) + 1e-7 * (code < 128 ? 128 - code : code - 128);
         if (error < best) begin

@@ -1,109 +1,65 @@
-"""Loop bench deck construction tests"""
+"""Loop bench deck and placement tests"""
 
+import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from hatlo import loop
+from hatlo import loop, measure
 
 CASES = Path(__file__).parent / "cases"
-STAND_IN = "dco_divider lead={lead}"
+ROOT = Path(__file__).resolve().parent.parent
 
 
-def subckts():
-    text = (CASES / "loop_pll.spice").read_text()
-    text += (Path(loop.BENCHES) / "behavioural" / "dco_divider.sp").read_text()
-    return loop.read_subckts(text)
+def statements(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
 
 
-def lines_of(text):
-    return text.splitlines()
+def body(lines, name):
+    start = next(number for number, line in enumerate(lines) if line.lower().startswith(f".subckt {name} "))
+    end = next(number for number, line in enumerate(lines) if number > start and line.lower().startswith(".ends"))
+    return lines[start], lines[start + 1:end]
 
 
-# Reading netlists
-def test_ports_directions_and_buses():
-    print("checking ports and PININFO directions, buses expanded")
-    cells = subckts()
-    pll = cells["pll"]
-    assert pll.ports[:3] == ["ref", "coarse[4]", "coarse[3]"]
-    assert pll.ports[-2:] == ["vdd", "vss"]
-    assert pll.directions["coarse[2]"] == "I"
-    assert pll.directions["fine[0]"] == "I"
-    assert pll.directions["dco_n"] == "O"
-    assert cells["dco"].directions["coarse[0]"] == "I"
-    assert cells["divider"].directions["ring[1]"] == "O"
-    assert [element.model for element in pll.elements][:3] == ["bias", "dco", "divider"]
+# Front of the start-code run
+def test_front_holds_the_pll_without_tdc_and_retime():
+    print("checking the start-code front against the pll netlist, tdc and retime and their nets left out")
+    netlist = ROOT / "build" / "netlist" / "pll.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make netlist")
+    _, pll = body(statements(netlist.read_text()), "pll")
+    header, front = body(statements((loop.BENCHES / "loop_codes.sp").read_text()), "pll_front")
+    kept = [line for line in pll if line.split()[-1] not in ("tdc", "retime")]
+    active = {node for line in kept if not line.startswith("XC") for node in line.split()[1:-1]}
+    expected = [line for line in kept if not line.startswith("XC") or line.split()[1] in active]
+    assert sorted(front) == sorted(expected)
+    ports = header.split()[2:]
+    assert "ckr" not in ports and "refr" not in ports and "dco_p" in ports
 
 
-def test_instance_line_names_nodes():
-    line = loop.instance_line(["ref", "word[12]", "ring[0]", "vdd", "vss"], "pll")
-    assert line == "xpll ref word_12 ring_0 vdd 0 pll"
+def test_decks_place_the_pll_with_its_bias_and_dco_instances():
+    print("checking that the state's instances are the pll's bias and dco")
+    netlist = ROOT / "build" / "netlist" / "pll.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make netlist")
+    _, pll = body(statements(netlist.read_text()), "pll")
+    models = {line.split()[0].lower(): line.split()[-1] for line in pll if line.lower().startswith("x")}
+    assert [models[name] for name in loop.STATE_INSTANCES] == ["bias", "dco"]
+    transistor = statements((loop.BENCHES / "loop_transistor.sp").read_text())
+    assert any(line.startswith("xpll ") and line.endswith(" pll") for line in transistor)
+    assert not any(re.match(r"\.include (transistor|settle|stand_in)\.spice", line) for line in transistor)
 
 
-def test_unknown_element_raises():
-    with pytest.raises(loop.Failure):
-        loop.read_subckts(".subckt a x y\nq1 x y 0 npn\n.ends\n")
-    with pytest.raises(loop.Failure):
-        loop.read_subckts(".subckt a x y\nx1 w=1\n.ends\n")
-
-
-# Derived forms
-def test_front_loads_ref_and_div_and_drops_the_outputs():
-    print("checking the front: tdc and retime gone, their inputs kept as gate loads")
-    text, ports = loop.derive(subckts(), "pll", "pll_front", set(loop.FRONT_CELLS))
-    lines = lines_of(text)
-    assert "ckr" not in ports and "word[0]" not in ports and "refr" not in ports
-    assert {"ref", "div", "dco_p", "ring[0]", "wdclk"} <= set(ports)
-    assert not any(line.endswith(" tdc") or line.endswith(" retime") for line in lines)
-    assert "Xload_x7_XMR vss ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" in lines
-    assert "Xload_x7_XMD vss div vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" in lines
-    assert "Xload_x8_XMR vss ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" in lines
-    assert not any(line.startswith("XCt") for line in lines)
-    assert "XCw3 div vss cparasitic C=5f" in lines
-
-
-def test_settle_places_the_stand_in_on_the_removed_nets():
-    print("checking the settling form: stand-in on the DCO's and divider's nets, loads on their inputs")
-    text, ports = loop.derive(subckts(), "pll", "pll_settle", set(loop.STAND_IN_CELLS), STAND_IN)
-    lines = lines_of(text)
-    stand_in = [line for line in lines if line.startswith("xstand_in")]
-    assert stand_in == ["xstand_in coarse[4] coarse[3] coarse[2] coarse[1] coarse[0] fine[7] fine[6] fine[5] "
-                        "fine[4] fine[3] fine[2] fine[1] fine[0] s ref arm div stand_in_ring_7 stand_in_ring_6 "
-                        "stand_in_ring_5 stand_in_ring_4 stand_in_ring_3 stand_in_ring_2 ring[1] ring[0] "
-                        "wdclk vdd vss dco_divider lead={lead}"]
-    assert {"ckr", "word[1]", "refr", "div", "ring[1]", "wdclk"} <= set(ports)
-    assert "dco_p" not in ports and "dco_n" not in ports
-    assert not any(line.split()[-1] in ("dco", "divider", "wdclk", "coil") for line in lines if line[0] in "xX")
-    assert "Xload_x3_XMC0 vss coarse[0] vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" in lines
-    assert "Xload_x3_XMF7 vdd fine[7] vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1" in lines
-    assert "Xload_x3_XMT vss ib_dco vss vss sg13_lv_nmos w=4u l=0.3u ng=1 m=55" in lines
-    assert "Xload_x3_XCw1 ib_dco vss cparasitic C=10f" in lines
-    assert "Xload_x6_x1_XM1 vss ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" in lines
-    assert "Xload_x6_x1_XM2 vdd arm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1" in lines
-    assert "Xload_x6_x2_XM2 vss s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" in lines
-    assert "Xload_x6_XMT vss ib_psc vss vss sg13_lv_nmos w=4u l=0.3u ng=1 m=3" in lines
-    assert not any("XMP" in line for line in lines if "load" in line)
-    assert "XCw2 dco_p vss cparasitic C=5f" not in lines
-    assert "x7 ref div t[1] t[0] refr vdd vss tdc" in lines
-
-
-def test_stand_in_needs_a_dco_and_a_divider():
-    cells = subckts()
-    cells["pll"].elements = [element for element in cells["pll"].elements if element.model != "divider"]
-    with pytest.raises(loop.Failure):
-        loop.derive(cells, "pll", "pll_settle", set(loop.STAND_IN_CELLS), STAND_IN)
-
-
-def test_gate_load_with_a_bulk_off_the_supplies_raises():
-    cells = subckts()
-    cells["tdc"].elements.append(loop.parse_element("XMX t[0] ref well vss sg13_lv_nmos w=1u l=0.13u"))
-    cells["tdc"].elements[-1].nodes[3] = "well"
-    with pytest.raises(loop.Failure):
-        loop.derive(cells, "pll", "pll_front", set(loop.FRONT_CELLS))
-
-
-# Logic pins and deck nodes
+# Logic pins
 def test_logic_pins_known_answer():
     pins = loop.read_logic_pins((CASES / "loop_logic.inc").read_text())
     assert pins.inputs == ["rst_n", "ckr", "word_1", "word_0"]
@@ -119,22 +75,7 @@ def test_logic_pins_garbled_raise():
         loop.read_logic_pins(text.replace("small_dac dac_bridge", "small_dac other_bridge"))
 
 
-def test_driven_nodes_of_the_pins_fragment():
-    nodes = loop.driven_nodes([(Path(loop.BENCHES) / "loop_pins.sp").read_text()])
-    assert {"rst_n", "amp_ok", "strap_n31", "preset_en", "pclk", "paddr_0", "pwdata_15", "preset_fine_0"} <= nodes
-    assert "word_0" not in nodes
-
-
 # Waveforms
-def test_pwl_points_keep_only_corners():
-    time = np.linspace(0.0, 10e-9, 1001)
-    value = np.interp(time, [0, 2e-9, 2.03e-9, 6e-9, 6.03e-9, 10e-9], [0, 0, 1.2, 1.2, 0, 0])
-    points = loop.pwl_points(time, value)
-    assert len(points) == 6
-    rebuilt = np.interp(time, [t for t, _ in points], [v for _, v in points])
-    assert np.max(np.abs(rebuilt - value)) < 1e-6
-
-
 def test_code_values_and_changes():
     time = np.arange(6) * 1e-9
     data = {"time": time,
@@ -154,64 +95,131 @@ def test_dco_law_inverse():
     assert law.frequency(11, 75) < frequency < law.frequency(10, 74)
 
 
-def test_captured_words_known_answer():
-    print("checking the words read a nanosecond after each CKR edge")
-    time = np.arange(0, 20e-9, 0.1e-9)
-    ckr = np.where((time % 8e-9) > 4e-9, 1.2, 0.0)
-    upper = np.where(time < 9e-9, 3.0, 1.0)
-    lower = np.where(time < 9e-9, 5.0, 2.0**20 - 1)
-    words = loop.captured_words({"time": time, "v(ckr)": ckr, "word_upper": upper, "word_lower": lower})
-    assert words == [(3 << 20) | 5, (1 << 20) | (2**20 - 1)]
+# Running state
+def write_state(path, values):
+    lines = ["* Intermediate Transient Solution", ".ic v(vdd) = 1.2"]
+    lines += [f".ic v({node}) = {value}" for node, value in values.items()]
+    path.write_text("\n".join(lines) + "\n")
 
 
-def test_captured_words_garbled_raise():
-    time = np.arange(0, 20e-9, 0.1e-9)
-    ckr = np.where((time % 8e-9) > 4e-9, 1.2, 0.0)
-    with pytest.raises(loop.Failure):
-        loop.captured_words({"time": time, "v(ckr)": ckr, "word_upper": np.zeros_like(time)})
-    with pytest.raises(loop.Failure):
-        loop.captured_words({"time": time, "v(ckr)": ckr, "word_upper": np.full_like(time, 0.5),
-                             "word_lower": np.zeros_like(time)})
+def test_average_state_keeps_bias_and_dco_nets(tmp_path):
+    print("checking the mean of three node files, inner device nodes and other blocks left out")
+    samples = [{"xpll.x1.nb": 0.5, "xpll.x3.tail": 0.6, "xpll.x3.xc1.1": 9.0, "xpll.ib_dco": 0.52,
+                "xpll.x6.rst": 1.2, "xpll.x31.tail": 7.0},
+               {"xpll.x1.nb": 0.6, "xpll.x3.tail": 0.9, "xpll.x3.xc1.1": 9.0, "xpll.ib_dco": 0.54,
+                "xpll.x6.rst": 0.0, "xpll.x31.tail": 7.0},
+               {"xpll.x1.nb": 0.7, "xpll.x3.tail": 0.3, "xpll.x3.xc1.1": 9.0, "xpll.ib_dco": 0.56,
+                "xpll.x6.rst": 0.0, "xpll.x31.tail": 7.0}]
+    paths = []
+    for number, values in enumerate(samples):
+        paths.append(tmp_path / f"state_{number}")
+        write_state(paths[-1], values)
+    state = loop.average_state(paths)
+    assert state == pytest.approx({"xpll.ib_dco": 0.54, "xpll.x1.nb": 0.6, "xpll.x3.tail": 0.6})
 
 
-# Word comparison
-def test_compare_captures_known_answer_either_order():
-    print("checking the comparison of words and DIV phases, either run first")
-    words, other = [1, 2, 3, 2**40 - 1], [1, 2, 5, 2**40 - 1]
-    phases, shifted = np.array([50e-12, 40e-12, 30e-12]), np.array([50.02e-12, 39.9e-12, 30e-12])
-    for first, second, one, two in ((words, other, phases, shifted), (other, words, shifted, phases)):
-        result = loop.compare_captures(first, second, one, two)
-        assert result.words == 4 and result.differing == [2] and result.phases == 3
-        assert result.largest_phase == pytest.approx(0.1e-12, rel=1e-6)
+def test_average_state_rejects_missing_garbled_or_unequal_files(tmp_path):
+    first = tmp_path / "first"
+    write_state(first, {"xpll.x1.nb": 0.5, "xpll.x3.tail": 0.6})
+    with pytest.raises(loop.Failure):
+        loop.average_state([first, tmp_path / "missing"])
+    garbled = tmp_path / "garbled"
+    garbled.write_text(".ic v(xpll.x1.nb) = half\n")
+    with pytest.raises(loop.Failure):
+        loop.average_state([first, garbled])
+    other = tmp_path / "other"
+    write_state(other, {"xpll.x1.nb": 0.5})
+    with pytest.raises(loop.Failure):
+        loop.average_state([first, other])
+    empty = tmp_path / "empty"
+    write_state(empty, {"xpll.x6.rst": 0.5})
+    with pytest.raises(loop.Failure):
+        loop.average_state([empty])
+    with pytest.raises(loop.Failure):
+        loop.average_state([])
 
 
-def test_compare_captures_partial_reference():
-    print("checking that a reference that stopped early is compared over the cycles it reached")
-    result = loop.compare_captures([1, 2, 3], [1, 2], [1e-12, 2e-12, 3e-12], [1e-12, 2.5e-12], partial=True)
-    assert result.words == 2 and result.differing == [] and result.phases == 2
-    assert result.largest_phase == pytest.approx(0.5e-12)
-    with pytest.raises(loop.Failure):
-        loop.compare_captures([1, 2, 3], [1, 2], [1e-12, 2e-12], [1e-12, 2e-12])
-    with pytest.raises(loop.Failure):
-        loop.compare_captures([1, 2], [1, 2, 3], [1e-12], [1e-12], partial=True)
+# Placing the phase step
+PERIOD = 1 / 3.875e9
+RELEASE = 20e-9
+PIN_DELAY = 61e-12
+TOGGLE = RELEASE + PIN_DELAY + 0.62e-9
 
 
-def test_compare_captures_rejects_garbled():
-    with pytest.raises(loop.Failure):
-        loop.compare_captures([], [], [1e-12], [1e-12])
-    with pytest.raises(loop.Failure):
-        loop.compare_captures([1.5], [1], [1e-12], [1e-12])
-    with pytest.raises(loop.Failure):
-        loop.compare_captures([2**40], [1], [1e-12], [1e-12])
-    with pytest.raises(loop.Failure):
-        loop.compare_captures([1], [1], [float("nan")], [1e-12])
+def fitted(rising=True, lag=50e-12, div_delay=120e-12):
+    return SimpleNamespace(counted="rising" if rising else "falling", toggle_lag=lag, div_delay=div_delay)
 
 
-def test_param_value_known_answer_and_garbled():
-    text = "* settle\n.param time_step=5e-12\n.param release_edge=1\n"
-    assert loop.param_value(text, "time_step") == pytest.approx(5e-12)
-    assert loop.param_value(text, "release_edge") == 1
-    with pytest.raises(loop.Failure):
-        loop.param_value(text, "stop_time")
-    with pytest.raises(loop.Failure):
-        loop.param_value(text + ".param time_step=1e-12\n", "time_step")
+def halted_waves(phase=0.3, toggle=TOGGLE):
+    """Tank, prescaler output and REF pin up to a halt 2 ns after the release."""
+    time = np.arange(0.0, RELEASE + 2e-9, 1e-12)
+    tank = 0.7 * np.sin(2 * np.pi * (time / PERIOD + phase))
+    prescaler = np.where(time < toggle, -0.3, 0.3)
+    ref = np.where(time < RELEASE + PIN_DELAY, 0.0, 1.2)
+    ref = np.convolve(ref, np.ones(20) / 20, mode="same")
+    return time, tank, prescaler, ref
+
+
+def counted_before(rising, toggle, phase):
+    """The last crossing of the given direction before toggle, from the tank's phase."""
+    offset = 0.0 if rising else 0.5
+    count = np.floor(toggle / PERIOD + phase - offset)
+    return (count - phase + offset) * PERIOD
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_place_ref_known_answer(rising):
+    print(f"checking the REF placement from the {'rising' if rising else 'falling'} tank crossing")
+    counted = counted_before(rising, TOGGLE, 0.3)
+    time, tank, prescaler, ref = halted_waves()
+    placement = loop.place_ref(time, tank, prescaler, ref, RELEASE, fitted(rising, TOGGLE - counted), 300e-12,
+                               0.6, 31)
+    assert placement.period == pytest.approx(PERIOD, abs=0.01e-12)
+    assert placement.counted == pytest.approx(counted, abs=0.05e-12)
+    assert placement.pin_delay == pytest.approx(PIN_DELAY - 0.5e-12, abs=1e-12)
+    div = counted + 29 * PERIOD + 120e-12
+    assert placement.div_edge == pytest.approx(div, abs=1e-12)
+    assert placement.source_start == pytest.approx(div - 300e-12 - placement.pin_delay, abs=1e-15)
+
+
+def test_place_ref_moves_with_the_tank_phase_and_the_edge_direction():
+    print("checking that a quarter DCO period of tank phase, or the other edge direction, moves the placement")
+    time, tank, prescaler, ref = halted_waves(phase=0.3)
+    lag = TOGGLE - counted_before(True, TOGGLE, 0.3)
+    rising = loop.place_ref(time, tank, prescaler, ref, RELEASE, fitted(True, lag), 300e-12, 0.6, 31)
+    other = TOGGLE - counted_before(False, TOGGLE, 0.3)
+    falling = loop.place_ref(time, tank, prescaler, ref, RELEASE, fitted(False, other), 300e-12, 0.6, 31)
+    assert abs(rising.source_start - falling.source_start) > 0.2 * PERIOD
+    time, tank, prescaler, ref = halted_waves(phase=0.55)
+    counted = counted_before(True, TOGGLE, 0.55)
+    moved = loop.place_ref(time, tank, prescaler, ref, RELEASE, fitted(True, TOGGLE - counted), 300e-12, 0.6, 31)
+    assert moved.counted == pytest.approx(counted, abs=0.05e-12)
+
+
+def test_place_ref_takes_the_crossing_nearest_the_fitted_lag():
+    print("checking a toggle 1 ps after its crossing against a fitted lag of 4 ps, and a lag near a period")
+    counted = counted_before(True, TOGGLE, 0.3)
+    time, tank, prescaler, ref = halted_waves(toggle=counted + 1e-12)
+    early = loop.place_ref(time, tank, prescaler, ref, RELEASE, fitted(True, 4e-12), 300e-12, 0.6, 31)
+    assert early.counted == pytest.approx(counted, abs=0.05e-12)
+    time, tank, prescaler, ref = halted_waves(toggle=counted + PERIOD - 1e-12)
+    late = loop.place_ref(time, tank, prescaler, ref, RELEASE, fitted(True, PERIOD - 4e-12), 300e-12, 0.6, 31)
+    assert late.counted == pytest.approx(counted, abs=0.05e-12)
+
+
+def test_place_ref_fails_without_toggle_release_or_history():
+    lag = TOGGLE - counted_before(True, TOGGLE, 0.3)
+    time, tank, prescaler, ref = halted_waves(toggle=RELEASE + 3e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.place_ref(time, tank, prescaler, ref, RELEASE, fitted(True, lag), 300e-12, 0.6, 31)
+    time, tank, prescaler, ref = halted_waves()
+    with pytest.raises(measure.MeasureError):
+        loop.place_ref(time, tank, prescaler, np.zeros_like(ref), RELEASE, fitted(True, lag), 300e-12, 0.6, 31)
+    with pytest.raises(measure.MeasureError):
+        loop.place_ref(time, tank, prescaler, ref, RELEASE, fitted(True, -1e-12), 300e-12, 0.6, 31)
+    with pytest.raises(measure.MeasureError):
+        loop.place_ref(time, tank, prescaler, ref[:-5], RELEASE, fitted(True, lag), 300e-12, 0.6, 31)
+    late = time > RELEASE + 1.5e-9
+    with pytest.raises(measure.MeasureError):
+        loop.place_ref(time[late], tank[late], prescaler[late], ref[late], RELEASE, fitted(True, lag), 300e-12,
+                       0.6, 31)

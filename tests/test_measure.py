@@ -439,7 +439,7 @@ def test_landing_of_a_divider_one_period_later():
     assert landing == pytest.approx(489e-12, abs=1e-15)
 
 
-def test_landing_of_a_stand_in_in_the_same_period_and_early():
+def test_landing_in_the_same_period_and_early():
     ref = 3e-9 + 8e-9 * np.arange(4)
     _, _, late = measure.restart_landing(ref, np.array([11.9e-9, 19.9e-9]), 7.8e-9, 8e-9)
     assert late == pytest.approx(0.9e-9, abs=1e-15)
