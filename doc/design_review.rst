@@ -6,11 +6,13 @@ with small discrete-time models of the loop, and no circuit was simulated in the
 review. A second reading of the plan added the cases R2-1 to R2-5. The first
 closed loop was then read against its netlists, benches and logs (L1 to L12),
 and the revised plan was read once more with a discrete-time model of the loop
-(R3-1 to R3-5). This table keeps each failing case, its severity, the fix in
-the design and the test or run that covers it. "Pending" means that the part
-which carries the fix is not built yet and the case stands in
-``signoff/pending`` under the key given. Logic bench cases are the named cases
-of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
+(R3-1 to R3-5). The self-calibrating loop was read against its circuits,
+waveforms, logic and model runs and a new user's path (S1 to S11), and the plan
+revised after it once more (R4-1 to R4-5). This table keeps each failing case,
+its severity, the fix in the design and the test or run that covers it.
+"Pending" means that the part which carries the fix is not built yet and the
+case stands in ``signoff/pending`` under the key given. Logic bench cases are
+the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
 ``tests/test_logic.py``.
 
 .. list-table::
@@ -168,24 +170,19 @@ of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
        oscillator and dividers, with the tt step and lock point at every
        corner.
      - blocker
-     - Only the oscillator and the dividers are stand-ins, fitted at the corner
-       in the same bench. The TDC, retime, bias and logic stay real.
-     - ``loop`` bench at every corner (its log names each block's form); rows
-       ``lock_typical`` and ``lock_corners``; ``tests/test_loop_deck.py``
-       checks that the settling deck places the stand-in on the removed nets
-       alone. A 1 ps run of the settling deck at tt, compared with
-       ``python3 -m hatlo.loop --compare-words``, differed from the 5 ps run
-       in 2 of 29 captured words by one code (Design failures, Loop bench).
+     - No block is a stand-in: lock comes from one run of the corner's whole
+       transistor deck (S7).
+     - ``loop`` bench at every corner, rows ``lock_typical`` and
+       ``lock_corners``.
    * - L2
      - ``settled_ps`` was the spread of the last 16 phases around their own
        mean, and the phases sat on the 5 ps step grid.
      - blocker
      - Lock is the largest distance of DIV from this corner's TDC middle-code
-       point, measured in the same bench. DIV in the settling run is an analog
-       edge of the stand-in's integrated phase.
+       point, measured in the same bench, over the last 16 cycles of the
+       transistor run.
      - ``tests/test_measure.py`` (a frozen, a drifting and a 20 ps offset loop
-       fail); ``tests/test_loop_stand_in.py`` (the DIV phase is not quantised
-       to the step).
+       fail); rows ``lock_typical`` and ``lock_corners``.
    * - L3
      - ``sign_ok`` compared the frequency change with the logic's own word.
      - major
@@ -197,10 +194,10 @@ of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
      - The transistor cycles and the settling run disagreed, and the
        transistor run had not settled.
      - major
-     - The transistor run lasts 12 cycles from its own start codes with a
-       55 ps step, and its phase trajectory is compared with the model
-       started from the same codes and phase. The start band comes from the
-       bench's own DCO fit, so the model reads it from its table.
+     - One transistor run of 28 cycles from the bench's own start codes with a
+       55 ps step; its first 12 cycles are compared with the model started
+       from the same codes and phase. The start band comes from the bench's
+       own DCO fit, so the model reads it from its table.
      - Row ``agreement``; ``tests/test_measure.py`` (a factor of 2 in one
        trajectory fails).
    * - L5
@@ -284,3 +281,120 @@ of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
      - Logic bench cases ``temperature_ss``, ``temperature_ff`` and
        ``trade_drift`` (LOCK held through the trades, the trade value read
        back within 10%).
+   * - S1
+     - A coarse cell biases its bank nodes through 100 kohm alone, so a coarse
+       change takes 5 to 20 ns and throws up to -1925 ps against an ideal step
+       (ss, 15 to 16); a trade in LOCKED saturates the TDC.
+     - blocker
+     - Switched bank bias gated by the code.
+     - Own row ``coarse_step_ps`` on the ``dco_coarse`` bench at every corner
+       (the trade step in each target band and the 15/16 carry, both
+       directions). Pending (``hatlo:spec:coarse_step_ps``) until the bank is
+       repaired.
+   * - S2
+     - The TDC's arbiters have no regeneration and change 0.3 to 0.6 ns after
+       their decision near balance.
+     - major
+     - A regenerative arbiter in one ``tdc_stage`` cell.
+     - Pending (``hatlo:spec:word_valid``, ``hatlo:spec:word_errors``,
+       ``review_tdc_arbiter``).
+   * - S3
+     - ACQUIRE's 8-word exit lets a drifting phase through; 18 of 976 cold
+       starts over band placements end in CAL_FAIL at ss.
+     - major
+     - ACQUIRE leaves after 16 words within one code and trades a coarse step
+       at the integrator's rail.
+     - Pending (``normalise_offset``, ``review_band_placements``).
+   * - S4
+     - Register writes made while CKR is stopped cancel in pairs, and ``hold``
+       enters the CKR domain unsynchronised.
+     - major
+     - A four-phase request and acknowledge crossing.
+     - Pending (``review_register_crossing``).
+   * - S5
+     - The ramp cases pass with the trade value 19% low.
+     - major
+     - Check the trade value and bound the phase through every trade.
+     - Pending (``review_ramps``).
+   * - S6
+     - The logic bench runs on parameter files written by hand.
+     - major
+     - The ramps run on parameters fitted in the same CI bench.
+     - Pending (``review_ramps``).
+   * - S7
+     - The settling run and its stand-ins were built by Python surgery on the
+       netlists, which dropped every leaf's gate loads in the derived decks.
+     - minor
+     - One run of the corner's whole transistor deck (the pll parent and the
+       logic through d_cosim), about 28 reference cycles from the bench's own
+       start codes with a 55 ps phase step. The start-code run uses a plain
+       deck of the pll without its TDC and retime, held to the pll's netlist
+       by a test. No netlist is parsed or rewritten in the bench.
+     - ``loop`` bench at every corner: rows ``lock_typical``,
+       ``lock_corners``, ``lock_count``, ``lock_sign``, ``power``,
+       ``agreement`` and ``ref_spur`` from the one transistor run;
+       ``tests/test_loop_deck.py`` (the front against the pll netlist, the
+       REF placement for the phase step).
+   * - S8
+     - Peaking is the largest of 12 sampled points and reads about 0.1 dB low;
+       trades fall inside the sweep.
+     - minor
+     - Refine the sweep around its peak, check lock, keep trades out.
+     - Pending (``review_peaking_sweep``).
+   * - S9
+     - Sign-off took 199 to 251 CPU minutes and 40 to 51 minutes on 8 cores
+       before the amplitude loop, the noise budget, the layout and the flow.
+     - major
+     - The plan's simulation budget, costed from measured steps. Each fit is
+       one ngspice session with few trials, the model-moving fault reruns a
+       small model bench, and every bench prints its CPU time and steps.
+     - ``python3 -m hatlo.costs`` in CI: each bench's CPU minutes and steps,
+       the sum and the longest serial path against the plan's budget;
+       misses in ``signoff/pending`` (``cpu_budget``, ``ci_time``).
+   * - S10
+     - ``make loop CORNER=nokit`` emptied the last run before it rejected the
+       name, ``make loop`` printed nothing for 20 minutes, and no line said how
+       to run one block bench.
+     - minor
+     - A folder a corner, the corner checked before any run, progress and the
+       rows printed in words, ``make help``, and the README's line on
+       ``signoff sim``.
+     - ``tests/test_hand_run.py`` (a rejected corner leaves the last run in
+       place).
+   * - S11
+     - With an integer fine code and no TDC dither the locked loop runs a
+       dead-zone limit cycle of 2.4 to 4.0 ps rms in the jitter band.
+     - major
+     - A first-order sigma-delta fine code and a dithered TDC.
+     - Pending (``review_tdc_limit_cycle``).
+   * - R4-1
+     - The one-run lock and its start codes make a serial path of 36 to 42 CPU
+       minutes a corner.
+     - major
+     - Budget in steps at the slowest measured rate, CI's time taken from the
+       serial path, the 30-minute aim printed as unmet while CI takes longer.
+     - ``python3 -m hatlo.costs`` in CI; ``ci_time`` in ``signoff/pending``.
+   * - R4-2
+     - The budget table was already exceeded before the amplitude start-up,
+       arbiter sweeps and mismatch samples were costed.
+     - major
+     - The model-moving fault stays on a small model bench; sweeps and samples
+       run on a few stage cells.
+     - The budget table; the benches' printed costs.
+   * - R4-3
+     - NORMALISE's bare coarse step scatters the trade value by 4 to 5%.
+     - major
+     - Step coarse and fine together and time the leftover slope.
+     - Pending (``review_ramps``).
+   * - R4-4
+     - An amplitude loop starting at the maximum tail overstresses the tank at
+       ff, 125 C.
+     - major
+     - Soft start from a low tail.
+     - Pending (``dco_amplitude``).
+   * - R4-5
+     - A latch arbiter that releases on REF's falling edge clears the low taps
+       before CKR at ss.
+     - major (if built)
+     - A sense-amplifier flop whose latch holds until the next fast edge.
+     - Pending (``review_tdc_arbiter``).

@@ -50,6 +50,27 @@ Measurement window too short
    A 3 ns run held fewer than six periods in the low bands. The runs are now
    3.4 ns.
 
+Weak fine-bank drivers
+   Bits 4 to 7 each drove up to 128 varactors from one minimum inverter, so
+   the large bits gave less than their binary share. The carry from fine 127
+   to 128 moved 0.23 mean steps at tt (``fine_dnl`` -0.77), and -0.59 at ss
+   and -0.52 at ff (``dco_fine`` bench by hand). One driver unit for every
+   four varactor pairs, 16 in bit 7, brings every carry within 0.05 step at
+   all three corners.
+
+Carry steps read through ``meas`` scattered
+   The first ``dco_fine`` deck read each crossing's absolute time through a
+   control-block ``meas``, which keeps seven digits, about 100 fs at 240 ns,
+   so the carries scattered by 0.2 step. Each crossing is now measured from
+   the window's first crossing with ``trig`` and ``targ``.
+
+Coarse step read before the tank settled
+   The first ``dco_coarse`` deck took one fixed 3 ns stretch after each 30 ns
+   window for the new frequency, and the post rejected it at tt, where the
+   tank still drifted 34 ppm over the stretch after 16 to 15. The banks
+   settle through their 100 kohm bias with a time constant of about 12 ns.
+   The deck now runs 3 ns stretches until two agree within 12 ppm.
+
 Prescaler and converter
 -----------------------
 
@@ -406,6 +427,38 @@ Model took the loop's start band from its law
    nearest mid-range, so the model reads that band from its table; the two
    start-code runs of other bands are gone. Agreement read 6.46% at tt.
 
+Start-code run on the whole pll
+   With the divider held and REF low, the whole pll deck with its TDC and
+   retime at rest ran 8 ns of simulated time a CPU minute at tt, against 36
+   for the same run without them, so the 79 ns start-code run would take
+   about 10 CPU minutes on the serial path. The start-code deck places the
+   pll without its TDC and retime, under the pll's own instance names, and a
+   test holds its instances to the pll's netlist.
+
+Phase step placed from the DCO's start
+   The first one-run at tt landed the first DIV edge 37.2 ps after the
+   middle-code point, against 55 planned. The DCO period for the placement
+   came from the 32 counted crossings before the release, from 0.7 to 9 ns,
+   which held the tank's first 5 ns after its kick, when it ran at 258.6 ps
+   against 258.07 ps later. The period now comes from the last 16 counted
+   crossings before the halt.
+
+Counted crossing picked as the last before the toggle
+   At tt the prescaler's first toggle after the release came 8.3 ps after
+   its counted tank crossing, in the release fit and in the loop run alike.
+   With a lag that near zero, taking the last counted crossing before the
+   toggle could pick one a whole DCO period away in a deck whose delays
+   differ by a few picoseconds. The placement now takes the counted
+   crossing nearest the lag that the release fit measured.
+
+Preset codes within the trade window
+   With the resized fine bank and the fine gain doubled, the model picked the
+   preset codes 8 and 224 for N = 31, within 32 steps of the fine rail, so
+   LOCKED traded a coarse step at once with the nominal trade value against
+   a true one of 58 fine steps, lost lock and ended in CAL_FAIL; the z-domain
+   test's doubled-gain sweep then found cycles without DIV. The model now
+   picks preset fine codes from 48 to 207 only.
+
 CPU budget
 ----------
 
@@ -450,3 +503,14 @@ Sign-off CPU minutes at the budget
    a corner in one run and 43 to 45 in the other. Not mended yet: the budget
    needs about 20 minutes more of margin, and the loop bench, at about 40 a
    corner over three corners, is most of it.
+
+CPU time of a block deck read as zero
+   The first script that logs a deck's CPU time printed 0 ticks, because
+   ``/bin/sh`` here is dash, where ``$12`` is ``$1`` followed by "2". The
+   script now reads ``${12}``.
+
+Block decks ran their analysis twice
+   ``ngspice -b`` runs a ``.control`` block before the netlist's analyses
+   and the analyses again after it, so a block that held only the CPU line
+   read the time before the simulation, and one with ``run`` added doubled
+   it. The decks without a control block now run, log and quit inside one.

@@ -191,12 +191,38 @@ and run the tests with
 
     make test
 
-`make loop CORNER=ss` runs another corner. `make netlist` writes the SPICE
-netlists of the schematics into `build/netlist/`, `make cosim` builds the Icarus
-image of the logic that the loop decks run through d_cosim, and
-`make model-build` builds the model. CI runs `.ci/run`, which installs the
-packages, builds everything, runs `make test` and then `signoff run` on each
-configuration in `signoff/`, and prints the CPU minutes that sign-off took.
+`make loop` runs the loop bench at one corner. It took 30.8 CPU minutes and
+29 minutes of wall time at tt on 8 cores with a load of about 6 (a hand run
+of the bench), since the bench runs up to three ngspice processes at once,
+one thread each. It first checks CORNER against the corners of
+`signoff/hatlo.limits.toml` and stops with their list for any other name.
+Each corner runs in a folder of its own, `build/runs/loop/CORNER/`, so a run
+at another corner leaves the last one in place. signoff prints nothing until
+the bench ends, so `make loop` names the bench's log at its start,
+`build/runs/loop/CORNER/spec/loop/CORNER/command.log`, which you can follow
+with `tail -F`. At the end it prints each row of the bench with signoff's
+result, its figure and the run that made it, and says for the lock rows
+whether the loop locked. `make loop CORNER=ss` runs another corner, and
+`make model` works the same way in `build/runs/model/CORNER/`. `make help`
+lists the targets.
+
+To run one block bench by hand, give signoff its name and a corner from the
+repository's root, for example
+
+    signoff sim signoff/hatlo.toml tdc --corner tt
+
+signoff runs the bench in `build/signoff/hatlo.sim.tdc/`, which it empties
+first, and prints each of the bench's rows with its figure and whether it is
+met. The deck and its ngspice log are `spec/tdc/tt/run.sp` and
+`spec/tdc/tt/run.log` in that folder. A block deck run with plain ngspice
+prints an error for `$ROOT` at its last line, where it logs its CPU time;
+`ngspice -D ROOT=$PWD deck.sp` from the repository's root avoids it.
+
+CI runs `.ci/run`, which installs the packages, builds everything, runs
+`make test` and then `signoff run` on each configuration in `signoff/`. It then
+prints the machine's load, the CPU minutes that sign-off took and, from
+`python3 -m hatlo.costs`, each bench's CPU minutes and simulation steps, the
+sum and the longest serial path against the plan's budget.
 
 ## Layout of the repository
 
@@ -205,8 +231,8 @@ configuration in `signoff/`, and prints the CPU minutes that sign-off took.
 | `circuits/` | one xschem schematic and symbol per block, and the coil model |
 | `rtl/` | the loop logic in SystemVerilog |
 | `model/` | the real-number model around the logic, and the parameter sets that `make fit` wrote |
-| `benches/` | ngspice decks of the block benches, the fits and the loop runs, the d_cosim fragment, and `behavioural/` with the oscillator and divider stand-in of the settling run |
-| `hatlo/` | the command benches (`loop`, `model`, `logic`), the fits and the measurement code |
+| `benches/` | ngspice decks of the block benches, the fits and the loop runs, the d_cosim fragment, and the script with which each block deck logs its CPU time |
+| `hatlo/` | the command benches (`loop`, `model`, `logic`), the fits, the measurement code, the coarse-step measurement of the `dco_coarse` bench, the hand-run wrapper of `make loop` and `make model`, and the cost report that CI prints |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | tests of the measurement code, the fits and the logic, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review table and the record of design failures |
@@ -214,7 +240,7 @@ configuration in `signoff/`, and prints the CPU minutes that sign-off took.
 | Block | Schematic | Bench | Rows |
 |---|---|---|---|
 | bias | `circuits/bias.sch` | `benches/bias.sp` | bias_swing, bias_start |
-| dco, coil | `circuits/dco.sch`, `circuits/coil.spice` | `benches/dco.sp` | dco_low, dco_high, dco_overlap |
+| dco, coil | `circuits/dco.sch`, `circuits/coil.spice` | `benches/dco.sp`, `benches/dco_fine.sp`, `benches/dco_coarse.sp` | dco_low, dco_high, dco_overlap, fine_dnl, coarse_step_ps |
 | prescaler, cml2cmos, dco_buffer | `circuits/prescaler.sch` and others | `benches/prescaler.sp` | prescaler_div2, prescaler_div3, prescaler_swing |
 | counter, phase_reset | `circuits/counter.sch`, `circuits/phase_reset.sch` | `benches/release.sp`, `benches/hold.sp` | divider_count, reset_hold |
 | tdc, retime | `circuits/tdc.sch`, `circuits/retime.sch` | `benches/tdc.sp` | tdc_step, tdc_range, restart_window, word_valid, word_errors, tdc_monotonic |
@@ -222,4 +248,4 @@ configuration in `signoff/`, and prints the CPU minutes that sign-off took.
 | wdclk | `circuits/wdclk.sch` | `benches/wdclk.sp` | wdclk_ratio, wdclk_start |
 | logic | `rtl/` | `hatlo/logic_bench.py` | logic_bench, logic_reset |
 | the model | `model/` | `hatlo/model_bench.py` | cold_start, relock, bandwidth, peaking |
-| the closed loop | `circuits/pll.sch` | `hatlo/loop.py` | lock_typical, lock_corners, lock_count, lock_sign, power, agreement, ref_spur |
+| the closed loop | `circuits/pll.sch` | `hatlo/loop.py` with `benches/loop_codes.sp`, `loop_logic.sp` and `loop_transistor.sp` | lock_typical, lock_corners, lock_count, lock_sign, power, agreement, ref_spur |
