@@ -30,13 +30,17 @@ def body(lines, name):
     return lines[start], lines[start + 1:end]
 
 
-# Front of the start-code run
-def test_front_holds_the_pll_without_tdc_and_retime():
-    print("checking the start-code front against the pll netlist, tdc and retime and their nets left out")
+def pll_body():
     netlist = ROOT / "build" / "netlist" / "pll.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing: run make netlist")
-    _, pll = body(statements(netlist.read_text()), "pll")
+    return body(statements(netlist.read_text()), "pll")[1]
+
+
+# Front of the start-code run
+def test_front_holds_the_pll_without_tdc_and_retime():
+    print("checking the start-code front against the pll netlist, tdc and retime and their nets left out")
+    pll = pll_body()
     header, front = body(statements((loop.BENCHES / "loop_codes.sp").read_text()), "pll_front")
     kept = [line for line in pll if line.split()[-1] not in ("tdc", "retime")]
     active = {node for line in kept if not line.startswith("XC") for node in line.split()[1:-1]}
@@ -48,10 +52,7 @@ def test_front_holds_the_pll_without_tdc_and_retime():
 
 def test_decks_place_the_pll_with_its_bias_and_dco_instances():
     print("checking that the state's instances are the pll's bias and dco")
-    netlist = ROOT / "build" / "netlist" / "pll.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} is missing: run make netlist")
-    _, pll = body(statements(netlist.read_text()), "pll")
+    pll = pll_body()
     models = {line.split()[0].lower(): line.split()[-1] for line in pll if line.lower().startswith("x")}
     assert [models[name] for name in loop.STATE_INSTANCES] == ["bias", "dco"]
     transistor = statements((loop.BENCHES / "loop_transistor.sp").read_text())
