@@ -216,5 +216,8 @@ if failures > 0
 else
   print band f_top_ghz f_bottom_ghz fine_step_khz fine_dnl fine_dnl_max fine_dnl_min fine_repeat_steps time_steps
 end
+
+* log the CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

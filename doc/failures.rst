@@ -500,9 +500,15 @@ Sign-off CPU minutes at the budget
    After the cuts above, two clean-clone CI runs of the same benches printed
    199 and 207 CPU minutes for sign-off against the 200 allowed. The figures
    of every row were the same; the loop bench alone took 39 to 41 CPU minutes
-   a corner in one run and 43 to 45 in the other. Not mended yet: the budget
-   needs about 20 minutes more of margin, and the loop bench, at about 40 a
-   corner over three corners, is most of it.
+   a corner in one run and 43 to 45 in the other. The one-run loop bench,
+   the cheaper fits and the small model bench then brought a clean-clone run
+   of commit e9e9d91 to 180 CPU minutes, with the loop bench at 33 to 34 a
+   corner and the model bench at 5.4 to 6.3.
+
+Cost report stopped on a deck without its CPU line
+   In the clean-clone run of commit e9e9d91 the cost report stopped at the
+   ``dco_fine`` logs, since that new deck did not run the CPU script, and CI
+   failed. The deck now logs its CPU time like the other block decks.
 
 CPU time of a block deck read as zero
    The first script that logs a deck's CPU time printed 0 ticks, because

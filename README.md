@@ -56,60 +56,60 @@ scale is exact.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-4617e36 (`signoff run signoff/hatlo.toml`, 2026-12-22, 40 minutes on 8 cores),
+e9e9d91 (`signoff run signoff/hatlo.toml`, 2026-12-23, 43 minutes on 8 cores),
 on the schematics with junction areas and estimated wire loads. No block has
 been drawn yet, so no figure comes from an extracted layout. The corners are tt
 (1.2 V, 27 °C), ss (1.14 V, 125 °C, slow passives) and ff (1.26 V, −40 °C, fast
 passives). A row's figure is its worst over the corners that the row names. The
 run column says what made the figure: a block bench on the schematic, the loop
-bench's settling run (the oscillator and dividers as stand-ins fitted at the
-corner, every other block on transistors, the logic as RTL, 28 cycles), its
-transistor run (every analog block on transistors for 12 cycles, the logic as
-RTL), or the model (fitted at the corner in the same bench). The run ended
-`SIGNOFF OPEN`: 29 of 35 spec items passed, every failed item is in
-`signoff/pending`, and each of the five planted faults was caught. CI printed
-199 CPU minutes for sign-off, every bench at every corner and every fault: the
-loop bench took 38.7 to 40.7 CPU minutes a corner and the model bench 7.0 to
-8.6. A second clean-clone run of commit 8367bfd, which changed only the
-documents, gave the same figures and printed 207 CPU minutes, with the loop
-bench at 42.6 to 45.0 a corner, so the sum does not stay under the 200 that CI
-allows itself (`cpu_budget` in `signoff/pending`). The figure moves with the
-machine's load: the same restart run of the loop bench took 2.51 CPU minutes
-with three runs on the machine and 2.94 with eight (hand runs at tt).
+bench's transistor run, or the model (fitted at the corner in the same bench).
+The transistor run is one run of the corner's whole pll on transistors, with
+the logic as RTL through d_cosim, for 28 reference cycles from the start codes
+that the bench found at that corner, with the first DIV edge placed 55 ps
+after the corner's TDC middle-code point (54.9, 55.5 and 55.0 ps at tt, ss and
+ff). Lock is taken over its last 16 cycles and the agreement with the model
+over its first 12. The run ended `SIGNOFF OPEN`: 30 of 37 spec items passed,
+every failed item is in `signoff/pending`, and each of the six planted faults
+was caught.
 
 | Row | Limit | Figure | Run | Met |
 |---|---|---|---|---|
 | DCO lowest frequency | ≤ 3.73 GHz | 3.620 GHz (ff, −40 °C) | `dco` bench, every corner at −40 and 125 °C | yes |
 | DCO highest frequency | ≥ 3.90 GHz | 4.017 GHz (ss, 125 °C) | `dco` bench, every corner at −40 and 125 °C | yes |
-| Coarse band overlap | ≥ 25% | 37.4% (ss, 125 °C) | `dco` bench, every corner at −40 and 125 °C | yes |
+| Coarse band overlap | ≥ 25% | 37.98% (ss, 125 °C) | `dco` bench, every corner at −40 and 125 °C | yes |
 | Prescaler, divide by 2 | ≥ 4.3 GHz | 4.6 GHz | `prescaler` bench, ss | yes |
 | Prescaler, divide by 3 | ≥ 4.3 GHz | 4.5 GHz | `prescaler` bench, ss | yes |
 | Prescaler swing | 200 to 400 mV | 225 to 347 mV | `prescaler` bench, every corner | yes |
 | Fabric clock duty | 47 to 53% | 49.92 to 51.13% | `fabric` bench, 16 mismatch samples at tt, CML common mode at 0.8, 1.0 and 1.2 | yes |
-| TDC step | ≤ 18 ps | 14.04 ps at ss (11.50 at tt, 9.97 at ff) | `tdc` bench, every corner | yes |
+| TDC step | ≤ 18 ps | 14.04 ps at ss (9.97 at ff) | `tdc` bench, every corner | yes |
 | TDC range | ≥ 268.1 ps | 388.9 ps (ff) | `tdc` bench, every corner | yes |
-| Lock at the typical corner | ≤ 10 ps | 7.87 ps | `loop` bench, settling run, tt | yes |
-| Lock at every corner | ≤ 10 ps | 8.08 ps at ss (7.87 at tt, 7.17 at ff) | `loop` bench, settling run, every corner | yes |
+| Lock at the typical corner | ≤ 10 ps | 7.98 ps | `loop` bench, transistor run, tt | yes |
+| Lock at every corner | ≤ 10 ps | 9.03 ps at ss (7.98 at tt, 7.14 at ff) | `loop` bench, transistor run, every corner | yes |
 | Feedback count on transistors | 0 miscounts | 0 | `loop` bench, transistor run, every corner | yes |
 | Sign of the first correction | 1 | 1 | `loop` bench, transistor run, every corner | yes |
-| Power with the 1 pF fabric load | ≤ 80 mW | 24.2 mW | `loop` bench, transistor run, tt | yes |
-| Model against transistors, phase step | ≤ 20% | 6.46% at tt (4.50 at ss, 5.12 at ff) | `loop` bench, transistor run and the model from the same codes and phase, every corner | yes |
-| Reference spur (stretch) | ≤ −45 dBc | −59.0 dBc at ff (−66.4 at tt) | `loop` bench, transistor run, over the nine REF periods after the first correction, while the codes still settle | yes |
-| Cold start | ≤ 8 us | 4.61 us (ss) | model, N = 30 and 31, 8 DCO start phases each, every corner | yes |
+| Power with the 1 pF fabric load | ≤ 80 mW | 24.2 mW | `loop` bench, transistor run, tt, over the 16 settled cycles | yes |
+| Model against transistors, phase step | ≤ 20% | 5.21% at tt (2.83 at ss, 5.07 at ff) | `loop` bench, transistor run and the model from the same codes and phase, every corner | yes |
+| Reference spur (stretch) | ≤ −45 dBc | −59.4 dBc at tt (−77.2 at ss, −70.5 at ff) | `loop` bench, transistor run, over the 16 settled cycles | yes |
+| Cold start | ≤ 8 us | 4.65 us (ss) | model, N = 30 and 31, 8 DCO start phases each, every corner | yes |
 | Relock after 2 us without REF | ≤ 1.5 us | 0.71 us (ff) | model, 8 DCO start phases at N = 30 and 31, every corner | yes |
-| Bandwidth after normalisation | 1.5 to 3 MHz | 2.00 to 2.09 MHz | model, REF phase modulated at 8 or more frequencies, every corner | yes |
-| Peaking after normalisation | ≤ 1.5 dB | 0.98 dB (ff) | model, same sweep | yes |
+| Bandwidth after normalisation | 1.5 to 3 MHz | 2.00 to 2.12 MHz | model, REF phase modulated at 8 or more frequencies, every corner | yes |
+| Peaking after normalisation | ≤ 1.5 dB | 0.89 dB (ff) | model, same sweep | yes |
 | Integrated jitter | ≤ 1.5 ps | not built | the noise budget comes later | no |
 | Logic bench failures | 0 | 0 | `logic` bench, Verilator around the model, 18 cases | yes |
 | Unknown logic outputs after reset | 0 | 0 | `logic` bench, Icarus, RTL | yes |
 | Logic through the OpenROAD flow | no violation, no negative slack | not built | | no |
 
-The project's own rows hold the parts that the plan relies on.
+Lock at ss sits 1 ps from its limit because the locked loop runs a dead-zone
+limit cycle across one TDC bin, which the fine code's sigma-delta and the TDC
+dither are to remove. The project's own rows hold the parts that the plan
+relies on.
 
 | Row | Limit | Figure | Run | Met |
 |---|---|---|---|---|
+| Fine bank step at a binary carry | −0.5 to 0.5 steps | −0.048 steps (ff), +0.039 (tt) | `dco_fine` bench, band 11, every corner | yes |
+| Phase hit of a coarse step against an ideal step | −20 to 20 ps | −1926.8 ps at ss (−1108.8 at tt, −683.7 at ff), the 15/16 carry | `dco_coarse` bench, each N's band and the carry, both directions, every corner | no |
 | Restart window inside the TDC range | ≥ 0 ps | 29.9 ps (ff) | `tdc` bench, four restarts of the real divider, every corner | yes |
-| Word settled before CKR | ≥ 0 ps | −302 ps at ss (220 at tt, 226 at ff) | `tdc` bench, every corner, each tap's last change | no |
+| Word settled before CKR | ≥ 0 ps | −302 ps at ss (225.5 at best) | `tdc` bench, every corner, each tap's last change | no |
 | Captured word errors | 0 | 1 (ss) | `tdc` bench, every corner | no |
 | TDC monotonic | 1 | 1 | `tdc` bench, every corner | yes |
 | Replica-swing readout | 200 to 400 mV | 282 to 317 mV | `bias` bench, every corner at −40 and 125 °C | yes |
@@ -120,13 +120,39 @@ The project's own rows hold the parts that the plan relies on.
 | Watchdog clock start | ≤ 20 ns | 8.4 ns (ss, −40 °C) | `wdclk` bench, every corner at −40 and 125 °C | yes |
 
 The planted faults, each a patch that sign-off applies to a copy: a fine-bank
-bit of the DCO sized as its neighbour (`dco_fine_bit`, caught by cold_start,
-11.98 us at tt), the prescaler's modulus control inverted (caught by
-prescaler_div3), HOLD leaving to TRACK without the calibrated flag (caught by
-logic_bench, 3 failures), a reset that no longer clears the lock flag (caught
-by logic_reset) and a keeper in the watchdog clock's third flop as strong as
-its stage (caught by wdclk_ratio).
+bit of the DCO sized as its neighbour, run twice (`dco_fine_bit`, caught by
+cold_start, 11.98 us at ss and ff and 5.03 us at tt, and
+`dco_fine_bit_carry`, caught by fine_dnl, −7.8 steps), the prescaler's modulus
+control inverted (caught by prescaler_div3), HOLD leaving to TRACK without the
+calibrated flag (caught by logic_bench, 3 failures), a reset that no longer
+clears the lock flag (caught by logic_reset) and a keeper in the watchdog
+clock's third flop as strong as its stage (caught by wdclk_ratio).
 `signoff/pending` lists every row that is not met, with its reason.
+
+### Simulation cost
+
+CI printed 180 CPU minutes for sign-off, every bench at every corner and every
+fault, with the machine's load at 1.7 at the start and 1.3 at the end (1-minute
+averages, nothing else running). The cost report of that run, against the plan's
+budget, follows. Steps are ngspice time steps, and for the logic bench the
+model's reference cycles.
+
+| Share | CPU minutes | Steps | Budget |
+|---|---|---|---|
+| loop bench, a corner | 33.1 (tt), 34.1 (ss), 33.7 (ff) | 140,233, 148,192, 135,898 | 42 |
+| loop bench's serial path (DCO fit, start codes, transistor run) | 27.6 (tt), 26.3 (ss), 29.1 (ff) | 102,175, 101,895, 101,983 | 37 |
+| model bench, a corner | 5.90 (tt), 6.31 (ss), 5.37 (ff) | 54,103, 57,108, 52,134 | 7 |
+| block benches | 39.2 | about 1.02 million | 60 |
+| logic bench | 0.18 | 122,782 | 15 |
+| faults | 21.5 | 631,458 | 25 |
+| sum | 179.5 | 2.36 million | 259 |
+
+The transistor run itself took 21.8 to 24.5 CPU minutes for about 48,000 steps
+at a 5 ps step, 1,960 to 2,200 steps a CPU minute. Sign-off took 34 minutes of
+wall time for its rows, set by the loop bench's serial path, and 8.6 for the
+faults after them, so CI took 43 minutes against the plan's 40 and the
+specification's aim of 30 (`ci_time` in `signoff/pending`). The CPU figure of
+a run rises with the machine's load.
 
 ## Register map
 
