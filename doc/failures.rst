@@ -501,9 +501,9 @@ Sign-off CPU minutes at the budget
    199 and 207 CPU minutes for sign-off against the 200 allowed. The figures
    of every row were the same; the loop bench alone took 39 to 41 CPU minutes
    a corner in one run and 43 to 45 in the other. The one-run loop bench,
-   the cheaper fits and the small model bench then brought a clean-clone run
-   of commit e9e9d91 to 180 CPU minutes, with the loop bench at 33 to 34 a
-   corner and the model bench at 5.4 to 6.3.
+   the cheaper fits and the small model bench then brought clean-clone runs
+   of commits e9e9d91 and f51213b to 180 and 172 CPU minutes, with the loop
+   bench at 32 to 34 a corner and the model bench at 5.1 to 6.3.
 
 Cost report stopped on a deck without its CPU line
    In the clean-clone run of commit e9e9d91 the cost report stopped at the

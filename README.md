@@ -56,7 +56,7 @@ scale is exact.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-e9e9d91 (`signoff run signoff/hatlo.toml`, 2026-12-23, 43 minutes on 8 cores),
+f51213b (`signoff run signoff/hatlo.toml`, 2026-12-23, 41 minutes on 8 cores),
 on the schematics with junction areas and estimated wire loads. No block has
 been drawn yet, so no figure comes from an extracted layout. The corners are tt
 (1.2 V, 27 °C), ss (1.14 V, 125 °C, slow passives) and ff (1.26 V, −40 °C, fast
@@ -131,28 +131,30 @@ clock's third flop as strong as its stage (caught by wdclk_ratio).
 
 ### Simulation cost
 
-CI printed 180 CPU minutes for sign-off, every bench at every corner and every
-fault, with the machine's load at 1.7 at the start and 1.3 at the end (1-minute
+CI printed 172 CPU minutes for sign-off, every bench at every corner and every
+fault, with the machine's load at 0.9 at the start and 1.3 at the end (1-minute
 averages, nothing else running). The cost report of that run, against the plan's
 budget, follows. Steps are ngspice time steps, and for the logic bench the
 model's reference cycles.
 
 | Share | CPU minutes | Steps | Budget |
 |---|---|---|---|
-| loop bench, a corner | 33.1 (tt), 34.1 (ss), 33.7 (ff) | 140,233, 148,192, 135,898 | 42 |
-| loop bench's serial path (DCO fit, start codes, transistor run) | 27.6 (tt), 26.3 (ss), 29.1 (ff) | 102,175, 101,895, 101,983 | 37 |
-| model bench, a corner | 5.90 (tt), 6.31 (ss), 5.37 (ff) | 54,103, 57,108, 52,134 | 7 |
-| block benches | 39.2 | about 1.02 million | 60 |
-| logic bench | 0.18 | 122,782 | 15 |
-| faults | 21.5 | 631,458 | 25 |
-| sum | 179.5 | 2.36 million | 259 |
+| loop bench, a corner | 31.6 (tt), 32.0 (ss), 32.0 (ff) | 140,233, 148,192, 135,898 | 42 |
+| loop bench's serial path (DCO fit, start codes, transistor run) | 26.3 (tt), 24.9 (ss), 27.8 (ff) | 102,175, 101,895, 101,983 | 37 |
+| model bench, a corner | 5.50 (tt), 6.08 (ss), 5.10 (ff) | 54,103, 57,108, 52,134 | 7 |
+| block benches | 39.6 | 1,015,673 | 60 |
+| logic bench | 0.14 | 122,782 | 15 |
+| faults | 20.0 | 631,458 | 25 |
+| sum | 172.1 | 2,357,581 | 259 |
 
-The transistor run itself took 21.8 to 24.5 CPU minutes for about 48,000 steps
-at a 5 ps step, 1,960 to 2,200 steps a CPU minute. Sign-off took 34 minutes of
-wall time for its rows, set by the loop bench's serial path, and 8.6 for the
-faults after them, so CI took 43 minutes against the plan's 40 and the
-specification's aim of 30 (`ci_time` in `signoff/pending`). The CPU figure of
-a run rises with the machine's load.
+The transistor run itself took 20.8 to 23.4 CPU minutes for about 48,000 steps
+at a 5 ps step, 2,050 to 2,310 steps a CPU minute. Sign-off took 32.5 minutes of
+wall time for its rows, set by the loop bench's serial path, and 8.0 for the
+faults after them, so CI took 41 minutes against the plan's 40 and the
+specification's aim of 30 (`ci_time` in `signoff/pending`). An earlier
+clean-clone run of commit e9e9d91 gave every figure the same and printed 180
+CPU minutes and 43 minutes. The CPU figure of a run rises with the machine's
+load.
 
 ## Register map
 
