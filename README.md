@@ -153,8 +153,9 @@ wall time for its rows, set by the loop bench's serial path, and 8.0 for the
 faults after them, so CI took 41 minutes against the plan's 40 and the
 specification's aim of 30 (`ci_time` in `signoff/pending`). An earlier
 clean-clone run of commit e9e9d91 gave every figure the same and printed 180
-CPU minutes and 43 minutes. The CPU figure of a run rises with the machine's
-load.
+CPU minutes and 43 minutes, and a later one of 71796a3, which changed only the
+documents, gave them again with 166 CPU minutes and 41 minutes. The CPU figure
+of a run rises with the machine's load.
 
 ## Register map
 
