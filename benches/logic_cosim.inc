@@ -6,6 +6,9 @@
 * order with every bus MSB first. The adc_bridge has one threshold, because
 * a band between in_low and in_high passes CKR through an unknown state and
 * Icarus counts each edge twice.
+*
+* The TDC has no dither delay cell yet, so dither_2 to dither_0 drive no
+* node, and the transistor TDC runs as at one fixed dither code.
 
 .model logic_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model logic_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=30p t_fall=30p)
@@ -64,7 +67,7 @@ alogic [
 + logic_out_coarse_4 logic_out_coarse_3 logic_out_coarse_2 logic_out_coarse_1 logic_out_coarse_0 logic_out_fine_7 logic_out_fine_6 logic_out_fine_5
 + logic_out_fine_4 logic_out_fine_3 logic_out_fine_2 logic_out_fine_1 logic_out_fine_0 logic_out_s logic_out_arm logic_out_lock
 + logic_out_lol logic_out_lor logic_out_cal_fail logic_out_state_2 logic_out_state_1 logic_out_state_0 logic_out_gear logic_out_e_5
-+ logic_out_e_4 logic_out_e_3 logic_out_e_2 logic_out_e_1 logic_out_e_0
++ logic_out_e_4 logic_out_e_3 logic_out_e_2 logic_out_e_1 logic_out_e_0 logic_out_dither_2 logic_out_dither_1 logic_out_dither_0
 + ] logic_model
 
 * Drive the outputs
@@ -74,12 +77,12 @@ alogic_out [
 + logic_out_coarse_4 logic_out_coarse_3 logic_out_coarse_2 logic_out_coarse_1 logic_out_coarse_0 logic_out_fine_7 logic_out_fine_6 logic_out_fine_5
 + logic_out_fine_4 logic_out_fine_3 logic_out_fine_2 logic_out_fine_1 logic_out_fine_0 logic_out_s logic_out_arm logic_out_lock
 + logic_out_lol logic_out_lor logic_out_cal_fail logic_out_state_2 logic_out_state_1 logic_out_state_0 logic_out_gear logic_out_e_5
-+ logic_out_e_4 logic_out_e_3 logic_out_e_2 logic_out_e_1 logic_out_e_0
++ logic_out_e_4 logic_out_e_3 logic_out_e_2 logic_out_e_1 logic_out_e_0 logic_out_dither_2 logic_out_dither_1 logic_out_dither_0
 + ] [
 + prdata_15 prdata_14 prdata_13 prdata_12 prdata_11 prdata_10 prdata_9 prdata_8
 + prdata_7 prdata_6 prdata_5 prdata_4 prdata_3 prdata_2 prdata_1 prdata_0
 + coarse_4 coarse_3 coarse_2 coarse_1 coarse_0 fine_7 fine_6 fine_5
 + fine_4 fine_3 fine_2 fine_1 fine_0 s arm lock
 + lol lor cal_fail state_2 state_1 state_0 gear e_5
-+ e_4 e_3 e_2 e_1 e_0
++ e_4 e_3 e_2 e_1 e_0 dither_2 dither_1 dither_0
 + ] logic_dac

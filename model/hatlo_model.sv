@@ -127,6 +127,7 @@ module hatlo_model;
   logic [2:0]        state;
   logic              gear;
   logic signed [5:0] e;
+  logic [2:0]        dither;
 
   ref_source reference (
     .power                (power),
@@ -195,6 +196,7 @@ module hatlo_model;
     .ref_clk (ref_clk),
     .div     (div),
     .ckr     (ckr),
+    .dither  (dither),
     .t       (stages),
     .refr    (refr),
     .delay   (tdc_delay),
@@ -238,7 +240,8 @@ module hatlo_model;
     .cal_fail      (cal_fail),
     .state         (state),
     .gear          (gear),
-    .e             (e)
+    .e             (e),
+    .dither        (dither)
   );
 
   // Records for the summary

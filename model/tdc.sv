@@ -6,10 +6,17 @@
 // lands at tdc_middle after REF at the pins, one more for each tdc_step
 // earlier. It is all set below tdc_range_high and all clear above
 // tdc_range_low or when no DIV edge comes. The lines restart on CKR.
+//
+// The dither code delays REF into the lines by (code - 3.5) / 8 steps, a
+// uniform spread of one fitted step over the eight codes, centred so that
+// the fitted middle holds on average. The dither cell is not built yet, so
+// this spread is the plan's, not a fitted one. delay stays the phase at the
+// pins.
 module tdc (
   input  logic        ref_clk,
   input  logic        div,
   input  logic        ckr,
+  input  logic [2:0]  dither,
   output logic [39:0] t,
   output logic        refr,
   output real         delay,
@@ -22,6 +29,7 @@ module tdc (
   real  div_time;
   logic ref_seen;
   logic div_seen;
+  real  dither_delay;
 
   function automatic int ones(real div_delay_ps);
     int count;
@@ -44,17 +52,19 @@ module tdc (
     landed = 1'b0;
     ref_seen = 1'b0;
     div_seen = 1'b0;
+    dither_delay = 0.0;
   end
 
   task automatic decide();
     delay = div_time - ref_time;
     landed = 1'b1;
-    t = thermometer(ones(delay));
+    t = thermometer(ones(delay - dither_delay));
   endtask
 
   always @(posedge ref_clk) begin
     ref_time = $realtime;
     ref_seen = 1'b1;
+    dither_delay = (real'(dither) - 3.5) / 8.0 * tdc_step * 1e12;
     if (div_seen)
       decide();
   end

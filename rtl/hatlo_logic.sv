@@ -40,7 +40,8 @@ module hatlo_logic #(
   output logic              cal_fail,
   output logic [2:0]        state,
   output logic              gear,
-  output logic signed [5:0] e
+  output logic signed [5:0] e,
+  output logic [2:0]        dither
 );
 
   logic        word_saturated;
@@ -71,6 +72,7 @@ module hatlo_logic #(
   logic        lock_toggle;
   logic        lol_toggle;
   logic        cal_fail_toggle;
+  logic [2:0]  dither_code;
 
   // Decode the TDC word
   assign e = 6'($countones(word)) - 6'sd20;
@@ -139,6 +141,12 @@ module hatlo_logic #(
     .hold_toggle (hold_toggle)
   );
 
+  dither tdc_dither (
+    .ckr   (ckr),
+    .rst_n (rst_n),
+    .code  (dither_code)
+  );
+
   registers bus (
     .pclk            (pclk),
     .rst_n           (rst_n),
@@ -186,5 +194,6 @@ module hatlo_logic #(
   assign s = rst_n ? n31 : strap_n31;
   assign arm = sequencer_arm || watchdog_arm || !rst_n;
   assign lor = watchdog_lor && rst_n;
+  assign dither = rst_n ? dither_code : 3'd0;
 
 endmodule

@@ -36,7 +36,8 @@ module hatlo_logic_cosim #(
   output logic              cal_fail,
   output logic [2:0]        state,
   output logic              gear,
-  output logic signed [5:0] e
+  output logic signed [5:0] e,
+  output logic [2:0]        dither
 );
 
   hatlo_logic #(.GEAR0_CYCLES(GEAR0_CYCLES), .DIV_RISE_STATE(DIV_RISE_STATE)) logic_core (
@@ -69,7 +70,8 @@ module hatlo_logic_cosim #(
     .cal_fail      (cal_fail),
     .state         (state),
     .gear          (gear),
-    .e             (e)
+    .e             (e),
+    .dither        (dither)
   );
 
 endmodule

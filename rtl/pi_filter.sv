@@ -8,8 +8,10 @@ module pi_filter (
   input  logic              gear,
   input  logic              gear_next,
   input  logic [9:0]        scale,
+  input  logic [12:0]       residue,
   output logic [7:0]        fine,
-  output logic [20:0]       integral_next
+  output logic [20:0]       integral_next,
+  output logic [12:0]       residue_next
 );
 
   // The integrator counts in 1/8192 of a fine step. With the scale in 1/256,
@@ -42,19 +44,24 @@ module pi_filter (
     proportional = gain(wide, gear);
     proportional_next = gain(wide, gear_next);
     step = gear ? wide : wide <<< 2;
-    sum = base + proportional;
+    sum = base + proportional + signed'({13'b0, residue});
     raw = sum >>> FRACTION;
 
     // Fold the change of the proportional term into the integrator at a
     // gear change, so the code carries on from where it was
     integral_sum = base + step + proportional - proportional_next;
 
-    if (raw < 0)
+    // Carry the fraction, and drop it at a rail
+    if (raw < 0) begin
       fine = 8'd0;
-    else if (raw > 255)
+      residue_next = '0;
+    end else if (raw > 255) begin
       fine = 8'd255;
-    else
+      residue_next = '0;
+    end else begin
       fine = 8'(raw);
+      residue_next = 13'(sum);
+    end
 
     if (integral_sum < 0)
       integral_next = '0;

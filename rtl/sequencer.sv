@@ -148,6 +148,8 @@ module sequencer #(
   logic [9:0]                scale_forced_clamped;
   logic [7:0]                filter_fine;
   logic [20:0]               filter_integral;
+  logic [12:0]               residue;
+  logic [12:0]               filter_residue;
   logic [TRACKED_BITS - 1:0] tracked;
   logic [3:0]                settle;
   logic                      settled;
@@ -220,8 +222,10 @@ module sequencer #(
     .gear          (gear_code),
     .gear_next     (gear_next),
     .scale         (scale_in_use),
+    .residue       (residue),
     .fine          (filter_fine),
-    .integral_next (filter_integral)
+    .integral_next (filter_integral),
+    .residue_next  (filter_residue)
   );
 
   lock_detect flags (
@@ -449,6 +453,7 @@ module sequencer #(
       coarse_code <= 5'd16;
       fine_code <= 8'd128;
       integral <= {8'd128, 13'd0};
+      residue <= '0;
       gear_code <= 1'b0;
       tracked <= '0;
       settle <= '0;
@@ -536,6 +541,7 @@ module sequencer #(
             coarse_code <= band_result;
             fine_code <= ACQUIRE_FINE;
             integral <= {ACQUIRE_FINE, 13'd0};
+            residue <= '0;
             settle <= '0;
             trade_wait <= '0;
             acquire_traded <= 1'b0;
@@ -643,6 +649,7 @@ module sequencer #(
               settle <= '0;
             end else if (word_valid) begin
               integral <= filter_integral;
+              residue <= filter_residue;
               fine_code <= filter_fine;
               settle <= error_small ? settle + 4'd1 : 4'd0;
               if (trade_wait != '0)
@@ -739,6 +746,7 @@ module sequencer #(
               MIDDLE: begin
                 if (word_valid) begin
                   integral <= filter_integral;
+                  residue <= filter_residue;
                   fine_code <= filter_fine;
                 end
                 if (arithmetic_done)
@@ -757,6 +765,7 @@ module sequencer #(
           TRACK: begin
             if (word_valid) begin
               integral <= filter_integral;
+              residue <= filter_residue;
               fine_code <= filter_fine;
               gear_code <= gear_next;
               if (tracked != GEAR0_LAST + 1'b1)
@@ -773,6 +782,7 @@ module sequencer #(
                 trade_wait <= TRADE_HOLDOFF;
               end else begin
                 integral <= filter_integral;
+                residue <= filter_residue;
                 fine_code <= filter_fine;
                 gear_code <= gear_next;
                 if (trade_wait != '0)

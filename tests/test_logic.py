@@ -52,7 +52,7 @@ def test_rtl_present():
     names = {path.name for path in RTL}
     for name in ("hatlo_logic.sv", "hatlo_logic_cosim.sv", "sequencer.sv", "pi_filter.sv",
                  "lock_detect.sv", "band_count.sv", "band_decode.sv", "calibration.sv",
-                 "serial_divider.sv", "watchdog.sv", "registers.sv"):
+                 "serial_divider.sv", "watchdog.sv", "registers.sv", "dither.sv"):
         assert name in names, f"rtl/{name} is missing"
 
 
@@ -76,7 +76,7 @@ INPUTS = [("rst_n", 1), ("ckr", 1), ("refr", 1), ("div", 1), ("ring", 8), ("wdcl
           ("preset_fine", 8), ("pclk", 1), ("psel", 1), ("penable", 1), ("pwrite", 1),
           ("paddr", 4), ("pwdata", 16)]
 OUTPUTS = [("prdata", 16), ("coarse", 5), ("fine", 8), ("s", 1), ("arm", 1), ("lock", 1),
-           ("lol", 1), ("lor", 1), ("cal_fail", 1), ("state", 3), ("gear", 1), ("e", 6)]
+           ("lol", 1), ("lor", 1), ("cal_fail", 1), ("state", 3), ("gear", 1), ("e", 6), ("dither", 3)]
 
 
 def pins(ports):

@@ -52,6 +52,7 @@ module tb_logic;
   logic [2:0]        state;
   logic              gear;
   logic signed [5:0] e;
+  logic [2:0]        dither;
 
   int failures = 0;
   int checks = 0;
@@ -129,6 +130,29 @@ module tb_logic;
       $display("FAIL %s: got %0d, want %0d at %0t ps", what, got, want, $time / 1000);
     end
   endtask
+
+  // The fine code carries its fraction, so a code difference may read one
+  // step either way of its exact value
+  task automatic expect_near(input string what, input int got, input int want);
+    checks++;
+    if (got < want - 1 || got > want + 1) begin
+      failures++;
+      $display("FAIL %s: got %0d, want %0d within 1 at %0t ps", what, got, want, $time / 1000);
+    end
+  endtask
+
+  // Code of a first-order sigma-delta of the filter's output, as the logic
+  // makes it
+  real carried = 0.0;
+
+  function automatic int carry_code(input real value);
+    real total;
+    int  code;
+    total = value + carried;
+    code = $rtoi($floor(total));
+    carried = total - code;
+    return code;
+  endfunction
 
   function automatic logic [39:0] thermometer(input int ones);
     return ones <= 0 ? '0 : {40{1'b1}} >> (40 - ones);
@@ -264,21 +288,22 @@ module tb_logic;
     // moves 15 steps into the integrator.
     $display("logic testbench: preset path through both gears");
     reset_to_track(100);
+    carried = 0.0;
     for (int update = 1; update <= 30; update++) begin
       run(6);
       if (update <= 24)
         expect_value($sformatf("fine at update %0d, e = +6", update), fine,
-                     $rtoi($floor(130.0 + 0.75 * (update - 1))));
+                     carry_code(130.0 + 0.75 * (update - 1)));
       else
         expect_value($sformatf("fine at update %0d, e = +6", update), fine,
-                     $rtoi($floor(148.0 + 0.1875 * (update - 25))));
+                     carry_code(148.0 + 0.1875 * (update - 25)));
       expect_value($sformatf("gear after update %0d", update), gear, update >= 24);
     end
     expect_value("coarse kept", coarse, 17);
     run(0);
-    expect_value("gear 1 proportional step back", fine, 134);
+    expect_value("gear 1 proportional step back", fine, carry_code(134.125));
     run(-4);
-    expect_value("gear 1, e = -4", fine, 124);
+    expect_value("gear 1, e = -4", fine, carry_code(124.125));
 
     // Register read-back and N select
     $display("logic testbench: registers");
@@ -428,26 +453,26 @@ module tb_logic;
     run(0);
     value = fine;
     run(2);
-    expect_value("gear 0 at scale 2, e = +2", fine - value, 20);
+    expect_near("gear 0 at scale 2, e = +2", fine - value, 20);
     bus_write(SCALE_OVERRIDE, 16'd1000);
     bus_settle();
     run(0);
     value = fine;
     run(2);
-    expect_value("scale 1000/256 clamped to 2", fine - value, 20);
+    expect_near("scale 1000/256 clamped to 2", fine - value, 20);
     bus_write(SCALE_OVERRIDE, 16'd50);
     bus_settle();
     run(0);
     value = fine;
     run(4);
-    expect_value("scale 50/256 clamped to 1/2", fine - value, 10);
+    expect_near("scale 50/256 clamped to 1/2", fine - value, 10);
     bus_write(CONTROL, 16'h003B);
     bus_settle();
     run(0);
     expect_value("gear forced to 1", gear, 1);
     value = fine;
     run(4);
-    expect_value("gear 1 at scale 1/2, e = +4", fine - value, 5);
+    expect_near("gear 1 at scale 1/2, e = +4", fine - value, 5);
     bus_write(CONTROL, 16'h000B);
     bus_settle();
     run(0);
@@ -545,6 +570,25 @@ module tb_logic;
     ref_on = 1'b1;
     wait_cycles(4);
     expect_value("TRACK from the presets once REF comes", state, TRACK);
+
+    // Step the TDC dither through every code
+    $display("logic testbench: TDC dither");
+    begin
+      int seen;
+      int repeats;
+      logic [2:0] last;
+      seen = 0;
+      repeats = 0;
+      last = dither;
+      for (int cycle = 0; cycle < 64; cycle++) begin
+        run(0);
+        seen |= 1 << dither;
+        repeats += dither == last;
+        last = dither;
+      end
+      expect_value("dither codes seen in 64 cycles", seen, 255);
+      expect_value("dither codes held from one cycle to the next, fewer than 16", repeats < 16, 1);
+    end
 
     $display("logic testbench: %0d checks, %0d failures", checks, failures);
     if (failures != 0)

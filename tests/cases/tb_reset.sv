@@ -5,7 +5,7 @@
 module tb_reset;
 
   localparam int PERIOD = 8000;
-  localparam int OUTPUTS = 45;
+  localparam int OUTPUTS = 48;
   localparam int HELD_EDGES = 3;
   localparam int RELEASED_EDGES = 4;
 
@@ -43,6 +43,7 @@ module tb_reset;
   logic [2:0]        state;
   logic              gear;
   logic signed [5:0] e;
+  logic [2:0]        dither;
 
   // Random case
   logic              random_rst_n = 1'b0;
@@ -70,6 +71,7 @@ module tb_reset;
   logic [2:0]        random_state;
   logic              random_gear;
   logic signed [5:0] random_e;
+  logic [2:0]        random_dither;
 
   int seed = 31;
   int checkpoints = 0;
@@ -109,7 +111,8 @@ module tb_reset;
     .cal_fail      (random_cal_fail),
     .state         (random_state),
     .gear          (random_gear),
-    .e             (random_e)
+    .e             (random_e),
+    .dither        (random_dither)
   );
 
   // Run REF, refr and CKR from one edge, and the other clocks apart
@@ -159,6 +162,7 @@ module tb_reset;
     for (int bit_index = 2; bit_index >= 0; bit_index--) names[index++] = $sformatf("state[%0d]", bit_index);
     names[index++] = "gear";
     for (int bit_index = 5; bit_index >= 0; bit_index--) names[index++] = $sformatf("e[%0d]", bit_index);
+    for (int bit_index = 2; bit_index >= 0; bit_index--) names[index++] = $sformatf("dither[%0d]", bit_index);
   endtask
 
   // Report every output bit that is x or z
@@ -183,12 +187,12 @@ module tb_reset;
   task automatic check_random(input string step);
     check_outputs("random", step, {random_prdata, random_coarse, random_fine, random_s, random_arm,
                                    random_lock, random_lol, random_lor, random_cal_fail,
-                                   random_state, random_gear, random_e});
+                                   random_state, random_gear, random_e, random_dither});
   endtask
 
   task automatic check_both(input string step);
     check_outputs("known", step, {prdata, coarse, fine, s, arm, lock, lol, lor, cal_fail, state,
-                                  gear, e});
+                                  gear, e, dither});
     check_random(step);
   endtask
 

@@ -26,6 +26,8 @@ module tb_units;
   logic [9:0]        scale;
   logic [7:0]        fine;
   logic [20:0]       integral_next;
+  logic [12:0]       residue = '0;
+  logic [12:0]       residue_next;
 
   pi_filter filter (.*);
 
@@ -299,6 +301,31 @@ module tb_units;
     gear_next = 1'b0;
     #1;
     expect_value("first update in gear 0: fine, 6/32 lower from the integrator", fine, 84);
+
+    // The fraction below the code comes out as a carry in the right share
+    // of cycles, and a code at a rail drops it
+    $display("unit testbench: sigma-delta fine code");
+    for (int quarter = 1; quarter <= 3; quarter++) begin
+      int total;
+      total = 0;
+      integral = 21'((100 << 13) + quarter * 2048);
+      error = 6'sd0;
+      gear = 1'b1;
+      gear_next = 1'b1;
+      scale = 10'd256;
+      residue = '0;
+      for (int cycle = 0; cycle < 8; cycle++) begin
+        #1;
+        total += int'(fine);
+        residue = residue_next;
+      end
+      expect_value($sformatf("codes over 8 cycles at 100 + %0d/4", quarter), total, 800 + 2 * quarter);
+    end
+    integral = 21'((255 << 13) + 6000);
+    residue = 13'd4000;
+    #1;
+    expect_value("fraction dropped at the top rail", residue_next, 0);
+    residue = '0;
 
     // Clamps of the code and the integrator
     $display("unit testbench: filter clamps");
