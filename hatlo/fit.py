@@ -1157,6 +1157,19 @@ class Fits:
         return fit
 
 
+def source_commit(root=ROOT):
+    """The commit that the fit ran on, and whether the circuits or fit decks differed from it."""
+    def git(*args):
+        result = subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True, check=False)
+        if result.returncode:
+            raise FitError(f"git {' '.join(args)} failed: {result.stderr.strip()}")
+        return result.stdout.strip()
+
+    commit = git("rev-parse", "--short=12", "HEAD")
+    changed = git("status", "--porcelain", "--", "circuits", "benches", "hatlo/fit.py")
+    return f"commit {commit}" + (" with uncommitted changes to circuits/, benches/ or hatlo/fit.py" if changed else "")
+
+
 def fit_all(fits, temperature=True, tolerance=None, boundaries=None):
     """The TDC fit in one thread, the DCO and release fits in the other, so two ngspice runs share the time."""
     def front():
@@ -1189,7 +1202,8 @@ def main(argv=None):
         log(f"fit at {args.corner}, {fits.vdd} V, {fits.temp:g} C, in {run_dir}")
         tdc, dco, release = fit_all(fits)
         write_params(args.out, tdc, dco, release,
-                     {"comment": f"Made by make fit CORNER={args.corner}", "corner": args.corner, "temp": fits.temp})
+                     {"comment": f"Made by make fit CORNER={args.corner} at {source_commit()}", "corner": args.corner,
+                      "temp": fits.temp})
     except (FitError, OSError) as error:
         log(f"fit: {error}")
         return 1
