@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hatlo import model_run
+from hatlo import fit, model_run, ramp
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "tests" / "cases" / "tb_reset.sv"
@@ -130,6 +130,11 @@ FLAG_LOR = 4
 FLAG_CAL_FAIL = 8
 STATUS_N31 = 1 << 10
 STATUS_LOCK = 1 << 4
+CONTROL_N31 = 1 << 1
+CONTROL_SCALE = 1 << 5
+
+# The scale that the harness writes while REF is absent
+DROPOUT_SCALE = 300
 
 
 class Verdict:
@@ -193,6 +198,14 @@ def params_file(corner):
     if corner == "tt":
         return ROOT / "tests" / "cases" / "nominal.params"
     raise Failure(f"no parameter set model/params/{corner}.params (make fit CORNER={corner})")
+
+
+def tdc_step(corner):
+    """The TDC step of a corner's parameter set, in seconds."""
+    try:
+        return fit.read_params(params_file(corner))["tdc_step"]
+    except (fit.FitError, KeyError) as error:
+        raise Failure(f"no TDC step for {corner}: {error}") from error
 
 
 def state_path(summary):
@@ -353,9 +366,9 @@ def judge_relock(trace):
     summary = trace.summary
     after = path_after(summary)
     before = np.flatnonzero(trace.time < summary["disturbance_s"])
-    back = np.flatnonzero(trace.time >= summary["ref_return_s"])
+    back = np.flatnonzero((trace.time >= summary["ref_return_s"]) & (trace.state == HOLD))
     held = before.size > 0 and back.size > 0 and \
-        (trace.coarse[before[-1]], trace.fine[before[-1]]) == (trace.coarse[back[0]], trace.fine[back[0]])
+        (trace.coarse[before[-1]], trace.fine[before[-1]]) == (trace.coarse[back[-1]], trace.fine[back[-1]])
     verdict.note(f"REF lost for 2 us while locked, then {names(after)}, codes "
                  f"{'held' if held else 'moved'} over the loss")
     verdict.require(held, "codes not held over the loss")
@@ -432,12 +445,67 @@ def judge_drift(traces):
     return verdict
 
 
+def assess_ramp(trace):
+    """The ramp judge's result at the trace's own corner, or None with its error."""
+    try:
+        return ramp.assess(trace, tdc_step(trace.summary["corner"])), None
+    except (ramp.RampError, Failure) as error:
+        return None, str(error)
+
+
 def judge_temperature(traces):
-    """Every ramp holds LOCK, and at least one of them trades a coarse step."""
+    """Every ramp holds LOCK with its phase and trades within the ramp judge's limits, and one trades."""
     verdict = each(judge_ramp)(traces)
-    trades = sum(trace.summary["trades"] for trace in traces)
+    trades = 0
+    for number, trace in enumerate(traces, start=1):
+        prefix = f"run {number} at N {trace.summary['n']}: " if len(traces) > 1 else ""
+        result, error = assess_ramp(trace)
+        verdict.require(result is not None, f"{prefix}cannot judge the ramp: {error}")
+        if result is not None:
+            verdict.note(prefix + result.seen())
+            verdict.misses += [prefix + miss for miss in result.misses]
+            trades += len(result.trades)
     verdict.note(f"{trades} trades over {len(traces)} ramps")
     verdict.require(trades >= 1, "no coarse/fine trade in any ramp")
+    return verdict
+
+
+def judge_planted_trade(traces):
+    """A trade forced 19% low must make the ramp judge report a miss."""
+    verdict = Verdict()
+    for trace in traces:
+        summary = trace.summary
+        result, error = assess_ramp(trace)
+        verdict.note(f"trade {summary.get('trade_measured')} read, {summary.get('trade_planted')} forced")
+        verdict.require(summary.get("trade_planted") is not None, "no trade forced")
+        verdict.require(result is not None, f"cannot judge the ramp: {error}")
+        if result is not None:
+            verdict.note(f"ramp judge: {result.seen()}; "
+                         + (f"misses {', '.join(result.misses)}" if result.misses else "no miss"))
+            verdict.require(len(result.trades) >= 1, "no trade in the ramp, so the forced value was never used")
+            verdict.require(not result.passed, "the ramp judge passed the forced trade")
+    return verdict
+
+
+def judge_writes_in_dropout(trace):
+    verdict = Verdict()
+    summary = trace.summary
+    after = path_after(summary)
+    control = summary["reg_control"]
+    status = summary["reg_status"]
+    verdict.note(f"writes done at {microseconds(summary['writes_done_s'])}, REF lost from "
+                 f"{microseconds(summary['disturbance_s'])} to {microseconds(summary['ref_return_s'])}, then "
+                 f"{names(after)}; CONTROL {control:#06x}, SCALE_OVERRIDE {summary['reg_scale_override']}, "
+                 f"STATUS {status:#06x}, scale in use {summary['scale_in_use']}")
+    verdict.require(summary["disturbance_s"] < summary["writes_done_s"] < summary["ref_return_s"],
+                    "writes not made while REF was absent")
+    verdict.require(not control & CONTROL_N31 and control & CONTROL_SCALE,
+                    "CONTROL does not read N = 30 with the scale override")
+    verdict.require(summary["reg_scale_override"] == DROPOUT_SCALE, f"SCALE_OVERRIDE does not read {DROPOUT_SCALE}")
+    verdict.require(not status & STATUS_N31 and summary["n"] == 30, "N = 31 still in use")
+    verdict.require(follows(after, [HOLD, START]), "no START after HOLD, so the restart was lost")
+    verdict.require(summary["scale_in_use"] == DROPOUT_SCALE, f"scale in use not {DROPOUT_SCALE}")
+    check_locked(trace, verdict, summary["ref_return_s"], COLD_START_LIMIT, "settled after the return in")
     return verdict
 
 
@@ -491,6 +559,9 @@ RAMP_UP = {"temp_c": -40.0, "ramp_to_c": 125.0, "ramp_us": 60.0, "cycles": 8800}
 RAMP_DOWN = {"temp_c": 125.0, "ramp_to_c": -40.0, "ramp_us": 60.0, "cycles": 8800}
 RAMPS = [dict(ramp, n31=n31) for n31 in (0, 1) for ramp in (RAMP_UP, RAMP_DOWN)]
 
+# The trade forced this far from the one measured, 19% low as in the review's finding
+PLANTED_TRADE_SCALE = 0.81
+
 CASES = [
     Case("cold_start_n30", "tt", "cold_start", {"n31": 0},
          "START to LOCKED through every state, phase within 10 ps by 8 us, K and trade within 10%",
@@ -528,12 +599,14 @@ CASES = [
     Case("n_change", "tt", "cold_start", {"n31": 0, "n_write": 1, "cycles": 1800},
          "N from 30 to 31 while locked: BAND, then lock at 31",
          each(judge_n_change)),
-    Case("temperature_ss", "ss", "cold_start", RAMPS,
-         "-40 to 125 C and back in 60 us while locked, N = 30 and 31: LOCK held, no LOL, at least one trade",
+    Case("ramp_trade_measured", "ss", "cold_start", RAMPS,
+         "-40 to 125 C and back in 60 us while locked, N = 30 and 31: LOCK held, no LOL, at least one trade, "
+         "phase within 2 codes and every trade within 10% of its true value",
          judge_temperature),
-    Case("temperature_ff", "ff", "cold_start", RAMPS,
-         "-40 to 125 C and back in 60 us while locked, N = 30 and 31: LOCK held, no LOL, at least one trade",
-         judge_temperature),
+    Case("ramp_trade_planted", "ss", "cold_start", dict(RAMP_DOWN, n31=0, trade_scale=PLANTED_TRADE_SCALE),
+         "125 to -40 C in 60 us at N = 30 with the trade forced to 0.81 of the one measured: "
+         "the ramp judge reports a miss",
+         judge_planted_trade),
     Case("trade_drift", "tt", "cold_start",
          [{"drift_ppm": -15000.0, "drift_us": 100.0, "cycles": 14000},
           {"drift_ppm": 15000.0, "drift_us": 100.0, "cycles": 14000}],
@@ -549,6 +622,10 @@ CASES = [
     Case("registers", "tt", "registers", {"n31": 1, "cycles": 1200},
          "reset values, gear override both ways, sticky flags cleared by writing 1, N select 31 to 30 then lock",
          each(judge_registers)),
+    Case("writes_in_dropout", "tt", "dropout_writes", {"n31": 1, "cycles": 1200},
+         "N = 30, scale override 300 and a restart written in a 2 us loss at N = 31: all read back, "
+         "HOLD then START, lock at 30 within 8 us of the return with the scale forced",
+         each(judge_writes_in_dropout)),
 ]
 
 

@@ -6,6 +6,7 @@ import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -26,9 +27,20 @@ SUMMARY_NAMES = ("scenario", "corner", "seed", "n", "cycles", "end_state", "end_
 
 STATES = ("START", "BAND", "ACQUIRE", "NORMALISE", "TRACK", "LOCKED", "HOLD", "CAL_FAIL")
 
+# One trade of the trade_events line: cycle, fine steps applied and the DCO's true trade
+TRADE_EVENT = re.compile(r"^(\d+):(\d+):(\d+\.\d+)$")
+
 
 class ModelError(RuntimeError):
     pass
+
+
+class TradeEvent(NamedTuple):
+    """A coarse step traded in LOCKED, at the REF cycle of its CKR edge."""
+
+    cycle: int
+    applied: int
+    true: float
 
 
 @dataclass
@@ -96,15 +108,42 @@ def parse_value(text):
     return text
 
 
+def parse_trade_events(text):
+    """Read a trade_events value: the count, then cycle:applied:true for each trade."""
+    words = str(text).split()
+    if not words or not words[0].isdigit():
+        raise ModelError(f"trade_events '{text}' does not start with a count")
+    count = int(words[0])
+    if len(words) - 1 != count:
+        raise ModelError(f"trade_events counts {count} trades and lists {len(words) - 1}")
+    events = []
+    for word in words[1:]:
+        found = TRADE_EVENT.match(word)
+        if not found:
+            raise ModelError(f"trade event '{word}' is not cycle:applied:true")
+        event = TradeEvent(int(found.group(1)), int(found.group(2)), float(found.group(3)))
+        if event.applied == 0 or event.true == 0.0:
+            raise ModelError(f"trade event '{word}' holds a zero trade")
+        if events and event.cycle <= events[-1].cycle:
+            raise ModelError(f"trade event '{word}' does not follow cycle {events[-1].cycle}")
+        events.append(event)
+    return events
+
+
 def parse_summary(text):
-    """Read the harness's `name = value` lines into a dict, and check them."""
+    """Read the harness's `name = value` lines into a dict, and check them.
+
+    trade_events becomes a list of TradeEvent. Traces from before the
+    harness wrote it lack the line, which only the ramp judge needs.
+    """
     summary = {}
     for line in text.splitlines():
         found = SUMMARY_LINE.match(line.strip())
         if found:
-            if found.group(1) in summary:
-                raise ModelError(f"the summary gives {found.group(1)} twice")
-            summary[found.group(1)] = parse_value(found.group(2).strip())
+            name, value = found.group(1), found.group(2).strip()
+            if name in summary:
+                raise ModelError(f"the summary gives {name} twice")
+            summary[name] = parse_trade_events(value) if name == "trade_events" else parse_value(value)
     missing = [name for name in SUMMARY_NAMES if name not in summary]
     if missing:
         raise ModelError(f"the summary lacks {', '.join(missing)}")

@@ -34,9 +34,9 @@ module hatlo_model;
     "fm_hz", "amp_ps", "ref_hz", "ref_start_ns", "ref_noise_ps", "amp_never", "fine_gain",
     "temp_c", "ramp_to_c", "ramp_us", "after_lock", "loss_ns", "loss_state", "loss_entry",
     "loss_delay", "offset_state", "offset_ppm", "kick_ppm", "n_write", "step_ps",
-    "drift_ppm", "drift_us", "preset"
+    "drift_ppm", "drift_us", "preset", "trade_scale"
   };
-  string SCENARIOS[$] = {"cold_start", "relock", "phase_step", "modulation", "registers"};
+  string SCENARIOS[$] = {"cold_start", "relock", "phase_step", "modulation", "registers", "dropout_writes"};
 
   // Settings from the command line
   string params_path;
@@ -71,6 +71,7 @@ module hatlo_model;
   real   step_ps = 0.0;
   real   drift_ppm = 0.0;
   real   drift_us = 0.0;
+  real   trade_scale = 0.0;
 
   // Block connections
   logic        power = 1'b0;
@@ -335,6 +336,7 @@ module hatlo_model;
     void'($value$plusargs("step_ps=%f", step_ps));
     void'($value$plusargs("drift_ppm=%f", drift_ppm));
     void'($value$plusargs("drift_us=%f", drift_us));
+    void'($value$plusargs("trade_scale=%f", trade_scale));
     if (!$value$plusargs("cycles=%d", cycles))
       cycles = scenario == "phase_step" ? 40 : scenario == "cold_start" ? 1500 : 2500;
     if (!(n31 inside {0, 1}))
@@ -351,6 +353,8 @@ module hatlo_model;
       fatal("+fine_gain must be 0.1 to 10");
     if (drift_ppm != 0.0 && drift_us <= 0.0)
       fatal("+drift_ppm needs +drift_us");
+    if (trade_scale != 0.0 && (ramp_us <= 0.0 || trade_scale < 0.5 || trade_scale > 1.5))
+      fatal("+trade_scale takes 0.5 to 1.5 and needs +ramp_us");
     if (loss_ns <= 0.0 || ramp_us < 0.0 || ref_noise_ps < 0.0 || ref_start_ns < 10.0)
       fatal("+loss_ns must be positive, +ramp_us and +ref_noise_ps not negative, +ref_start_ns at least 10");
     if (loss_state > 7 || offset_state > 7 || loss_entry < 1 || loss_delay < 0 || after_lock < 0)
@@ -597,6 +601,7 @@ module hatlo_model;
       if (ramp_us > 0.0) begin
         wait_lock(after_lock, locked);
         if (locked) begin
+          plant_trade();
           mark_disturbance();
           for (int step = 1; step <= 1000; step++) begin
             #(ramp_us * 1e3);
@@ -660,6 +665,84 @@ module hatlo_model;
     show_register("reg_status_n", STATUS);
   endtask
 
+  // Writes during a dropout and trade records
+
+  localparam logic [3:0] SCALE_OVERRIDE = 4'h1;
+  localparam logic [3:0] TRADE_OVERRIDE = 4'hA;
+  localparam logic [15:0] CONTROL_ENABLE = 16'h0001;
+  localparam logic [15:0] CONTROL_N31 = 16'h0002;
+  localparam logic [15:0] CONTROL_RESTART = 16'h0004;
+  localparam logic [15:0] CONTROL_SCALE = 16'h0020;
+  localparam logic [15:0] CONTROL_TRADE = 16'h0040;
+  localparam logic [15:0] DROPOUT_SCALE = 16'd300;
+
+  // Wait after REF stops before the writes, in ps, well past the watchdog
+  localparam real DROPOUT_WRITE_DELAY = 300000.0;
+
+  int    trade_event_count = 0;
+  string trade_event_list = "";
+  int    cycle_before;
+  int    coarse_before;
+  int    fine_before;
+  int    trade_before;
+
+  // Take the codes and the trade in use ahead of each CKR edge's update
+  always @(posedge ckr) begin
+    cycle_before = ref_edge_index;
+    coarse_before = int'(coarse);
+    fine_before = int'(fine);
+    trade_before = int'(logic_core.control.trade_step);
+  end
+
+  // Record each trade made in LOCKED with the DCO's true trade between the
+  // two bands, at the fine code before the trade
+  always @(coarse)
+    if (tracing && state == 3'(LOCKED) && last_state == 3'(LOCKED)) begin
+      trade_event_count++;
+      trade_event_list = $sformatf("%s %0d:%0d:%.3f", trade_event_list, cycle_before, trade_before,
+                                   true_trade(int'(coarse) < coarse_before ? int'(coarse) : coarse_before,
+                                              fine_before));
+    end
+
+  // Force a trade off by trade_scale from the one measured
+  task automatic plant_trade();
+    logic [15:0] measured;
+    int          planted;
+    if (trade_scale == 0.0)
+      return;
+    bus_read(TRADE, measured);
+    planted = int'($floor(trade_scale * measured + 0.5));
+    bus_write(TRADE_OVERRIDE, 16'(planted));
+    bus_write(CONTROL, CONTROL_ENABLE | (n31 != 0 ? CONTROL_N31 : 16'd0) | CONTROL_TRADE);
+    put(register_log, $sformatf("trade_measured = %0d", measured));
+    put(register_log, $sformatf("trade_planted = %0d", planted));
+  endtask
+
+  // Lock at the strap's N, then write N = 30, the scale override and a
+  // restart while REF is absent
+  task automatic dropout_writes();
+    bit locked;
+    wait_lock(after_lock, locked);
+    if (!locked)
+      return;
+    fork
+      drop_reference();
+      begin
+        #(DROPOUT_WRITE_DELAY);
+
+        // Make four writes, an even count, which a toggle crossing cancels
+        bus_write(CONTROL, CONTROL_ENABLE);
+        bus_write(SCALE_OVERRIDE, DROPOUT_SCALE);
+        bus_write(CONTROL, CONTROL_ENABLE | CONTROL_SCALE);
+        bus_write(CONTROL, CONTROL_ENABLE | CONTROL_SCALE | CONTROL_RESTART);
+        put(register_log, $sformatf("writes_done_s = %.9e", $realtime * 1e-12));
+      end
+    join
+    wait_cycles(cycles);
+    show_register("reg_scale_override", SCALE_OVERRIDE);
+    put(register_log, $sformatf("scale_in_use = %0d", logic_core.control.scale_in_use));
+  endtask
+
   task automatic run_scenario();
     bit locked;
     case (scenario)
@@ -681,6 +764,8 @@ module hatlo_model;
       end
       "registers":
         exercise_registers();
+      "dropout_writes":
+        dropout_writes();
       "modulation": begin
         wait_lock(after_lock, locked);
         modulation_frequency = fm_hz;
@@ -738,6 +823,7 @@ module hatlo_model;
     put(text, $sformatf("k_true = %.6e", true_gain(int'(coarse), int'(fine))));
     put(text, $sformatf("trade_true = %.3f", true_trade(int'(coarse), int'(fine))));
     put(text, $sformatf("temperature_c = %.2f", temperature));
+    put(text, $sformatf("trade_events = %0d%s", trade_event_count, trade_event_list));
     return text;
   endfunction
 

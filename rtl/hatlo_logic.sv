@@ -51,12 +51,14 @@ module hatlo_logic #(
   logic        gear_forced;
   logic        scale_override;
   logic [9:0]  scale_forced;
+  logic        trade_override;
+  logic [7:0]  trade_forced;
   logic        band_done;
   logic [7:0]  band_ring;
   logic [5:0]  band_rises;
   logic [5:0]  band_falls;
   logic        hold_toggle;
-  logic        hold;
+  logic        holding;
   logic        sequencer_arm;
   logic        watchdog_arm;
   logic        watchdog_lor;
@@ -92,13 +94,15 @@ module hatlo_logic #(
     .gear_forced     (gear_forced),
     .scale_override  (scale_override),
     .scale_forced    (scale_forced),
+    .trade_override  (trade_override),
+    .trade_forced    (trade_forced),
     .band_done       (band_done),
     .band_ring       (band_ring),
     .band_rises      (band_rises),
     .band_falls      (band_falls),
     .hold_toggle     (hold_toggle),
     .state           (state),
-    .hold            (hold),
+    .holding         (holding),
     .arm             (sequencer_arm),
     .coarse          (coarse),
     .fine            (fine),
@@ -158,6 +162,8 @@ module hatlo_logic #(
     .gear_forced     (gear_forced),
     .scale_override  (scale_override),
     .scale_forced    (scale_forced),
+    .trade_override  (trade_override),
+    .trade_forced    (trade_forced),
     .state           (state),
     .gear            (gear),
     .lock            (lock),
@@ -177,7 +183,7 @@ module hatlo_logic #(
     .cal_fail_toggle (cal_fail_toggle),
     .lor             (watchdog_lor),
     .lor_toggle      (hold_toggle),
-    .hold            (hold)
+    .hold            (holding)
   );
 
   // Set the outputs from the level of rst_n as well as from its edge.

@@ -24,6 +24,8 @@ module registers (
   output logic        gear_forced,
   output logic        scale_override,
   output logic [9:0]  scale_forced,
+  output logic        trade_override,
+  output logic [7:0]  trade_forced,
 
   // Read-back from the CKR domain
   input  logic [2:0]  state,
@@ -60,9 +62,12 @@ module registers (
   localparam logic [3:0] TRADE = 4'h7;
   localparam logic [3:0] BAND_COUNT = 4'h8;
   localparam logic [3:0] RUNS = 4'h9;
+  localparam logic [3:0] TRADE_OVERRIDE = 4'hA;
   localparam logic [2:0] HOLD = 3'd6;
   localparam logic [2:0] CAL_FAIL = 3'd7;
   localparam int SNAPSHOT_BITS = 82;
+  localparam int TRANSFER_BITS = 26;
+  localparam logic [7:0] TRADE_NOMINAL = 8'd136;
 
   // Bus side
   logic                       write;
@@ -73,8 +78,14 @@ module registers (
   logic                       bus_gear_forced;
   logic                       bus_scale_override;
   logic [9:0]                 bus_scale_forced;
-  logic                       config_toggle;
-  logic                       restart_toggle;
+  logic                       bus_trade_override;
+  logic [7:0]                 bus_trade_forced;
+  logic                       bus_restart;
+  logic [TRANSFER_BITS - 1:0] bus_config;
+  logic                       transfer_pending;
+  logic [TRANSFER_BITS - 1:0] transfer;
+  logic                       transfer_request;
+  logic [1:0]                 transfer_acknowledge_sync;
   logic                       request;
   logic [1:0]                 acknowledge_sync;
   logic [SNAPSHOT_BITS - 1:0] shown;
@@ -95,10 +106,8 @@ module registers (
   logic [15:0]                read_word;
 
   // CKR side
-  logic [1:0]                 config_sync;
-  logic                       config_seen;
-  logic [1:0]                 restart_sync;
-  logic                       restart_seen;
+  logic [1:0]                 transfer_request_sync;
+  logic                       transfer_acknowledge;
   logic                       n_written;
   logic                       n_value;
   logic [1:0]                 request_sync;
@@ -123,6 +132,9 @@ module registers (
   logic [7:0]                 shown_cycles_down;
 
   assign write = psel && penable && pwrite;
+  assign bus_config = {bus_enable, bus_n_written, bus_n_value, bus_gear_override, bus_gear_forced,
+                       bus_scale_override, bus_scale_forced, bus_trade_override, bus_trade_forced,
+                       bus_restart};
   assign lor_seen = lor_sync[1];
   assign hold_seen = hold_sync[1];
   assign amp_ok_seen = amp_ok_sync[1];
@@ -139,8 +151,13 @@ module registers (
       bus_gear_forced <= 1'b0;
       bus_scale_override <= 1'b0;
       bus_scale_forced <= 10'd256;
-      config_toggle <= 1'b0;
-      restart_toggle <= 1'b0;
+      bus_trade_override <= 1'b0;
+      bus_trade_forced <= TRADE_NOMINAL;
+      bus_restart <= 1'b0;
+      transfer_pending <= 1'b0;
+      transfer <= {1'b1, 5'd0, 10'd256, 1'b0, TRADE_NOMINAL, 1'b0};
+      transfer_request <= 1'b0;
+      transfer_acknowledge_sync <= '0;
       request <= 1'b0;
       acknowledge_sync <= '0;
       shown <= '0;
@@ -161,12 +178,27 @@ module registers (
       hold_sync <= {hold_sync[0], hold};
       amp_ok_sync <= {amp_ok_sync[0], amp_ok};
       acknowledge_sync <= {acknowledge_sync[0], acknowledge};
+      transfer_acknowledge_sync <= {transfer_acknowledge_sync[0], transfer_acknowledge};
 
       if (acknowledge_sync[1] == request) begin
         shown <= snapshot;
         request <= !request;
       end
 
+      // Send the controls by request and acknowledge, one set at a time.
+      // Writes made while CKR is stopped wait here, and the set sent next
+      // holds the last of them. A write in the cycle that starts a transfer
+      // marks the next one pending below.
+      if (transfer_request && transfer_acknowledge_sync[1]) begin
+        transfer_request <= 1'b0;
+      end else if (!transfer_request && !transfer_acknowledge_sync[1] && transfer_pending) begin
+        transfer <= bus_config;
+        transfer_request <= 1'b1;
+        transfer_pending <= 1'b0;
+        bus_restart <= 1'b0;
+      end
+
+      // Take writes
       if (write && paddr == CONTROL) begin
         bus_enable <= pwdata[0];
         bus_n_written <= 1'b1;
@@ -174,13 +206,18 @@ module registers (
         bus_gear_override <= pwdata[3];
         bus_gear_forced <= pwdata[4];
         bus_scale_override <= pwdata[5];
-        config_toggle <= !config_toggle;
+        bus_trade_override <= pwdata[6];
+        transfer_pending <= 1'b1;
         if (pwdata[2])
-          restart_toggle <= !restart_toggle;
+          bus_restart <= 1'b1;
       end
       if (write && paddr == SCALE_OVERRIDE) begin
         bus_scale_forced <= pwdata[9:0];
-        config_toggle <= !config_toggle;
+        transfer_pending <= 1'b1;
+      end
+      if (write && paddr == TRADE_OVERRIDE) begin
+        bus_trade_forced <= pwdata[7:0];
+        transfer_pending <= 1'b1;
       end
 
       // Set a flag on its event ahead of a clear in the same cycle
@@ -197,7 +234,7 @@ module registers (
           shown_band_count, shown_cycles_up, shown_cycles_down} = shown;
 
   always_comb begin
-    control_word = {10'd0, bus_scale_override, bus_gear_forced, bus_gear_override, 1'b0,
+    control_word = {9'd0, bus_trade_override, bus_scale_override, bus_gear_forced, bus_gear_override, 1'b0,
                     bus_n_written ? bus_n_value : strap_n31, bus_enable};
     status_word = {5'd0, shown_n31, amp_ok_seen, shown_calibrated, shown_cal_fail,
                    lor_seen, shown_lol, shown_lock, shown_gear,
@@ -213,20 +250,19 @@ module registers (
       TRADE:          read_word = {8'd0, shown_trade};
       BAND_COUNT:     read_word = {6'd0, shown_band_count};
       RUNS:           read_word = {shown_cycles_down, shown_cycles_up};
+      TRADE_OVERRIDE: read_word = {8'd0, bus_trade_forced};
       default:        read_word = 16'd0;
     endcase
   end
 
   assign prdata = rst_n && psel && !pwrite ? read_word : 16'd0;
 
-  // Pick up writes in the CKR domain once their toggle has passed the
-  // synchroniser. A second write must wait four CKR cycles.
+  // Take each transfer set once its request has passed the synchroniser.
+  // The set stays still until the bus side sees the acknowledge.
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
-      config_sync <= '0;
-      config_seen <= 1'b0;
-      restart_sync <= '0;
-      restart_seen <= 1'b0;
+      transfer_request_sync <= '0;
+      transfer_acknowledge <= 1'b0;
       restart <= 1'b0;
       enable <= 1'b1;
       n_written <= 1'b0;
@@ -235,29 +271,23 @@ module registers (
       gear_forced <= 1'b0;
       scale_override <= 1'b0;
       scale_forced <= 10'd256;
+      trade_override <= 1'b0;
+      trade_forced <= TRADE_NOMINAL;
       request_sync <= '0;
       acknowledge <= 1'b0;
       snapshot <= '0;
     end else begin
-      config_sync <= {config_sync[0], config_toggle};
-      restart_sync <= {restart_sync[0], restart_toggle};
+      transfer_request_sync <= {transfer_request_sync[0], transfer_request};
       request_sync <= {request_sync[0], request};
 
-      if (config_sync[1] != config_seen) begin
-        config_seen <= config_sync[1];
-        enable <= bus_enable;
-        n_written <= bus_n_written;
-        n_value <= bus_n_value;
-        gear_override <= bus_gear_override;
-        gear_forced <= bus_gear_forced;
-        scale_override <= bus_scale_override;
-        scale_forced <= bus_scale_forced;
-      end
-
+      // Pulse restart for one cycle when the set carries one
       restart <= 1'b0;
-      if (restart_sync[1] != restart_seen) begin
-        restart_seen <= restart_sync[1];
-        restart <= 1'b1;
+      if (transfer_request_sync[1] && !transfer_acknowledge) begin
+        {enable, n_written, n_value, gear_override, gear_forced, scale_override, scale_forced,
+         trade_override, trade_forced, restart} <= transfer;
+        transfer_acknowledge <= 1'b1;
+      end else if (!transfer_request_sync[1]) begin
+        transfer_acknowledge <= 1'b0;
       end
 
       // Hold the snapshot still from the acknowledge to the next request

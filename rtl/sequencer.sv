@@ -23,6 +23,8 @@ module sequencer #(
   input  logic              gear_forced,
   input  logic              scale_override,
   input  logic [9:0]        scale_forced,
+  input  logic              trade_override,
+  input  logic [7:0]        trade_forced,
 
   // Band count, held on refr
   input  logic              band_done,
@@ -34,7 +36,7 @@ module sequencer #(
   input  logic              hold_toggle,
 
   output logic [2:0]        state,
-  output logic              hold,
+  output logic              holding,
   output logic              arm,
   output logic [4:0]        coarse,
   output logic [7:0]        fine,
@@ -125,7 +127,10 @@ module sequencer #(
   logic                      in_reset;
   logic [1:0]                arm_history;
   logic                      word_valid;
+  logic [1:0]                hold_sync;
   logic                      hold_seen;
+  logic                      hold;
+  logic                      restart_pending;
   logic                      n31_seen;
   logic                      n_changed;
   logic [1:0]                amp_sync;
@@ -149,6 +154,8 @@ module sequencer #(
   logic [7:0]                filter_fine;
   logic [20:0]               filter_integral;
   logic [TRACKED_BITS - 1:0] tracked;
+  logic [33:0]               codes_before;
+  logic [33:0]               codes_held;
   logic [3:0]                settle;
   logic                      settled;
   logic                      error_small;
@@ -197,6 +204,7 @@ module sequencer #(
   logic [7:0]                rail_start;
   logic [20:0]               trade_integral;
   logic [7:0]                trade_fine;
+  logic [7:0]                trade_step;
   logic [20:0]               integral_raised;
   logic [20:0]               integral_lowered;
 
@@ -257,7 +265,7 @@ module sequencer #(
   // Words from the arm cycle and the two after it are stale or lack the
   // DIV edge that the divider reset swallowed
   assign word_valid = !arm && arm_history == 2'b00;
-  assign hold = hold_toggle != hold_seen;
+  assign hold = hold_sync[1] != hold_seen;
   assign n_changed = n31 != n31_seen;
   assign amp_seen = amp_sync[1];
   assign tracking = current == ACQUIRE || current == NORMALISE || current == TRACK
@@ -337,12 +345,13 @@ module sequencer #(
     end
     trading = word_valid && trade_wait == '0 && (trade_down || trade_up)
               && (current == LOCKED || (current == ACQUIRE && !acquire_traded));
-    integral_raised = 21'(integral) + {trade, 13'd0} < integral
-                      ? '1 : integral + {trade, 13'd0};
-    integral_lowered = integral < {trade, 13'd0} ? '0 : integral - {trade, 13'd0};
+    trade_step = trade_override && current == LOCKED ? trade_forced : trade;
+    integral_raised = 21'(integral) + {trade_step, 13'd0} < integral
+                      ? '1 : integral + {trade_step, 13'd0};
+    integral_lowered = integral < {trade_step, 13'd0} ? '0 : integral - {trade_step, 13'd0};
     trade_integral = trade_down ? integral_raised : integral_lowered;
-    trade_fine = trade_down ? (9'(fine_code) + 9'(trade) > 9'd255 ? 8'd255 : fine_code + trade)
-                 : (fine_code < trade ? 8'd0 : fine_code - trade);
+    trade_fine = trade_down ? (9'(fine_code) + 9'(trade_step) > 9'd255 ? 8'd255 : fine_code + trade_step)
+                 : (fine_code < trade_step ? 8'd0 : fine_code - trade_step);
     rail_start = trade_down ? trade : 8'd255 - trade;
   end
 
@@ -359,7 +368,7 @@ module sequencer #(
     end else if (hold && current != CAL_FAIL) begin
       next = HOLD;
       entering = 1'b1;
-    end else if (restart) begin
+    end else if ((restart || restart_pending) && current != HOLD) begin
       next = START;
       entering = 1'b1;
     end else if (!enable && current != START && current != CAL_FAIL) begin
@@ -438,7 +447,9 @@ module sequencer #(
       fresh <= 1'b1;
       arm <= 1'b1;
       arm_history <= '0;
+      hold_sync <= '0;
       hold_seen <= 1'b0;
+      restart_pending <= 1'b0;
       n31_seen <= 1'b0;
       amp_sync <= '0;
       ready_sync <= '0;
@@ -449,6 +460,8 @@ module sequencer #(
       coarse_code <= 5'd16;
       fine_code <= 8'd128;
       integral <= {8'd128, 13'd0};
+      codes_before <= {5'd16, 8'd128, 8'd128, 13'd0};
+      codes_held <= {5'd16, 8'd128, 8'd128, 13'd0};
       gear_code <= 1'b0;
       tracked <= '0;
       settle <= '0;
@@ -483,13 +496,39 @@ module sequencer #(
       fresh <= 1'b0;
       arm <= 1'b0;
       arm_history <= {arm_history[0], arm};
-      hold_seen <= hold_toggle;
-      n31_seen <= n31;
+      hold_sync <= {hold_sync[0], hold_toggle};
+      hold_seen <= hold_sync[1];
+
+      // Drop a dropout that came before the first edge, since the states
+      // start afresh on it. The watchdog toggles at this edge only when REF
+      // starts right at its limit, and either outcome starts afresh.
+      if (fresh) begin
+        hold_sync <= {2{hold_toggle}};
+        hold_seen <= hold_toggle;
+      end
+
+      // Keep a change of N made around HOLD for the state after it
+      if (current != HOLD && next != HOLD)
+        n31_seen <= n31;
+
       amp_sync <= {amp_sync[0], amp_ok};
       ready_sync <= {ready_sync[0], band_done};
       ref_toggle <= !ref_toggle;
       if (cycles != '1)
         cycles <= cycles + 9'd1;
+
+      // Keep a restart that HOLD delays until the state can act on it
+      if (entering && next == START)
+        restart_pending <= 1'b0;
+      else if (restart)
+        restart_pending <= 1'b1;
+
+      // Keep the codes of two edges back and restore them in HOLD. The two
+      // edges that hold spends in its synchroniser after a dropout run on
+      // words of the restarted divider, and with CKR stopped the copy is
+      // the code held through the dropout.
+      codes_before <= {coarse_code, fine_code, integral};
+      codes_held <= codes_before;
 
       // Mark flag events for the sticky register bits
       lock_seen <= locked;
@@ -577,6 +616,9 @@ module sequencer #(
             calibrated <= 1'b0;
             cal_fail_toggle <= !cal_fail_toggle;
           end
+
+          HOLD:
+            {coarse_code, fine_code, integral} <= codes_held;
 
           default: ;
         endcase
@@ -787,17 +829,21 @@ module sequencer #(
     end
   end
 
+  // Show HOLD and drop LOCK from the watchdog's toggle until HOLD is
+  // entered. The toggle changes only while CKR is stopped.
+  assign holding = hold_toggle != hold_seen;
+
   // Set the outputs from the level of rst_n as well as from its edge.
   // d_cosim starts Icarus with rst_n already low, so the flops see no
   // reset edge before the first CKR edge.
   assign in_reset = !rst_n || fresh;
   assign state = !rst_n ? (preset_en ? TRACK : START)
-                 : hold && current != CAL_FAIL ? HOLD
+                 : holding && current != CAL_FAIL ? HOLD
                  : fresh ? (preset_en ? TRACK : START) : current;
   assign coarse = in_reset ? (preset_en ? preset_coarse : 5'd16) : coarse_code;
   assign fine = in_reset ? (preset_en ? preset_fine : 8'd128) : fine_code;
   assign gear = gear_code && rst_n;
-  assign lock = locked && rst_n && !hold;
+  assign lock = locked && rst_n && !holding;
   assign lol = lost && rst_n;
   assign cal_fail = current == CAL_FAIL && rst_n;
   assign cycles_up = upward ? first_cycles : second_cycles;
