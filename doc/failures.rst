@@ -293,6 +293,34 @@ Every trade cleared LOCK
    cycles at each trade in the ``trade_drift`` case. The trade leaves the lock
    detector alone.
 
+Register writes while CKR was stopped cancelled in pairs
+   The register block crossed a write into the CKR domain by flipping a
+   toggle, so two writes made while REF was absent flipped it twice and the
+   CKR side took neither: CONTROL read N = 30 while the loop kept N = 31, and
+   a restart written in a dropout was lost. Writes now cross by a four-phase
+   request and acknowledge that holds them until CKR returns. A first test
+   case with three writes passed on the old crossing, since an odd count of
+   flips leaves the toggle changed, so the ``writes_in_dropout`` case makes
+   four.
+
+HOLD one step later behind its synchroniser
+   With ``hold_toggle`` through two flops, HOLD is entered on the third CKR
+   edge after REF returns, and the first two edges update the codes from the
+   restarted divider's words (the first has no DIV edge). The sequencer keeps
+   the codes of two edges back and restores them on entering HOLD. A hold
+   seen before the first CKR edge after reset is dropped, as before, since
+   otherwise a late REF showed HOLD on its first edge.
+
+A change of N during HOLD was lost
+   HOLD's exit to TRACK ignored a change of N that arrived with the writes of
+   a dropout. The sequencer now keeps the N it last acted on across HOLD, so
+   TRACK sees the change and goes to BAND.
+
+The planted ramp made no trade
+   At ss the ramps at N = 31 end at fine 191 and 211 without a trade, so a
+   trade forced 19% low was never applied there. The planted case runs the
+   N = 30 ramp from 125 to -40 C, which trades once.
+
 Model
 -----
 

@@ -555,9 +555,8 @@ def judge_registers(trace):
     return verdict
 
 
-RAMP_UP = {"temp_c": -40.0, "ramp_to_c": 125.0, "ramp_us": 60.0, "cycles": 8800}
-RAMP_DOWN = {"temp_c": 125.0, "ramp_to_c": -40.0, "ramp_us": 60.0, "cycles": 8800}
-RAMPS = [dict(ramp, n31=n31) for n31 in (0, 1) for ramp in (RAMP_UP, RAMP_DOWN)]
+RAMP_DOWN = ramp.RAMP_DOWN
+RAMPS = ramp.RAMPS
 
 # The trade forced this far from the one measured, 19% low as in the review's finding
 PLANTED_TRADE_SCALE = 0.81

@@ -11,6 +11,11 @@ from hatlo import model_run
 PHASE_LIMIT_CODES = 2.0
 TRADE_LIMIT_PCT = 10.0
 
+# -40 to 125 C and back in 60 us while locked, at N = 30 and 31
+RAMP_UP = {"temp_c": -40.0, "ramp_to_c": 125.0, "ramp_us": 60.0, "cycles": 8800}
+RAMP_DOWN = {"temp_c": 125.0, "ramp_to_c": -40.0, "ramp_us": 60.0, "cycles": 8800}
+RAMPS = [dict(ramp, n31=n31) for n31 in (0, 1) for ramp in (RAMP_UP, RAMP_DOWN)]
+
 
 class RampError(ValueError):
     pass
@@ -90,3 +95,31 @@ def assess(trace, tdc_step_s):
     else:
         notes.append("no trade in the ramp, so no trade error")
     return Assessment(phase_codes, trade_error_pct, trades, notes)
+
+
+def run_ramps(run, tdc_step_s, log):
+    """Run the four ramps and return the largest phase in codes and the worst trade error in percent.
+
+    run(tag, plusargs) makes one cold-start model run and returns its trace.
+    A ramp that loses LOCK or sees LOL counts as an infinite phase. Four
+    ramps without a single trade prove nothing about the trade value, so
+    they raise.
+    """
+    phase_codes = 0.0
+    trade_error_pct = 0.0
+    trades = 0
+    for plusargs in RAMPS:
+        tag = f"n{30 + plusargs['n31']}_{plusargs['temp_c']:+.0f}_to_{plusargs['ramp_to_c']:+.0f}"
+        trace = run(tag, plusargs)
+        result = assess(trace, tdc_step_s)
+        if "lol_seen" not in trace.summary:
+            raise RampError(f"ramp {tag}: the summary gives no lol_seen")
+        ramp = trace.time >= trace.summary["disturbance_s"]
+        held = bool(np.all(trace.lock[ramp] == 1)) and trace.summary["lol_seen"] == 0
+        phase_codes = max(phase_codes, result.phase_codes if held else math.inf)
+        trade_error_pct = max(trade_error_pct, result.trade_error_pct)
+        trades += len(result.trades)
+        log(f"ramp {tag}: {result.seen()}" + ("" if held else "; LOCK dropped or LOL seen"))
+    if trades == 0:
+        raise RampError("no ramp made a trade, so the trade value was never used")
+    return phase_codes, trade_error_pct

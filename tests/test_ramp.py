@@ -26,6 +26,7 @@ state_path = 0>1>2>3>4>5
 trades = 2
 k_true = 3.0e-02
 disturbance_s = {start:.9e}
+lol_seen = 0
 errors = 0
 """
 
@@ -158,3 +159,43 @@ def test_harness_records_the_trades(tmp_path):
     assert all(100 < event.true < 200 for event in events)
     result = ramp.assess(trace, fit.read_params(params)["tdc_step"])
     assert result.trades and result.passed
+
+
+def fake_runs(traces):
+    """A run function that hands out the given traces in turn and records the tags."""
+    tags = []
+
+    def run(tag, plusargs):
+        tags.append((tag, plusargs["n31"]))
+        return traces[len(tags) - 1]
+
+    return run, tags
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_run_ramps_takes_the_worst_of_four(order):
+    """Worst phase 1.9 codes and worst trade 121 against 147 (17.69%), whichever ramp holds them."""
+    traces = [make_trace(BEFORE + [0.3, 0.4], "0"),
+              make_trace(BEFORE + [0.3, -1.9], "1 106:136:140.000"),
+              make_trace(BEFORE + [0.3, 0.2], "1 105:121:147.000"),
+              make_trace(BEFORE + [0.5, 0.1], "0")]
+    run, tags = fake_runs([traces[index] for index in order])
+    phase, trade = ramp.run_ramps(run, STEP, print)
+    assert phase == pytest.approx(1.9)
+    assert trade == pytest.approx(100 * (1 - 121 / 147))
+    assert sorted(n31 for _, n31 in tags) == [0, 0, 1, 1]
+
+
+def test_run_ramps_counts_a_dropped_lock_as_infinite():
+    lost = make_trace(BEFORE + [0.3, 0.4], "1 106:136:140.000")
+    lost.lock[-1] = 0
+    traces = [lost] + [make_trace(BEFORE + [0.3, 0.2], "0") for _ in range(3)]
+    run, _ = fake_runs(traces)
+    phase, _ = ramp.run_ramps(run, STEP, print)
+    assert math.isinf(phase)
+
+
+def test_run_ramps_refuses_four_ramps_without_a_trade():
+    run, _ = fake_runs([make_trace(BEFORE + [0.3, 0.2], "0") for _ in range(4)])
+    with pytest.raises(ramp.RampError):
+        ramp.run_ramps(run, STEP, print)

@@ -159,12 +159,17 @@ of a run rises with the machine's load.
 
 ## Register map
 
-The bus is APB-style on pclk, which is asynchronous to CKR. Every field crosses
-through two-flop synchronisers, so allow four CKR cycles between writes.
+The bus is APB-style on pclk, which is asynchronous to CKR. A write updates
+the bus-side register at once, so it reads back at once, and reaches the CKR
+domain through a four-phase request and acknowledge. CKR stops while REF is
+absent, so a write made then waits and is taken when REF returns. Any number
+of writes may be made meanwhile, and the last values are taken. A restart
+written at any time gives one restart in the CKR domain, after HOLD if it
+arrives during a dropout.
 
 | Address | Name | Access | Fields | Reset |
 |---|---|---|---|---|
-| 0x0 | CONTROL | RW | [0] enable, [1] N select (1 for N = 31), [2] restart (write 1, reads 0), [3] gear override, [4] forced gear, [5] scale override | enable 1, N select from strap_n31 |
+| 0x0 | CONTROL | RW | [0] enable, [1] N select (1 for N = 31), [2] restart (write 1, reads 0), [3] gear override, [4] forced gear, [5] scale override, [6] trade override | enable 1, N select from strap_n31 |
 | 0x1 | SCALE_OVERRIDE | RW | [9:0] scale in 1/256, clamped to 128 to 512 | 256 |
 | 0x2 | STATUS | RO | [2:0] state, [3] gear, [4] LOCK, [5] LOL, [6] LOR, [7] CAL_FAIL, [8] calibrated, [9] amp_ok (the tail is set by the analog amplitude loop), [10] N = 31 in use | |
 | 0x3 | FLAGS | W1C | sticky [0] LOCK, [1] LOL, [2] LOR, [3] CAL_FAIL | 0 |
@@ -174,6 +179,7 @@ through two-flop synchronisers, so allow four CKR cycles between writes.
 | 0x7 | TRADE | RO | [7:0] fine steps per coarse step | 136 |
 | 0x8 | BAND_COUNT | RO | [9:0] prescaler pulses counted in the last search step | 0 |
 | 0x9 | RUNS | RO | [7:0] n+ cycles, [15:8] n− cycles | 0 |
+| 0xA | TRADE_OVERRIDE | RW | [7:0] fine steps per coarse step used for trades in LOCKED while the trade override is set (TRADE keeps the measured value) | 136 |
 
 The straps strap_n31, preset_en, preset_coarse and preset_fine are read during
 reset. With preset_en high the logic skips calibration and enters TRACK from the
