@@ -68,13 +68,14 @@ module sequencer #(
     CAL_FAIL = 3'd7
   } state_t;
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     FIRST_WAIT,
     FIRST_RUN,
     SECOND_WAIT,
     SECOND_RUN,
     CLIMB,
-    LEG,
+    LEG_WAIT,
+    LEG_RUN,
     BACK,
     MIDDLE
   } run_t;
@@ -91,17 +92,29 @@ module sequencer #(
   // (64 to 64 plus one coarse step), so its word does not sit at the TDC's
   // end long enough to raise LOL.
   localparam logic [7:0] ACQUIRE_FINE = 8'd128;
-  localparam logic [3:0] SETTLE_LAST = 4'd7;
+
+  // ACQUIRE leaves after 16 words within one code. Eight let a phase still
+  // drifting 6 ps a cycle through at ss, and NORMALISE then timed out.
+  localparam logic [3:0] SETTLE_LAST = 4'd15;
   localparam logic [8:0] ACQUIRE_CYCLES = 9'd256;
 
   // Normalisation runs, in codes of the word and fine steps
   localparam logic [7:0] RUN_STEP = 8'd16;
   localparam logic signed [6:0] RUN_CODES = 7'sd12;
   localparam logic signed [5:0] CLIMB_WORD = 6'sd16;
-  localparam logic signed [5:0] LEG_END_WORD = -6'sd4;
-  localparam logic [7:0] COMPENSATION = 8'd64;
+  localparam logic signed [5:0] TOP_LOW_WORD = 6'sd12;
+  localparam logic [8:0] LEG_BIAS = 9'd24;
+  localparam logic signed [6:0] LEG_CODES = 7'sd24;
   localparam logic [7:0] WAIT_TIMEOUT = 8'd127;
   localparam logic [7:0] RUN_TIMEOUT = 8'd254;
+
+  // Expected trade of the coarse leg, 38 + 87 x scale / 256 fine steps. The
+  // fits put a coarse step at 151, 125 and 103 fine steps at ss, tt and ff,
+  // where the scale reads 1.30, 0.99 and 0.80 on average, and this line
+  // follows them within 5 steps. 124 x scale / 256 alone left the leg no
+  // leftover at ss with N = 30.
+  localparam logic [15:0] TRADE_FIXED = 16'd38;
+  localparam logic [15:0] TRADE_SCALED = 16'd87;
 
   // Scale in 1/256, taken from the register within the range that the
   // normalisation accepts
@@ -111,8 +124,9 @@ module sequencer #(
 
   // Trades of a coarse step
   localparam logic [7:0] TRADE_MARGIN = 8'd32;
-  localparam logic [7:0] ACQUIRE_RAIL = 8'd15;
+  localparam logic [7:0] ACQUIRE_RAIL = 8'd31;
   localparam logic [5:0] TRADE_HOLDOFF = 6'd32;
+  localparam logic [5:0] ACQUIRE_HOLDOFF = 6'd4;
 
   localparam logic [2:0] RELOCK_TRIES = 3'd4;
   localparam int TRACKED_BITS = $clog2(GEAR0_CYCLES + 1);
@@ -173,6 +187,10 @@ module sequencer #(
   run_t                      run_phase;
   logic                      upward;
   logic                      upward_next;
+  logic [9:0]                scaled_trade;
+  logic signed [5:0]         offset;
+  logic [9:0]                expected_change;
+  logic [9:0]                leg_room;
   logic [7:0]                compensation_next;
   logic [7:0]                compensation;
   logic signed [5:0]         level;
@@ -182,11 +200,12 @@ module sequencer #(
   logic [7:0]                first_cycles;
   logic [7:0]                second_cycles;
   logic [7:0]                leg_cycles;
-  logic [5:0]                leg_drop;
   logic                      runs_measured;
   logic                      leg_measured;
+  logic [7:0]                first_fine;
   logic [7:0]                second_fine;
   logic [7:0]                leg_fine;
+  logic                      leg_ready;
   logic                      arithmetic_done;
   logic                      arithmetic_failed;
 
@@ -195,7 +214,6 @@ module sequencer #(
   logic                      trade_down;
   logic                      trade_up;
   logic                      trading;
-  logic                      acquire_traded;
   logic [7:0]                rail_start;
   logic [20:0]               trade_integral;
   logic [7:0]                trade_fine;
@@ -249,11 +267,12 @@ module sequencer #(
     .first_cycles  (first_cycles),
     .second_cycles (second_cycles),
     .leg_cycles    (leg_cycles),
-    .leg_drop      (leg_drop),
     .compensation  (compensation),
     .gain          (gain),
     .scale         (scale),
     .trade         (trade),
+    .offset        (offset),
+    .leg_ready     (leg_ready),
     .done          (arithmetic_done),
     .failed        (arithmetic_failed)
   );
@@ -307,30 +326,37 @@ module sequencer #(
   end
 
   // Set up the normalisation. Its coarse step goes up from a fine code in
-  // the upper half and down from the lower half, so that the fine change of
-  // up to 64 steps made against it stays in range, unless the band is the
-  // first or the last. The fine change slows the word's fall, so more
-  // cycles fit inside the TDC. level is the word with its sign chosen so
-  // that the first run and the coarse step move it down.
+  // the upper half and down from the lower half, so that the fine change
+  // made against it stays in range, unless the band is the first or the
+  // last. level is the word with its sign chosen so that the first run and
+  // the coarse step move it down.
   always_comb begin
     upward_next = coarse_code == 5'd0 || (whole >= 8'd128 && coarse_code != 5'd31);
-    if (upward_next)
-      compensation_next = whole - RUN_STEP < COMPENSATION ? whole - RUN_STEP : COMPENSATION;
-    else
-      compensation_next = 8'd239 - whole < COMPENSATION ? 8'd239 - whole : COMPENSATION;
     level_next = upward_next ? error : -error;
     level = upward ? error : -error;
+    first_fine = upward ? whole + RUN_STEP : whole - RUN_STEP;
     second_fine = upward ? whole - RUN_STEP : whole + RUN_STEP;
-    leg_fine = upward ? whole - RUN_STEP - compensation : whole + RUN_STEP + compensation;
+
+    // Take back the expected trade at the measured gain with the coarse
+    // step, and the leftover frequency error that the runs found, as far as
+    // the fine code has room. The 24 steps of bias left keep the word falling.
+    scaled_trade = 10'(TRADE_FIXED + ((TRADE_SCALED * 16'(scale) + 16'd128) >> 8));
+    expected_change = scaled_trade + 10'(offset);
+    leg_room = upward ? 10'(whole) + 10'(LEG_BIAS) : 10'd255 + 10'(LEG_BIAS) - 10'(whole);
+    compensation_next = expected_change < leg_room ? 8'(expected_change) : 8'(leg_room);
+    leg_fine = upward ? 8'(10'(whole) + 10'(LEG_BIAS) - 10'(compensation_next))
+               : 8'(10'(whole) + 10'(compensation_next) - 10'(LEG_BIAS));
   end
 
   // Trade a coarse step when the fine code nears a rail. ACQUIRE also steps
-  // the coarse code once its code reaches a rail with the word at the same
+  // the coarse code when its code reaches a rail with the word at the same
   // end of the TDC, because the count resolution of the search (0.21%, up
   // to 66 fine steps at a low fine gain) can leave the target just beyond
-  // the fine codes of the band it found. It steps once, restarts the
+  // the fine codes of the band it found. Each such step restarts the
   // divider, since the phase has left the TDC by an unknown amount, and
-  // starts the new band one trade from the rail.
+  // starts the new band one trade from the rail. ACQUIRE's rail is 32 steps
+  // wide and its holdoff 4 words, so that a further step comes before eight
+  // saturated words raise LOL.
   always_comb begin
     if (current == ACQUIRE) begin
       trade_down = filter_fine <= ACQUIRE_RAIL && error <= -6'sd20 && coarse_code != 5'd0;
@@ -340,7 +366,7 @@ module sequencer #(
       trade_up = fine_code > 8'd255 - TRADE_MARGIN && coarse_code != 5'd31;
     end
     trading = word_valid && trade_wait == '0 && (trade_down || trade_up)
-              && (current == LOCKED || (current == ACQUIRE && !acquire_traded));
+              && (current == LOCKED || current == ACQUIRE);
     integral_raised = 21'(integral) + {trade, 13'd0} < integral
                       ? '1 : integral + {trade, 13'd0};
     integral_lowered = integral < {trade, 13'd0} ? '0 : integral - {trade, 13'd0};
@@ -473,11 +499,9 @@ module sequencer #(
       first_cycles <= '0;
       second_cycles <= '0;
       leg_cycles <= '0;
-      leg_drop <= '0;
       runs_measured <= 1'b0;
       leg_measured <= 1'b0;
       trade_wait <= '0;
-      acquire_traded <= 1'b0;
       ref_toggle <= 1'b0;
       lock_seen <= 1'b0;
       lol_seen <= 1'b0;
@@ -544,13 +568,11 @@ module sequencer #(
             residue <= '0;
             settle <= '0;
             trade_wait <= '0;
-            acquire_traded <= 1'b0;
           end
 
           // Hold the integrator and step the fine code down the word first
           NORMALISE: begin
             upward <= upward_next;
-            compensation <= compensation_next;
             mark <= level_next;
             run <= '0;
             run_phase <= FIRST_WAIT;
@@ -641,11 +663,10 @@ module sequencer #(
           ACQUIRE: begin
             if (trading) begin
               arm <= 1'b1;
-              acquire_traded <= 1'b1;
               coarse_code <= trade_down ? coarse_code - 5'd1 : coarse_code + 5'd1;
               integral <= {rail_start, 13'd0};
               fine_code <= rail_start;
-              trade_wait <= TRADE_HOLDOFF;
+              trade_wait <= ACQUIRE_HOLDOFF;
               settle <= '0;
             end else if (word_valid) begin
               integral <= filter_integral;
@@ -702,26 +723,45 @@ module sequencer #(
                 end
               end
 
-              // Keep climbing to the top of the TDC, then step the coarse code
+              // Climb to the top of the TDC and step the coarse code there
+              // once the scale and the offset are known. Until then, hold
+              // the word between 12 and 16 with the two run codes.
               CLIMB: begin
-                if (level >= CLIMB_WORD) begin
+                if (level >= CLIMB_WORD && leg_ready) begin
                   coarse_code <= upward ? coarse_code + 5'd1 : coarse_code - 5'd1;
                   fine_code <= leg_fine;
+                  compensation <= compensation_next;
                   run <= '0;
-                  run_phase <= LEG;
-                end else if (run >= RUN_TIMEOUT) begin
-                  failed <= 1'b1;
+                  run_phase <= LEG_WAIT;
+                end else begin
+                  if (level >= CLIMB_WORD)
+                    fine_code <= first_fine;
+                  else if (level <= TOP_LOW_WORD)
+                    fine_code <= second_fine;
+                  if (run >= RUN_TIMEOUT)
+                    failed <= 1'b1;
                 end
               end
 
-              // The first word after the step is from before it and the
-              // second moved part of a cycle, so measure from the second
-              LEG: begin
-                if (run == 8'd1) begin
+              // Discard the first word after the step, which is from before
+              // it, follow the word up until it falls, and time the fall
+              // from there as in the fine runs
+              LEG_WAIT: begin
+                if (run == 8'd0) begin
                   mark <= level;
-                end else if (run >= 8'd2 && level <= LEG_END_WORD) begin
-                  leg_cycles <= run - 8'd1;
-                  leg_drop <= 6'(mark - level);
+                end else if (level < mark) begin
+                  mark <= level;
+                  run <= '0;
+                  run_phase <= LEG_RUN;
+                end else begin
+                  mark <= level;
+                  if (run >= WAIT_TIMEOUT)
+                    failed <= 1'b1;
+                end
+              end
+              LEG_RUN: begin
+                if (7'(level) <= 7'(mark) - LEG_CODES) begin
+                  leg_cycles <= run + 8'd1;
                   coarse_code <= upward ? coarse_code - 5'd1 : coarse_code + 5'd1;
                   fine_code <= second_fine;
                   leg_measured <= 1'b1;

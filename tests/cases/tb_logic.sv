@@ -12,6 +12,8 @@ module tb_logic;
   localparam logic [3:0] STATUS = 4'h2;
   localparam logic [3:0] FLAGS = 4'h3;
   localparam logic [3:0] CODES = 4'h4;
+  localparam logic [3:0] GAIN = 4'h5;
+  localparam logic [3:0] TRADE = 4'h7;
   localparam logic [3:0] BAND_COUNT = 4'h8;
   localparam int START = 0;
   localparam int BAND = 1;
@@ -121,6 +123,37 @@ module tb_logic;
     ring = 8'hFF;
     div = 1'b0;
   end
+
+  // Loop around the codes: the phase in TDC codes moves by K times the
+  // DCO's frequency error in fine steps each cycle, and a restart lands it
+  // in the middle. target_fine is where the DCO is on frequency in band
+  // target_coarse.
+  real loop_phase = 0.0;
+  real loop_gain = 0.03;
+  real loop_trade = 125.0;
+  real target_fine = 160.0;
+  int  target_coarse = 11;
+  int  loop_largest = 0;
+
+  function automatic int loop_word_error();
+    int code;
+    code = $rtoi($floor(loop_phase + 0.5));
+    return code > 20 ? 20 : code < -20 ? -20 : code;
+  endfunction
+
+  task automatic loop_cycle();
+    int code;
+    code = loop_word_error();
+    if (code > loop_largest || -code > loop_largest)
+      loop_largest = code < 0 ? -code : code;
+    word = thermometer(20 + code);
+    @(posedge ckr);
+    #1000;
+    if (arm)
+      loop_phase = 0.0;
+    else
+      loop_phase += loop_gain * (target_fine - fine + loop_trade * (target_coarse - int'(coarse)));
+  endtask
 
   // Checks
   task automatic expect_value(input string what, input int got, input int want);
@@ -341,18 +374,18 @@ module tb_logic;
     $display("  last count %0d", value);
     expect_value("last count above 480 at band 13", value > 480 && value < 484, 1);
 
-    // ACQUIRE ends after 8 words within one code
+    // ACQUIRE ends after 16 words within one code
     $display("logic testbench: ACQUIRE exit");
     expect_value("ACQUIRE kept with the word 4 off", state, ACQUIRE);
-    for (int update = 1; update <= 7; update++)
+    for (int update = 1; update <= 15; update++)
       run(update % 2 ? 1 : -1);
     run(2);
     expect_value("ACQUIRE kept after a word 2 off", state, ACQUIRE);
-    for (int update = 1; update <= 7; update++)
+    for (int update = 1; update <= 15; update++)
       run(0);
-    expect_value("ACQUIRE after 7 settled words", state, ACQUIRE);
+    expect_value("ACQUIRE after 15 settled words", state, ACQUIRE);
     run(-1);
-    expect_value("NORMALISE after 8 settled words", state, NORMALISE);
+    expect_value("NORMALISE after 16 settled words", state, NORMALISE);
 
     // A word that never moves ends NORMALISE in CAL_FAIL
     $display("logic testbench: NORMALISE timeout and CAL_FAIL");
@@ -426,13 +459,20 @@ module tb_logic;
     for (int cycle = 0; cycle < 500 && state != ACQUIRE; cycle++)
       run(0);
     wait_cycles(3);
-    value = 0;
-    for (int cycle = 0; cycle < 40 && state == ACQUIRE; cycle++) begin
+
+    // A word pinned low steps the band down one at a time, each step with a
+    // restart, until band 0 leaves no step and LOL ends ACQUIRE
+    value = 13;
+    seen = 1'b0;
+    for (int cycle = 0; cycle < 300 && state == ACQUIRE; cycle++) begin
       run_word('0);
-      if (coarse != 13 && value == 0)
+      if (state == ACQUIRE && coarse != value) begin
+        seen |= coarse != value - 1 || arm !== 1'b1;
         value = coarse;
+      end
     end
-    expect_value("one band down in ACQUIRE at the low rail", value, 12);
+    expect_value("bands stepped one at a time with a restart", seen, 0);
+    expect_value("last band stepped to in ACQUIRE", value, 0);
     expect_value("BAND after LOL in ACQUIRE", state, BAND);
     word = thermometer(20);
     bus_settle();
@@ -442,6 +482,68 @@ module tb_logic;
     bus_settle();
     bus_read(FLAGS, value);
     expect_value("sticky LOL cleared", value[1], 0);
+
+    // Targets two bands from the one found, one upward and one downward
+    // leg. The second has a low K, a trade about 13 steps below the one
+    // expected at that K, and a frequency error of 12 steps at the held code
+    // that slows the leg by 12 more, which the leg must take back to keep its
+    // word falling.
+    $display("logic testbench: ACQUIRE steps and NORMALISE's coarse leg");
+    for (int index = 0; index < 2; index++) begin
+      int  trades;
+      int  last_coarse;
+      string what;
+      what = index == 0 ? "upward leg" : "downward leg, low K";
+      target_coarse = index == 0 ? 15 : 11;
+      target_fine = index == 0 ? 200.0 : 100.0;
+      loop_gain = index == 0 ? 0.03 : 0.022;
+      loop_trade = index == 0 ? 125.0 : 142.0;
+      band_target = 13.4;
+      bus_write(CONTROL, 16'h0005);
+      bus_settle();
+      for (int cycle = 0; cycle < 500 && state != ACQUIRE; cycle++)
+        run(0);
+      expect_value({what, ": ACQUIRE from band 13"}, coarse, 13);
+
+      // step the bands in ACQUIRE
+      loop_phase = 0.0;
+      trades = 0;
+      last_coarse = coarse;
+      for (int cycle = 0; cycle < 256 && state == ACQUIRE; cycle++) begin
+        loop_cycle();
+        if (coarse != last_coarse) begin
+          trades++;
+          last_coarse = coarse;
+        end
+      end
+      expect_value({what, ": bands stepped in ACQUIRE"}, trades, 2);
+      expect_value({what, ": NORMALISE after ACQUIRE"}, state, NORMALISE);
+      expect_value({what, ": band of the target"}, coarse, target_coarse);
+
+      // measure K and the trade, the second with the DCO 12 steps slow at
+      // the held code
+      if (index == 1)
+        target_fine = dut.control.whole - 12.0;
+      loop_largest = 0;
+      for (int cycle = 0; cycle < 800 && state == NORMALISE; cycle++)
+        loop_cycle();
+      expect_value({what, ": TRACK after NORMALISE"}, state, TRACK);
+      expect_value({what, ": word inside the TDC through NORMALISE"}, loop_largest < 20, 1);
+      expect_value({what, ": band back after the leg"}, coarse, target_coarse);
+      bus_settle();
+      bus_read(GAIN, value);
+      $display("  %s: K %0d/65536 against %0.0f, largest word %0d", what, value,
+               loop_gain * 65536.0, loop_largest);
+      expect_value({what, ": K within 4%"}, value > loop_gain * 65536.0 * 0.96
+                   && value < loop_gain * 65536.0 * 1.04, 1);
+      bus_read(TRADE, value);
+      $display("  %s: trade %0d against %0.0f", what, value, loop_trade);
+      expect_value({what, ": trade within 2 steps"}, value >= loop_trade - 2.0
+                   && value <= loop_trade + 2.0, 1);
+      for (int cycle = 0; cycle < 200 && state == TRACK; cycle++)
+        loop_cycle();
+      expect_value({what, ": LOCKED after TRACK"}, state, LOCKED);
+    end
 
     // Gains from the register, clamped to 0.5 to 2
     $display("logic testbench: gain and gear overrides");

@@ -195,11 +195,12 @@ module tb_units;
   logic [7:0]  first_cycles;
   logic [7:0]  second_cycles;
   logic [7:0]  leg_cycles;
-  logic [5:0]  leg_drop;
   logic [7:0]  compensation;
   logic [15:0] gain;
   logic [9:0]  calibrated_scale;
   logic [7:0]  trade;
+  logic signed [5:0] offset;
+  logic        leg_ready;
   logic        arithmetic_done;
   logic        arithmetic_failed;
 
@@ -212,25 +213,40 @@ module tb_units;
     .first_cycles  (first_cycles),
     .second_cycles (second_cycles),
     .leg_cycles    (leg_cycles),
-    .leg_drop      (leg_drop),
     .compensation  (compensation),
     .gain          (gain),
     .scale         (calibrated_scale),
     .trade         (trade),
+    .offset        (offset),
+    .leg_ready     (leg_ready),
     .done          (arithmetic_done),
     .failed        (arithmetic_failed)
   );
 
   always #(PERIOD / 2) ckr = ~ckr;
 
-  // Run the arithmetic on a set of runs and compare with the formulas
+  // Trade from the runs and the coarse leg, with the fraction rounded away
+  // from zero
+  function automatic int trade_formula(input int first, input int second, input int leg,
+                                       input int change);
+    real fraction;
+    fraction = (64.0 * first * second - leg * (8.0 * first + 40.0 * second))
+               / (leg * (first + second));
+    return fraction < 0.0 ? change - $rtoi($floor(-fraction + 0.5))
+                          : change + $rtoi($floor(fraction + 0.5));
+  endfunction
+
+  // Run the arithmetic on the fine runs, check the scale and the offset
+  // before the coarse leg is given, then give the leg and compare with the
+  // formulas
   task automatic calibration_case(input string what, input int first, input int second,
-                                  input int cycles, input int drop, input int change,
-                                  input bit want_fail);
+                                  input int leg, input int change, input bit want_fail);
     real k;
-    real want_trade;
+    real leftover;
     int want_gain;
     int want_scale;
+    int want_offset;
+    int want_trade;
     @(negedge ckr);
     clear = 1'b1;
     runs_measured = 1'b0;
@@ -239,25 +255,38 @@ module tb_units;
     clear = 1'b0;
     first_cycles = 8'(first);
     second_cycles = 8'(second);
-    leg_cycles = 8'(cycles);
-    leg_drop = 6'(drop);
-    compensation = 8'(change);
+    leg_cycles = 8'hxx;
+    compensation = 8'hxx;
     runs_measured = 1'b1;
-    leg_measured = 1'b1;
-    for (int cycle = 0; cycle < 200 && !arithmetic_done && !arithmetic_failed; cycle++)
-      @(negedge ckr);
     k = 0.375 * (1.0 / first + 1.0 / second);
     want_gain = $rtoi($floor(k * 65536.0 + 0.5));
+    want_scale = $rtoi($floor(503316.0 / want_gain + 0.5));
+    want_trade = trade_formula(first, second, leg, change);
+    leftover = 16.0 * (second - first) / (first + second);
+    want_offset = leftover < 0.0 ? -$rtoi($floor(-leftover + 0.5)) : $rtoi($floor(leftover + 0.5));
+    for (int cycle = 0; cycle < 200 && !leg_ready && !arithmetic_failed; cycle++)
+      @(negedge ckr);
     expect_value({what, ": K"}, gain, want_gain);
+    if (!arithmetic_failed) begin
+      expect_value({what, ": scale and offset ready before the leg"}, leg_ready, 1);
+      expect_value({what, ": scale"}, calibrated_scale, want_scale);
+      expect_value({what, ": offset"}, offset, want_offset);
+      repeat (40) @(negedge ckr);
+      expect_value({what, ": not done without the leg"}, arithmetic_done, 0);
+      leg_cycles = 8'(leg);
+      compensation = 8'(change);
+      leg_measured = 1'b1;
+      for (int cycle = 0; cycle < 200 && !arithmetic_done && !arithmetic_failed; cycle++)
+        @(negedge ckr);
+    end
     expect_value({what, ": failed"}, arithmetic_failed, want_fail);
     if (!want_fail) begin
-      want_scale = $rtoi($floor(503316.0 / want_gain + 0.5));
-      want_trade = change + 8.0 * first * (drop * second + 12.0 * cycles)
-                   / (3.0 * cycles * (first + second));
       expect_value({what, ": done"}, arithmetic_done, 1);
-      expect_value({what, ": scale"}, calibrated_scale, want_scale);
-      expect_value({what, ": trade"}, trade, $rtoi($floor(want_trade + 0.5)));
-      $display("  %s: K %0d/65536, scale %0d/256, trade %0d", what, gain, calibrated_scale, trade);
+      expect_value({what, ": trade"}, trade, want_trade);
+      $display("  %s: K %0d/65536, scale %0d/256, offset %0d, trade %0d", what, gain,
+               calibrated_scale, offset, trade);
+    end else begin
+      $display("  %s: failed", what);
     end
   endtask
 
@@ -388,19 +417,34 @@ module tb_units;
     window_case("close before the ring wraps", 16000.0 / 30.0, 600.0, 150.0);
     window_case("close after the DIV fall", 16000.0 / 30.0 * 480.0 / 488.5, 300.0, 150.0);
 
-    // K from unequal runs in both orders, its range, and the trade value
+    // K from unequal runs in both orders, its range, and the trade value.
+    // Equal runs of 25 and a leg of 33 cycles put the trade at C, and
+    // unequal runs in the two orders move it by different amounts.
     $display("unit testbench: calibration arithmetic");
     #(PERIOD);
     rst_n = 1'b1;
-    calibration_case("equal runs", 25, 25, 12, 20, 64, 1'b0);
-    calibration_case("n+ long, n- short", 39, 19, 10, 17, 40, 1'b0);
-    calibration_case("n+ short, n- long", 19, 39, 10, 17, 40, 1'b0);
-    calibration_case("very unequal runs", 200, 14, 20, 22, 64, 1'b0);
-    calibration_case("K at twice nominal", 13, 13, 6, 30, 64, 1'b0);
-    calibration_case("K at half nominal", 50, 50, 20, 18, 64, 1'b0);
-    calibration_case("K over twice nominal", 12, 12, 6, 30, 64, 1'b1);
-    calibration_case("K under half nominal", 51, 51, 20, 18, 64, 1'b1);
-    calibration_case("trade over range", 25, 25, 1, 40, 64, 1'b1);
+    calibration_case("equal runs, leg at the nominal slope", 25, 25, 33, 124, 1'b0);
+    expect_value("trade at C with equal runs", trade, 124);
+    calibration_case("equal runs of 24, exact", 24, 24, 32, 130, 1'b0);
+    expect_value("trade at C with an exact leg", trade, 130);
+    calibration_case("n+ long, n- short", 39, 19, 30, 100, 1'b0);
+    expect_value("trade with n+ long", trade, 109);
+    expect_value("offset with the first run long", offset, -6);
+    calibration_case("n+ short, n- long", 19, 39, 30, 100, 1'b0);
+    expect_value("trade with n+ short", trade, 98);
+    expect_value("offset with the first run short", offset, 6);
+    calibration_case("fast leg", 25, 25, 20, 100, 1'b0);
+    expect_value("trade above C", trade, 116);
+    calibration_case("slow leg", 25, 25, 60, 150, 1'b0);
+    expect_value("trade below C", trade, 139);
+    calibration_case("very unequal runs", 200, 14, 24, 120, 1'b0);
+    calibration_case("K at twice nominal", 13, 13, 10, 62, 1'b0);
+    calibration_case("K at half nominal", 50, 50, 80, 248, 1'b0);
+    calibration_case("K over twice nominal", 12, 12, 10, 62, 1'b1);
+    calibration_case("K under half nominal", 51, 51, 80, 248, 1'b1);
+    calibration_case("trade over range", 25, 25, 10, 240, 1'b1);
+    calibration_case("trade under range", 25, 25, 100, 62, 1'b1);
+    calibration_case("no leg cycles", 25, 25, 0, 124, 1'b1);
 
     $display("unit testbench: %0d checks, %0d failures", checks, failures);
     if (failures != 0)
