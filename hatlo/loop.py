@@ -683,7 +683,8 @@ class Bench:
             image = model_run.build()
             trace = model_run.run(params, "phase_step", MODEL_SEED, self.run_dir / "model_phase_step.trace",
                                   image=image, n31=1, coarse=int(coarse), fine=int(fine),
-                                  phase_ps=float(start_phase * 1e12), cycles=AGREEMENT_CYCLES + 8)
+                                  phase_ps=float(start_phase * 1e12), cycles=AGREEMENT_CYCLES + 8,
+                                  dither_fixed=1)
         except model_run.ModelError as error:
             raise Failure(f"model: {error}") from error
         landed = np.nonzero(np.isfinite(trace.phase))[0]

@@ -9,9 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from hatlo import fit, model_run, zdomain
+from hatlo import fit, model_run, wander, zdomain
 
 ROOT = Path(__file__).resolve().parent.parent
+REF_HZ = 125e6
 REF_PERIOD = 8e-9
 LOCK_LIMIT = 10e-12
 HOLD_CYCLES = 32
@@ -20,16 +21,45 @@ RATIOS = (30, 31)
 LOSS_NS = 2000.0
 COLD_CYCLES = 1500
 RELOCK_CYCLES = 2500
+CAL_FAIL = model_run.STATES.index("CAL_FAIL")
+
+# Band placements
+# REF moves in 0.1% steps across +-0.8%, about five placements a coarse band.
+# With ACQUIRE's old 8-word exit at ss, 0.2% steps found no CAL_FAIL and
+# 0.1% steps found four.
+PLACEMENTS = tuple(float(share) for share in np.linspace(-8e-3, 8e-3, 17))
+
+# REF for a lock away from a trade
+# The band search leaves the target about 70 to 220 fine steps into its band
+# (fits at tt and ss), so a REF that puts the lock at fine 144.5 of the band
+# keeps that band and sits over 70 steps from either trade.
+QUIET_FINE = 144
 
 # Sinusoidal phase modulation of REF
 # 100 ps is about eight TDC steps, so the word's quantisation flattens the
 # response less than at a few steps, while the phase stays inside the range.
+# The modulation starts at once, and its transient read 0.05 dB high at
+# 0.5 MHz (ss) over two periods after 1 us, so the window starts 3 us later
+# and spans 8 us.
 SWEEP_LOW = 0.3e6
 SWEEP_HIGH = 10e6
 SWEEP_POINTS = 8
 MODULATION_PS = 100.0
-MODULATION_SETTLE = 1e-6
-MODULATION_SPAN = 2e-6
+MODULATION_SETTLE = 3e-6
+MODULATION_SPAN = 8e-6
+SWEEP_TRIES = 3
+
+# Peak by a parabola through the points near the highest
+# A single point scatters by about 0.02 dB, so the fit takes up to five.
+PEAK_TOLERANCE_DB = 0.02
+PEAK_ROUNDS = 8
+PEAK_POINTS = 5
+PEAK_SPAN = 1.5
+PEAK_STEP = 1.06
+
+# Locked wander, 32768 cycles (262 us) after the cold start
+WANDER_CYCLES = 32768
+WANDER_RATIO = 31
 
 
 class MeasureError(ValueError):
@@ -99,6 +129,57 @@ def worst(results):
     return name, results[name]
 
 
+def cold_start_time(trace, what):
+    """A cold start's settling time from reset, and whether it ended in CAL_FAIL.
+
+    A run that entered CAL_FAIL or never settled gives its bounded length.
+    """
+    start = trace.summary["reset_release_s"]
+    failed = bool(np.any(trace.cal_fail != 0) or np.any(trace.state == CAL_FAIL))
+    if failed:
+        log(f"{what}: CAL_FAIL, states {trace.summary['state_path']}")
+        settle = math.inf
+    else:
+        settle = settling_time(trace.time, trace.phase, start)
+    return bounded(settle, trace.time, start, what), failed
+
+
+def cold_starts(runs, placements=PLACEMENTS, ratios=RATIOS, seeds=SEEDS):
+    """Cold starts at each N, band placement and DCO start phase.
+
+    Returns the worst case's name, its time and the number of runs that
+    ended in CAL_FAIL. runs(scenario, seed, tag, **plusargs) gives a trace,
+    and runs.discard(scenario, tag) removes it. Only the traces of each
+    placement's worst seed and of the runs in CAL_FAIL are kept.
+    """
+    results = {}
+    failures = 0
+    for ratio in ratios:
+        for share in placements:
+            placement = f"N = {ratio}, REF {share * 100:+.2f}%"
+            times = {}
+            for seed in seeds:
+                tag = f"n{ratio}_ref{share * 100:+.2f}pct_seed{seed}"
+                trace = runs("cold_start", seed, tag, n31=int(ratio == 31), cycles=COLD_CYCLES,
+                             ref_hz=float(REF_HZ * (1 + share)))
+                settle, failed = cold_start_time(trace, f"cold_start {placement}, seed {seed}")
+                failures += failed
+                times[seed] = (settle, failed, trace.summary, tag)
+                results[f"{placement}, seed {seed}"] = settle
+            slowest = max(times, key=lambda key: times[key][0])
+            settle, _, summary, _ = times[slowest]
+            for seed, (_, failed, _, tag) in times.items():
+                if seed != slowest and not failed:
+                    runs.discard("cold_start", tag)
+            failed = sum(entry[1] for entry in times.values())
+            log(f"cold_start {placement}: worst {settle * 1e6:.3f} us from reset (seed {slowest}), "
+                f"{failed} of {len(times)} in CAL_FAIL, states {summary['state_path']}, "
+                f"ends at coarse {summary['end_coarse']} fine {summary['end_fine']}")
+    case, value = worst(results)
+    log(f"cold_start: {failures} of {len(results)} runs ended in CAL_FAIL, worst {value * 1e6:.3f} us at {case}")
+    return case, value, failures
+
+
 def transfer_at(time, ref_phase, div_phase, frequency, start):
     """DIV phase over REF phase at the modulation frequency, a complex number.
 
@@ -108,14 +189,7 @@ def transfer_at(time, ref_phase, div_phase, frequency, start):
     """
     time, ref_phase = series(time, ref_phase, "REF phase")
     _, div_phase = series(time, div_phase, "DIV phase")
-    if not (frequency > 0 and math.isfinite(start)):
-        raise MeasureError("the modulation frequency must be positive and the start finite")
-    periods = math.floor((time[-1] - start) * frequency + 1e-9)
-    if periods < 1:
-        raise MeasureError("the trace holds no whole modulation period after the start")
-    window = (time >= start) & (time < start + periods / frequency - 0.5 * REF_PERIOD)
-    if np.count_nonzero(window) < 8:
-        raise MeasureError("the window holds fewer than eight cycles")
+    window = modulation_window(time, frequency, start)
     if not (np.all(np.isfinite(ref_phase[window])) and np.all(np.isfinite(div_phase[window]))):
         raise MeasureError("a cycle inside the window has no DIV or REF phase")
     rotation = np.exp(-2j * math.pi * frequency * time[window])
@@ -124,6 +198,45 @@ def transfer_at(time, ref_phase, div_phase, frequency, start):
     if abs(reference) <= 1e-6 * np.sum(np.abs(ref_phase[window])):
         raise MeasureError("REF carries no modulation at the frequency")
     return complex(feedback / reference)
+
+
+def modulation_window(time, frequency, start):
+    """Cycles from start over the largest whole number of modulation periods that the trace holds."""
+    time = np.asarray(time, dtype=float)
+    if not (frequency > 0 and math.isfinite(start)):
+        raise MeasureError("the modulation frequency must be positive and the start finite")
+    periods = math.floor((time[-1] - start) * frequency + 1e-9)
+    if periods < 1:
+        raise MeasureError("the trace holds no whole modulation period after the start")
+    period = float(np.median(np.diff(time)))
+    window = (time >= start) & (time < start + periods / frequency - 0.5 * period)
+    if np.count_nonzero(window) < 8:
+        raise MeasureError("the window holds fewer than eight cycles")
+    return window
+
+
+def window_fault(lock, lol, coarse, window):
+    """Why a window cannot be measured, or None.
+
+    LOCK must be set and LOL clear at the window's first and last cycle, and
+    the coarse code must not change inside it.
+    """
+    lock, lol, coarse, window = (np.asarray(values) for values in (lock, lol, coarse, window))
+    if not (lock.shape == lol.shape == coarse.shape == window.shape and lock.ndim == 1):
+        raise MeasureError("LOCK, LOL, coarse and the window must hold one value a cycle")
+    inside = np.nonzero(window)[0]
+    if inside.size == 0:
+        return "the window holds no cycle"
+    first, last = int(inside[0]), int(inside[-1])
+    for edge, index in (("first", first), ("last", last)):
+        if lock[index] != 1:
+            return f"LOCK is low at the window's {edge} cycle"
+        if lol[index] != 0:
+            return f"LOL is set at the window's {edge} cycle"
+    codes = coarse[first:last + 1]
+    if np.any(codes != codes[0]):
+        return f"the coarse code moves from {codes[0]} to {codes[codes != codes[0]][0]} inside the window"
+    return None
 
 
 def minus_3db(frequencies, gains):
@@ -187,6 +300,215 @@ def refine(frequencies, gains):
     return [value for value in extra if all(abs(value / other - 1) > 1e-3 for other in known)]
 
 
+def parabola_peak(frequencies, gains, points=PEAK_POINTS):
+    """Peak of |H| as (frequency, dB), from a least-squares parabola in dB against
+    log frequency through the highest point of the sweep and its nearest
+    neighbours, points in all, within a factor PEAK_SPAN of it."""
+    frequencies, gains = sweep(frequencies, gains)
+    order = np.argsort(frequencies)
+    frequencies, gains = frequencies[order], gains[order]
+    level = 20 * np.log10(gains)
+    top = int(np.argmax(level))
+    if top in (0, frequencies.size - 1):
+        raise MeasureError(f"the sweep's highest point, {frequencies[top] / 1e6:.3f} MHz, lies at its end, "
+                           "so its peak is not bracketed")
+    offset = np.log(frequencies / frequencies[top])
+    nearest = [index for index in np.argsort(np.abs(offset), kind="stable")[:points]
+               if abs(offset[index]) <= math.log(PEAK_SPAN)]
+    if not (np.any(offset[nearest] < 0) and np.any(offset[nearest] > 0)):
+        raise MeasureError(f"no point within a factor {PEAK_SPAN} on both sides of the highest, "
+                           f"{frequencies[top] / 1e6:.3f} MHz")
+    curve, slope, height = np.polyfit(offset[nearest], level[nearest], 2)
+    if curve >= 0:
+        return float(frequencies[top]), float(level[top])
+    vertex = min(max(-slope / (2 * curve), offset[nearest].min()), offset[nearest].max())
+    return float(frequencies[top] * math.exp(vertex)), float(height + slope * vertex + curve * vertex ** 2)
+
+
+def peak_bracket(frequencies, gains):
+    """A frequency that brackets the sweep's highest point within PEAK_SPAN, or None when it is bracketed.
+
+    The point lies beyond the sweep's end when the highest point is its
+    end, else halfway to the neighbour on a side that has no point close
+    enough.
+    """
+    order = np.argsort(frequencies)
+    ordered = np.asarray(frequencies, dtype=float)[order]
+    top = int(np.argmax(np.asarray(gains, dtype=float)[order]))
+    if top == 0:
+        return ordered[0] / PEAK_SPAN ** 0.8
+    if top == ordered.size - 1:
+        return ordered[-1] * PEAK_SPAN ** 0.8
+    for side in (top - 1, top + 1):
+        if abs(math.log(ordered[side] / ordered[top])) > math.log(PEAK_SPAN):
+            return math.sqrt(ordered[side] * ordered[top])
+    return None
+
+
+def refine_peak(frequencies, gains, measure, tolerance=PEAK_TOLERANCE_DB, rounds=PEAK_ROUNDS):
+    """Peaking in dB, with points added until two successive estimates agree within tolerance.
+
+    Each round adds a point at the parabola's vertex, or beside it in steps
+    of PEAK_STEP when a measured point lies closer than that. A round first
+    adds the point that peak_bracket asks for, if any. measure(frequency)
+    gives |H|. Returns the estimate and the sweep with the added points.
+    """
+    frequencies, gains = (list(values) for values in sweep(frequencies, gains))
+    previous = None
+    for _ in range(rounds + 1):
+        added = peak_bracket(frequencies, gains)
+        if added is not None:
+            log(f"peaking: the highest point is not bracketed within a factor {PEAK_SPAN}, so the sweep "
+                f"adds {added / 1e6:.3f} MHz")
+        else:
+            at, estimate = parabola_peak(frequencies, gains)
+            log(f"peaking: {estimate:.3f} dB at {at / 1e6:.3f} MHz from {len(frequencies)} points")
+            if previous is not None and abs(estimate - previous) <= tolerance:
+                return estimate, frequencies, gains
+            previous = estimate
+            candidates = [at * PEAK_STEP ** (sign * step) for step in range(4) for sign in (1, -1)]
+            added = next((candidate for candidate in candidates
+                          if all(abs(math.log(candidate / known)) >= 0.5 * math.log(PEAK_STEP)
+                                 for known in frequencies)), None)
+            if added is None:
+                raise MeasureError(f"no frequency is left to measure near the peak at {at / 1e6:.3f} MHz")
+        frequencies.append(float(added))
+        gains.append(float(measure(added)))
+    raise MeasureError(f"the peak's estimates did not agree within {tolerance} dB after {rounds} added points")
+
+
+# The model's DCO table
+def dco_frequency(table, coarse, fine):
+    """DCO frequency in Hz at the codes, from a parameter set as the model reads it at its own temperature."""
+    if not (0 <= coarse <= 31 and 0 <= fine <= 255):
+        raise MeasureError(f"codes coarse {coarse} and fine {fine} lie outside 0 to 31 and 0 to 255")
+    try:
+        weights = table["dco_fine_weights"]
+        capacitance = fit.fine_capacitance(fine, weights)
+        column = table.get(f"dco_f_{coarse}")
+        if column is None:
+            inverse = table["dco_law_a"] + table["dco_law_b"] * coarse + table["dco_law_c"] * capacitance
+        else:
+            knots = [fit.fine_capacitance(int(code), weights) for code in table["dco_table_fine"]]
+            if len(knots) < 2 or len(column) != len(knots):
+                raise MeasureError(f"band {coarse} of the table does not hold one frequency a fine knot")
+
+            # interpolate 1/f^2 in the band, and extend its end segments
+            for index in range(len(knots) - 1):
+                if capacitance <= knots[index + 1] or index == len(knots) - 2:
+                    low, high = 1 / column[index] ** 2, 1 / column[index + 1] ** 2
+                    share = (capacitance - knots[index]) / (knots[index + 1] - knots[index])
+                    inverse = low + share * (high - low)
+                    break
+    except (KeyError, TypeError) as error:
+        raise MeasureError(f"the parameter set lacks the DCO's {error}") from error
+    if not (math.isfinite(inverse) and inverse > 0):
+        raise MeasureError(f"the table gives no frequency at coarse {coarse} fine {fine}")
+    return 1 / math.sqrt(inverse)
+
+
+def quiet_reference(table, band, ratio):
+    """REF in Hz that puts the lock halfway between fine QUIET_FINE and the next code of the band.
+
+    On a code's own frequency the loop would sit still even without its
+    sigma-delta and dither, and so hide the limit cycle across a TDC bin.
+    """
+    return (dco_frequency(table, band, QUIET_FINE) + dco_frequency(table, band, QUIET_FINE + 1)) / (2 * ratio)
+
+
+# Model runs
+class Runs:
+    """Runs of one model image on one parameter set, counted, with their traces in one folder."""
+
+    def __init__(self, params, folder, image=None):
+        self.params = Path(params)
+        self.folder = Path(folder)
+        self.image = image
+        self.count = 0
+        self.cycles = 0
+
+    def __call__(self, scenario, seed, tag, **plusargs):
+        trace = model_run.run(self.params, scenario, seed, self.trace(scenario, tag), image=self.image, **plusargs)
+        self.count += 1
+        self.cycles += int(trace.cycle.size)
+        return trace
+
+    def trace(self, scenario, tag):
+        return self.folder / f"{scenario}_{tag}.txt"
+
+    def discard(self, scenario, tag):
+        """Remove a run's trace, keeping its log."""
+        self.trace(scenario, tag).unlink(missing_ok=True)
+
+
+def clean_gain(modulation_run, table, frequency, ratio=31):
+    """|H| at the frequency from a window in lock with no trade.
+
+    modulation_run(frequency, reference) gives a trace and the start of its
+    window, None when the modulation never started. A run that is not clean
+    runs again with REF from quiet_reference for the band that it was in,
+    and the frequency fails after SWEEP_TRIES runs or when REF would not move.
+    """
+    tried = []
+    reference = REF_HZ
+    while True:
+        trace, start = modulation_run(frequency, reference)
+        tried.append(reference)
+        if start is None:
+            fault = "the loop never locked, so the modulation never started"
+            band = int(trace.coarse[-1])
+        else:
+            window = modulation_window(trace.time, frequency, start)
+            fault = window_fault(trace.lock, trace.lol, trace.coarse, window)
+            band = int(trace.coarse[np.nonzero(window)[0][0]])
+        if fault is None:
+            break
+        moved = quiet_reference(table, band, ratio)
+        if len(tried) == SWEEP_TRIES or any(abs(moved / other - 1) < 1e-9 for other in tried):
+            raise MeasureError(f"modulation at {frequency / 1e6:.3f} MHz: {fault} at REF "
+                               f"{reference / 1e6:.4f} MHz, after {len(tried)} runs")
+        log(f"modulation {frequency / 1e6:.3f} MHz at REF {reference / 1e6:.4f} MHz: {fault}, so it runs "
+            f"again with REF at {moved / 1e6:.4f} MHz for a lock at fine {QUIET_FINE + 0.5} of band {band}")
+        reference = moved
+    gain = abs(transfer_at(trace.time, trace.ref_phase, trace.div_phase, frequency, start))
+    codes = trace.fine[window]
+    log(f"modulation {frequency / 1e6:.3f} MHz, {MODULATION_PS:.0f} ps: |H| {gain:.4f} "
+        f"({20 * math.log10(gain):+.2f} dB) at REF {reference / 1e6:.4f} MHz, locked at coarse "
+        f"{trace.coarse[window][0]}, fine {codes.min()} to {codes.max()}")
+    return gain
+
+
+def wander_figure(runs, table, ratio=WANDER_RATIO):
+    """rms of the locked DIV phase in the jitter band, in seconds.
+
+    A cold start at 125 MHz finds the band, and a long one with REF placed
+    by quiet_reference for that band gives the last WANDER_CYCLES cycles.
+    REF carries no noise, so the DIV phase against REF's ideal grid is the
+    loop's own wander.
+    """
+    probe = runs("cold_start", 1, f"wander_probe_n{ratio}", n31=int(ratio == 31), cycles=COLD_CYCLES)
+    band = int(probe.coarse[-1])
+    reference = quiet_reference(table, band, ratio)
+    log(f"wander: the cold start at 125 MHz ends in band {band} at fine {probe.summary['end_fine']}, so REF "
+        f"moves to {reference / 1e6:.4f} MHz for a lock at fine {QUIET_FINE + 0.5}")
+    trace = runs("cold_start", 1, f"wander_n{ratio}", n31=int(ratio == 31), cycles=COLD_CYCLES + WANDER_CYCLES,
+                 ref_hz=float(reference), ref_noise_ps=0.0)
+    if trace.cycle.size < COLD_CYCLES + WANDER_CYCLES:
+        raise MeasureError(f"wander: the run holds {trace.cycle.size} cycles, "
+                           f"{COLD_CYCLES + WANDER_CYCLES} asked")
+    last = slice(trace.cycle.size - WANDER_CYCLES, None)
+    try:
+        rms = wander.locked_wander(trace.time[last], trace.div_phase[last], trace.lock[last], trace.coarse[last])
+    except wander.WanderError as error:
+        raise MeasureError(f"wander: {error}") from error
+    phase = trace.div_phase[last]
+    log(f"wander N = {ratio}: {rms * 1e12:.3f} ps rms from {wander.BAND_LOW / 1e3:.0f} kHz to "
+        f"{wander.BAND_HIGH / 1e6:.1f} MHz over {WANDER_CYCLES} cycles ({WANDER_CYCLES / reference * 1e6:.1f} us) "
+        f"at coarse {trace.coarse[last][0]}, fine {trace.fine[last].min()} to {trace.fine[last].max()}, "
+        f"DIV phase {np.ptp(phase) * 1e12:.2f} ps peak to peak, states {trace.summary['state_path']}")
+    return rms
+
+
 # Bench
 class Bench:
     def __init__(self, args):
@@ -210,7 +532,8 @@ class Bench:
             self.netlists = leaves + parents
         self.fits = fit.Fits(self.header, self.netlists, self.run_dir / "fits")
         self.params = self.run_dir / "model.params"
-        self.model_runs = 0
+        self.runs = Runs(self.params, self.run_dir / "traces")
+        self.table = None
 
     def fit(self):
         # No run of this bench moves the temperature, and its rows are judged
@@ -220,37 +543,17 @@ class Bench:
         fit.write_params(self.params, tdc, dco, release,
                          {"comment": f"Made by the model bench at {self.corner}", "corner": self.corner,
                           "temp": self.fits.temp, "tempco_not_measured": True})
+        self.table = fit.read_params(self.params)
         log(f"model: fits took {self.fits.cpu_minutes:.2f} CPU minutes and {self.fits.steps} time steps in "
             f"{self.fits.runs} ngspice runs, parameters in {self.params}")
         return tdc, dco, release
-
-    def run(self, scenario, seed, tag, **plusargs):
-        out = self.run_dir / "traces" / f"{scenario}_{tag}.txt"
-        trace = model_run.run(self.params, scenario, seed, out, **plusargs)
-        self.model_runs += 1
-        return trace
-
-    def cold_start(self):
-        results = {}
-        for ratio in RATIOS:
-            for seed in SEEDS:
-                trace = self.run("cold_start", seed, f"n{ratio}_seed{seed}", n31=int(ratio == 31),
-                                 cycles=COLD_CYCLES)
-                start = trace.summary["reset_release_s"]
-                settle = bounded(settling_time(trace.time, trace.phase, start), trace.time, start,
-                                 f"cold_start N = {ratio} seed {seed}")
-                results[f"N = {ratio}, seed {seed}"] = settle
-                log(f"cold_start N = {ratio} seed {seed}: {settle * 1e6:.3f} us from reset, "
-                    f"states {trace.summary['state_path']}, ends at coarse {trace.summary['end_coarse']} "
-                    f"fine {trace.summary['end_fine']}")
-        return worst(results)
 
     def relock(self):
         results = {}
         for ratio in RATIOS:
             for seed in SEEDS:
-                trace = self.run("relock", seed, f"n{ratio}_seed{seed}", n31=int(ratio == 31),
-                                 cycles=RELOCK_CYCLES, loss_ns=LOSS_NS)
+                trace = self.runs("relock", seed, f"n{ratio}_seed{seed}", n31=int(ratio == 31),
+                                  cycles=RELOCK_CYCLES, loss_ns=LOSS_NS)
                 back = trace.summary["ref_return_s"]
                 if back > 0:
                     settle = bounded(settling_time(trace.time, trace.phase, back), trace.time, back,
@@ -266,21 +569,25 @@ class Bench:
                     f"states {trace.summary['state_path']}")
         return worst(results)
 
-    def gain_at(self, frequency):
+    def modulation_run(self, frequency, reference):
+        """One modulated run at N = 31, and the start of its measurement, None when it never started."""
         settle = max(MODULATION_SETTLE, 1 / frequency)
         periods = max(2, math.ceil(MODULATION_SPAN * frequency))
-        cycles = math.ceil((settle + periods / frequency) / REF_PERIOD) + 8
-        trace = self.run("modulation", 1, f"{frequency / 1e6:.4f}MHz", n31=1, fm_hz=float(frequency),
-                         amp_ps=MODULATION_PS, cycles=cycles)
+        cycles = math.ceil((settle + periods / frequency) * reference) + 8
+        tag = f"{frequency / 1e6:.4f}MHz" if reference == REF_HZ else \
+            f"{frequency / 1e6:.4f}MHz_ref{reference / 1e6:.4f}MHz"
+        trace = self.runs("modulation", 1, tag, n31=1, fm_hz=float(frequency), amp_ps=MODULATION_PS,
+                          cycles=cycles, ref_hz=float(reference))
         start_cycle = trace.summary["modulation_cycle"]
+        if start_cycle < 0:
+            return trace, None
         starts = trace.time[trace.cycle == start_cycle]
         if starts.size != 1:
             raise MeasureError(f"modulation at {frequency / 1e6:.3f} MHz: no cycle {start_cycle} in the trace")
-        start = float(starts[0]) + settle
-        gain = abs(transfer_at(trace.time, trace.ref_phase, trace.div_phase, frequency, start))
-        log(f"modulation {frequency / 1e6:.3f} MHz, {MODULATION_PS:.0f} ps: |H| {gain:.4f} "
-            f"({20 * math.log10(gain):+.2f} dB)")
-        return gain
+        return trace, float(starts[0]) + settle
+
+    def gain_at(self, frequency):
+        return clean_gain(self.modulation_run, self.table, frequency)
 
     def bandwidth(self):
         frequencies = list(np.geomspace(SWEEP_LOW, SWEEP_HIGH, SWEEP_POINTS))
@@ -288,19 +595,27 @@ class Bench:
         for frequency in refine(frequencies, gains):
             frequencies.append(frequency)
             gains.append(self.gain_at(frequency))
-        return minus_3db(frequencies, gains), peaking_db(frequencies, gains)
+        peaking, frequencies, gains = refine_peak(frequencies, gains, self.gain_at)
+        return minus_3db(frequencies, gains), peaking, len(frequencies)
 
     def measure(self):
-        cold_case, cold = self.cold_start()
+        log("model: the TDC dither is the plan's uniform spread of one fitted step over eight codes, "
+            "since the dither cell is not built yet")
+        cold_case, cold, cal_fails = cold_starts(self.runs)
         relock_case, relock = self.relock()
-        bandwidth, peaking = self.bandwidth()
-        latency = 1 + fit.read_params(self.params)["ckr_delay"] / REF_PERIOD
+        bandwidth, peaking, points = self.bandwidth()
+        wander_rms = wander_figure(self.runs, self.table)
+
+        # The temperature ramps at ss and ff join here, with the judge in hatlo.ramp
+        latency = 1 + self.table["ckr_delay"] / REF_PERIOD
         expected = zdomain.bandwidth_peaking(2.5, 1 / 32, 0.030, latency)
         log(f"model: sampled loop at the normalised gains, K = 0.030 and {latency:.2f} cycles of latency: "
-            f"{expected[0] / 1e6:.3f} MHz, {expected[1]:.2f} dB")
-        log(f"model: cold start worst at {cold_case}, relock worst at {relock_case}, {self.model_runs} model runs")
+            f"{expected[0] / 1e6:.3f} MHz, {expected[1]:.2f} dB; the sweep gave {bandwidth / 1e6:.3f} MHz and "
+            f"{peaking:.2f} dB from {points} frequencies")
+        log(f"model: cold start worst at {cold_case} ({cal_fails} runs in CAL_FAIL), relock worst at {relock_case}, "
+            f"{self.runs.count} model runs, {self.runs.cycles} REF cycles")
         return {"cold_start_us": cold * 1e6, "relock_us": relock * 1e6,
-                "bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking}
+                "bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking, "wander_ps": wander_rms * 1e12}
 
 
 def cost_figures(minutes, steps):

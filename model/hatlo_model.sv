@@ -34,7 +34,7 @@ module hatlo_model;
     "fm_hz", "amp_ps", "ref_hz", "ref_start_ns", "ref_noise_ps", "amp_never", "fine_gain",
     "temp_c", "ramp_to_c", "ramp_us", "after_lock", "loss_ns", "loss_state", "loss_entry",
     "loss_delay", "offset_state", "offset_ppm", "kick_ppm", "n_write", "step_ps",
-    "drift_ppm", "drift_us", "preset"
+    "drift_ppm", "drift_us", "preset", "dither_fixed"
   };
   string SCENARIOS[$] = {"cold_start", "relock", "phase_step", "modulation", "registers"};
 
@@ -71,6 +71,7 @@ module hatlo_model;
   real   step_ps = 0.0;
   real   drift_ppm = 0.0;
   real   drift_us = 0.0;
+  int    dither_fixed = 0;
 
   // Block connections
   logic        power = 1'b0;
@@ -128,6 +129,7 @@ module hatlo_model;
   logic              gear;
   logic signed [5:0] e;
   logic [2:0]        dither;
+  logic [2:0]        tdc_dither;
 
   ref_source reference (
     .power                (power),
@@ -192,11 +194,16 @@ module hatlo_model;
     .mc   (mc)
   );
 
+  // Hold the TDC's dither code at 4 with +dither_fixed=1, for a comparison
+  // with a transistor TDC that has no dither cell. No code gives zero delay,
+  // so code 4 moves REF into the lines by 1/16 of a step.
+  assign tdc_dither = dither_fixed != 0 ? 3'd4 : dither;
+
   tdc vernier (
     .ref_clk (ref_clk),
     .div     (div),
     .ckr     (ckr),
-    .dither  (dither),
+    .dither  (tdc_dither),
     .t       (stages),
     .refr    (refr),
     .delay   (tdc_delay),
@@ -338,12 +345,15 @@ module hatlo_model;
     void'($value$plusargs("step_ps=%f", step_ps));
     void'($value$plusargs("drift_ppm=%f", drift_ppm));
     void'($value$plusargs("drift_us=%f", drift_us));
+    void'($value$plusargs("dither_fixed=%d", dither_fixed));
     if (!$value$plusargs("cycles=%d", cycles))
       cycles = scenario == "phase_step" ? 40 : scenario == "cold_start" ? 1500 : 2500;
     if (!(n31 inside {0, 1}))
       fatal("+n31 takes 0 or 1");
     if (!(preset inside {0, 1}))
       fatal("+preset takes 0 or 1");
+    if (!(dither_fixed inside {0, 1}))
+      fatal("+dither_fixed takes 0 or 1");
     if (cycles < 1 || cycles > 2000000)
       fatal("+cycles must be 1 to 2000000");
     if (ref_hz < 50e6 || ref_hz > 200e6)

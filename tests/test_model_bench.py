@@ -1,13 +1,18 @@
 """Model bench measurement tests"""
 
 import math
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
 
-from hatlo import model_bench as bench
+from hatlo import fit, model_bench as bench, model_run
 
+ROOT = model_run.ROOT
 PERIOD = 8e-9
+ACQUIRE_PATCH = ROOT / "tests" / "cases" / "acquire_exit_8_words.patch"
+WANDER_PATCH = ROOT / "tests" / "cases" / "no_sigma_delta_no_dither.patch"
 
 
 def cycles(count, start=20e-9):
@@ -135,21 +140,60 @@ def test_minus_3db_of_a_first_order_loop():
     assert bench.minus_3db(frequencies, gains) == pytest.approx(2.05e6, rel=0.02)
     assert bench.minus_3db(frequencies[::-1], gains[::-1]) == pytest.approx(2.05e6, rel=0.02)
     assert bench.peaking_db(frequencies, gains) == pytest.approx(20 * math.log10(gains[0]), abs=1e-9)
+    # its highest point is the sweep's first, so no peak is bracketed
+    with pytest.raises(bench.MeasureError, match="lies at its end"):
+        bench.parabola_peak(frequencies, gains)
 
 
-def test_peaking_and_bandwidth_of_a_second_order_loop():
-    fine = np.geomspace(0.1e6, 20e6, 20000)
-    exact = second_order(fine, 1e6, 0.5)
-    peak = 20 * math.log10(exact.max())
-    crossing = fine[np.nonzero(exact < 1 / math.sqrt(2))[0][0]]
+def exact_peak(natural, damping):
+    fine = np.geomspace(0.1 * natural, 20 * natural, 200000)
+    exact = second_order(fine, natural, damping)
+    return 20 * math.log10(exact.max()), fine[np.argmax(exact)], fine[np.nonzero(exact < 1 / math.sqrt(2))[0][0]]
+
+
+def swept(natural, damping):
     frequencies = list(np.geomspace(0.3e6, 10e6, 8))
-    gains = list(second_order(frequencies, 1e6, 0.5))
+    gains = list(second_order(frequencies, natural, damping))
     for frequency in bench.refine(frequencies, gains):
         frequencies.append(frequency)
-        gains.append(float(second_order([frequency], 1e6, 0.5)[0]))
-    assert len(frequencies) == 12
+        gains.append(float(second_order([frequency], natural, damping)[0]))
+    return frequencies, gains
+
+
+# The last case peaks below the sweep's first point, so the refinement extends the sweep
+@pytest.mark.parametrize("natural, damping", [(1e6, 0.5), (1.4e6, 0.35), (0.45e6, 0.9)])
+def test_peaking_and_bandwidth_of_a_second_order_loop(natural, damping):
+    peak, _, crossing = exact_peak(natural, damping)
+    frequencies, gains = swept(natural, damping)
+    measured = []
+
+    def measure(frequency):
+        measured.append(frequency)
+        return float(second_order([frequency], natural, damping)[0])
+
+    estimate, frequencies, gains = bench.refine_peak(frequencies, gains, measure)
+    print(f"peak {peak:.4f} dB, estimate {estimate:.4f} dB after {len(measured)} added points")
+    assert estimate == pytest.approx(peak, abs=0.02)
+    assert 1 <= len(measured) <= bench.PEAK_ROUNDS
     assert bench.minus_3db(frequencies, gains) == pytest.approx(crossing, rel=0.03)
-    assert bench.peaking_db(frequencies, gains) == pytest.approx(peak, abs=0.3)
+
+
+def test_the_parabola_finds_a_known_peak_in_both_orders():
+    # 3 - (log f / 1 MHz)^2 in dB peaks at 3 dB at 1 MHz
+    frequencies = np.array([0.7e6, 0.9e6, 1.2e6, 1.45e6, 0.55e6])
+    gains = 10 ** ((3 - np.log(frequencies / 1e6) ** 2) / 20)
+    for order in (slice(None), slice(None, None, -1)):
+        at, level = bench.parabola_peak(frequencies[order], gains[order])
+        assert at == pytest.approx(1e6, rel=1e-6)
+        assert level == pytest.approx(3.0, abs=1e-9)
+
+
+def test_the_refined_peak_stops_when_estimates_agree():
+    frequencies, gains = swept(1e6, 0.5)
+    # a measurement that reads 0.5 dB higher at every added point never settles
+    rising = iter(1.3 * 10 ** (0.5 * np.arange(1, 10) / 20))
+    with pytest.raises(bench.MeasureError, match="did not agree"):
+        bench.refine_peak(frequencies, gains, lambda frequency: next(rising))
 
 
 def test_a_sweep_that_never_falls_3db_fails():
@@ -164,9 +208,9 @@ def test_garbled_sweeps_fail():
     with pytest.raises(bench.MeasureError, match="twice"):
         bench.minus_3db(np.r_[frequencies[:-1], frequencies[0]], gains)
     with pytest.raises(bench.MeasureError, match="not finite"):
-        bench.peaking_db(frequencies, np.r_[gains[:-1], np.nan])
+        bench.parabola_peak(frequencies, np.r_[gains[:-1], np.nan])
     with pytest.raises(bench.MeasureError, match="one gain each"):
-        bench.peaking_db(frequencies, gains[:-1])
+        bench.parabola_peak(frequencies, gains[:-1])
     with pytest.raises(bench.MeasureError, match="positive"):
         bench.minus_3db(frequencies, -gains)
 
@@ -184,3 +228,256 @@ def test_garbled_costs_fail():
                                     (math.nan, 55186, "CPU time"), (5, 55186, "CPU time")]:
         with pytest.raises(bench.MeasureError, match=message):
             bench.cost_figures(minutes, steps)
+
+
+# Cold starts over band placements
+def trace(count=1500, phase=0.0, coarse=10, state=5):
+    time = cycles(count)
+
+    def column(value, kind):
+        return np.broadcast_to(np.asarray(value, dtype=kind), time.shape).copy()
+
+    state = column(state, int)
+    coarse = column(coarse, int)
+    return model_run.Trace(
+        cycle=np.arange(count), time=time, state=state, coarse=coarse, fine=column(144, int),
+        e=column(0, int), gear=column(1, int), lock=column(1, int), lol=column(0, int),
+        lor=column(0, int), cal_fail=(state == bench.CAL_FAIL).astype(int), phase=column(phase, float),
+        ref_phase=column(0.0, float), div_phase=column(phase, float),
+        summary={"reset_release_s": float(time[0]), "state_path": "0>1>2>3>4>5", "end_coarse": int(coarse[-1]),
+                 "end_fine": 144})
+
+
+def settled_at(index, count=1500):
+    phase = np.zeros(count)
+    phase[:index] = 50e-12
+    return phase
+
+
+def test_a_cold_start_that_settles_gives_its_time():
+    run = trace(phase=settled_at(600))
+    assert bench.cold_start_time(run, "test") == (pytest.approx(600 * PERIOD), False)
+
+
+def test_a_cold_start_in_cal_fail_gives_its_length_even_near_the_point():
+    # parked codes that happen to sit within 10 ps still fail
+    state = np.full(1500, bench.CAL_FAIL)
+    state[:300] = 3
+    run = trace(phase=np.zeros(1500), state=state)
+    settle, failed = bench.cold_start_time(run, "test")
+    assert failed
+    assert settle == pytest.approx(1499 * PERIOD)
+    assert settle > 8e-6
+
+
+class FakeRuns:
+    """Cold starts whose settling index and CAL_FAIL come from a table of (N, REF share, seed)."""
+
+    def __init__(self, outcomes):
+        self.outcomes = outcomes
+        self.asked = []
+        self.discarded = []
+
+    def __call__(self, scenario, seed, tag, n31, cycles, ref_hz):
+        assert scenario == "cold_start" and cycles == bench.COLD_CYCLES
+        share = round(ref_hz / bench.REF_HZ - 1, 6)
+        self.asked.append((30 + n31, share, seed))
+        index, failed = self.outcomes.get((30 + n31, share, seed), (500, False))
+        state = np.full(cycles, 5)
+        if failed:
+            state[index:] = bench.CAL_FAIL
+        return trace(cycles, phase=settled_at(index, cycles), state=state)
+
+    def discard(self, scenario, tag):
+        self.discarded.append(tag)
+
+
+@pytest.mark.parametrize("first, second", [((900, False), (700, True)), ((700, True), (900, False))])
+def test_cold_starts_take_the_worst_and_count_cal_fail(first, second):
+    runs = FakeRuns({(30, -0.003, 4): first, (31, 0.005, 2): second})
+    case, settle, failures = bench.cold_starts(runs)
+    assert len(runs.asked) == 2 * 17 * 8
+    assert sorted({share for _, share, _ in runs.asked}) == pytest.approx(list(np.linspace(-0.008, 0.008, 17)))
+    assert failures == 1
+    # the run in CAL_FAIL is the worst, whichever comes first
+    failed = (30, -0.003, 4) if first[1] else (31, 0.005, 2)
+    assert case == f"N = {failed[0]}, REF {failed[1] * 100:+.2f}%, seed {failed[2]}"
+    assert settle == pytest.approx(1499 * PERIOD)
+    # each placement keeps its worst seed's trace, and the run in CAL_FAIL
+    assert len(runs.discarded) == 2 * 17 * 7
+
+
+def test_cold_starts_without_a_failure_take_the_slowest():
+    runs = FakeRuns({(30, 0.001, 6): (800, False), (31, -0.008, 1): (650, False)})
+    case, settle, failures = bench.cold_starts(runs)
+    assert (case, failures) == ("N = 30, REF +0.10%, seed 6", 0)
+    assert settle == pytest.approx(800 * PERIOD)
+
+
+# Lock and trades in the measurement window
+def window_trace(count=1000):
+    lock = np.ones(count, dtype=int)
+    lol = np.zeros(count, dtype=int)
+    coarse = np.full(count, 10)
+    window = np.zeros(count, dtype=bool)
+    window[200:800] = True
+    return lock, lol, coarse, window
+
+
+def test_a_clean_window_passes():
+    lock, lol, coarse, window = window_trace()
+    # a trade and a lost LOCK before the window do not count
+    coarse[:150] = 9
+    lock[:100] = 0
+    assert bench.window_fault(lock, lol, coarse, window) is None
+
+
+def test_a_trade_in_the_window_is_refused():
+    lock, lol, coarse, window = window_trace()
+    coarse[500:] = 11
+    assert bench.window_fault(lock, lol, coarse, window) == "the coarse code moves from 10 to 11 inside the window"
+    lock, lol, coarse, window = window_trace()
+    coarse[300:310] = 9
+    assert "inside the window" in bench.window_fault(lock, lol, coarse, window)
+
+
+def test_lock_and_lol_are_checked_at_both_ends():
+    lock, lol, coarse, window = window_trace()
+    lock[799] = 0
+    assert bench.window_fault(lock, lol, coarse, window) == "LOCK is low at the window's last cycle"
+    lock, lol, coarse, window = window_trace()
+    lol[200] = 1
+    assert bench.window_fault(lock, lol, coarse, window) == "LOL is set at the window's first cycle"
+    lock, lol, coarse, window = window_trace()
+    with pytest.raises(bench.MeasureError, match="one value a cycle"):
+        bench.window_fault(lock[:-1], lol, coarse, window)
+    assert bench.window_fault(lock, lol, coarse, np.zeros(1000, dtype=bool)) == "the window holds no cycle"
+
+
+TABLE = {"dco_fine_weights": [1, 2, 4, 8, 16, 32, 64, 128], "dco_table_fine": [0, 255],
+         "dco_f_10": [4.0e9, 3.9e9], "dco_law_a": 6.0e-20, "dco_law_b": 8.0e-22, "dco_law_c": 6.0e-24}
+
+
+def modulated_trace(frequency, coarse_change=None, reference=bench.REF_HZ, gain=0.9):
+    count = 3000
+    time = 20e-9 + np.arange(count) / reference
+    ref = 100e-12 * np.sin(2 * math.pi * frequency * time)
+    coarse = np.full(count, 10)
+    if coarse_change is not None:
+        coarse[coarse_change:] = 11
+    run = trace(count, coarse=coarse)
+    run.time, run.ref_phase, run.div_phase = time, ref, gain * ref
+    return run
+
+
+def test_a_run_that_trades_runs_again_with_ref_moved():
+    asked = []
+
+    def modulation_run(frequency, reference):
+        asked.append(reference)
+        run = modulated_trace(frequency, coarse_change=2000 if len(asked) == 1 else None, reference=reference)
+        return run, float(run.time[400])
+
+    gain = bench.clean_gain(modulation_run, TABLE, 1e6)
+    assert gain == pytest.approx(0.9, rel=1e-6)
+    assert asked[0] == bench.REF_HZ
+    assert asked[1] == pytest.approx(bench.quiet_reference(TABLE, 10, 31))
+    assert len(asked) == 2
+
+
+def test_a_frequency_that_never_runs_clean_fails():
+    def modulation_run(frequency, reference):
+        run = modulated_trace(frequency, coarse_change=2000, reference=reference)
+        return run, float(run.time[400])
+
+    with pytest.raises(bench.MeasureError, match="coarse code moves from 10 to 11"):
+        bench.clean_gain(modulation_run, TABLE, 1e6)
+
+    def never_locked(frequency, reference):
+        return modulated_trace(frequency, reference=reference), None
+
+    with pytest.raises(bench.MeasureError, match="never locked"):
+        bench.clean_gain(never_locked, TABLE, 1e6)
+
+
+# The model's DCO table
+def test_dco_frequency_reads_the_table_and_the_law():
+    assert bench.dco_frequency(TABLE, 10, 0) == pytest.approx(4.0e9, rel=1e-12)
+    assert bench.dco_frequency(TABLE, 10, 255) == pytest.approx(3.9e9, rel=1e-12)
+    # 1/f^2 moves linearly with the capacitance, here the code itself
+    middle = 1 / math.sqrt(1 / 4.0e9 ** 2 + 128 / 255 * (1 / 3.9e9 ** 2 - 1 / 4.0e9 ** 2))
+    assert bench.dco_frequency(TABLE, 10, 128) == pytest.approx(middle, rel=1e-12)
+    assert bench.dco_frequency(TABLE, 20, 100) == pytest.approx((6.0e-20 + 20 * 8.0e-22 + 100 * 6.0e-24) ** -0.5,
+                                                                rel=1e-12)
+    lower = bench.dco_frequency(TABLE, 10, bench.QUIET_FINE) / 31
+    upper = bench.dco_frequency(TABLE, 10, bench.QUIET_FINE + 1) / 31
+    assert bench.quiet_reference(TABLE, 10, 31) == pytest.approx((lower + upper) / 2, rel=1e-12)
+    assert upper < bench.quiet_reference(TABLE, 10, 31) < lower
+
+
+def test_a_garbled_table_fails():
+    with pytest.raises(bench.MeasureError, match="lacks"):
+        bench.dco_frequency({key: value for key, value in TABLE.items() if key != "dco_law_c"}, 20, 100)
+    with pytest.raises(bench.MeasureError, match="one frequency a fine knot"):
+        bench.dco_frequency(dict(TABLE, dco_f_10=[4.0e9]), 10, 100)
+    with pytest.raises(bench.MeasureError, match="outside"):
+        bench.dco_frequency(TABLE, 10, 256)
+
+
+@pytest.fixture(scope="module")
+def image():
+    print("building the model image")
+    return model_run.build()
+
+
+def test_dco_frequency_agrees_with_the_model(tmp_path, image):
+    params = ROOT / "model" / "params" / "tt.params"
+    run = model_run.run(params, "cold_start", 1, tmp_path / "cold.txt", image=image, n31=1, cycles=1200)
+    table = fit.read_params(params)
+    frequency = bench.dco_frequency(table, run.summary["end_coarse"], run.summary["end_fine"])
+    assert frequency == pytest.approx(run.summary["dco_hz"], rel=2e-6)
+
+
+def test_fixed_dither_changes_the_model_run(tmp_path, image):
+    params = ROOT / "model" / "params" / "tt.params"
+    runs = [model_run.run(params, "phase_step", 1, tmp_path / f"step{fixed}.txt", image=image, n31=1,
+                          phase_ps=55.0, cycles=40, dither_fixed=fixed) for fixed in (0, 1)]
+    assert runs[0].phase[np.isfinite(runs[0].phase)][0] == pytest.approx(55e-12, abs=1e-13)
+    assert not np.array_equal(runs[0].e, runs[1].e)
+    with pytest.raises(model_run.ModelError, match="dither_fixed takes 0 or 1"):
+        model_run.run(params, "phase_step", 1, tmp_path / "bad.txt", image=image, dither_fixed=2)
+
+
+# Patched copies of the logic
+def patched_image(folder, patch):
+    """Build the model image from copies of rtl/ and model/ with the patch applied."""
+    assert patch.read_text().startswith("Deliberate test bug")
+    copy = folder / "copy"
+    for name in ("rtl", "model"):
+        shutil.copytree(ROOT / name, copy / name)
+    shutil.copy(ROOT / "Makefile", copy / "Makefile")
+    patched = subprocess.run(["patch", "-p1", "--forward", "-d", str(copy), "-i", str(patch)],
+                             capture_output=True, text=True, check=False)
+    print(patched.stdout + patched.stderr)
+    assert patched.returncode == 0, f"{patch.name} does not apply to rtl/"
+    print(f"building the patched model in {copy}")
+    return model_run.build(copy)
+
+
+def test_the_old_acquire_exit_fails_a_cold_start_at_ss(tmp_path):
+    image = patched_image(tmp_path, ACQUIRE_PATCH)
+    runs = bench.Runs(ROOT / "model" / "params" / "ss.params", tmp_path / "runs", image=image)
+    print("running the cold starts over the band placements at ss")
+    case, settle, failures = bench.cold_starts(runs)
+    print(f"worst {settle * 1e6:.3f} us at {case}, {failures} runs in CAL_FAIL")
+    assert failures > 0 or settle > 8e-6
+
+
+def test_wander_without_sigma_delta_and_dither_fails(tmp_path):
+    image = patched_image(tmp_path, WANDER_PATCH)
+    params = ROOT / "model" / "params" / "tt.params"
+    runs = bench.Runs(params, tmp_path / "runs", image=image)
+    print("running the long lock at tt")
+    rms = bench.wander_figure(runs, fit.read_params(params))
+    print(f"wander {rms * 1e12:.3f} ps")
+    assert rms > 1.0e-12
