@@ -122,8 +122,9 @@ def parse_trade_events(text):
         if not found:
             raise ModelError(f"trade event '{word}' is not cycle:applied:true")
         event = TradeEvent(int(found.group(1)), int(found.group(2)), float(found.group(3)))
-        if event.applied == 0 or event.true == 0.0:
-            raise ModelError(f"trade event '{word}' holds a zero trade")
+        if event.applied == 0 or event.true <= 0.0:
+            raise ModelError(f"trade event '{word}' holds a zero trade, or one whose true value the DCO's law "
+                             f"could not give")
         if events and event.cycle <= events[-1].cycle:
             raise ModelError(f"trade event '{word}' does not follow cycle {events[-1].cycle}")
         events.append(event)

@@ -34,7 +34,7 @@ module hatlo_model;
     "fm_hz", "amp_ps", "ref_hz", "ref_start_ns", "ref_noise_ps", "amp_never", "fine_gain",
     "temp_c", "ramp_to_c", "ramp_us", "after_lock", "loss_ns", "loss_state", "loss_entry",
     "loss_delay", "offset_state", "offset_ppm", "kick_ppm", "n_write", "step_ps",
-    "drift_ppm", "drift_us", "preset", "trade_scale"
+    "drift_ppm", "drift_us", "preset", "trade_scale", "dither_fixed"
   };
   string SCENARIOS[$] = {"cold_start", "relock", "phase_step", "modulation", "registers", "dropout_writes"};
 
@@ -72,6 +72,7 @@ module hatlo_model;
   real   drift_ppm = 0.0;
   real   drift_us = 0.0;
   real   trade_scale = 0.0;
+  int    dither_fixed = 0;
 
   // Block connections
   logic        power = 1'b0;
@@ -193,15 +194,18 @@ module hatlo_model;
     .mc   (mc)
   );
 
+  // Switch the TDC's dither off with +dither_fixed=1, for a comparison with a
+  // transistor TDC that has no dither cell
   tdc vernier (
-    .ref_clk (ref_clk),
-    .div     (div),
-    .ckr     (ckr),
-    .dither  (dither),
-    .t       (stages),
-    .refr    (refr),
-    .delay   (tdc_delay),
-    .landed  (tdc_landed)
+    .ref_clk   (ref_clk),
+    .div       (div),
+    .ckr       (ckr),
+    .dither    (dither),
+    .dither_on (dither_fixed == 0),
+    .t         (stages),
+    .refr      (refr),
+    .delay     (tdc_delay),
+    .landed    (tdc_landed)
   );
 
   retime capture (
@@ -340,12 +344,15 @@ module hatlo_model;
     void'($value$plusargs("drift_ppm=%f", drift_ppm));
     void'($value$plusargs("drift_us=%f", drift_us));
     void'($value$plusargs("trade_scale=%f", trade_scale));
+    void'($value$plusargs("dither_fixed=%d", dither_fixed));
     if (!$value$plusargs("cycles=%d", cycles))
       cycles = scenario == "phase_step" ? 40 : scenario == "cold_start" ? 1500 : 2500;
     if (!(n31 inside {0, 1}))
       fatal("+n31 takes 0 or 1");
     if (!(preset inside {0, 1}))
       fatal("+preset takes 0 or 1");
+    if (!(dither_fixed inside {0, 1}))
+      fatal("+dither_fixed takes 0 or 1");
     if (cycles < 1 || cycles > 2000000)
       fatal("+cycles must be 1 to 2000000");
     if (ref_hz < 50e6 || ref_hz > 200e6)
@@ -401,17 +408,38 @@ module hatlo_model;
     return slope / (divide_ratio() * ref_hz * ref_hz * tdc_step);
   endfunction
 
-  // Fine steps that one coarse step is worth, from the DCO's own law
-  function automatic real true_trade(int band, int code);
-    int  low;
-    int  high;
-    int  other;
-    real fine_slope;
-    low = code < 8 ? 0 : code - 8;
-    high = code > 247 ? 255 : code + 8;
-    other = band == 31 ? 30 : band + 1;
-    fine_slope = (tank_frequency(band, low) - tank_frequency(band, high)) / (high - low);
-    return (tank_frequency(band, code) - tank_frequency(other, code)) / (other - band) / fine_slope;
+  // Fine change that keeps the frequency when the coarse code steps from one
+  // band to the next at a fine code, from the DCO's own law. This is what a
+  // trade needs, including the fine bank's own steps on the way.
+  function automatic real needed_trade(int from, int to, int code);
+    real target;
+    real upper;
+    real lower;
+    real landing;
+    target = tank_frequency(from, code);
+    for (int other = 0; other < 255; other++) begin
+      upper = tank_frequency(to, other);
+      lower = tank_frequency(to, other + 1);
+      if (upper >= target && target >= lower) begin
+        landing = other + (upper - target) / (upper - lower);
+        return landing > code ? landing - code : code - landing;
+      end
+    end
+    return -1.0;
+  endfunction
+
+  // Fine steps that one coarse step is worth in a band: the mean of the
+  // trades that LOCKED makes down from fine 16 and up from fine 239
+  function automatic real true_trade(int band);
+    real down;
+    real up;
+    down = band > 0 ? needed_trade(band, band - 1, 16) : -1.0;
+    up = band < 31 ? needed_trade(band, band + 1, 239) : -1.0;
+    if (down < 0.0)
+      return up;
+    if (up < 0.0)
+      return down;
+    return (down + up) / 2.0;
   endfunction
 
   // Trace one line per CKR edge
@@ -697,14 +725,13 @@ module hatlo_model;
     trade_before = int'(logic_core.control.trade_step);
   end
 
-  // Record each trade made in LOCKED with the DCO's true trade between the
-  // two bands, at the fine code before the trade
+  // Record each trade made in LOCKED with the fine change that it needs,
+  // from the codes before it
   always @(coarse)
     if (tracing && state == 3'(LOCKED) && last_state == 3'(LOCKED)) begin
       trade_event_count++;
       trade_event_list = $sformatf("%s %0d:%0d:%.3f", trade_event_list, cycle_before, trade_before,
-                                   true_trade(int'(coarse) < coarse_before ? int'(coarse) : coarse_before,
-                                              fine_before));
+                                   needed_trade(coarse_before, int'(coarse), fine_before));
     end
 
   // Force a trade off by trade_scale from the one measured
@@ -824,7 +851,7 @@ module hatlo_model;
     put(text, $sformatf("dco_hz = %.6e", dco_frequency_hz));
     put(text, $sformatf("dco_ratio = %.6f", dco_frequency_hz / ref_hz));
     put(text, $sformatf("k_true = %.6e", true_gain(int'(coarse), int'(fine))));
-    put(text, $sformatf("trade_true = %.3f", true_trade(int'(coarse), int'(fine))));
+    put(text, $sformatf("trade_true = %.3f", true_trade(int'(coarse))));
     put(text, $sformatf("temperature_c = %.2f", temperature));
     put(text, $sformatf("trade_events = %0d%s", trade_event_count, trade_event_list));
     return text;

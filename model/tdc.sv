@@ -11,12 +11,14 @@
 // uniform spread of one fitted step over the eight codes, centred so that
 // the fitted middle holds on average. The dither cell is not built yet, so
 // this spread is the plan's, not a fitted one. delay stays the phase at the
-// pins.
+// pins. With dither_on low the lines see REF at the fitted middle, as a
+// transistor TDC without the dither cell does.
 module tdc (
   input  logic        ref_clk,
   input  logic        div,
   input  logic        ckr,
   input  logic [2:0]  dither,
+  input  logic        dither_on,
   output logic [39:0] t,
   output logic        refr,
   output real         delay,
@@ -64,7 +66,7 @@ module tdc (
   always @(posedge ref_clk) begin
     ref_time = $realtime;
     ref_seen = 1'b1;
-    dither_delay = (real'(dither) - 3.5) / 8.0 * tdc_step * 1e12;
+    dither_delay = dither_on ? (real'(dither) - 3.5) / 8.0 * tdc_step * 1e12 : 0.0;
     if (div_seen)
       decide();
   end

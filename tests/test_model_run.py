@@ -155,7 +155,7 @@ def first_landing(trace):
 def test_phase_step_lands_where_asked(image, tmp_path, phase_ps, word_error):
     print(f"phase step of {phase_ps} ps at tt")
     trace = model_run.run(NOMINAL, "phase_step", 1, tmp_path / "t.txt", image=image,
-                          phase_ps=phase_ps, cycles=40)
+                          phase_ps=phase_ps, cycles=40, dither_fixed=1)
     first = first_landing(trace)
     assert trace.phase[first] == pytest.approx(phase_ps * 1e-12, abs=0.01e-12)
     assert trace.e[first] == word_error
