@@ -76,14 +76,14 @@ the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
      - major
      - The search decides at fine = 64.
      - ``model`` bench row ``cold_start`` at every corner (N = 30 and 31,
-       eight DCO start phases each); logic bench cases ``cold_start_n30``,
-       ``cold_start_n31``, ``gain_low``.
+       17 band placements with eight DCO start phases each); logic bench
+       cases ``cold_start_n30``, ``cold_start_n31``, ``gain_low``.
    * - 8
      - Normalisation biased by leftover frequency error.
      - major
      - Start from the locked phase and take K = (12/32)(1/n+ + 1/n-).
      - Icarus test of K with n+ and n- unequal in both orders; logic bench
-       case ``offset_at_normalise`` (200 ppm added at NORMALISE's entry, K
+       case ``offset_at_normalise`` (400 ppm added at NORMALISE's entry, K
        within 10%).
    * - 9
      - The transistor run cannot settle from codes fitted elsewhere.
@@ -163,8 +163,9 @@ the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
      - On LOL or a change of N return to BAND, and trade one coarse step for its
        fine equivalent before the fine code reaches a rail.
      - Logic bench cases ``n_change``, ``lol_then_loss``, ``trade_drift``
-       (1.5% of DCO drift each way while locked) and ``temperature_ss`` and
-       ``temperature_ff`` (-40 to 125 C and back while locked).
+       (1.5% of DCO drift each way while locked) and ``ramp_trade_measured``
+       (-40 to 125 C and back while locked); ``model`` bench rows
+       ``ramp_phase`` and ``ramp_trade`` at ss and ff.
    * - L1
      - The settling run replaced the TDC, retime and bias as well as the
        oscillator and dividers, with the tt step and lock point at every
@@ -278,9 +279,9 @@ the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
      - The coarse and fine trade was measured in TDC codes and landed 20% off.
      - major
      - NORMALISE steps the coarse code by one and takes the ratio of slopes.
-     - Logic bench cases ``temperature_ss``, ``temperature_ff`` and
-       ``trade_drift`` (LOCK held through the trades, the trade value read
-       back within 10%).
+     - ``model`` bench rows ``ramp_phase`` and ``ramp_trade`` at ss and ff;
+       logic bench cases ``ramp_trade_measured`` and ``trade_drift`` (LOCK
+       held through the trades, the trade value read back within 10%).
    * - S1
      - A coarse cell biases its bank nodes through 100 kohm alone, so a coarse
        change takes 5 to 20 ns and throws up to -1925 ps against an ideal step
@@ -303,24 +304,40 @@ the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
        starts over band placements end in CAL_FAIL at ss.
      - major
      - ACQUIRE leaves after 16 words within one code and trades a coarse step
-       at the integrator's rail.
-     - Pending (``normalise_offset``, ``review_band_placements``).
+       toward the target at the integrator's rail as often as it needs.
+     - ``model`` bench row ``cold_start`` at every corner over 17 band
+       placements (REF moved -0.8 to +0.8% in 0.1% steps) times eight DCO
+       start phases at N = 30 and 31; ``tests/test_model_bench.py`` builds a
+       copy with the 8-word exit and sees it end in CAL_FAIL at ss; logic
+       bench case ``offset_at_normalise`` (400 ppm at NORMALISE's entry).
    * - S4
      - Register writes made while CKR is stopped cancel in pairs, and ``hold``
        enters the CKR domain unsynchronised.
      - major
-     - A four-phase request and acknowledge crossing.
-     - Pending (``review_register_crossing``).
+     - A four-phase request and acknowledge crossing that holds a write until
+       CKR takes it, ``hold`` through two flops with the codes of the two
+       edges before HOLD restored, and a restart kept until after HOLD.
+     - Logic bench case ``writes_in_dropout`` (N select, the scale override
+       and a restart written during a 2 us loss, read back and obeyed after
+       REF returns); ``tests/test_registers.py`` (the crossing alone, with CKR
+       stopped and running).
    * - S5
      - The ramp cases pass with the trade value 19% low.
      - major
      - Check the trade value and bound the phase through every trade.
-     - Pending (``review_ramps``).
+     - ``model`` bench rows ``ramp_phase`` (2 codes) and ``ramp_trade``
+       (10%) at ss and ff; logic bench case ``ramp_trade_planted`` (a trade
+       forced 19% low through TRADE_OVERRIDE must fail the ramp judge);
+       ``tests/test_model_bench.py`` builds a copy that trades with 81% of
+       the measured value and sees the ramps fail.
    * - S6
      - The logic bench runs on parameter files written by hand.
      - major
      - The ramps run on parameters fitted in the same CI bench.
-     - Pending (``review_ramps``).
+     - ``model`` bench at ss and ff: the DCO fit at both temperature ends
+       gives the temperature coefficient, and the four ramps run on that
+       fit. The committed parameter files name the command and commit that
+       made them.
    * - S7
      - The settling run and its stand-ins were built by Python surgery on the
        netlists, which dropped every leaf's gate loads in the derived decks.
@@ -340,7 +357,11 @@ the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
        trades fall inside the sweep.
      - minor
      - Refine the sweep around its peak, check lock, keep trades out.
-     - Pending (``review_peaking_sweep``).
+     - ``model`` bench rows ``bandwidth`` and ``peaking``: a least-squares
+       parabola through the points near the largest, refined until two
+       estimates agree within 0.02 dB; LOCK and no LOL at both ends of each
+       window and no coarse change inside it, else the frequency runs again
+       with REF moved.
    * - S9
      - Sign-off took 199 to 251 CPU minutes and 40 to 51 minutes on 8 cores
        before the amplitude loop, the noise budget, the layout and the flow.
@@ -366,7 +387,10 @@ the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
        dead-zone limit cycle of 2.4 to 4.0 ps rms in the jitter band.
      - major
      - A first-order sigma-delta fine code and a dithered TDC.
-     - Pending (``review_tdc_limit_cycle``).
+     - Own row ``wander_ps`` (1.0 ps) on the ``model`` bench at every corner;
+       ``tests/test_model_bench.py`` builds a copy without both and sees the
+       row fail. The dither cell on transistors is pending
+       (``review_tdc_limit_cycle``).
    * - R4-1
      - The one-run lock and its start codes make a serial path of 36 to 42 CPU
        minutes a corner.
@@ -385,7 +409,9 @@ the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
      - NORMALISE's bare coarse step scatters the trade value by 4 to 5%.
      - major
      - Step coarse and fine together and time the leftover slope.
-     - Pending (``review_ramps``).
+     - ``tests/test_logic.py`` (the trade arithmetic with unequal runs both
+       ways round, and a loop model through both leg directions); ``model``
+       bench row ``ramp_trade`` at ss and ff.
    * - R4-4
      - An amplitude loop starting at the maximum tail overstresses the tank at
        ff, 125 C.

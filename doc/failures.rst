@@ -293,6 +293,28 @@ Every trade cleared LOCK
    cycles at each trade in the ``trade_drift`` case. The trade leaves the lock
    detector alone.
 
+Coarse leg with a fixed expected trade
+   With the coarse leg's fine change set to 124 times the scale, 11 of 40
+   cold starts at ss with N = 30 ended in CAL_FAIL. The product of K and the
+   trade there is about 3.33 codes a cycle against 3.72 in the mean, and
+   with ACQUIRE's leftover error that used up the 24-step bias, so the word
+   stopped falling and the leg timed out. The expected trade is now 38 + 87
+   times the scale (a line through the fitted trades of 151, 125 and 103 at
+   scales 1.30, 0.99 and 0.80) plus the leftover error that the fine runs
+   measure.
+
+Repeated ACQUIRE trades lost to LOL
+   After a rail trade the code restarts one trade from the rail and needed
+   about nine saturated words to reach a 15-step rail zone again, while LOL
+   fires at eight, so a target two bands away went back to BAND. ACQUIRE's
+   rail zone is 32 steps and its holdoff 4 words; ±2% added at ACQUIRE's
+   entry locks after up to four trades.
+
+Unsigned band difference in the testbench
+   In the logic testbench's loop model, ``target_coarse - coarse`` with a
+   5-bit ``coarse`` was unsigned, so the model's phase ran off. It uses
+   ``int'(coarse)``.
+
 Register writes while CKR was stopped cancelled in pairs
    The register block crossed a write into the CKR domain by flipping a
    toggle, so two writes made while REF was absent flipped it twice and the
@@ -331,10 +353,43 @@ No reset in Verilator for a late reference
 
 Frequency error at NORMALISE's entry
    With 400 ppm added at NORMALISE's entry, on top of what ACQUIRE leaves, the
-   +16 run never moved the word 12 codes and the loop ended in CAL_FAIL. 300
-   and -400 ppm lock. The logic bench case adds 200 ppm, about the 9.5 fine
-   steps that the plan expects after ACQUIRE, and the limit itself is not yet
-   raised.
+   +16 run never moved the word 12 codes and the loop ended in CAL_FAIL, and
+   the logic bench case added only 200 ppm. With the compensated coarse leg,
+   whose fine change takes back the leftover error that the two fine runs
+   measure, 400 ppm locks at every corner and N tried and the case adds 400
+   ppm. About +500 ppm still fails, in the +16 fine run and its 254-cycle
+   limit.
+
+Wander hidden by a REF on a code
+   The first wander run put REF on fine code 144's own frequency, and a copy
+   without the sigma-delta and the dither read 0.0004 ps, because an integer
+   loop sits still on an exact code. The wander run puts REF halfway between
+   codes 144 and 145, where that copy reads 3.3 ps at tt.
+
+Peak from close, noisy points
+   A parabola through the highest point and two neighbours 0.4% apart read
+   1.28 dB at ss while no point was above 0.98 dB, because a single point
+   scatters by 0.02 to 0.03 dB. The peak comes from a least-squares parabola
+   through up to five points within a factor 1.5, with added points at least
+   3% apart.
+
+Modulation start transient
+   With a 1 us settle and two periods, |H| at 0.5 MHz read about 0.05 dB high
+   at ss. The window starts 3 us after the modulation and spans 8 us.
+
+Tolerance of pytest.approx in seconds
+   The wander tests at first passed with the spectrum's one-sided doubling
+   removed, because pytest.approx accepts anything within 1e-12 by default.
+   The tests compare in ps.
+
+True trade from a local slope
+   The model's true trade divided the coarse step by the fine slope over 16
+   codes at the end codes, and the fine bank's bit weights moved that from
+   117.5 to 126.8 steps across one tt band, so a trade read back 8.9% off it
+   while the trades that LOCKED made were within 3.3% of what they needed.
+   The true trade is now the fine change that keeps the frequency across the
+   step, from the DCO's own law, at each trade and as the mean of a trade
+   down from fine 16 and up from fine 239 in the summary.
 
 Loop bench
 ----------

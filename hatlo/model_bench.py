@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hatlo import fit, model_run, wander, zdomain
+from hatlo import fit, model_run, ramp, wander, zdomain
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_HZ = 125e6
@@ -18,6 +18,9 @@ LOCK_LIMIT = 10e-12
 HOLD_CYCLES = 32
 SEEDS = range(1, 9)
 RATIOS = (30, 31)
+
+# Corners whose temperature ends the ramps reach, as the ramp rows name them
+RAMP_CORNERS = ("ss", "ff")
 LOSS_NS = 2000.0
 COLD_CYCLES = 1500
 RELOCK_CYCLES = 2500
@@ -535,14 +538,18 @@ class Bench:
         self.runs = Runs(self.params, self.run_dir / "traces")
         self.table = None
 
+    @property
+    def ramps(self):
+        return self.corner in RAMP_CORNERS
+
     def fit(self):
-        # No run of this bench moves the temperature, and its rows are judged
-        # against the model's own middle-code point
-        tdc, dco, release = fit.fit_all(self.fits, temperature=False, tolerance=fit.MODEL_TDC_TOLERANCE,
+        # Fit the DCO's temperature coefficient only where the ramps run. The
+        # rows are judged against the model's own middle-code point.
+        tdc, dco, release = fit.fit_all(self.fits, temperature=self.ramps, tolerance=fit.MODEL_TDC_TOLERANCE,
                                         boundaries=fit.MODEL_TDC_BOUNDARIES)
         fit.write_params(self.params, tdc, dco, release,
                          {"comment": f"Made by the model bench at {self.corner}", "corner": self.corner,
-                          "temp": self.fits.temp, "tempco_not_measured": True})
+                          "temp": self.fits.temp, "tempco_not_measured": not self.ramps})
         self.table = fit.read_params(self.params)
         log(f"model: fits took {self.fits.cpu_minutes:.2f} CPU minutes and {self.fits.steps} time steps in "
             f"{self.fits.runs} ngspice runs, parameters in {self.params}")
@@ -606,7 +613,11 @@ class Bench:
         bandwidth, peaking, points = self.bandwidth()
         wander_rms = wander_figure(self.runs, self.table)
 
-        # The temperature ramps at ss and ff join here, with the judge in hatlo.ramp
+        figures = {}
+        if self.ramps:
+            figures["ramp_phase_codes"], figures["ramp_trade_pct"] = ramp.run_ramps(
+                lambda tag, plusargs: self.runs("cold_start", 1, f"ramp_{tag}", **plusargs),
+                self.table["tdc_step"], log)
         latency = 1 + self.table["ckr_delay"] / REF_PERIOD
         expected = zdomain.bandwidth_peaking(2.5, 1 / 32, 0.030, latency)
         log(f"model: sampled loop at the normalised gains, K = 0.030 and {latency:.2f} cycles of latency: "
@@ -615,7 +626,7 @@ class Bench:
         log(f"model: cold start worst at {cold_case} ({cal_fails} runs in CAL_FAIL), relock worst at {relock_case}, "
             f"{self.runs.count} model runs, {self.runs.cycles} REF cycles")
         return {"cold_start_us": cold * 1e6, "relock_us": relock * 1e6,
-                "bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking, "wander_ps": wander_rms * 1e12}
+                "bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking, "wander_ps": wander_rms * 1e12, **figures}
 
 
 def cost_figures(minutes, steps):
@@ -644,7 +655,8 @@ def main(argv=None):
         bench.fit()
         model_run.build()
         figures = bench.measure()
-    except (fit.FitError, model_run.ModelError, MeasureError, zdomain.LoopError, OSError) as error:
+    except (fit.FitError, model_run.ModelError, MeasureError, zdomain.LoopError, ramp.RampError,
+            OSError) as error:
         log(f"model: {error}")
         return 1
     try:

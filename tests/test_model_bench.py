@@ -7,12 +7,13 @@ import subprocess
 import numpy as np
 import pytest
 
-from hatlo import fit, model_bench as bench, model_run
+from hatlo import fit, model_bench as bench, model_run, ramp
 
 ROOT = model_run.ROOT
 PERIOD = 8e-9
 ACQUIRE_PATCH = ROOT / "tests" / "cases" / "acquire_exit_8_words.patch"
 WANDER_PATCH = ROOT / "tests" / "cases" / "no_sigma_delta_no_dither.patch"
+TRADE_PATCH = ROOT / "tests" / "cases" / "trade_19_percent_low.patch"
 
 
 def cycles(count, start=20e-9):
@@ -481,3 +482,14 @@ def test_wander_without_sigma_delta_and_dither_fails(tmp_path):
     rms = bench.wander_figure(runs, fit.read_params(params))
     print(f"wander {rms * 1e12:.3f} ps")
     assert rms > 1.0e-12
+
+
+def test_ramps_with_the_trade_19_percent_low_fail(tmp_path):
+    image = patched_image(tmp_path, TRADE_PATCH)
+    params = ROOT / "model" / "params" / "ss.params"
+    runs = bench.Runs(params, tmp_path / "runs", image=image)
+    print("running the four ramps at ss with the trade 19% low")
+    phase, trade = ramp.run_ramps(lambda tag, plusargs: runs("cold_start", 1, f"ramp_{tag}", **plusargs),
+                                  fit.read_params(params)["tdc_step"], print)
+    print(f"largest phase {phase:.2f} codes, worst trade {trade:.1f}% off")
+    assert trade > ramp.TRADE_LIMIT_PCT or phase > ramp.PHASE_LIMIT_CODES

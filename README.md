@@ -40,18 +40,24 @@ follow the restart.
 |---|---|---|
 | START | codes at mid-range, calibrated flag cleared, divider held | to BAND after amp_ok and 32 cycles, to CAL_FAIL when amp_ok is missing after 250 cycles |
 | BAND | clears the calibrated flag, then a 5-step binary search of the coarse code at fine 64. Each step restarts the divider and counts the prescaler pulses over 32 REF periods as 15 times the DIV edges plus the ring's state, against 480 | to ACQUIRE, or to CAL_FAIL when the target lies outside the DCO's range |
-| ACQUIRE | restarts at fine 128, PI filter in gear 0 with nominal gains | once the word has stayed within ±1 code for 8 cycles, or CAL_FAIL after 256 cycles |
-| NORMALISE | from the locked phase with the integrator held, fine +16 and −16 runs give K = (12/32)(1/n+ + 1/n−) and a coarse step against the fine steps gives the trade value; sets the calibrated flag | to TRACK, or CAL_FAIL when K is outside 0.5 to 2 times nominal |
+| ACQUIRE | restarts at fine 128, PI filter in gear 0 with nominal gains. When the code reaches a rail with the word at the same end of the TDC, it trades one coarse step toward the target, restarts the divider and goes on | once the word has stayed within ±1 code for 16 cycles, or CAL_FAIL after 256 cycles |
+| NORMALISE | from the locked phase with the integrator held, fine +16 and −16 runs give K = (12/32)(1/n+ + 1/n−). Then the coarse code steps by one and the fine code moves against it by the expected trade less a 24-step bias, at one edge, and the cycles that the word takes to fall 24 codes give the trade value within about 1%; sets the calibrated flag | to TRACK, or CAL_FAIL when K is outside 0.5 to 2 times nominal or the trade outside 64 to 250 steps |
 | TRACK | gains scaled by K_nominal/K, gear 0 for 24 cycles, then gear 1 | to LOCKED after 32 cycles within ±2 codes |
 | LOCKED | trades one coarse step for its fine equivalent when the fine code comes within 32 steps of a rail | to BAND on LOL (8 saturated words) or a change of N, as from ACQUIRE, NORMALISE and TRACK |
-| HOLD | entered when the watchdog sees no REF edge for four wdclk cycles: codes held, divider armed | on the first returning REF edge, to TRACK with the calibrated flag set, else to START |
+| HOLD | entered when the watchdog sees no REF edge for four wdclk cycles: codes held, divider armed. The watchdog's flag reaches the sequencer through two flops, so HOLD is entered on the third CKR edge after REF returns, and the codes of the two edges before it are restored | to TRACK with the calibrated flag set, else to START; a restart written during the dropout then sends the loop to START |
 | CAL_FAIL | codes parked, flag set | by a register restart |
 
 The PI filter computes fine = I + α·e and I ← I + ρ·e, with e in TDC codes from
 the middle (a positive e means DIV is early). Gear 0 has α = 5 and ρ = 1/8, gear 1
 α = 2.5 and ρ = 1/32, both scaled by K_nominal/K with K_nominal = 0.030 codes per
 fine step per cycle. The integrator carries 13 fractional bits, so ρ times the
-scale is exact.
+scale is exact. The fine code is a first-order sigma-delta of I + α·e: the
+fraction below the code is carried into the next cycle. Each CKR cycle an
+LFSR also sets a 3-bit dither code, which steps a delay on REF into the TDC
+over one TDC step. Without both, the locked loop sits in a limit cycle across
+one TDC bin. The dither delay cell is not built yet, so the transistor decks
+leave the dither pins unconnected, and the model spreads REF into its TDC
+uniformly over one fitted step.
 
 ## Results
 
