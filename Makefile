@@ -10,11 +10,11 @@ CONFIG := signoff/hatlo.toml
 RUNS ?= build/runs
 HAND_RUN = $(PYTHON) -m hatlo.hand_run $(CONFIG) $@ --corner '$(CORNER)' --out '$(RUNS)/$@/$(CORNER)'
 
-PARENTS := divider pll
+PARENTS := divider pll tdc
 LEAVES := $(filter-out $(PARENTS),$(patsubst circuits/%.sch,%,$(wildcard circuits/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/coil.spice
 
-.PHONY: all deps build netlist cosim model-build test loop fit model budget layout flow datasheet clean help
+.PHONY: all deps build netlist cosim model-build test loop fit model tdc-sweep budget layout flow datasheet clean help
 
 all: build
 
@@ -95,6 +95,16 @@ model:
 	@$(MAKE) --no-print-directory build
 	@$(HAND_RUN)
 
+# The tdc bench with its test DIV moved by 1 to 7 ps at tt and ff, by hand, two runs at a time
+# Each point's figures are in the spec table of the run's folder; word_valid must stay above 0.
+TDC_SWEEP_PS := 1 2 3 4 5 6 7
+comma := ,
+TDC_SWEEP := $(subst $(eval) ,$(comma),$(TDC_SWEEP_PS:%=%e-12))
+
+tdc-sweep: deps netlist
+	signoff sim -j 2 --out $(RUNS)/tdc-sweep $(CONFIG) tdc --corner tt,ff --at div_shift=$(TDC_SWEEP)
+	@cat $(RUNS)/tdc-sweep/spec/table.md
+
 # Parts of the specification not built yet
 budget layout flow datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
@@ -106,6 +116,7 @@ help:
 	@echo "make loop         the closed loop on transistors at N = 31, at CORNER, into $(RUNS)/loop/CORNER"
 	@echo "make fit          the block fits at CORNER, written to model/params/CORNER.params"
 	@echo "make model        the model bench at CORNER, fits included, into $(RUNS)/model/CORNER"
+	@echo "make tdc-sweep    the tdc bench with its test DIV moved by 1 to 7 ps at tt and ff, into $(RUNS)/tdc-sweep"
 	@echo "make budget       the noise budget (not built yet)"
 	@echo "make layout       the drawn prescaler through DRC, LVS and extraction (not built yet)"
 	@echo "make flow         the logic through the kit's OpenROAD flow (not built yet)"

@@ -159,13 +159,13 @@ meas tran trefr when v(refr)=vh rise=1
 print tref tdiv tckr trefr
 
 * read each stage's line edges and captured bit
-* The line edges (nodes fq and sm of the tdc) only steer the search for the
+* The line edges (the tdc's fast taps fq and each stage's slow tap sm) only steer the search for the
 * boundaries, whose figures come from the captured word alone.
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
   let fast = -1
   let slow = -1
   meas tran fast when v(xtdc.fq$k)=vh rise=1
-  meas tran slow when v(xtdc.sm$k)=vh fall=1
+  meas tran slow when v(xtdc.x{$k}.sm)=vh fall=1
   let level = v(w$k)[last]
   echo "fit_tdc: stage $k"
   print fast slow level

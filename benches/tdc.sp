@@ -1,8 +1,13 @@
 Vernier TDC and retime, transfer, capture and restart landing
+* the TDC parent beside the leaves that signoff supplies
+.include ../build/netlist/tdc.spice
 * KLU gives the same figures as the default solver here, for a third less CPU
 .option method=trap klu
 .csparam vsup={vdd}
-.param x1=0 x2=261p
+.param x1=0 x2=261p x3=1.5n
+* The test DIV of the second cycle moves by div_shift, 0 in sign-off (make tdc-sweep moves it).
+.param div_shift=0
+.csparam div_shift={div_shift}
 .param fdrive={31*125e6 + 125e6/8}
 .csparam tdrive={1/(31*125e6 + 125e6/8)}
 
@@ -92,11 +97,13 @@ XPr2 ref refd vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XNr2 ref refd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 Xpr ref 0 rst vdd 0 phase_reset
 
-* test DIV for the two cycles, through the divider's merge gate with div held low
+* test DIV for the three cycles, through the divider's merge gate with div held low
 * In the first cycle DIV leads by more than the range and sets every arbiter. In the second
-* DIV leads by about the top threshold, so only the top arbiter is near its balance.
+* DIV leads by about the top threshold, so only the top arbiter is near its balance. In the
+* third DIV lags by more than the range, so every tap set in the second cycle clears.
 Vdiv divs 0 pwl(0 0 {0.6n+x1} 0 {0.64n+x1} {vdd} {4.6n+x1} {vdd} {4.64n+x1} 0
-+ {8.6n+x2} 0 {8.64n+x2} {vdd} {12.6n+x2} {vdd} {12.64n+x2} 0)
++ {8.6n+x2} 0 {8.64n+x2} {vdd} {12.6n+x2} {vdd} {12.64n+x2} 0
++ {16.6n+x3} 0 {16.64n+x3} {vdd})
 XPd1 divd divs vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XNd1 divd divs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XPd2 divp divd vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
@@ -151,23 +158,26 @@ XWire_refr refr 0 cparasitic C=10f
 .control
 set num_threads=1
 let vh = vsup/2
+let v10 = 0.1*vsup
 let period = tdrive
+let missing = 0
 
 * pick the corner's test DIV delay and stop time by its supply
-* The stop time covers the latest second landing with about a drive period to spare.
-let x2 = 261e-12
-let tstop = 21.3e-9
+* The stop time covers the latest second landing and the third cycle's top tap with time to spare.
+let x2 = 247e-12
+let tstop = 21.5e-9
 if vsup < 1.17
-  let x2 = 375e-12
-  let tstop = 21.5e-9
+  let x2 = 386e-12
+  let tstop = 23.5e-9
 end
 if vsup > 1.23
-  let x2 = 168e-12
+  let x2 = 158e-12
   let tstop = 21.0e-9
 end
+let x2 = x2 + div_shift
 alterparam x2 = $&x2
 reset
-echo "tdc: DCO drive period $&period s, test DIV delay $&x2 s"
+echo "tdc: DCO drive period $&period s, test DIV delay $&x2 s, moved by $&div_shift s"
 
 * keep only the nodes that are measured
 save v(ref) v(divt) v(ckr) v(xret.ckp) i(vtdc)
@@ -175,14 +185,27 @@ foreach k 0 1
   save v(ref$k) v(div$k) v(pp$k) v(pn$k)
 end
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
-  save v(t$k) v(w$k) v(xtdc.sm$k) v(xtdc.fq$k)
+  save v(t$k) v(w$k) v(xtdc.x{$k}.sm) v(xtdc.fq$k)
 end
 
-* run both test cycles and the four restarts
+* run the three test cycles and the four restarts
 tran 5p $&tstop
 echo "tdc: transient done"
 
 * edges at the block pins
+* Each measure starts from a value that it cannot find, so one that finds nothing is caught.
+let tref1 = -1
+let tref2 = -1
+let tdiv1 = -1
+let tdiv2 = -1
+let tckr1 = -1
+let tckr2 = -1
+let tckp1 = -1
+let tckp2 = -1
+let tckpf1 = -1
+let tckpf2 = -1
+let tclosed = -1
+let idd = 1
 meas tran tref1 when v(ref)=vh rise=1
 meas tran tref2 when v(ref)=vh rise=2
 meas tran tdiv1 when v(divt)=vh rise=1
@@ -193,7 +216,15 @@ meas tran tckp1 when v(xret.ckp)=vh rise=1
 meas tran tckp2 when v(xret.ckp)=vh rise=2
 meas tran tckpf1 when v(xret.ckp)=vh fall=1
 meas tran tckpf2 when v(xret.ckp)=vh fall=2
+meas tran tclosed when v(xret.ckp)=v10 fall=2
 meas tran idd avg i(vtdc) from=0.6n to=8.6n
+* Comparisons in a let take gt and lt, since > and < there redirect the output.
+let pin_edges = (tref1 gt 0) & (tref2 gt 0) & (tdiv1 gt 0) & (tdiv2 gt 0) & (tckr1 gt 0) & (tckr2 gt 0)
+let pin_edges = pin_edges & (tckp1 gt 0) & (tckp2 gt 0) & (tckpf1 gt 0) & (tckpf2 gt 0) & (tclosed gt 0) & (idd lt 0.5)
+if pin_edges < 0.5
+  let missing = missing + 1
+  echo "tdc: an edge at the block pins or the supply current was not found"
+end
 let offset1 = tdiv1 - tref1
 let offset2 = tdiv2 - tref2
 let power_uw = -idd*vsup*1e6
@@ -217,17 +248,30 @@ let bit1 = vector(40)
 let bit2 = vector(40)
 let fast2 = vector(40)
 let tcq = vector(40)
+let hold = vector(40)
 let word_errors = 0
 let changes_found = 1
+let holds_found = 0
 let index = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
-  meas tran slow2 when v(xtdc.sm$k)=vh fall=2
+  let slow2 = -1
+  let fastq2 = -1
+  let level1 = -10
+  let level2 = -10
+  let held1 = -10
+  let held2 = -10
+  let kept1 = -10
+  meas tran slow2 when v(xtdc.x{$k}.sm)=vh fall=2
   meas tran fastq2 when v(xtdc.fq$k)=vh rise=2
   meas tran level1 find v(t$k) at=$&sample1
   meas tran level2 find v(t$k) at=$&sample2
   meas tran held1 find v(w$k) at=$&settle1
   meas tran held2 find v(w$k) at=$&settle2
   meas tran kept1 find v(w$k) at=$&sample2
+  if (slow2 < 0) | (fastq2 < 0) | (level1 < -5) | (level2 < -5) | (held1 < -5) | (held2 < -5) | (kept1 < -5)
+    let missing = missing + 1
+    echo "tdc: bit $k, a line edge or a level was not found"
+  end
   let margin2[index] = fastq2 - slow2
   let margin_ps = margin2[index]*1e12
   echo "tdc: bit $k second-cycle margin $&margin_ps ps"
@@ -255,6 +299,20 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     else
       let changes_found = 0
       echo "tdc: bit $k crosses half supply but its last crossing was not found"
+    end
+  end
+
+  * hold: the first change after the capturing CKR edge, against the capture pulse closing
+  let hold[index] = 1
+  if bit2[index] > 0.5
+    let clear3 = -1
+    meas tran clear3 when v(t$k)=vh fall=1 from=$&tckr2
+    if clear3 > tckr2
+      let hold[index] = clear3 - tclosed
+      let holds_found = holds_found + 1
+    else
+      let missing = missing + 1
+      echo "tdc: bit $k is set in the second cycle and does not clear in the third"
     end
   end
   let index = index + 1
@@ -379,53 +437,66 @@ foreach edge 1 2
   end
 end
 
-* landing window against the range
-* Any one-period window that holds every landing lies inside [latest - T, earliest + T].
-if (landings_found > 3.5) & (release_count_ok > 0.5)
-  let landing_min_ps = vecmin(landing)*1e12
-  let landing_max_ps = vecmax(landing)*1e12
-  let window_low = vecmax(landing) - period
-  let window_high = vecmin(landing) + period
-  let window_low_ps = window_low*1e12
-  let window_high_ps = window_high*1e12
-  let low_margin = window_low - bottom
-  let high_margin = top - window_high
-  let restart_margin_ps = low_margin*1e12
-  if high_margin < low_margin
-    let restart_margin_ps = high_margin*1e12
-  end
-  let centre = (window_low + window_high)/2
-  let code_lock = 0
-  let index = 0
-  while index < 40
-    if centre < threshold[index]
-      let code_lock = code_lock + 1
-    end
-    let index = index + 1
-  end
-  print restart_margin_ps landing_min_ps landing_max_ps window_low_ps window_high_ps code_lock
-else
-  echo "tdc: a landing is missing or a count is wrong, no restart margin"
-end
-
 * word valid before CKR: the latest decision with the slowest last change seen
 let tcq_max = vecmax(tcq)
 let latest = vecmax(fast2) + tcq_max
 let word_valid_margin_ps = (tckr2 - tref2 - latest)*1e12
 let tcq_ps = tcq_max*1e12
-let hold_margin_ps = (8e-9 + fast2[0] - (tckpf2 - tref2))*1e12
 
-print step_ps range_ps release_count_ok
-print dnl_lsb monotonic all_set top_clear boundary bracket_ps ckr_ps hold_margin_ps power_uw
-if window_ok > 0.5
-  print word_errors
-  if changes_found > 0.5
-    print word_valid_margin_ps tcq_ps
-  else
-    echo "tdc: a tap's last change is missing, no word valid margin"
-  end
+* hold margin: the earliest change after the capture, less the time the capture pulse stays open
+let hold_time_ps = (tclosed - tckr2)*1e12
+let hold_margin_ps = vecmin(hold)*1e12
+let first_change_ps = (vecmin(hold) + tclosed - tckr2)*1e12
+
+* figures, none when a measure found nothing
+if missing > 0
+  echo "tdc: $&missing measures found nothing, no figures"
 else
-  echo "tdc: no word check, the stop time is too early"
+  print step_ps range_ps release_count_ok
+  print dnl_lsb monotonic all_set top_clear boundary bracket_ps ckr_ps power_uw
+  if (landings_found > 3.5) & (release_count_ok > 0.5)
+    * landing window against the range
+    * Any one-period window that holds every landing lies inside [latest - T, earliest + T].
+    let landing_min_ps = vecmin(landing)*1e12
+    let landing_max_ps = vecmax(landing)*1e12
+    let window_low = vecmax(landing) - period
+    let window_high = vecmin(landing) + period
+    let window_low_ps = window_low*1e12
+    let window_high_ps = window_high*1e12
+    let low_margin = window_low - bottom
+    let high_margin = top - window_high
+    let restart_margin_ps = low_margin*1e12
+    if high_margin < low_margin
+      let restart_margin_ps = high_margin*1e12
+    end
+    let centre = (window_low + window_high)/2
+    let code_lock = 0
+    let index = 0
+    while index < 40
+      if centre < threshold[index]
+        let code_lock = code_lock + 1
+      end
+      let index = index + 1
+    end
+    print restart_margin_ps landing_min_ps landing_max_ps window_low_ps window_high_ps code_lock
+  else
+    echo "tdc: a landing is missing or a count is wrong, no restart margin"
+  end
+  if holds_found > 0.5
+    print hold_margin_ps hold_time_ps first_change_ps
+  else
+    echo "tdc: no tap is set in the second cycle, no hold margin"
+  end
+  if window_ok > 0.5
+    print word_errors
+    if changes_found > 0.5
+      print word_valid_margin_ps tcq_ps
+    else
+      echo "tdc: a tap's last change is missing, no word valid margin"
+    end
+  else
+    echo "tdc: no word check, the stop time is too early"
+  end
 end
 
 * log the CPU time of the run

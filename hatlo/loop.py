@@ -19,6 +19,8 @@ from hatlo import measure
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "build" / "netlist"
+# The parents' netlists hold their own subcircuits alone, beside the leaves that signoff hands over.
+PARENTS = ("tdc", "divider", "pll")
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
@@ -285,13 +287,14 @@ class Bench:
         shutil.copy(self.header, self.run_dir / "corner.spice")
         if self.netlist != (self.run_dir / "leaves.spice").resolve():
             shutil.copy(self.netlist, self.run_dir / "leaves.spice")
-        for parent in ("divider", "pll"):
+        for parent in PARENTS:
             source = NETLISTS / f"{parent}.spice"
             if not source.is_file():
                 raise Failure(f"{source} is missing: run make netlist")
             shutil.copy(source, self.run_dir / f"{parent}.spice")
-        (self.run_dir / "netlists.spice").write_text("\n".join([
-            "* block netlists of this run", ".include leaves.spice", ".include divider.spice", ".include pll.spice", ""]))
+        (self.run_dir / "netlists.spice").write_text("\n".join(
+            ["* block netlists of this run", ".include leaves.spice"] + [f".include {parent}.spice" for parent in PARENTS]
+            + [""]))
         log("start-code run: the pll without tdc and retime (benches/loop_codes.sp), divider held")
         log("transistor run: every block on transistors, the logic as RTL in d_cosim (benches/loop_transistor.sp)")
 
@@ -617,7 +620,7 @@ class Bench:
             raise Failure(f"hatlo.fit is missing ({error}), so this corner's fits cannot run") from error
         folder = self.run_dir / f"fit_{name}"
         folder.mkdir(exist_ok=True)
-        netlists = [self.run_dir / name for name in ("leaves.spice", "divider.spice", "pll.spice")]
+        netlists = [self.run_dir / name for name in ["leaves.spice"] + [f"{parent}.spice" for parent in PARENTS]]
         return fit, fit.Fits(self.header, netlists, folder)
 
     def fit_tdc(self):

@@ -526,12 +526,12 @@ class Bench:
             self.header = self.run_dir / "header.spice"
             self.header.write_text(fit.corner_header(self.corner))
         netlist = os.environ.get("SIGNOFF_NETLIST")
-        parents = [ROOT / "build" / "netlist" / "divider.spice"]
+        parents = [ROOT / "build" / "netlist" / f"{parent}.spice" for parent in ("tdc", "divider")]
         if netlist:
             self.netlists = [Path(netlist)] + parents
         else:
             leaves = [path for path in sorted((ROOT / "build" / "netlist").glob("*.spice"))
-                      if path.stem not in ("pll", "divider")]
+                      if path.stem not in ("pll", "divider", "tdc")]
             self.netlists = leaves + parents
         self.fits = fit.Fits(self.header, self.netlists, self.run_dir / "fits")
         self.params = self.run_dir / "model.params"

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 NEEDED = ("Makefile", "hatlo/__init__.py", "hatlo/hand_run.py", "signoff/hatlo.toml", "signoff/hatlo.limits.toml")
 TOOLS = ("signoff", "ngspice", "xschem", "iverilog", "verilator")
-TARGETS = ("loop", "fit", "model", "budget", "layout", "flow", "datasheet", "netlist", "cosim", "model-build",
+TARGETS = ("loop", "fit", "model", "tdc-sweep", "budget", "layout", "flow", "datasheet", "netlist", "cosim", "model-build",
            "test", "clean")
 
 

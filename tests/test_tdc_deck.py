@@ -12,7 +12,8 @@ SUPPLY = 1.2
 EDGE = 20e-12
 TAPS = 40
 
-# Times of the synthetic second cycle; tap k decides at 9.05 ns + k x 100 ps
+# Times of the synthetic second cycle; tap k decides at 9.05 ns + k x 100 ps. In the
+# third cycle tap k clears at 17.05 ns + k x 100 ps unless a case moves it.
 TREF2 = 8e-9
 SAMPLE1 = 6e-9
 SAMPLE2 = 14e-9
@@ -20,6 +21,8 @@ SETTLE1 = 7e-9
 SETTLE2 = 14.8e-9
 TCKR2 = 14.2e-9
 TCKPF2 = 14.75e-9
+TCLOSED = 14.9e-9
+CLEAR3 = 17.05e-9
 LAST_DECISION = 9.05e-9 + 39 * 100e-12 - TREF2
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
@@ -36,7 +39,7 @@ def deck_blocks():
     text = DECK.read_text()
     taps = block(text, "* tap margins, decisions and captured words", "* arbiter balance point")
     valid = block(text, "* word valid before CKR: the latest decision with the slowest last change seen",
-                  "print step_ps")
+                  "* figures, none when a measure found nothing")
     return taps + valid
 
 
@@ -50,33 +53,46 @@ def pwl(start, edges):
     return "pwl(" + " ".join(f"{t:.4e} {v:g}" for t, v in points) + ")"
 
 
-def synthetic_deck(t_edges, w_edges, missing=()):
-    """Taps whose slow line falls 50 ps before the fast line rises, t and w high unless given."""
-    lines = ["tdc word check cases", ".subckt taps ground"]
+def synthetic_deck(t_edges, w_edges, missing=(), clears=None):
+    """Taps whose slow line falls 50 ps before the fast line rises, t and w high unless given.
+
+    Each tap's slow tap sm sits inside a stage instance x<k> of the tdc, as in the parent. A
+    tap clears in the third cycle at its time in clears, at CLEAR3 + k x 100 ps by default, or
+    never where that time is None.
+    """
+    lines = ["tdc word check cases"]
     for k in range(TAPS):
         slow1, slow2 = 1.0e-9 + k * 100e-12, 9.0e-9 + k * 100e-12
-        lines.append(f"Vsm{k} sm{k} 0 {pwl(SUPPLY, [(slow1, 0), (5e-9, SUPPLY), (slow2, 0)])}")
+        edges = [] if f"sm{k}" in missing else [(slow1, 0), (5e-9, SUPPLY), (slow2, 0)]
+        lines += [f".subckt stage{k} ground", f"Vsm sm ground {pwl(SUPPLY, edges)}", ".ends"]
+    lines.append(".subckt taps ground")
+    for k in range(TAPS):
+        lines.append(f"x{k} ground stage{k}")
         fast1, fast2 = 1.1e-9 + k * 100e-12, 9.05e-9 + k * 100e-12
         lines.append(f"Vfq{k} fq{k} 0 {pwl(0, [(fast1, SUPPLY), (5e-9, 0), (fast2, SUPPLY)])}")
     lines += [".ends", "Xtdc 0 taps"]
+    clears = clears or {}
     for k in range(TAPS):
+        clear = clears.get(k, CLEAR3 + k * 100e-12)
+        edges = t_edges.get(k, []) + ([(clear, 0)] if clear is not None else [])
         if f"t{k}" not in missing:
-            lines.append(f"Vt{k} t{k} 0 {pwl(SUPPLY, t_edges.get(k, []))}")
+            lines.append(f"Vt{k} t{k} 0 {pwl(SUPPLY, edges)}")
         lines.append(f"Vw{k} w{k} 0 {pwl(SUPPLY, w_edges.get(k, []))}")
-    lines += [".control", "tran 10p 16n", f"let vh = {SUPPLY / 2}"]
+    lines += [".control", "tran 10p 22n", f"let vh = {SUPPLY / 2}", "let missing = 0"]
     for name, value in [("tref2", TREF2), ("sample1", SAMPLE1), ("sample2", SAMPLE2),
                         ("settle1", SETTLE1), ("settle2", SETTLE2), ("tckr2", TCKR2),
-                        ("tckpf2", TCKPF2)]:
+                        ("tckpf2", TCKPF2), ("tclosed", TCLOSED)]:
         lines.append(f"let {name} = {value}")
     lines += deck_blocks()
-    lines += ["print changes_found word_errors", "if changes_found > 0.5",
-              "  print word_valid_margin_ps tcq_ps", "end", "quit", ".endc", ".end"]
+    lines += ["print changes_found word_errors missing holds_found", "if changes_found > 0.5",
+              "  print word_valid_margin_ps tcq_ps", "end", "if holds_found > 0.5",
+              "  print hold_margin_ps hold_time_ps first_change_ps", "end", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(tmp_path, t_edges, w_edges=None, missing=()):
+def run(tmp_path, t_edges, w_edges=None, missing=(), clears=None):
     path = tmp_path / "words.sp"
-    path.write_text(synthetic_deck(t_edges, w_edges or {}, missing))
+    path.write_text(synthetic_deck(t_edges, w_edges or {}, missing, clears))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
                             text=True, timeout=120)
     figures = {}
@@ -134,3 +150,35 @@ def test_missing_tap_gives_no_margin(tmp_path):
     assert figures["changes_found"] == 0
     assert "word_valid_margin_ps" not in figures
     assert "bit 39 has no level in the second cycle" in output
+
+
+def test_hold_margin_from_the_first_tap_to_clear(tmp_path):
+    print("checking the hold margin: tap 0 clears first, 2.15 ns after the capture pulse closes")
+    figures, _ = run(tmp_path, {})
+    assert figures["missing"] == 0
+    assert figures["holds_found"] == 40
+    assert figures["hold_time_ps"] == pytest.approx((TCLOSED - TCKR2) * 1e12, abs=0.5)
+    assert figures["hold_margin_ps"] == pytest.approx((CLEAR3 - TCLOSED) * 1e12, abs=1)
+
+
+def test_hold_margin_takes_the_earliest_change_in_either_order(tmp_path):
+    print("checking that a later tap clearing first sets the margin, and a flip just after the capture")
+    figures, _ = run(tmp_path, {}, clears={25: 15.4e-9})
+    assert figures["hold_margin_ps"] == pytest.approx((15.4e-9 - TCLOSED) * 1e12, abs=1)
+    figures, _ = run(tmp_path, {}, clears={3: 14.85e-9})
+    assert figures["hold_margin_ps"] == pytest.approx((14.85e-9 - TCLOSED) * 1e12, abs=1)
+    assert figures["hold_margin_ps"] < 0
+
+
+def test_tap_that_never_clears_is_missing(tmp_path):
+    print("checking that a tap set in the second cycle that never clears is caught")
+    figures, output = run(tmp_path, {}, clears={12: None})
+    assert figures["missing"] == 1
+    assert "bit 12 is set in the second cycle and does not clear in the third" in output
+
+
+def test_missing_slow_edge_is_caught(tmp_path):
+    print("checking that a slow tap without its second edge is caught rather than taking an old value")
+    figures, output = run(tmp_path, {}, missing=("sm7",))
+    assert figures["missing"] == 1
+    assert "bit 7, a line edge or a level was not found" in output
