@@ -62,7 +62,7 @@ uniformly over one fitted step.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-f51213b (`signoff run signoff/hatlo.toml`, 2026-12-23, 41 minutes on 8 cores),
+ba6eaef (`signoff run signoff/hatlo.toml`, 2026-12-23, 53 minutes on 8 cores),
 on the schematics with junction areas and estimated wire loads. No block has
 been drawn yet, so no figure comes from an extracted layout. The corners are tt
 (1.2 V, 27 °C), ss (1.14 V, 125 °C, slow passives) and ff (1.26 V, −40 °C, fast
@@ -72,11 +72,10 @@ bench's transistor run, or the model (fitted at the corner in the same bench).
 The transistor run is one run of the corner's whole pll on transistors, with
 the logic as RTL through d_cosim, for 28 reference cycles from the start codes
 that the bench found at that corner, with the first DIV edge placed 55 ps
-after the corner's TDC middle-code point (54.9, 55.5 and 55.0 ps at tt, ss and
-ff). Lock is taken over its last 16 cycles and the agreement with the model
-over its first 12. The run ended `SIGNOFF OPEN`: 30 of 37 spec items passed,
-every failed item is in `signoff/pending`, and each of the six planted faults
-was caught.
+after the corner's TDC middle-code point. Lock is taken over its last 16
+cycles and the agreement with the model over its first 12. The run ended
+`SIGNOFF OPEN`: 33 of 40 spec items passed, every failed item is in
+`signoff/pending`, and each of the six planted faults was caught.
 
 | Row | Limit | Figure | Run | Met |
 |---|---|---|---|---|
@@ -89,29 +88,31 @@ was caught.
 | Fabric clock duty | 47 to 53% | 49.92 to 51.13% | `fabric` bench, 16 mismatch samples at tt, CML common mode at 0.8, 1.0 and 1.2 | yes |
 | TDC step | ≤ 18 ps | 14.04 ps at ss (9.97 at ff) | `tdc` bench, every corner | yes |
 | TDC range | ≥ 268.1 ps | 388.9 ps (ff) | `tdc` bench, every corner | yes |
-| Lock at the typical corner | ≤ 10 ps | 7.98 ps | `loop` bench, transistor run, tt | yes |
-| Lock at every corner | ≤ 10 ps | 9.03 ps at ss (7.98 at tt, 7.14 at ff) | `loop` bench, transistor run, every corner | yes |
+| Lock at the typical corner | ≤ 10 ps | 7.03 ps | `loop` bench, transistor run, tt | yes |
+| Lock at every corner | ≤ 10 ps | 7.81 ps at ss (7.03 at tt, 6.45 at ff) | `loop` bench, transistor run, every corner | yes |
 | Feedback count on transistors | 0 miscounts | 0 | `loop` bench, transistor run, every corner | yes |
 | Sign of the first correction | 1 | 1 | `loop` bench, transistor run, every corner | yes |
 | Power with the 1 pF fabric load | ≤ 80 mW | 24.2 mW | `loop` bench, transistor run, tt, over the 16 settled cycles | yes |
-| Model against transistors, phase step | ≤ 20% | 5.21% at tt (2.83 at ss, 5.07 at ff) | `loop` bench, transistor run and the model from the same codes and phase, every corner | yes |
-| Reference spur (stretch) | ≤ −45 dBc | −59.4 dBc at tt (−77.2 at ss, −70.5 at ff) | `loop` bench, transistor run, over the 16 settled cycles | yes |
-| Cold start | ≤ 8 us | 4.65 us (ss) | model, N = 30 and 31, 8 DCO start phases each, every corner | yes |
-| Relock after 2 us without REF | ≤ 1.5 us | 0.71 us (ff) | model, 8 DCO start phases at N = 30 and 31, every corner | yes |
-| Bandwidth after normalisation | 1.5 to 3 MHz | 2.00 to 2.12 MHz | model, REF phase modulated at 8 or more frequencies, every corner | yes |
-| Peaking after normalisation | ≤ 1.5 dB | 0.89 dB (ff) | model, same sweep | yes |
+| Model against transistors, phase step | ≤ 20% | 6.23% at tt (2.82 at ss, 4.81 at ff) | `loop` bench, transistor run and the model from the same codes and phase with the model's TDC dither off, every corner | yes |
+| Reference spur (stretch) | ≤ −45 dBc | −64.6 dBc at tt (−74.0 at ss, −74.3 at ff) | `loop` bench, transistor run, over the 16 settled cycles | yes |
+| Cold start | ≤ 8 us | 6.55 us (ss; 5.90 at tt, 4.81 at ff) | model, N = 30 and 31, 17 band placements (REF moved −0.8 to +0.8% in 0.1% steps) times 8 DCO start phases, every corner | yes |
+| Relock after 2 us without REF | ≤ 1.5 us | 0.86 us (ss) | model, 8 DCO start phases at N = 30 and 31, every corner | yes |
+| Bandwidth after normalisation | 1.5 to 3 MHz | 2.05 to 2.14 MHz | model, REF phase modulated, the peak refined within 0.02 dB, lock and no trade checked in every window, every corner | yes |
+| Peaking after normalisation | ≤ 1.5 dB | 1.01 dB (tt) | model, same sweep | yes |
 | Integrated jitter | ≤ 1.5 ps | not built | the noise budget comes later | no |
-| Logic bench failures | 0 | 0 | `logic` bench, Verilator around the model, 18 cases | yes |
+| Logic bench failures | 0 | 0 | `logic` bench, Verilator around the model, 19 cases | yes |
 | Unknown logic outputs after reset | 0 | 0 | `logic` bench, Icarus, RTL | yes |
 | Logic through the OpenROAD flow | no violation, no negative slack | not built | | no |
 
-Lock at ss sits 1 ps from its limit because the locked loop runs a dead-zone
-limit cycle across one TDC bin, which the fine code's sigma-delta and the TDC
-dither are to remove. The project's own rows hold the parts that the plan
-relies on.
+The project's own rows hold the parts that the plan relies on. The model's
+wander and ramps rest on the TDC dither's stand-in, one fitted step spread
+uniformly over the eight codes, since the dither cell is not built yet.
 
 | Row | Limit | Figure | Run | Met |
 |---|---|---|---|---|
+| Locked DIV phase, rms from 10 kHz to 62.5 MHz | ≤ 1.0 ps | 0.64 ps (ss; 0.44 at tt, 0.21 at ff) | model, 262 us of lock at N = 31 with REF halfway between two fine codes, every corner (an estimate with no device noise) | yes |
+| Phase through temperature ramps | ≤ 2 codes | 1.50 codes (ff; 0.59 at ss) | model on the bench's own fits with the DCO's temperature coefficient, −40 to 125 °C and back in 60 us at N = 30 and 31, ss and ff | yes |
+| Trade value at each trade in those ramps | ≤ 10% | 2.20% (ff; 0.26 at ss) | model, same ramps, against the fine change that each trade needs | yes |
 | Fine bank step at a binary carry | −0.5 to 0.5 steps | −0.048 steps (ff), +0.039 (tt) | `dco_fine` bench, band 11, every corner | yes |
 | Phase hit of a coarse step against an ideal step | −20 to 20 ps | −1926.8 ps at ss (−1108.8 at tt, −683.7 at ff), the 15/16 carry | `dco_coarse` bench, each N's band and the carry, both directions, every corner | no |
 | Restart window inside the TDC range | ≥ 0 ps | 29.9 ps (ff) | `tdc` bench, four restarts of the real divider, every corner | yes |
@@ -127,7 +128,7 @@ relies on.
 
 The planted faults, each a patch that sign-off applies to a copy: a fine-bank
 bit of the DCO sized as its neighbour, run twice (`dco_fine_bit`, caught by
-cold_start, 11.98 us at ss and ff and 5.03 us at tt, and
+cold_start, and
 `dco_fine_bit_carry`, caught by fine_dnl, −7.8 steps), the prescaler's modulus
 control inverted (caught by prescaler_div3), HOLD leaving to TRACK without the
 calibrated flag (caught by logic_bench, 3 failures), a reset that no longer
@@ -137,31 +138,30 @@ clock's third flop as strong as its stage (caught by wdclk_ratio).
 
 ### Simulation cost
 
-CI printed 172 CPU minutes for sign-off, every bench at every corner and every
-fault, with the machine's load at 0.9 at the start and 1.3 at the end (1-minute
-averages, nothing else running). The cost report of that run, against the plan's
-budget, follows. Steps are ngspice time steps, and for the logic bench the
-model's reference cycles.
+CI printed 189 CPU minutes for sign-off, every bench at every corner and every
+fault. The machine's load was 1.0 at the start and 2.6 at the end (1-minute
+averages), and up to 14 in between, since three design jobs ran beside it.
+The cost report of that run, against the plan's budget, follows. Steps are
+ngspice time steps, and for the logic bench the model's reference cycles.
 
 | Share | CPU minutes | Steps | Budget |
 |---|---|---|---|
-| loop bench, a corner | 31.6 (tt), 32.0 (ss), 32.0 (ff) | 140,233, 148,192, 135,898 | 42 |
-| loop bench's serial path (DCO fit, start codes, transistor run) | 26.3 (tt), 24.9 (ss), 27.8 (ff) | 102,175, 101,895, 101,983 | 37 |
-| model bench, a corner | 5.50 (tt), 6.08 (ss), 5.10 (ff) | 54,103, 57,108, 52,134 | 7 |
-| block benches | 39.6 | 1,015,673 | 60 |
-| logic bench | 0.14 | 122,782 | 15 |
-| faults | 20.0 | 631,458 | 25 |
-| sum | 172.1 | 2,357,581 | 259 |
+| loop bench, a corner | 33.8 (tt), 34.5 (ss), 34.8 (ff) | 140,467, 148,283, 135,956 | 42 |
+| loop bench's serial path (DCO fit, start codes, transistor run) | 28.4 (tt), 27.1 (ss), 30.3 (ff) | 102,382, 101,977, 102,030 | 37 |
+| model bench, a corner | 6.03 (tt), 7.51 (ss), 6.40 (ff) | 54,103, 69,632, 64,658 | 7 |
+| block benches | 37.9 | 1,015,673 | 60 |
+| logic bench | 0.12 | 98,344 | 15 |
+| faults | 27.95 | 607,630 | 25 |
+| sum | 189.0 | 2,334,746 | 259 |
 
-The transistor run itself took 20.8 to 23.4 CPU minutes for about 48,000 steps
-at a 5 ps step, 2,050 to 2,310 steps a CPU minute. Sign-off took 32.5 minutes of
-wall time for its rows, set by the loop bench's serial path, and 8.0 for the
-faults after them, so CI took 41 minutes against the plan's 40 and the
-specification's aim of 30 (`ci_time` in `signoff/pending`). An earlier
-clean-clone run of commit e9e9d91 gave every figure the same and printed 180
-CPU minutes and 43 minutes, and a later one of 71796a3, which changed only the
-documents, gave them again with 166 CPU minutes and 41 minutes. The CPU figure
-of a run rises with the machine's load.
+The model bench went over its share at ss, where it also fits the DCO's
+temperature coefficient for the ramps, and the faults went over theirs, since
+`dco_fine_bit` reruns the model bench at every corner. Sign-off took 36.8
+minutes of wall time for its rows, set by the loop bench's serial path on a
+loaded machine, so CI took 53 minutes against the plan's 40 and the
+specification's aim of 30 (`ci_time` in `signoff/pending`). The previous
+clean-clone run on an idle machine, of commit f51213b, took 41 minutes and 172
+CPU minutes. The CPU figure of a run rises with the machine's load.
 
 ## Register map
 
@@ -200,18 +200,22 @@ modulated; a DCO whose frequency comes from a table of the codes (measured
 bands, fine-bit weights and a 1/f² law for the other bands) with a temperature
 ramp on the tank capacitance; the prescaler, the Johnson ring counter and
 phase_reset, restarting after the fitted release delay from a seeded DCO phase;
-the TDC with its fitted step, middle-code point and range; retime, the watchdog
+the TDC with its fitted step, middle-code point and range, and REF into its
+lines delayed by the dither code over one fitted step (a stand-in until the
+dither cell is built; `+dither_fixed=1` switches it off); retime, the watchdog
 clock and amp_ok after a settling time. The amplitude loop is not built yet, so
 amp_ok comes 1 us after power-up, the plan's figure.
 
 Its parameters come from ngspice runs of the real blocks at a corner
 (`hatlo/fit.py`). The `model` bench makes these fits at its own corner in the
-same run and then runs cold start, relock and a swept phase modulation. Since
-none of those runs moves the temperature, the bench does not measure the
-DCO's temperature coefficient, and the model refuses another temperature with
-its parameter file.
-`make fit CORNER=ss` runs the fits by hand and writes `model/params/ss.params`,
-which the logic bench reads. `make model CORNER=ss` runs the whole model bench.
+same run and then runs cold start over band placements, relock, a swept phase
+modulation and one long lock for the wander. At ss and ff it also fits the
+DCO's temperature coefficient and runs the temperature ramps on that fit; at
+tt it does not, and the model refuses another temperature with that
+parameter file. `make fit CORNER=ss` runs the fits by hand and writes
+`model/params/ss.params`, whose first line names the commit it ran on; the
+logic bench reads these files. `make model CORNER=ss` runs the whole model
+bench.
 
 ## Using it
 
