@@ -10,7 +10,8 @@ DCO coarse step against an ideal step
 .param vdd=1.2
 
 * start at the carry, and at the fine code where the band search decides
-.param start=15 fine=64
+* The LOCKED-like trade leaves fine 224, where LOCKED trades up.
+.param start=15 fine=64 trade_from=224
 .param f31=3.875g f30=3.75g
 .func bit(value, k) {floor(value/2**k) - 2*floor(value/2**(k+1))}
 
@@ -22,6 +23,8 @@ DCO coarse step against an ideal step
 .option method=trap
 .csparam vsup={vdd}
 .csparam start={start}
+.csparam fine={fine}
+.csparam trade_from={trade_from}
 .csparam f31={f31}
 .csparam f30={f30}
 .csparam window={window}
@@ -59,17 +62,18 @@ XRc2 c2s c2 0 rppd w=1u l=3.5u m=1 b=0
 XRc1 c1s c1 0 rppd w=1u l=3.5u m=1 b=0
 XRc0 c0s c0 0 rppd w=1u l=3.5u m=1 b=0
 
-* hold the fine code through 1 kohm
+* drive the fine code through 1 kohm in the same way
 * Fine 64 is where the band search decides, so the settled stretches around
-* each change also decide which band each N lands in.
-Vf7 f7s 0 {vdd*bit(fine, 7)}
-Vf6 f6s 0 {vdd*bit(fine, 6)}
-Vf5 f5s 0 {vdd*bit(fine, 5)}
-Vf4 f4s 0 {vdd*bit(fine, 4)}
-Vf3 f3s 0 {vdd*bit(fine, 3)}
-Vf2 f2s 0 {vdd*bit(fine, 2)}
-Vf1 f1s 0 {vdd*bit(fine, 1)}
-Vf0 f0s 0 {vdd*bit(fine, 0)}
+* each change also decide which band each N lands in. The fine code moves
+* only for the trade at the end.
+Vf7 f7s 0 pulse({vdd*bit(fine, 7)} {vdd*bit(fine, 7)} 0 30p 30p 1 2)
+Vf6 f6s 0 pulse({vdd*bit(fine, 6)} {vdd*bit(fine, 6)} 0 30p 30p 1 2)
+Vf5 f5s 0 pulse({vdd*bit(fine, 5)} {vdd*bit(fine, 5)} 0 30p 30p 1 2)
+Vf4 f4s 0 pulse({vdd*bit(fine, 4)} {vdd*bit(fine, 4)} 0 30p 30p 1 2)
+Vf3 f3s 0 pulse({vdd*bit(fine, 3)} {vdd*bit(fine, 3)} 0 30p 30p 1 2)
+Vf2 f2s 0 pulse({vdd*bit(fine, 2)} {vdd*bit(fine, 2)} 0 30p 30p 1 2)
+Vf1 f1s 0 pulse({vdd*bit(fine, 1)} {vdd*bit(fine, 1)} 0 30p 30p 1 2)
+Vf0 f0s 0 pulse({vdd*bit(fine, 0)} {vdd*bit(fine, 0)} 0 30p 30p 1 2)
 XRf7 f7s f7 0 rppd w=1u l=3.5u m=1 b=0
 XRf6 f6s f6 0 rppd w=1u l=3.5u m=1 b=0
 XRf5 f5s f5 0 rppd w=1u l=3.5u m=1 b=0
@@ -84,7 +88,7 @@ Ikick outp outn pulse(0 1m 20p 10p 10p 30p 1)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(c4) v(c3) v(c2) v(c1) v(c0)
+save v(outp) v(outn) v(c4) v(c3) v(c2) v(c1) v(c0) v(f7s) v(f6s) v(f5s) v(f4s) v(f3s) v(f2s) v(f1s) v(f0s)
 let goal = vector(2)
 let goal[0] = f31
 let goal[1] = f30
@@ -93,6 +97,9 @@ let known = vector(32)*0
 let freq = vector(32)*0
 let done = vector(1024)*0
 let present = start
+let present_fine = fine
+let next_fine = fine
+let trade = 0
 let stage = 0
 let changes = 0
 let failures = 0
@@ -103,7 +110,7 @@ stop when time > $&now
 tran 5p 2u 0 5p
 delete all
 
-while stage lt 3
+while stage lt 5
   * run stretches until two in a row agree
   let last = 0
   let count = 0
@@ -132,9 +139,11 @@ while stage lt 3
     let failures = failures + 1
     break
   end
-  let freq[present] = frequency
-  let known[present] = 1
-  echo coarse_step: code $&present settles at $&frequency Hz after $&count stretches
+  if present_fine eq fine
+    let freq[present] = frequency
+    let known[present] = 1
+  end
+  echo coarse_step: code $&present fine $&present_fine settles at $&frequency Hz after $&count stretches
 
   * choose the next code
   let next = -1
@@ -233,11 +242,34 @@ while stage lt 3
       end
     end
   end
-  if stage eq 3
+  if stage eq 4
     break
   end
-  if next lt 0 or next gt 31 or changes ge 16
-    echo coarse_step: the search found no band or took 16 changes
+
+  * trade one coarse step up for its fine equivalent, as LOCKED does
+  * The trade value is the coarse step at fine 64 over the mean fine step
+  * from fine 64 to the trade's fine code, both from this run's settled
+  * stretches.
+  if stage eq 3
+    if present_fine eq fine
+      let next = band[0]
+      let next_fine = trade_from
+    else
+      let slope = (freq[present] - frequency)/(trade_from - fine)
+      let trade = floor((freq[present] - freq[present + 1])/slope + 0.5)
+      echo coarse_step: trade of $&trade fine steps from band $&present with a fine step of $&slope Hz
+      if trade lt 64 or trade gt 250
+        echo coarse_step: the trade lies outside 64 to 250 fine steps
+        let failures = failures + 1
+        break
+      end
+      let next = present + 1
+      let next_fine = trade_from - trade
+      let stage = 4
+    end
+  end
+  if next lt 0 or next gt 31 or changes ge 18
+    echo coarse_step: the search found no band or took 18 changes
     let failures = failures + 1
     break
   end
@@ -259,9 +291,36 @@ while stage lt 3
   alter @vc2[pulse] = [ $&old2 $&new2 $&when 30p 30p 1 2 ]
   alter @vc1[pulse] = [ $&old1 $&new1 $&when 30p 30p 1 2 ]
   alter @vc0[pulse] = [ $&old0 $&new0 $&when 30p 30p 1 2 ]
-  echo coarse_step: change $&present to $&next at $&when s
-  let done[present*32 + next] = 1
+  let old_fine7 = vsup*(floor(present_fine/128) - 2*floor(present_fine/256))
+  let new_fine7 = vsup*(floor(next_fine/128) - 2*floor(next_fine/256))
+  alter @vf7[pulse] = [ $&old_fine7 $&new_fine7 $&when 30p 30p 1 2 ]
+  let old_fine6 = vsup*(floor(present_fine/64) - 2*floor(present_fine/128))
+  let new_fine6 = vsup*(floor(next_fine/64) - 2*floor(next_fine/128))
+  alter @vf6[pulse] = [ $&old_fine6 $&new_fine6 $&when 30p 30p 1 2 ]
+  let old_fine5 = vsup*(floor(present_fine/32) - 2*floor(present_fine/64))
+  let new_fine5 = vsup*(floor(next_fine/32) - 2*floor(next_fine/64))
+  alter @vf5[pulse] = [ $&old_fine5 $&new_fine5 $&when 30p 30p 1 2 ]
+  let old_fine4 = vsup*(floor(present_fine/16) - 2*floor(present_fine/32))
+  let new_fine4 = vsup*(floor(next_fine/16) - 2*floor(next_fine/32))
+  alter @vf4[pulse] = [ $&old_fine4 $&new_fine4 $&when 30p 30p 1 2 ]
+  let old_fine3 = vsup*(floor(present_fine/8) - 2*floor(present_fine/16))
+  let new_fine3 = vsup*(floor(next_fine/8) - 2*floor(next_fine/16))
+  alter @vf3[pulse] = [ $&old_fine3 $&new_fine3 $&when 30p 30p 1 2 ]
+  let old_fine2 = vsup*(floor(present_fine/4) - 2*floor(present_fine/8))
+  let new_fine2 = vsup*(floor(next_fine/4) - 2*floor(next_fine/8))
+  alter @vf2[pulse] = [ $&old_fine2 $&new_fine2 $&when 30p 30p 1 2 ]
+  let old_fine1 = vsup*(floor(present_fine/2) - 2*floor(present_fine/4))
+  let new_fine1 = vsup*(floor(next_fine/2) - 2*floor(next_fine/4))
+  alter @vf1[pulse] = [ $&old_fine1 $&new_fine1 $&when 30p 30p 1 2 ]
+  let old_fine0 = vsup*(floor(present_fine/1) - 2*floor(present_fine/2))
+  let new_fine0 = vsup*(floor(next_fine/1) - 2*floor(next_fine/2))
+  alter @vf0[pulse] = [ $&old_fine0 $&new_fine0 $&when 30p 30p 1 2 ]
+  echo coarse_step: change $&present fine $&present_fine to $&next fine $&next_fine at $&when s
+  if present_fine eq fine and next_fine eq fine
+    let done[present*32 + next] = 1
+  end
   let present = next
+  let present_fine = next_fine
   let changes = changes + 1
 
   * run the window
@@ -271,14 +330,18 @@ while stage lt 3
   delete all
 end
 
-* write the tank and the code at the pins for the edge count
+* write the tank and the codes for the edge count
+* The coarse code is taken at the pins. The fine pins carry a ripple of the
+* tank through their drivers' gates, a tenth of a step in the code sum, so
+* the fine code is taken at its sources.
 if failures eq 0
   let tank = v(outp) - v(outn)
   let code = (16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0))/vsup
+  let fine_code = (128*v(f7s) + 64*v(f6s) + 32*v(f5s) + 16*v(f4s) + 8*v(f3s) + 4*v(f2s) + 2*v(f1s) + v(f0s))/vsup
   set wr_singlescale
   set wr_vecnames
   option numdgt=12
-  wrdata coarse_step.txt tank code
+  wrdata coarse_step.txt tank code fine_code
   echo coarse_step: $&changes changes written
 end
 rusage time tranpoints accept

@@ -14,6 +14,14 @@ TARGETS = ((31, 31 * REFERENCE_HZ), (30, 30 * REFERENCE_HZ))
 CARRY = (15, 16)
 WINDOW = 30e-9
 
+# The six changes are made at the band search's fine code. The trade leaves
+# the fine code at which LOCKED trades up, in the band of N = 31, and moves
+# the fine code by a trade inside the logic's bounds.
+SEARCH_FINE = 64
+TRADE_FROM = 224
+TRADE_LEAST = 64
+TRADE_MOST = 250
+
 # The deck runs at least two 3 ns stretches after each window. A stretch
 # whose halves differ by more than SETTLED_PPM is still settling.
 STRETCH = 5.5e-9
@@ -25,6 +33,7 @@ SEGMENT_LEAST = 1e-9
 @dataclass(frozen=True)
 class Segment:
     code: int
+    fine: int
     start: float
     stop: float
 
@@ -34,6 +43,8 @@ class Change:
     before: int
     after: int
     instant: float
+    fine_before: int = SEARCH_FINE
+    fine_after: int = SEARCH_FINE
 
 
 @dataclass(frozen=True)
@@ -69,47 +80,57 @@ def signed_worst(values):
     return float(values[int(np.argmax(np.abs(values)))])
 
 
-def code_segments(time, code):
-    """Steady runs of the coarse code and the changes between them.
+def code_segments(time, code, fine):
+    """Steady runs of the coarse and fine codes and the changes between them.
 
-    The code is the analog sum of the pins in code units. A run of points
-    within 0.1 of one integer for at least SEGMENT_LEAST is a segment, and
-    the change instant is where the code crosses the midpoint between two
-    segments.
+    Each code is the analog sum of its pins in code units. A run of points
+    where both lie within 0.1 of one integer pair for at least SEGMENT_LEAST
+    is a segment. The change instant is where the coarse code crosses the
+    midpoint between two segments, or the fine code where the coarse code
+    stays.
     """
     time = np.asarray(time, dtype=float)
     code = np.asarray(code, dtype=float)
+    fine = np.asarray(fine, dtype=float)
     nearest = np.round(code)
-    steady = np.abs(code - nearest) < 0.1
+    nearest_fine = np.round(fine)
+    steady = (np.abs(code - nearest) < 0.1) & (np.abs(fine - nearest_fine) < 0.1)
     segments = []
     start = None
     for index in range(time.size + 1):
-        inside = index < time.size and steady[index] and (start is None or nearest[index] == nearest[start])
+        inside = index < time.size and steady[index] and (
+            start is None or (nearest[index] == nearest[start] and nearest_fine[index] == nearest_fine[start]))
         if inside and start is None:
             start = index
         if not inside and start is not None:
             if time[index - 1] - time[start] >= SEGMENT_LEAST:
-                segments.append((int(nearest[start]), start, index - 1))
+                segments.append((int(nearest[start]), int(nearest_fine[start]), start, index - 1))
             start = index if index < time.size and steady[index] else None
     if not segments:
-        raise MeasureError("the coarse code never settles")
-    if segments[0][1] != 0:
-        raise MeasureError("the coarse code does not start settled")
-    for value, _, _ in segments:
+        raise MeasureError("the codes never settle")
+    if segments[0][2] != 0:
+        raise MeasureError("the codes do not start settled")
+    for value, fine_value, _, _ in segments:
         if not 0 <= value <= 31:
             raise MeasureError(f"coarse code {value} lies outside 0 to 31")
+        if not 0 <= fine_value <= 255:
+            raise MeasureError(f"fine code {fine_value} lies outside 0 to 255")
 
     changes = []
-    for (before, _, last), (after, first, _) in zip(segments[:-1], segments[1:]):
-        if before == after:
-            raise MeasureError(f"the coarse code leaves {before} and returns without a change")
-        middle = 0.5 * (before + after)
+    for (before, fine_before, _, last), (after, fine_after, first, _) in zip(segments[:-1], segments[1:]):
+        if (before, fine_before) == (after, fine_after):
+            raise MeasureError(f"the codes leave {before} and fine {fine_before} and return without a change")
         span = slice(last, first + 1)
-        crossing = edges(time[span], code[span], middle, rising=after > before)
+        if before != after:
+            crossing = edges(time[span], code[span], 0.5 * (before + after), rising=after > before)
+        else:
+            crossing = edges(time[span], fine[span], 0.5 * (fine_before + fine_after), rising=fine_after > fine_before)
         if crossing.size != 1:
-            raise MeasureError(f"the change from {before} to {after} crosses its midpoint {crossing.size} times")
-        changes.append(Change(before, after, float(crossing[0])))
-    settled = [Segment(value, float(time[first]), float(time[last])) for value, first, last in segments]
+            raise MeasureError(f"the change from {before} fine {fine_before} to {after} fine {fine_after} "
+                               f"crosses its midpoint {crossing.size} times")
+        changes.append(Change(before, after, float(crossing[0]), fine_before, fine_after))
+    settled = [Segment(value, fine_value, float(time[first]), float(time[last]))
+               for value, fine_value, first, last in segments]
     return settled, changes
 
 
@@ -222,16 +243,30 @@ def planned_changes(bands):
     return plan
 
 
+def find_trade(hits, bands):
+    """The trade: one coarse step up from the band of N = 31 at TRADE_FROM, with the fine code down by the trade."""
+    trades = [hit for hit in hits if hit.change.fine_before != hit.change.fine_after]
+    trades = [hit for hit in trades if hit.change.after == hit.change.before + 1
+              and hit.change.fine_before == TRADE_FROM
+              and TRADE_LEAST <= hit.change.fine_before - hit.change.fine_after <= TRADE_MOST]
+    if not trades:
+        raise MeasureError(f"the record holds no trade from fine {TRADE_FROM} with a coarse step up")
+    trade = trades[0]
+    if trade.change.before != bands[31]:
+        raise MeasureError(f"the trade leaves band {trade.change.before}, not band {bands[31]} where N = 31 lands")
+    return trade
+
+
 def analyse(data):
-    """Hits of the six changes from a record of time, tank and code."""
-    for name in ("time", "tank", "code"):
+    """Hits of the six changes and of the trade from a record of time, tank and both codes."""
+    for name in ("time", "tank", "code", "fine_code"):
         if name not in data:
             raise MeasureError(f"the record holds no {name}")
-    time, tank, code = data["time"], data["tank"], data["code"]
+    time, tank, code, fine = data["time"], data["tank"], data["code"], data["fine_code"]
     if np.max(np.diff(time)) > LONGEST_STEP:
         raise MeasureError(f"the record's longest time step is {np.max(np.diff(time)) * 1e12:.2f} ps, over 5 ps")
     crossings = edges(time, tank, 0.0)
-    segments, changes = code_segments(time, code)
+    segments, changes = code_segments(time, code, fine)
     if not changes:
         raise MeasureError("the coarse code never changes")
 
@@ -240,20 +275,21 @@ def analyse(data):
     hits = [measure_change(time, tank, crossings, change, instants[index], instants[index + 2])
             for index, change in enumerate(changes)]
 
-    # take each code's settled frequency from its last visit
+    # take each code's settled frequency at the search's fine code from its last visit
     settled = {}
-    for hit in hits:
+    searched = [hit for hit in hits if hit.change.fine_before == SEARCH_FINE and hit.change.fine_after == SEARCH_FINE]
+    for hit in searched:
         settled[hit.change.before] = hit.old.frequency
         settled[hit.change.after] = hit.new.frequency
     bands = landing_bands(settled)
 
     chosen = []
     for label, before, after in planned_changes(bands):
-        match = [hit for hit in hits if hit.change.before == before and hit.change.after == after]
+        match = [hit for hit in searched if hit.change.before == before and hit.change.after == after]
         if not match:
-            raise MeasureError(f"the record holds no change from {before} to {after} ({label})")
+            raise MeasureError(f"the record holds no change from {before} to {after} at fine {SEARCH_FINE} ({label})")
         chosen.append((label, match[0]))
-    return bands, settled, hits, chosen
+    return bands, settled, hits, chosen, find_trade(hits, bands)
 
 
 def main(arguments=None):
@@ -261,7 +297,7 @@ def main(arguments=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(arguments[0]) if arguments else folder / "coarse_step.txt"
     try:
-        bands, settled, hits, chosen = analyse(read_wrdata(path))
+        bands, settled, hits, chosen, trade = analyse(read_wrdata(path))
     except MeasureError as error:
         print(f"coarse_step: {error}", file=sys.stderr)
         return 1
@@ -275,11 +311,19 @@ def main(arguments=None):
               f"{target / 1e9:.4f}, band {band + 1} {1e6 * (settled[band + 1] / target - 1):.0f} ppm off it)")
     for hit in hits:
         change = hit.change
-        print(f"coarse_step: {change.before:2d} to {change.after:2d} at {change.instant * 1e9:7.2f} ns "
-              f"{hit.worst * 1e12:9.1f} ps, amplitude down to {100 * hit.amplitude:.0f}%, "
-              f"stretches drift {hit.old.drift_ppm:.1f} and {hit.new.drift_ppm:.1f} ppm")
+        print(f"coarse_step: {change.before:2d} fine {change.fine_before:3d} to {change.after:2d} fine "
+              f"{change.fine_after:3d} at {change.instant * 1e9:7.2f} ns {hit.worst * 1e12:9.1f} ps, amplitude down to "
+              f"{100 * hit.amplitude:.0f}%, stretches drift {hit.old.drift_ppm:.1f} and {hit.new.drift_ppm:.1f} ppm")
     for label, hit in chosen:
         print(f"coarse_step: {label:14s} {hit.change.before:2d} to {hit.change.after:2d} {hit.worst * 1e12:9.1f} ps")
+
+    # report the trade, which no row holds
+    change = trade.change
+    print(f"coarse_step: trade {change.before} to {change.after} with fine {change.fine_before} to {change.fine_after} "
+          f"({change.fine_before - change.fine_after} steps) moves the frequency "
+          f"{1e6 * (trade.new.frequency / trade.old.frequency - 1):.0f} ppm, hit {trade.worst * 1e12:.1f} ps, "
+          f"amplitude down to {100 * trade.amplitude:.0f}%")
+    print(f"trade_step_ps = {trade.worst * 1e12:.1f}")
     worst = signed_worst([hit.worst for _, hit in chosen])
     print(f"coarse_step_ps = {worst * 1e12:.1f}")
     return 0
