@@ -287,11 +287,13 @@ the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
        change takes 5 to 20 ns and throws up to -1925 ps against an ideal step
        (ss, 15 to 16); a trade in LOCKED saturates the TDC.
      - blocker
-     - Switched bank bias gated by the code.
+     - Switched bank bias gated by the code: NMOS pull-downs and NMOS
+       followers from the supply on each bank node, with 33 kohm beside them
+       and a four-stage code driver.
      - Own row ``coarse_step_ps`` on the ``dco_coarse`` bench at every corner
        (the trade step in each target band and the 15/16 carry, both
-       directions). Pending (``hatlo:spec:coarse_step_ps``) until the bank is
-       repaired.
+       directions), and a LOCKED-like trade (coarse and fine at one edge) in
+       the same bench's log.
    * - S2
      - The TDC's arbiters have no regeneration and change 0.3 to 0.6 ns after
        their decision near balance.

@@ -71,6 +71,31 @@ Coarse step read before the tank settled
    settle through their 100 kohm bias with a time constant of about 12 ns.
    The deck now runs 3 ns stretches until two agree within 12 ppm.
 
+Coarse cells biased through 100 kohm alone
+   A coarse change took 5 to 20 ns and threw up to -1927 ps against an ideal
+   step (ss, 15 to 16), with the amplitude halved while a switch was half
+   on. Each cell's bank nodes are now pulled to ground when on and to the
+   supply when off by small devices gated by the code, and the carry reads
+   within 10 ps at every corner (``dco_coarse`` bench).
+
+Bit 4's driver loaded its pin
+   The first switched bias put 48 um of gate on bit 4's pin behind the
+   bench's 1 kohm, so bit 4 lagged bits 0 to 3 by about 0.4 ns, the code sum
+   dipped to 14 and the bench refused the run. Each cell has a four-stage
+   driver whose pin stage is 1 to 8 small units.
+
+100 kohm beside the followers
+   With the followers lifting the bank to 0.7 V and 100 kohm taking about
+   8 ns to reach the supply, the junction capacitance falling over that tail
+   added about 9 ps a carry and the row read 19.8 ps at tt. The resistors are
+   33 kohm, which also puts about 6 fF less poly capacitance on each bank
+   node.
+
+Fine code read at the pins
+   The tank couples into the fine pins through the drivers' gates, so the
+   code read at the pins rippled by more than a tenth of a step and the coarse
+   bench found no change. The bench writes the fine code from its sources.
+
 Prescaler and converter
 -----------------------
 
@@ -359,6 +384,16 @@ Frequency error at NORMALISE's entry
    measure, 400 ppm locks at every corner and N tried and the case adds 400
    ppm. About +500 ppm still fails, in the +16 fine run and its 254-cycle
    limit.
+
+Ramps that never traded at ss
+   With the switched coarse bias, the DCO drifts only about 7 fine steps from
+   -40 to 125 C at ss, and the band search leaves the lock between fine 64
+   and 64 plus a coarse step, so none of the four ramps traded and the model
+   bench stopped. Before each ramp the harness now offsets the DCO in 100
+   small steps over 3200 cycles so that the lock moves to fine 36 or 219,
+   four steps inside LOCKED's trade margin on the side toward which the
+   temperature drives the code. A single offset step overshot by five codes
+   and traded before the ramp began.
 
 Wander hidden by a REF on a code
    The first wander run put REF on fine code 144's own frequency, and a copy

@@ -21,6 +21,14 @@ RATIOS = (30, 31)
 
 # Corners whose temperature ends the ramps reach, as the ramp rows name them
 RAMP_CORNERS = ("ss", "ff")
+
+# Fine codes 4 steps inside LOCKED's trade margin (32 steps from a rail), where
+# each ramp starts on the side toward which the temperature drives the code
+RAMP_LOW_FINE = 36
+RAMP_HIGH_FINE = 219
+
+# The harness's 3200 cycles of moving the lock there and 800 of settling
+RAMP_MOVE_CYCLES = 4000
 LOSS_NS = 2000.0
 COLD_CYCLES = 1500
 RELOCK_CYCLES = 2500
@@ -381,6 +389,23 @@ def refine_peak(frequencies, gains, measure, tolerance=PEAK_TOLERANCE_DB, rounds
 
 
 # The model's DCO table
+def ramp_start_fine(table, plusargs):
+    """The fine code at which a ramp starts: near the rail that its drift approaches.
+
+    The capacitance grows by dco_tempco a kelvin, so with a positive
+    coefficient a rising temperature lowers the frequency and the loop
+    lowers the fine code.
+    """
+    try:
+        tempco = float(table["dco_tempco"])
+        rising = plusargs["ramp_to_c"] > plusargs["temp_c"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"a ramp needs dco_tempco in the parameters and its two temperatures: {error}") from error
+    if not (math.isfinite(tempco) and tempco != 0):
+        raise MeasureError(f"dco_tempco {tempco} gives the ramp no direction")
+    return RAMP_LOW_FINE if (tempco > 0) == rising else RAMP_HIGH_FINE
+
+
 def dco_frequency(table, coarse, fine):
     """DCO frequency in Hz at the codes, from a parameter set as the model reads it at its own temperature."""
     if not (0 <= coarse <= 31 and 0 <= fine <= 255):
@@ -616,7 +641,9 @@ class Bench:
         figures = {}
         if self.ramps:
             figures["ramp_phase_codes"], figures["ramp_trade_pct"] = ramp.run_ramps(
-                lambda tag, plusargs: self.runs("cold_start", 1, f"ramp_{tag}", **plusargs),
+                lambda tag, plusargs: self.runs("cold_start", 1, f"ramp_{tag}",
+                                                **dict(plusargs, cycles=plusargs["cycles"] + RAMP_MOVE_CYCLES),
+                                                ramp_fine=ramp_start_fine(self.table, plusargs)),
                 self.table["tdc_step"], log)
         latency = 1 + self.table["ckr_delay"] / REF_PERIOD
         expected = zdomain.bandwidth_peaking(2.5, 1 / 32, 0.030, latency)

@@ -26,6 +26,11 @@ module hatlo_model;
   // Longest wait for LOCK before a disturbance that needs it, in REF cycles
   localparam int LOCK_WAIT = 2500;
 
+  // Cycles for the loop to follow the offset that moves its lock before a
+  // ramp, and the steps of that offset
+  localparam int RAMP_MOVE_CYCLES = 3200;
+  localparam int RAMP_MOVE_STEPS = 100;
+
   // pclk at about 50.8 MHz, unrelated to REF
   localparam real PCLK_HALF = 9850.0;
 
@@ -34,7 +39,7 @@ module hatlo_model;
     "fm_hz", "amp_ps", "ref_hz", "ref_start_ns", "ref_noise_ps", "amp_never", "fine_gain",
     "temp_c", "ramp_to_c", "ramp_us", "after_lock", "loss_ns", "loss_state", "loss_entry",
     "loss_delay", "offset_state", "offset_ppm", "kick_ppm", "n_write", "step_ps",
-    "drift_ppm", "drift_us", "preset", "trade_scale", "dither_fixed"
+    "drift_ppm", "drift_us", "preset", "trade_scale", "dither_fixed", "ramp_fine"
   };
   string SCENARIOS[$] = {"cold_start", "relock", "phase_step", "modulation", "registers", "dropout_writes"};
 
@@ -73,6 +78,7 @@ module hatlo_model;
   real   drift_us = 0.0;
   real   trade_scale = 0.0;
   int    dither_fixed = 0;
+  int    ramp_fine = -1;
 
   // Block connections
   logic        power = 1'b0;
@@ -345,6 +351,7 @@ module hatlo_model;
     void'($value$plusargs("drift_us=%f", drift_us));
     void'($value$plusargs("trade_scale=%f", trade_scale));
     void'($value$plusargs("dither_fixed=%d", dither_fixed));
+    void'($value$plusargs("ramp_fine=%d", ramp_fine));
     if (!$value$plusargs("cycles=%d", cycles))
       cycles = scenario == "phase_step" ? 40 : scenario == "cold_start" ? 1500 : 2500;
     if (!(n31 inside {0, 1}))
@@ -353,6 +360,8 @@ module hatlo_model;
       fatal("+preset takes 0 or 1");
     if (!(dither_fixed inside {0, 1}))
       fatal("+dither_fixed takes 0 or 1");
+    if (ramp_fine >= 0 && (ramp_us <= 0.0 || ramp_fine < 32 || ramp_fine > 223))
+      fatal("+ramp_fine takes 32 to 223, outside LOCKED's trade margin, and needs +ramp_us");
     if (cycles < 1 || cycles > 2000000)
       fatal("+cycles must be 1 to 2000000");
     if (ref_hz < 50e6 || ref_hz > 200e6)
@@ -633,6 +642,7 @@ module hatlo_model;
         wait_lock(after_lock, locked);
         if (locked) begin
           plant_trade();
+          move_lock();
           mark_disturbance();
           for (int step = 1; step <= 1000; step++) begin
             #(ramp_us * 1e3);
@@ -641,6 +651,31 @@ module hatlo_model;
         end
       end
     join_none
+  endtask
+
+  // Offset the DCO so that the lock moves to fine ramp_fine before a ramp.
+  // A ramp drifts the code only a few steps at some corners, so a lock a
+  // few steps inside the trade margin is what makes the ramp trade.
+  task automatic move_lock();
+    real now;
+    real wanted;
+    real start;
+    real offset;
+    if (ramp_fine < 0)
+      return;
+    now = tank_frequency(int'(coarse), int'(fine));
+    wanted = dco_frequency(int'(coarse), ramp_fine, temperature, fine_gain);
+    start = dco_offset_ppm;
+    offset = (now / wanted - 1.0) * 1e6;
+
+    // Step the offset in small steps, so the code follows without
+    // overshooting into the trade margin
+    for (int step = 1; step <= RAMP_MOVE_STEPS; step++) begin
+      dco_offset_ppm = start + (offset - start) * step / RAMP_MOVE_STEPS;
+      wait_cycles(RAMP_MOVE_CYCLES / RAMP_MOVE_STEPS);
+    end
+    wait_cycles(RAMP_MOVE_CYCLES / 4);
+    put(register_log, $sformatf("ramp_lock_offset_ppm = %.1f", dco_offset_ppm));
   endtask
 
   // Place the first DIV landing phase_ps from the middle code

@@ -493,3 +493,32 @@ def test_ramps_with_the_trade_19_percent_low_fail(tmp_path):
                                   fit.read_params(params)["tdc_step"], print)
     print(f"largest phase {phase:.2f} codes, worst trade {trade:.1f}% off")
     assert trade > ramp.TRADE_LIMIT_PCT or phase > ramp.PHASE_LIMIT_CODES
+
+
+@pytest.mark.parametrize("tempco, start, end, fine", [
+    (1e-5, -40.0, 125.0, bench.RAMP_LOW_FINE),
+    (1e-5, 125.0, -40.0, bench.RAMP_HIGH_FINE),
+    (-1e-5, -40.0, 125.0, bench.RAMP_HIGH_FINE),
+    (-1e-5, 125.0, -40.0, bench.RAMP_LOW_FINE),
+])
+def test_a_ramp_starts_near_the_rail_it_drifts_toward(tempco, start, end, fine):
+    assert bench.ramp_start_fine({"dco_tempco": tempco}, {"temp_c": start, "ramp_to_c": end}) == fine
+
+
+@pytest.mark.parametrize("table", [{}, {"dco_tempco": 0.0}, {"dco_tempco": float("nan")}, {"dco_tempco": "x"}])
+def test_a_ramp_without_a_temperature_coefficient_fails(table):
+    with pytest.raises(bench.MeasureError):
+        bench.ramp_start_fine(table, {"temp_c": -40.0, "ramp_to_c": 125.0})
+
+
+def test_a_moved_lock_starts_the_ramp_near_the_rail(tmp_path, image):
+    params = ROOT / "model" / "params" / "ss.params"
+    ramp_plusargs = dict(ramp.RAMP_UP, n31=1, cycles=ramp.RAMP_UP["cycles"] + bench.RAMP_MOVE_CYCLES)
+    trace = model_run.run(params, "cold_start", 1, tmp_path / "ramp.txt", image=image, **ramp_plusargs,
+                          ramp_fine=bench.RAMP_LOW_FINE)
+    start = int(np.argmax(trace.time >= trace.summary["disturbance_s"]))
+    print(f"ramp starts at coarse {trace.coarse[start]} fine {trace.fine[start]}, "
+          f"offset {trace.summary['ramp_lock_offset_ppm']} ppm")
+    assert abs(int(trace.fine[start]) - bench.RAMP_LOW_FINE) <= 2
+    with pytest.raises(model_run.ModelError, match="ramp_fine"):
+        model_run.run(params, "cold_start", 1, tmp_path / "bad.txt", image=image, **ramp_plusargs, ramp_fine=20)
