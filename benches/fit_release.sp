@@ -45,9 +45,10 @@ Xdivider buf1_p buf1_n s ref arm div ring7 ring6 ring5 ring4 ring3 ring2 ring1 r
 XSn s 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XSp s 0 vdrv vdrv sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
-* load DIV with the TDC's input inverter
-XLn divb div 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XLp divb div vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+* load DIV with the dither cell that passes it to the TDC, at code 4 as in the pll
+Vhigh high 0 {vdd}
+Xddiv div high 0 0 div_tdc vdd 0 dither
+XCdiv_tdc div_tdc 0 cparasitic C=3f
 
 * REF through the loop deck's inverter pair, rising at 1, 5, 13 and 21 ns and for each short restart
 Vref refs 0 pwl(0 0

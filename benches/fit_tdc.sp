@@ -32,8 +32,15 @@ XNd1 divm divs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XPd2 div divm vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XNd2 div divm 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
+* pass REF and DIV to the TDC through dither cells at code 4, as the pll does
+Vhigh high 0 {vdd}
+Xdref ref high 0 0 ref_tdc vdd 0 dither
+Xddiv div high 0 0 div_tdc vdd 0 dither
+XCref_tdc ref_tdc 0 cparasitic C=3f
+XCdiv_tdc div_tdc 0 cparasitic C=3f
+
 * feed the TDC into its retime bank
-Xtdc ref div t39 t38 t37 t36 t35 t34 t33 t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20
+Xtdc ref_tdc div_tdc t39 t38 t37 t36 t35 t34 t33 t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20
 + t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 refr vdd 0 tdc
 Xret ref t39 t38 t37 t36 t35 t34 t33 t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20
 + t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0

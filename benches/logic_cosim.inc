@@ -6,9 +6,6 @@
 * order with every bus MSB first. The adc_bridge has one threshold, because
 * a band between in_low and in_high passes CKR through an unknown state and
 * Icarus counts each edge twice.
-*
-* The TDC has no dither delay cell yet, so dither_2 to dither_0 drive no
-* node, and the transistor TDC runs as at one fixed dither code.
 
 .model logic_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model logic_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=30p t_fall=30p)

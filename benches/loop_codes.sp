@@ -1,8 +1,9 @@
 Loop start codes, three fine codes of one band on the loop's front
 
-* The front is the pll without its TDC and retime, which only load REF and
-* DIV and rest while the divider is held, so the DCO runs with every load
-* that the loop gives it. A test holds its instances to those of the pll.
+* The front is the pll without its TDC, retime and dither cells, which only
+* load REF and DIV and rest while the divider is held, so the DCO runs with
+* every load that the loop gives it. A test holds its instances to those of
+* the pll.
 * The first fine code holds for first seconds, long enough for the bias to
 * settle, and each later code for segment seconds. The node voltages are
 * written at state_count instants spread over the phases of the DCO's
@@ -48,7 +49,7 @@ vfine_2 fine_2 0 {vdd*bit(fine_a, 2)}
 vfine_1 fine_1 0 {vdd*bit(fine_a, 1)}
 vfine_0 fine_0 0 {vdd*bit(fine_a, 0)}
 
-* the pll without tdc and retime, with the pll's instance names
+* the pll without tdc, retime and dither, with the pll's instance names
 .subckt pll_front coarse[4] coarse[3] coarse[2] coarse[1] coarse[0] fine[7] fine[6] fine[5] fine[4] fine[3] fine[2]
 + fine[1] fine[0] s ref arm div ring[7] ring[6] ring[5] ring[4] ring[3] ring[2] ring[1] ring[0] wdclk clk_fabric dco_p dco_n
 + vdd vss

@@ -20,6 +20,9 @@ C {ipin.sym} -600 240 0 0 {name=p12 lab=fine[1]}
 C {ipin.sym} -600 260 0 0 {name=p13 lab=fine[0]}
 C {ipin.sym} -600 280 0 0 {name=p14 lab=s}
 C {ipin.sym} -600 300 0 0 {name=p15 lab=arm}
+C {ipin.sym} -600 1320 0 0 {name=p66 lab=dither[2]}
+C {ipin.sym} -600 1340 0 0 {name=p67 lab=dither[1]}
+C {ipin.sym} -600 1360 0 0 {name=p68 lab=dither[0]}
 C {opin.sym} -600 320 0 0 {name=p16 lab=ckr}
 C {opin.sym} -600 340 0 0 {name=p17 lab=word[39]}
 C {opin.sym} -600 360 0 0 {name=p18 lab=word[38]}
@@ -71,7 +74,7 @@ C {opin.sym} -600 1260 0 0 {name=p60 lab=dco_n}
 C {iopin.sym} -600 1280 0 0 {name=p61 lab=vdd}
 C {iopin.sym} -600 1300 0 0 {name=p62 lab=vss}
 T {ports, joined by name} -640 -120 0 0 0.25 0.25 {}
-T {Hatlo PLL: DCO, divider, TDC and retime, fabric clock and watchdog clock} 0 -300 0 0 0.3 0.3 {}
+T {Hatlo PLL: DCO, divider, dither, TDC and retime, fabric clock and watchdog clock} 0 -300 0 0 0.3 0.3 {}
 C {bias.sym} 200 500 0 0 {name=x1}
 C {lab_pin.sym} 80 540 0 0 {name=l1001 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 600 0 0 {name=l1002 sig_type=std_logic lab=vss}
@@ -179,12 +182,46 @@ C {lab_pin.sym} 1280 180 0 0 {name=l1040 sig_type=std_logic lab=arm}
 C {lab_pin.sym} 1520 120 2 0 {name=l1041 sig_type=std_logic lab=ring[7:0]}
 C {lab_pin.sym} 1520 140 2 0 {name=l1042 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 160 2 0 {name=l1043 sig_type=std_logic lab=vss}
-N 1520 100 1720 100 {}
-N 1720 100 1720 120 {}
-N 1720 120 1800 120 {}
-C {lab_pin.sym} 1620 100 2 0 {name=l1044 sig_type=std_logic lab=div}
+N 1520 100 1540 100 {}
+N 1540 100 1540 180 {}
+N 1540 180 1540 260 {}
+N 1540 260 1550 260 {}
+C {lab_pin.sym} 1540 180 2 0 {name=l1044 sig_type=std_logic lab=div}
+C {dither.sym} 1650 260 0 0 {name=x13}
+C {lab_pin.sym} 1550 280 0 0 {name=l1250 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1550 300 0 0 {name=l1251 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1550 320 0 0 {name=l1252 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1750 280 2 0 {name=l1253 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1750 300 2 0 {name=l1254 sig_type=std_logic lab=vss}
+N 1750 260 1780 260 {}
+N 1780 260 1780 200 {}
+N 1780 200 1780 120 {}
+N 1780 120 1800 120 {}
+C {lab_wire.sym} 1780 200 0 0 {name=l1255 sig_type=std_logic lab=div_tdc}
+N 1780 260 1780 300 {}
+C {sg13g2_pr/cap_cpara.sym} 1780 330 0 0 {name=Cw21 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1780 360 0 0 {name=l1256 sig_type=std_logic lab=vss}
+T {DIV into the TDC through the same cell held at code 4, so it comes} 1560 400 0 0 0.2 0.2 {}
+T {as late as REF at its mean code and the restart still lands in the TDC's range} 1560 420 0 0 0.2 0.2 {}
 C {tdc.sym} 1900 100 0 0 {name=x7}
-C {lab_pin.sym} 1800 100 0 0 {name=l1045 sig_type=std_logic lab=ref}
+C {dither.sym} 1650 -120 0 0 {name=x12}
+C {lab_pin.sym} 1550 -120 0 0 {name=l1045 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1550 -100 0 0 {name=l1257 sig_type=std_logic lab=dither[2]}
+C {lab_pin.sym} 1550 -80 0 0 {name=l1258 sig_type=std_logic lab=dither[1]}
+C {lab_pin.sym} 1550 -60 0 0 {name=l1259 sig_type=std_logic lab=dither[0]}
+C {lab_pin.sym} 1750 -100 2 0 {name=l1260 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1750 -80 2 0 {name=l1261 sig_type=std_logic lab=vss}
+N 1750 -120 1780 -120 {}
+N 1780 -120 1780 0 {}
+N 1780 0 1780 100 {}
+N 1780 100 1800 100 {}
+C {lab_wire.sym} 1780 0 0 0 {name=l1262 sig_type=std_logic lab=ref_tdc}
+N 1780 0 1840 0 {}
+C {sg13g2_pr/cap_cpara.sym} 1840 30 0 0 {name=Cw20 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1840 60 0 0 {name=l1263 sig_type=std_logic lab=vss}
+T {dither: REF into the TDC alone, later by the logic's code each cycle;} 1560 -220 0 0 0.2 0.2 {}
+T {the divider's phase reset and the retime keep the undelayed REF} 1560 -200 0 0 0.2 0.2 {}
+T {3 fF each, as the cells sit beside the TDC's inputs} 1560 -180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 900 2 0 {name=l1046 sig_type=std_logic lab=refr}
 C {lab_pin.sym} 2000 920 2 0 {name=l1047 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2000 940 2 0 {name=l1048 sig_type=std_logic lab=vss}

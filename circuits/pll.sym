@@ -56,6 +56,15 @@ T {s} -95 274 0 0 0.2 0.2 {}
 B 5 -122.5 297.5 -117.5 302.5 {name=arm dir=in}
 L 4 -120 300 -100 300 {}
 T {arm} -95 294 0 0 0.2 0.2 {}
+B 5 -122.5 317.5 -117.5 322.5 {name=dither[2] dir=in}
+L 4 -120 320 -100 320 {}
+T {dither[2]} -95 314 0 0 0.2 0.2 {}
+B 5 -122.5 337.5 -117.5 342.5 {name=dither[1] dir=in}
+L 4 -120 340 -100 340 {}
+T {dither[1]} -95 334 0 0 0.2 0.2 {}
+B 5 -122.5 357.5 -117.5 362.5 {name=dither[0] dir=in}
+L 4 -120 360 -100 360 {}
+T {dither[0]} -95 354 0 0 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=ckr dir=out}
 L 4 100 0 120 0 {}
 T {ckr} 95 -6 0 1 0.2 0.2 {}

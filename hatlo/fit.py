@@ -55,6 +55,11 @@ MODEL_TDC_TOLERANCE = {21: 8.0e-12, 20: 8.0e-12, 40: 8.0e-12, 1: 8.0e-12}
 # saturates anyway. That saves two trials of 0.3 to 0.4 CPU minutes each.
 MODEL_TDC_BOUNDARIES = (21, 20, 1)
 DCO_TARGETS = (31 * REF_HZ, 30 * REF_HZ)
+# fit_tdc.sp passes REF and DIV through dither cells held at this code, so its
+# middle-code point lies this code's offset from the eight codes' mean away
+# from the one that the dithered loop locks to.
+TDC_DITHER_CODE = 4
+DITHER_CODES = 8
 
 
 class FitError(RuntimeError):
@@ -411,6 +416,56 @@ def tdc_result(trials, tolerance, boundaries=TDC_BOUNDARIES):
                   boundaries=tuple(boundaries))
 
 
+# Dither cell
+@dataclass(frozen=True)
+class DitherFit:
+    """Delay of the dither cell from REF at its input to its output, by code, in seconds."""
+
+    delays: tuple
+
+    @property
+    def mean(self):
+        return float(np.mean(self.delays))
+
+    @property
+    def relative(self):
+        """Each code's delay less the mean of the eight."""
+        return tuple(float(delay - self.mean) for delay in self.delays)
+
+    def span(self, step):
+        """Eight mean code steps over the TDC step, the width over which the codes spread REF."""
+        return 8 * (self.delays[-1] - self.delays[0]) / (DITHER_CODES - 1) / step
+
+
+def parse_dither_log(text):
+    """Delays of the eight codes from one fit_dither run."""
+    missing = re.findall(r"^fit_dither: code (\d+) has no REF or output edge$", text, re.M)
+    if missing:
+        raise FitError(f"fit_dither: code {missing[0]} has no REF or output edge")
+    found = re.findall(r"^fit_dither: code (\d+) delay (\S+)$", text, re.M)
+    if [int(code) for code, _ in found] != list(range(DITHER_CODES)):
+        raise FitError(f"fit_dither log gives codes {[int(code) for code, _ in found]}, expected 0 to 7 in order")
+    try:
+        delays = tuple(float(value) for _, value in found)
+    except ValueError as error:
+        raise FitError("fit_dither log holds a delay that is not a number") from error
+    if not all(math.isfinite(delay) and 0 < delay < 1e-9 for delay in delays):
+        raise FitError("fit_dither log holds a delay outside 0 to 1 ns")
+    if delays[-1] <= delays[0]:
+        raise FitError("fit_dither: code 7 is no later than code 0")
+    return DitherFit(delays)
+
+
+def tdc_at_dither_mean(tdc, dither):
+    """The TDC fit moved from REF's cell at TDC_DITHER_CODE to the mean of the eight codes.
+
+    A code d later moves every boundary at the pins d later, so the mean
+    code's boundaries lie the fit code's relative delay earlier.
+    """
+    shift = dither.relative[TDC_DITHER_CODE]
+    return TdcFit(**{**tdc.__dict__, "middle": tdc.middle - shift, "low": tdc.low - shift, "high": tdc.high - shift})
+
+
 # DCO
 @dataclass(frozen=True)
 class DcoFit:
@@ -707,14 +762,18 @@ def release_result(time, waves, vdd, ratio=31):
 AMP_SETTLE = 1.0e-6
 
 
-def write_params(path, tdc, dco, release, extra):
+def write_params(path, tdc, dco, release, extra, dither=None):
     """Write the model's parameter file.
 
     extra holds the header comment (first line), corner and temp, and may
     hold amp_settle, and tempco_not_measured for a DCO fit without its
     temperature coefficient. refr_delay is left out while the tdc has no refr port,
-    and the model then refuses the file.
+    and the model then refuses the file. With a dither fit, the TDC's
+    boundaries are written at the mean code and each code's delay relative to
+    that mean; without one the model keeps its uniform stand-in.
     """
+    if dither is not None:
+        tdc = tdc_at_dither_mean(tdc, dither)
     fine = dco.table_fine
     amp_settle = extra.get("amp_settle", AMP_SETTLE)
     lines = [f"# {extra['comment']}",
@@ -751,6 +810,12 @@ def write_params(path, tdc, dco, release, extra):
               f"ckr_delay {tdc.ckr_delay:.6e}"]
     if math.isfinite(tdc.refr_delay):
         lines.append(f"refr_delay {tdc.refr_delay:.6e}")
+    if dither is not None:
+        lines += ["",
+                  f"# dither cell: each code's delay of REF into the TDC less the mean of the eight, code 0 "
+                  f"first; the TDC's boundaries above are at that mean, moved from the fit's code "
+                  f"{TDC_DITHER_CODE}",
+                  "dither_delays " + " ".join(f"{delay:.4e}" for delay in dither.relative)]
     lines += ["",
               f"# divider restart: the first {release.counted} tank edge after REF + release_delay is counted",
               f"release_delay {release.release_delay:.6e}",
@@ -1022,6 +1087,15 @@ class Fits:
             f"refr {fit.refr_delay * 1e12:.1f} ps, {fit.trials} trials")
         return fit
 
+    # Dither cell
+    def dither(self):
+        """Delay of each code of the dither cell, driven and loaded as in the pll."""
+        text = self.simulate("fit_dither", (BENCHES / "fit_dither.sp").read_text())
+        fit = parse_dither_log(text)
+        log("fit_dither: code delays " + " ".join(f"{delay * 1e12:.2f}" for delay in fit.delays)
+            + f" ps, mean {fit.mean * 1e12:.2f} ps")
+        return fit
+
     # DCO
     def dco_windows(self, name, text):
         """Frequencies of the windows of one DCO run, from its tank voltages."""
@@ -1171,19 +1245,29 @@ def source_commit(root=ROOT):
 
 
 def fit_all(fits, temperature=True, tolerance=None, boundaries=None):
-    """The TDC fit in one thread, the DCO and release fits in the other, so two ngspice runs share the time."""
+    """The TDC and dither fits in one thread, the DCO and release fits in the other.
+
+    Two ngspice runs then share the time.
+    """
     def front():
         dco = fits.dco(temperature=temperature)
         band = dco.target_bands[0]
         code = int(np.clip(round(dco.target_fine(band, max(DCO_TARGETS))), 0, 255))
         return dco, fits.release(band, code)
 
+    def back():
+        tdc = fits.tdc(tolerance=tolerance, boundaries=boundaries)
+        dither = fits.dither()
+        log(f"fit_dither: span {dither.span(tdc.step):.3f} TDC steps of {tdc.step * 1e12:.2f} ps, code "
+            f"{TDC_DITHER_CODE} {dither.relative[TDC_DITHER_CODE] * 1e12:+.2f} ps from the mean")
+        return tdc, dither
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        tdc_job = pool.submit(fits.tdc, tolerance=tolerance, boundaries=boundaries)
+        back_job = pool.submit(back)
         front_job = pool.submit(front)
-        tdc = tdc_job.result()
+        tdc, dither = back_job.result()
         dco, release = front_job.result()
-    return tdc, dco, release
+    return tdc, dco, release, dither
 
 
 def main(argv=None):
@@ -1200,10 +1284,11 @@ def main(argv=None):
         netlists = [path for path in sorted((ROOT / "build" / "netlist").glob("*.spice")) if path.stem != "pll"]
         fits = Fits(header, netlists, run_dir)
         log(f"fit at {args.corner}, {fits.vdd} V, {fits.temp:g} C, in {run_dir}")
-        tdc, dco, release = fit_all(fits)
+        tdc, dco, release, dither = fit_all(fits)
         write_params(args.out, tdc, dco, release,
                      {"comment": f"Made by make fit CORNER={args.corner} at {source_commit()}", "corner": args.corner,
-                      "temp": fits.temp})
+                      "temp": fits.temp}, dither)
+        tdc = tdc_at_dither_mean(tdc, dither)
     except (FitError, OSError) as error:
         log(f"fit: {error}")
         return 1
@@ -1215,10 +1300,12 @@ def main(argv=None):
                "fit_error_law_ppm": dco.law_error * 1e6,
                "release_delay_ps": release.release_delay * 1e12, "fit_error_release_ps": release.uncertainty * 1e12,
                "div_delay_ps": release.div_delay * 1e12,
+               "dither_span": dither.span(tdc.step), "dither_mean_ps": dither.mean * 1e12,
                "cpu_min": fits.cpu_minutes}
     for band, frequencies in dco.table.items():
         print(f"dco_f_{band}_ghz = " + " ".join(f"{frequency / 1e9:.6f}" for frequency in frequencies))
     print("dco_fine_weights = " + " ".join(f"{weight:.3f}" for weight in dco.bit_weights))
+    print("dither_delays_ps = " + " ".join(f"{delay * 1e12:.3f}" for delay in dither.relative))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     log(f"fit: wrote {args.out}")

@@ -61,7 +61,8 @@ MODEL_SEED = 1
 DECKS = ("loop_codes", "loop_logic", "loop_transistor")
 FRAGMENTS = ("loop_ref.sp", "loop_pins.sp", "logic_cosim.inc")
 LOGIC_OUTPUTS = ["arm", "s", "gear", "lock"] + [f"coarse_{k}" for k in range(5)] + \
-    [f"fine_{k}" for k in range(8)] + [f"e_{k}" for k in range(6)] + [f"state_{k}" for k in range(3)]
+    [f"fine_{k}" for k in range(8)] + [f"e_{k}" for k in range(6)] + [f"state_{k}" for k in range(3)] + \
+    [f"dither_{k}" for k in range(3)]
 SPICE_FAILURE = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", re.M)
 
 _log_lock = threading.Lock()
@@ -292,7 +293,8 @@ class Bench:
             shutil.copy(source, self.run_dir / f"{parent}.spice")
         (self.run_dir / "netlists.spice").write_text("\n".join([
             "* block netlists of this run", ".include leaves.spice", ".include divider.spice", ".include pll.spice", ""]))
-        log("start-code run: the pll without tdc and retime (benches/loop_codes.sp), divider held")
+        log("start-code run: the pll without tdc, retime and dither cells (benches/loop_codes.sp), "
+            "divider held")
         log("transistor run: every block on transistors, the logic as RTL in d_cosim (benches/loop_transistor.sp)")
 
     def prepare_logic(self):
@@ -552,17 +554,19 @@ class Bench:
         errors = code_values(data, "e", 6, high)
         errors = np.where(errors >= 32, errors - 64, errors)
         state = code_values(data, "state", 3, high)
+        dither = code_values(data, "dither", 3, high)
         log(f"{label}: cycle, DIV after REF less the middle code point (ps), then at the next CKR edge the "
-            "codes, e, gear, state and the ones of the captured word")
+            "codes, e, gear, state and the ones of the captured word, and the dither code that its REF edge saw")
         for number, edge in enumerate(div):
             later = ckr[ckr > edge]
             if later.size == 0:
                 break
             sample = min(np.searchsorted(time, later[0] + 1e-9), time.size - 1)
             word = (int(round(data["word_upper"][sample])) << 20) | int(round(data["word_lower"][sample]))
+            seen = dither[min(np.searchsorted(time, edge), time.size - 1)]
             log(f"{label}: {number:3d} {(phase[number] - middle) * 1e12:8.2f}  coarse {coarse[sample]:2d} "
                 f"fine {fine[sample]:3d} e {errors[sample]:+3d} gear {int(data['v(gear)'][sample] > high)} "
-                f"state {state[sample]} ones {ones(word):2d}")
+                f"state {state[sample]} ones {ones(word):2d} dither {seen}")
         return div, phase, release
 
     def loop_figures(self, data, law, release_edge, tdc):
@@ -621,16 +625,27 @@ class Bench:
         return fit, fit.Fits(self.header, netlists, folder)
 
     def fit_tdc(self):
+        """The TDC fit with REF's and DIV's dither cells at the fit's code, and the dither cell's fit.
+
+        The transistor run drives REF's cell from the logic's LFSR, so its
+        lock point is the middle-code point at the mean of the eight codes.
+        """
         fit, fits = self.fits("tdc")
         try:
             tdc = fits.tdc(tolerance=fit.LOOP_TDC_TOLERANCE)
+            dither = fits.dither()
         except fit.FitError as error:
             raise Failure(f"TDC fit: {error}") from error
         self.fit_costs["tdc"] = fits
+        mean = fit.tdc_at_dither_mean(tdc, dither)
         log(f"TDC fit: step {tdc.step * 1e12:.2f} ps, middle code point DIV {tdc.middle * 1e12:.2f} ps after REF "
-            f"at the pins, all set below {tdc.high * 1e12:.1f} ps and all clear from {tdc.low * 1e12:.1f} ps, CKR "
-            f"{tdc.ckr_delay * 1e9:.3f} ns after REF, {fits.cpu_minutes:.2f} CPU minutes")
-        return tdc
+            f"at the pins with REF's dither cell at code {fit.TDC_DITHER_CODE}, all set below "
+            f"{tdc.high * 1e12:.1f} ps and all clear from {tdc.low * 1e12:.1f} ps, CKR "
+            f"{tdc.ckr_delay * 1e9:.3f} ns after REF, {fits.cpu_minutes:.2f} CPU minutes with the dither fit")
+        log("dither fit: code delays " + " ".join(f"{delay * 1e12:.2f}" for delay in dither.delays)
+            + f" ps, span {dither.span(tdc.step):.3f} TDC steps, so the middle code point at the mean code is "
+            f"{mean.middle * 1e12:.2f} ps")
+        return tdc, dither, mean
 
     def fit_dco(self):
         """The DCO fit of this corner, for the start codes and the model.
@@ -659,7 +674,7 @@ class Bench:
             f"counted ({release.counted}) tank edge of its period, {fits.cpu_minutes:.2f} CPU minutes")
         return release
 
-    def model_params(self, tdc, dco, release):
+    def model_params(self, tdc, dither, dco, release):
         """Fits of this corner for the model, written as its parameter file."""
         from hatlo import fit
         params = self.run_dir / f"{self.corner}.params"
@@ -667,14 +682,18 @@ class Bench:
             fit.write_params(params, tdc, dco, release,
                              {"comment": f"fits of the loop bench at {self.corner}, python3 -m hatlo.loop",
                               "corner": self.corner, "temp": self.fit_costs["dco"].temp,
-                              "tempco_not_measured": True})
+                              "tempco_not_measured": True}, dither)
         except fit.FitError as error:
             raise Failure(f"fits for the model: {error}") from error
         log(f"model: parameters in {params}")
         return params
 
     def model_trajectory(self, params, coarse, fine, start_phase):
-        """The model's phase-step response from the transistor run's codes and first phase."""
+        """The model's phase-step response from the transistor run's codes and first phase.
+
+        The model runs the same logic from reset, so its LFSR steps REF's
+        dither through the same codes at the same cycles as the transistor run.
+        """
         try:
             from hatlo import model_run
         except ImportError as error:
@@ -684,7 +703,7 @@ class Bench:
             trace = model_run.run(params, "phase_step", MODEL_SEED, self.run_dir / "model_phase_step.trace",
                                   image=image, n31=1, coarse=int(coarse), fine=int(fine),
                                   phase_ps=float(start_phase * 1e12), cycles=AGREEMENT_CYCLES + 8,
-                                  dither_fixed=1)
+                                  dither_fixed=0)
         except model_run.ModelError as error:
             raise Failure(f"model: {error}") from error
         landed = np.nonzero(np.isfinite(trace.phase))[0]
@@ -717,7 +736,7 @@ class Bench:
             dco = self.fit_dco()
             release_job = pool.submit(self.fit_release, dco)
             coarse, fine, law = self.start_codes(dco)
-            tdc = tdc_job.result()
+            fitted, dither, tdc = tdc_job.result()
             release_edge = self.logic_run(coarse, fine, tdc)
             measured = None
             try:
@@ -730,7 +749,7 @@ class Bench:
                 self.fail(f"transistor run: {error}")
             if measured is not None:
                 try:
-                    params = self.model_params(tdc, dco, release_job.result())
+                    params = self.model_params(fitted, dither, dco, release_job.result())
                     self.figures["agreement_pct"] = self.agreement(params, coarse, fine, measured)
                 except (Failure, measure.MeasureError) as error:
                     self.fail(f"agreement: {error}. No agreement figure is printed, and the bench fails")

@@ -545,15 +545,18 @@ class Bench:
     def fit(self):
         # Fit the DCO's temperature coefficient only where the ramps run. The
         # rows are judged against the model's own middle-code point.
-        tdc, dco, release = fit.fit_all(self.fits, temperature=self.ramps, tolerance=fit.MODEL_TDC_TOLERANCE,
-                                        boundaries=fit.MODEL_TDC_BOUNDARIES)
+        tdc, dco, release, dither = fit.fit_all(self.fits, temperature=self.ramps,
+                                                tolerance=fit.MODEL_TDC_TOLERANCE,
+                                                boundaries=fit.MODEL_TDC_BOUNDARIES)
         fit.write_params(self.params, tdc, dco, release,
                          {"comment": f"Made by the model bench at {self.corner}", "corner": self.corner,
-                          "temp": self.fits.temp, "tempco_not_measured": not self.ramps})
+                          "temp": self.fits.temp, "tempco_not_measured": not self.ramps}, dither)
         self.table = fit.read_params(self.params)
+        log(f"model: the TDC dither is the fitted cell's, {dither.span(tdc.step):.3f} fitted steps over the eight "
+            "codes, " + " ".join(f"{delay * 1e12:+.2f}" for delay in dither.relative) + " ps from their mean")
         log(f"model: fits took {self.fits.cpu_minutes:.2f} CPU minutes and {self.fits.steps} time steps in "
             f"{self.fits.runs} ngspice runs, parameters in {self.params}")
-        return tdc, dco, release
+        return tdc, dco, release, dither
 
     def relock(self):
         results = {}
@@ -606,8 +609,6 @@ class Bench:
         return minus_3db(frequencies, gains), peaking, len(frequencies)
 
     def measure(self):
-        log("model: the TDC dither is the plan's uniform spread of one fitted step over eight codes, "
-            "since the dither cell is not built yet")
         cold_case, cold, cal_fails = cold_starts(self.runs)
         relock_case, relock = self.relock()
         bandwidth, peaking, points = self.bandwidth()

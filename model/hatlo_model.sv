@@ -194,8 +194,8 @@ module hatlo_model;
     .mc   (mc)
   );
 
-  // Switch the TDC's dither off with +dither_fixed=1, for a comparison with a
-  // transistor TDC that has no dither cell
+  // Switch the TDC's dither off with +dither_fixed=1, which holds REF into
+  // the lines at the mean code
   tdc vernier (
     .ref_clk   (ref_clk),
     .div       (div),
@@ -879,6 +879,9 @@ module hatlo_model;
       $display("hatlo_model: %s", errors[i]);
     if (errors.size() > 0)
       fatal($sformatf("%0d errors in %s", errors.size(), params_path));
+    if (!dither_given && dither_fixed == 0)
+      $display("hatlo_model: %s gives no dither_delays, so the TDC dither spreads REF uniformly over one fitted step",
+               params_path);
     temp_start_c = temp_c;
     void'($value$plusargs("temp_c=%f", temp_start_c));
     ramp_to_c = temp_start_c;

@@ -32,11 +32,16 @@ package model_params;
   // binary unless the file gives weights
   real   fine_weight[8] = '{1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0};
 
+  // Delay of REF into the TDC at each dither code less the mean of the eight
+  // (dither_delays d0 ... d7, in seconds), from the fitted dither cell
+  real   dither_delays[8];
+  bit    dither_given;
+
   string errors[$];
 
   // Names the file must give. It may also give dco_fine_weights, fit_error_*
-  // figures and dco_tempco; without dco_tempco the model runs only at the
-  // file's temperature
+  // figures, dither_delays and dco_tempco; without dco_tempco the model runs
+  // only at the file's temperature
   localparam int REQUIRED_COUNT = 16;
   localparam string REQUIRED[REQUIRED_COUNT] = '{
     "corner", "temp", "dco_law_a", "dco_law_b", "dco_law_c",
@@ -220,6 +225,12 @@ package model_params;
         if (numbers(name, tokens, 8, values))
           foreach (fine_weight[k])
             fine_weight[k] = values[k];
+      end else if (name == "dither_delays") begin
+        if (numbers(name, tokens, 8, values)) begin
+          foreach (dither_delays[k])
+            dither_delays[k] = values[k];
+          dither_given = 1;
+        end
       end else if (name.len() > 10 && name.substr(0, 9) == "fit_error_") begin
         if (numbers(name, tokens, 1, values) && name == "fit_error_dco")
           fit_error_dco = values[0];
@@ -282,6 +293,9 @@ package model_params;
     for (int k = 0; k < 8; k++)
       if (fine_weight[k] <= 0)
         fail("fine bit weights must be positive");
+    foreach (dither_delays[k])
+      if (dither_delays[k] < -50e-12 || dither_delays[k] > 50e-12)
+        fail($sformatf("dither_delays holds %g s, beyond 50 ps of the mean", dither_delays[k]));
     if (fine_capacitance(255) < 204.0 || fine_capacitance(255) > 306.0)
       fail($sformatf("dco_fine_weights sum to %g fine steps, not about 255", fine_capacitance(255)));
   endfunction

@@ -7,12 +7,12 @@
 // earlier. It is all set below tdc_range_high and all clear above
 // tdc_range_low or when no DIV edge comes. The lines restart on CKR.
 //
-// The dither code delays REF into the lines by (code - 3.5) / 8 steps, a
-// uniform spread of one fitted step over the eight codes, centred so that
-// the fitted middle holds on average. The dither cell is not built yet, so
-// this spread is the plan's, not a fitted one. delay stays the phase at the
-// pins. With dither_on low the lines see REF at the fitted middle, as a
-// transistor TDC without the dither cell does.
+// The dither code delays REF into the lines by the fitted cell's delay at
+// that code less the mean of the eight (dither_delays), so the fitted middle,
+// which is at the mean code, holds on average. A parameter file without
+// dither_delays spreads REF uniformly over one fitted step instead, by
+// (code - 3.5) / 8 steps. delay stays the phase at the pins. With dither_on
+// low the lines see REF at the mean code every cycle.
 module tdc (
   input  logic        ref_clk,
   input  logic        div,
@@ -66,7 +66,12 @@ module tdc (
   always @(posedge ref_clk) begin
     ref_time = $realtime;
     ref_seen = 1'b1;
-    dither_delay = dither_on ? (real'(dither) - 3.5) / 8.0 * tdc_step * 1e12 : 0.0;
+    if (!dither_on)
+      dither_delay = 0.0;
+    else if (dither_given)
+      dither_delay = dither_delays[dither] * 1e12;
+    else
+      dither_delay = (real'(dither) - 3.5) / 8.0 * tdc_step * 1e12;
     if (div_seen)
       decide();
   end

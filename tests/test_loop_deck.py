@@ -38,16 +38,17 @@ def pll_body():
 
 
 # Front of the start-code run
-def test_front_holds_the_pll_without_tdc_and_retime():
-    print("checking the start-code front against the pll netlist, tdc and retime and their nets left out")
+def test_front_holds_the_pll_without_tdc_retime_and_dither():
+    print("checking the start-code front against the pll netlist, tdc, retime and dither and their nets left out")
     pll = pll_body()
     header, front = body(statements((loop.BENCHES / "loop_codes.sp").read_text()), "pll_front")
-    kept = [line for line in pll if line.split()[-1] not in ("tdc", "retime")]
+    kept = [line for line in pll if line.split()[-1] not in ("tdc", "retime", "dither")]
     active = {node for line in kept if not line.startswith("XC") for node in line.split()[1:-1]}
     expected = [line for line in kept if not line.startswith("XC") or line.split()[1] in active]
     assert sorted(front) == sorted(expected)
     ports = header.split()[2:]
     assert "ckr" not in ports and "refr" not in ports and "dco_p" in ports
+    assert not any(port.startswith("dither") for port in ports)
 
 
 def test_decks_place_the_pll_with_its_bias_and_dco_instances():
@@ -58,6 +59,19 @@ def test_decks_place_the_pll_with_its_bias_and_dco_instances():
     transistor = statements((loop.BENCHES / "loop_transistor.sp").read_text())
     assert any(line.startswith("xpll ") and line.endswith(" pll") for line in transistor)
     assert not any(re.match(r"\.include (transistor|settle|stand_in)\.spice", line) for line in transistor)
+
+
+def test_transistor_deck_joins_every_pll_port_by_name():
+    print("checking that each pll port, the dither code included, meets the deck node of its name")
+    netlist = ROOT / "build" / "netlist" / "pll.spice"
+    ports = statements(netlist.read_text())[0].split()[2:]
+    transistor = statements((loop.BENCHES / "loop_transistor.sp").read_text())
+    nodes = next(line for line in transistor if line.startswith("xpll ")).split()[1:-1]
+    expected = ["0" if port == "vss" else re.sub(r"\[(\d+)\]$", r"_\1", port) for port in ports]
+    assert nodes == expected
+    assert nodes[nodes.index("arm") + 1:nodes.index("arm") + 4] == ["dither_2", "dither_1", "dither_0"]
+    logic = loop.read_logic_pins((loop.BENCHES / "logic_cosim.inc").read_text())
+    assert {"dither_2", "dither_1", "dither_0"} <= set(logic.outputs)
 
 
 # Logic pins
