@@ -389,10 +389,12 @@ the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
        dead-zone limit cycle of 2.4 to 4.0 ps rms in the jitter band.
      - major
      - A first-order sigma-delta fine code and a dithered TDC.
-     - Own row ``wander_ps`` (1.0 ps) on the ``model`` bench at every corner;
+     - Own row ``wander_ps`` (1.0 ps) on the ``model`` bench at every corner,
+       on the dither cell's eight delays fitted at the corner;
        ``tests/test_model_bench.py`` builds a copy without both and sees the
-       row fail. The dither cell on transistors is pending
-       (``review_tdc_limit_cycle``).
+       row fail. Own row ``dither_span`` (0.9 to 1.3 TDC steps) on the
+       ``dither`` bench at every corner. The loop bench's transistor run
+       steps the cell by the logic's codes.
    * - R4-1
      - The one-run lock and its start codes make a serial path of 36 to 42 CPU
        minutes a corner.

@@ -216,6 +216,36 @@ Middle code off at ff
    ff. More of the offset is now an rppd resistor into MOS gates, and the lock
    code stays between 19 and 22 over the corners.
 
+Dither cell
+-----------
+
+Inverter-loaded cell did not follow the TDC step
+   With the switched gates on an inverter's output alone, the span read 1.11
+   TDC steps at tt, 1.22 at ss and 0.95 at ff, because the inverter's delay
+   moves more with the corner than the resistor-set TDC step. The gates sit
+   behind the slow line's 2300 ohm rppd, and the corners agree within 6%.
+
+REF alone through the cell would break restarts at ff
+   The cell delays REF by 63 ps at ff, more than the 29.9 ps restart margin
+   on the early side, so the restart landing would fall outside the TDC's
+   range. DIV passes a second cell held at code 4, so both inputs arrive
+   equally late and the middle-code point moves by about 1 ps.
+
+The bench's ``destroy all`` removed its own results
+   The cell delays lived in the first transient's plot, so every later line
+   read an empty vector. The TDC runs first, and its step and counts cross to
+   the cells' run as ngspice variables.
+
+A failing bench printed ``tran1.dither_span``
+   Vectors printed from two plots carry their plot's prefix, so sign-off
+   would find no figure. The failure branch prints each vector on its own
+   line, and the deck test with the codes in reverse order catches it.
+
+A short run read a wrong TDC step at ss
+   A 5 ns run read a 29.8 ps TDC step at ss, because the last fast taps fired
+   after the run ended and their failed measures kept 0. The bench runs
+   9.5 ns and fails on any missing edge.
+
 Counter and phase reset
 -----------------------
 

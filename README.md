@@ -53,11 +53,12 @@ the middle (a positive e means DIV is early). Gear 0 has α = 5 and ρ = 1/8, ge
 fine step per cycle. The integrator carries 13 fractional bits, so ρ times the
 scale is exact. The fine code is a first-order sigma-delta of I + α·e: the
 fraction below the code is carried into the next cycle. Each CKR cycle an
-LFSR also sets a 3-bit dither code, which steps a delay on REF into the TDC
-over one TDC step. Without both, the locked loop sits in a limit cycle across
-one TDC bin. The dither delay cell is not built yet, so the transistor decks
-leave the dither pins unconnected, and the model spreads REF into its TDC
-uniformly over one fitted step.
+LFSR also sets a 3-bit dither code, which steps the dither cell's delay on
+REF into the TDC over about one TDC step. Without both, the locked loop sits
+in a limit cycle across one TDC bin. A second dither cell held at code 4
+delays DIV into the TDC by the same amount, so the restart still lands near
+the middle code. The model bench fits the cell's eight delays at its corner
+and the model's TDC uses them.
 
 ## Results
 
@@ -201,9 +202,9 @@ bands, fine-bit weights and a 1/f² law for the other bands) with a temperature
 ramp on the tank capacitance; the prescaler, the Johnson ring counter and
 phase_reset, restarting after the fitted release delay from a seeded DCO phase;
 the TDC with its fitted step, middle-code point and range, and REF into its
-lines delayed by the dither code over one fitted step (a stand-in until the
-dither cell is built; `+dither_fixed=1` switches it off); retime, the watchdog
-clock and amp_ok after a settling time. The amplitude loop is not built yet, so
+lines delayed by the dither cell's fitted delay at each code
+(`+dither_fixed=1` holds it at the mean); retime, the watchdog clock and
+amp_ok after a settling time. The amplitude loop is not built yet, so
 amp_ok comes 1 us after power-up, the plan's figure.
 
 Its parameters come from ngspice runs of the real blocks at a corner
