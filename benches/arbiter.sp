@@ -119,7 +119,7 @@ let balance2 = balance[1]
 echo "arbiter: stage 1 balances with DIV $&balance1 s after REF, stage 2 with DIV $&balance2 s after REF"
 
 * sweep stage 2 over +-2 ps in 0.1 ps steps around its balance
-* Each run writes the fast tap, the slow tap and the output of stage 2 for the
+* Each run writes the fast input, the first slow tap and the output of stage 2 for the
 * post-processing, which takes the resolve time and the late changes.
 if sweep > 0.5
   let index = 0
@@ -132,12 +132,12 @@ if sweep > 0.5
     let test = middle + far
     alterparam late = $&test
     reset
-    save v(vdd) v(f0) v(f3) v(x2.sm) v(t2)
+    save v(vdd) v(f0) v(f2) v(x2.sm) v(t2)
     tran 10p $&tstop
     set file = "arbiter_{$&index}.txt"
     set wr_singlescale
     set wr_vecnames
-    wrdata $file v(vdd) v(f0) v(f3) v(x2.sm) v(t2)
+    wrdata $file v(vdd) v(f0) v(f2) v(x2.sm) v(t2)
     let index = index + 1
   end
   echo "arbiter: $&count runs written, first offset -2 ps, step 0.1 ps"

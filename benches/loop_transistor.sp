@@ -33,6 +33,8 @@ xpll ref coarse_4 coarse_3 coarse_2 coarse_1 coarse_0 fine_7 fine_6 fine_5 fine_
 * An unbalanced tank in .ic moves the operating point of the buffer and
 * divider nodes, whose delay then settles over about 19 ns of the run.
 .include dco_state.spice
+* the loop bench writes a guess for the TDC stages' sense amplifiers, which rest on leakage at the start
+.include tdc_nodeset.spice
 ikick dco_p dco_n pulse(0 1m 20p 10p 10p 30p 1)
 
 * keep the vectors that the bench reads

@@ -298,9 +298,13 @@ the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
      - The TDC's arbiters have no regeneration and change 0.3 to 0.6 ns after
        their decision near balance.
      - major
-     - A regenerative arbiter in one ``tdc_stage`` cell.
-     - Pending (``hatlo:spec:word_valid``, ``hatlo:spec:word_errors``,
-       ``review_tdc_arbiter``).
+     - The TDC is a parent of 40 ``tdc_stage`` cells: a sense amplifier held
+       by footers once it has decided, and an output keeper that holds the
+       decision until the next fast edge.
+     - Rows ``word_valid``, ``word_errors`` and ``tdc_hold`` on the ``tdc``
+       bench and ``arbiter_late_changes`` on the ``arbiter`` bench, every
+       corner; ``make tdc-sweep`` moves the test DIV by 1 to 7 ps at tt and
+       ff outside CI. ``arbiter_resolve`` (200 ps) stays unmet and listed.
    * - S3
      - ACQUIRE's 8-word exit lets a drifting phase through; 18 of 976 cold
        starts over band placements end in CAL_FAIL at ss.
@@ -408,7 +412,8 @@ the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
      - major
      - The model-moving fault stays on a small model bench; sweeps and samples
        run on a few stage cells.
-     - The budget table; the benches' printed costs.
+     - The budget table; the benches' printed costs; the ``arbiter`` bench
+       runs on a chain of four ``tdc_stage`` cells.
    * - R4-3
      - NORMALISE's bare coarse step scatters the trade value by 4 to 5%.
      - major
@@ -427,4 +432,5 @@ the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
        before CKR at ss.
      - major (if built)
      - A sense-amplifier flop whose latch holds until the next fast edge.
-     - Pending (``review_tdc_arbiter``).
+     - Row ``tdc_hold`` on the ``tdc`` bench at every corner: each tap that
+       the next cycle clears holds its decision past the capture.

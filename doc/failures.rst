@@ -216,6 +216,68 @@ Middle code off at ff
    ff. More of the offset is now an rppd resistor into MOS gates, and the lock
    code stays between 19 and 22 over the corners.
 
+TDC stage
+---------
+
+Late flips of the TSPC arbiter
+   The TDC's TSPC arbiters had no regeneration. An arbiter cut off near its
+   balance left its node half charged, and its output changed 0.3 to 0.6 ns
+   after the decision, and at ss up to 2.5 ns later, into the capture: the
+   tdc bench read word_valid -302 ps and one word error at ss. The TDC is now
+   a parent of 40 ``tdc_stage`` cells, each with a sense amplifier whose pair
+   is held by footers once it has decided and an output with a keeper that
+   holds the decision until the next fast edge. The tdc bench gives
+   word_valid 315 ps at tt, 267 at ss and 292 at ff with no word errors, and
+   the arbiter bench counts no output change after the first crossing at any
+   corner (hand runs of ``signoff sim signoff/hatlo.toml tdc arbiter`` at each
+   corner).
+
+Test DIV moved across the top arbiter's balance
+   ``make tdc-sweep`` ran the tdc bench with its second-cycle test DIV moved
+   by 1 to 7 ps in 1 ps steps at tt and ff (14 runs on the schematic, by
+   hand outside CI). word_valid stayed above 0 in every run, least 222 ps at
+   ff with 2 ps (258 to 297 ps at ff elsewhere) and 242 ps at tt with 1 ps
+   (271 to 313 ps at tt elsewhere), where the top arbiter sits nearest its
+   balance and takes longest; word_errors read 0 in all 14. With the TSPC
+   arbiters, moves of a few picoseconds had given word_valid -95 ps at tt
+   and -256 ps at ff (Design review, "Review of the self-calibrating loop",
+   S2).
+
+No operating point for the loop with the sense amplifiers
+   The loop bench's transistor run stopped at its first point: gmin and
+   source stepping failed and the transient's operating point gave up, while
+   the same deck with the TSPC arbiters started. With REF low at the start
+   every stage's tail and footers are off, so its pair's sources rest on
+   leakage alone. The loop bench now writes a ``.nodeset`` guess for each
+   stage's sense nodes (the supply) and pair sources (0.75 V, where the
+   waveforms rest between decisions) from the pll and tdc netlists, and the
+   transistor deck includes it.
+
+Resolve time over 200 ps in three topologies
+   The arbiter bench reads the worst time from the later of the stage's
+   inputs (its fast input rising or its first slow tap falling) to an output
+   within 10% of a rail, over +-2 ps around the balance in 0.1 ps steps. Three
+   arbiters were simulated at tt on the same four-stage chain, the first also
+   at ss and ff:
+
+   * the sense amplifier with always-on PMOS loads and footers on a delayed
+     clock (the stage as built): 494 ps at tt, 649 at ss, 329 at ff;
+   * a StrongARM sense amplifier on the fast input with cross-coupled PMOS,
+     a shorting device between its input drains (a sense-amplifier flop) and
+     the same output: 508 and 553 ps at tt in two sizings;
+   * a double-tail latch, the latch's PMOS tail on the fast line's inverted
+     tap: 766 and 873 ps at tt in two sizings, and its output dips below
+     the rail band near the balance.
+
+   Two picoseconds from the balance, where metastability adds little, every
+   one of them already takes 280 to 370 ps at tt. The path from the fast
+   input to a rail-level output passes the line tap's own edge of about 40
+   ps, the first stage's discharge, the regeneration and an output stage on
+   4 fF of retime wire and gate, and each step is slow on the small devices
+   that the lines can carry without losing their step. The row
+   ``arbiter_resolve`` stays unmet with the best figure, 649 ps at ss. The
+   capture still has margin: the tdc bench's word_valid is 267 ps at ss.
+
 Dither cell
 -----------
 

@@ -22,7 +22,7 @@ RAIL_SHARE = 0.1
 # A window opens this long before its REF edge, so that a DIV edge just ahead of REF is seen.
 WINDOW_LEAD = 0.3e-9
 LONGEST_STEP = 10.01e-12
-NAMES = {"supply": "v(vdd)", "ref": "v(f0)", "fast": "v(f3)", "slow": "v(x2.sm)", "out": "v(t2)"}
+NAMES = {"supply": "v(vdd)", "ref": "v(f0)", "fast": "v(f2)", "slow": "v(x2.sm)", "out": "v(t2)"}
 FILE = re.compile(r"arbiter_(\d+)\.txt$")
 # The deck leaves this mark when it ran with sweep 0, to measure the step alone.
 STEP_ONLY = "arbiter_step_only.txt"
@@ -32,7 +32,7 @@ STEP_ONLY = "arbiter_step_only.txt"
 class Window:
     """One test cycle of the stage under test.
 
-    later is the later of the fast tap's rising edge and the slow tap's falling
+    later is the later of the stage's fast input rising and its first slow tap falling
     edge, settled the time after which the output stays within RAIL_SHARE of
     the rail it ends at, and crossings the output's crossings of half supply.
     """

@@ -62,6 +62,11 @@ MODEL_SEED = 1
 
 DECKS = ("loop_codes", "loop_logic", "loop_transistor")
 FRAGMENTS = ("loop_ref.sp", "loop_pins.sp", "logic_cosim.inc")
+# While REF is low at the start, the sense amplifiers of the TDC's stages rest on
+# leakage alone (tail and footers off), so the transient's operating point needs a
+# guess for their nodes: the sense nodes at the supply, the pair's sources near
+# where the precharge leaves them.
+STAGE_NODESET = (("on", "{vdd}"), ("op", "{vdd}"), ("xn", "0.75"), ("xp", "0.75"))
 LOGIC_OUTPUTS = ["arm", "s", "gear", "lock"] + [f"coarse_{k}" for k in range(5)] + \
     [f"fine_{k}" for k in range(8)] + [f"e_{k}" for k in range(6)] + [f"state_{k}" for k in range(3)] + \
     [f"dither_{k}" for k in range(3)]
@@ -130,6 +135,28 @@ def code_changes(time, values, after):
     """Instants after a given time at which a code changes, and the code after each."""
     index = np.nonzero((values[1:] != values[:-1]) & (time[1:] > after))[0] + 1
     return time[index], values[index]
+
+
+def instances_of(netlist, cell):
+    """Names of the instances of a subcircuit in a netlist's text, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", netlist)
+    return [words[0] for words in (line.split() for line in text.splitlines())
+            if words and words[0][:1].lower() == "x" and words[-1] == cell]
+
+
+def tdc_nodeset(pll, tdc, top="xpll"):
+    """.nodeset lines for every TDC stage's sense amplifier inside the pll."""
+    parents = instances_of(pll, "tdc")
+    if len(parents) != 1:
+        raise Failure(f"the pll netlist holds {len(parents)} tdc instances, not one")
+    stages = instances_of(tdc, "tdc_stage")
+    if not stages:
+        raise Failure("the tdc netlist holds no tdc_stage instance")
+    lines = [f"* a guess for the operating point of the sense amplifiers in {len(stages)} TDC stages"]
+    for stage in stages:
+        path = f"{top}.{parents[0]}.{stage}".lower()
+        lines.append(".nodeset " + " ".join(f"v({path}.{node})={value}" for node, value in STAGE_NODESET))
+    return "\n".join(lines) + "\n"
 
 
 def average_state(paths, instances=STATE_INSTANCES, nets=BIAS_NETS, prefix="xpll"):
@@ -296,6 +323,8 @@ class Bench:
         (self.run_dir / "netlists.spice").write_text("\n".join(
             ["* block netlists of this run", ".include leaves.spice"] + [f".include {parent}.spice" for parent in PARENTS]
             + [""]))
+        (self.run_dir / "tdc_nodeset.spice").write_text(
+            tdc_nodeset((self.run_dir / "pll.spice").read_text(), (self.run_dir / "tdc.spice").read_text()))
         log("start-code run: the pll without tdc, retime and dither cells (benches/loop_codes.sp), "
             "divider held")
         log("transistor run: every block on transistors, the logic as RTL in d_cosim (benches/loop_transistor.sp)")

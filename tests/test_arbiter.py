@@ -46,7 +46,7 @@ def record(fast_delay=250e-12, slow_delays=(450e-12, 300e-12, 50e-12, 300e-12), 
     if outputs is None:
         outputs = ([400e-12], [400e-12], [], [450e-12])
     out = ramp(time, [r + d for r, ds in zip(refs, outputs) for d in ds], 1)
-    return time, {"v(vdd)": np.full(time.shape, SUPPLY), "v(f0)": ref, "v(f3)": fast, "v(x2.sm)": slow,
+    return time, {"v(vdd)": np.full(time.shape, SUPPLY), "v(f0)": ref, "v(f2)": fast, "v(x2.sm)": slow,
                   "v(t2)": out}
 
 

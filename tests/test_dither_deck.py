@@ -35,10 +35,14 @@ def synthetic_deck(delays, step, missing_output=None, missing_stage=None):
     Stage k's slow tap falls at 2.5 ns + 50 ps k and its fast tap rises
     800 ps - k step later, so every margin is positive, as with every arbiter set.
     """
-    lines = ["dither deck check", f".param vdd={SUPPLY}", ".csparam vsup={vdd}", ".subckt taps ground"]
+    # Each stage's slow tap sits inside its stage instance, as in the TDC parent (node xtdc.xK.sm).
+    lines = ["dither deck check", f".param vdd={SUPPLY}", ".csparam vsup={vdd}",
+             ".subckt slowtap ground at=0",
+             f"Vsm sm 0 pwl(0 {SUPPLY} {{at-{EDGE / 2:.6e}}} {SUPPLY} {{at+{EDGE / 2:.6e}}} 0)", ".ends",
+             ".subckt taps ground"]
     for k in range(STAGES):
         slow = 2.5e-9 + k * 50e-12
-        lines.append(f"Vsm{k} sm{k} 0 {ramp(slow, False)}")
+        lines.append(f"x{k} 0 slowtap at={slow:.6e}")
         if k != missing_stage:
             lines.append(f"Vfq{k} fq{k} 0 {ramp(slow + 800e-12 - k * step, True)}")
         else:

@@ -75,6 +75,43 @@ def test_transistor_deck_joins_every_pll_port_by_name():
 
 
 # Logic pins
+PLL_TEXT = """.subckt pll ref div vdd vss
+x3 ref div a b
++ vdd vss tdc
+x4 a b vdd vss retime
+.ends
+"""
+TDC_TEXT = """.subckt tdc ref div vdd vss
+x0 s0 f0 s1 f1 t0 vdd vss tdc_stage
+x1 s1 f1 s2 f2 t1
++ vdd vss tdc_stage
+XPd fe f2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_tdc_nodeset_names_every_stage_inside_the_pll():
+    lines = loop.tdc_nodeset(PLL_TEXT, TDC_TEXT).splitlines()
+    assert lines[0].startswith("*") and len(lines) == 3
+    assert lines[1] == (".nodeset v(xpll.x3.x0.on)={vdd} v(xpll.x3.x0.op)={vdd} "
+                        "v(xpll.x3.x0.xn)=0.75 v(xpll.x3.x0.xp)=0.75")
+    assert lines[2].startswith(".nodeset v(xpll.x3.x1.on)=")
+
+
+def test_transistor_deck_includes_the_tdc_nodeset():
+    assert ".include tdc_nodeset.spice" in statements((ROOT / "benches" / "loop_transistor.sp").read_text())
+
+
+@pytest.mark.parametrize("pll, tdc", [
+    (PLL_TEXT.replace("+ vdd vss tdc", "+ vdd vss other"), TDC_TEXT),
+    (PLL_TEXT + "x5 ref div a b vdd vss tdc\n", TDC_TEXT),
+    (PLL_TEXT, TDC_TEXT.replace("tdc_stage", "other_stage")),
+])
+def test_tdc_nodeset_fails_without_one_tdc_or_any_stage(pll, tdc):
+    with pytest.raises(loop.Failure):
+        loop.tdc_nodeset(pll, tdc)
+
+
 def test_logic_pins_known_answer():
     pins = loop.read_logic_pins((CASES / "loop_logic.inc").read_text())
     assert pins.inputs == ["rst_n", "ckr", "word_1", "word_0"]

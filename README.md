@@ -264,6 +264,10 @@ met. The deck and its ngspice log are `spec/tdc/tt/run.sp` and
 prints an error for `$ROOT` at its last line, where it logs its CPU time;
 `ngspice -D ROOT=$PWD deck.sp` from the repository's root avoids it.
 
+`make tdc-sweep` runs the tdc bench outside CI with its test DIV moved by 1
+to 7 ps at tt and ff, two runs at a time, and prints each point's rows; the
+section "TDC stage" of "Design failures" records its last result.
+
 CI runs `.ci/run`, which installs the packages, builds everything, runs
 `make test` and then `signoff run` on each configuration in `signoff/`. It then
 prints the machine's load, the CPU minutes that sign-off took and, from
@@ -289,9 +293,10 @@ sum and the longest serial path against the plan's budget.
 | dco, coil | `circuits/dco.sch`, `circuits/coil.spice` | `benches/dco.sp`, `benches/dco_fine.sp`, `benches/dco_coarse.sp` | dco_low, dco_high, dco_overlap, fine_dnl, coarse_step_ps |
 | prescaler, cml2cmos, dco_buffer | `circuits/prescaler.sch` and others | `benches/prescaler.sp` | prescaler_div2, prescaler_div3, prescaler_swing |
 | counter, phase_reset | `circuits/counter.sch`, `circuits/phase_reset.sch` | `benches/release.sp`, `benches/hold.sp` | divider_count, reset_hold |
-| tdc, retime | `circuits/tdc.sch`, `circuits/retime.sch` | `benches/tdc.sp` | tdc_step, tdc_range, restart_window, word_valid, word_errors, tdc_monotonic |
+| tdc (parent of 40 tdc_stage), tdc_stage, retime | `circuits/tdc.sch`, `circuits/tdc_stage.sch`, `circuits/retime.sch` | `benches/tdc.sp`, `benches/arbiter.sp` (four stages) | tdc_step, tdc_range, restart_window, word_valid, word_errors, tdc_hold, tdc_monotonic; arbiter_resolve, arbiter_late_changes |
+| dither | `circuits/dither.sch` | `benches/dither.sp` | dither_span |
 | div2, fabric_buffer | `circuits/div2.sch`, `circuits/fabric_buffer.sch` | `benches/fabric.sp` | fabric_duty |
 | wdclk | `circuits/wdclk.sch` | `benches/wdclk.sp` | wdclk_ratio, wdclk_start |
 | logic | `rtl/` | `hatlo/logic_bench.py` | logic_bench, logic_reset |
-| the model | `model/` | `hatlo/model_bench.py` | cold_start, relock, bandwidth, peaking |
+| the model | `model/` | `hatlo/model_bench.py` | cold_start, relock, bandwidth, peaking, wander_ps, ramp_phase, ramp_trade |
 | the closed loop | `circuits/pll.sch` | `hatlo/loop.py` with `benches/loop_codes.sp`, `loop_logic.sp` and `loop_transistor.sp` | lock_typical, lock_corners, lock_count, lock_sign, power, agreement, ref_spur |
