@@ -74,6 +74,7 @@ let balance1 = 0
 let balance2 = 0
 let stage_step_ps = 0
 let balance_ps = 0
+let unbalanced = 0
 
 * balance of stages 1 and 2
 * The delay of DIV after REF is bisected between 150 ps early and 250 ps late, with
@@ -110,6 +111,12 @@ while stage < 3
     let index = index + 1
   end
   let balance[stage - 1] = (low + high)/2
+  * A search that ends within 1 ps of either bound found no balance: the stage
+  * never changed its decision over the bracket.
+  if (balance[stage - 1] < -149e-12) | (balance[stage - 1] > 249e-12)
+    let unbalanced = unbalanced + 1
+    echo "arbiter: stage $&stage has no balance between 150 ps early and 250 ps late"
+  end
   let stage = stage + 1
 end
 let stage_step_ps = (balance[0] - balance[1])*1e12
@@ -121,7 +128,10 @@ echo "arbiter: stage 1 balances with DIV $&balance1 s after REF, stage 2 with DI
 * sweep stage 2 over +-2 ps in 0.1 ps steps around its balance
 * Each run writes the fast input, the first slow tap and the output of stage 2 for the
 * post-processing, which takes the resolve time and the late changes.
-if sweep > 0.5
+if unbalanced > 0
+  echo "arbiter: no sweep, a stage has no balance"
+end
+if (sweep > 0.5) & (unbalanced < 0.5)
   let index = 0
   while index < count
     let offset = (index - 20)*0.1e-12
@@ -141,13 +151,14 @@ if sweep > 0.5
     let index = index + 1
   end
   echo "arbiter: $&count runs written, first offset -2 ps, step 0.1 ps"
-else
+end
+if (sweep < 0.5) & (unbalanced < 0.5)
   shell touch arbiter_step_only.txt
   echo "arbiter: no sweep in this run, the step alone"
 end
 
-if missing > 0
-  echo "arbiter: $&missing decisions were not read, no figures"
+if (missing > 0) | (unbalanced > 0)
+  echo "arbiter: $&missing decisions were not read or a stage has no balance, no figures"
 else
   print stage_step_ps balance_ps
 end

@@ -15,6 +15,8 @@ from hatlo.measure import MeasureError, edges, read_wrdata
 # whichever way the arbiter decides.
 CYCLES = 4
 TEST_CYCLES = (1, 3)
+# The late preset clears the output before the first test, the early preset sets it before the second.
+PRESETS = (0, 1)
 POINTS = 41
 FIRST_OFFSET_PS = -2.0
 STEP_PS = 0.1
@@ -32,13 +34,15 @@ STEP_ONLY = "arbiter_step_only.txt"
 class Window:
     """One test cycle of the stage under test.
 
-    later is the later of the stage's fast input rising and its first slow tap falling
+    before is the output's level at the window's start, which the preset
+    cycle set. later is the later of the stage's fast input rising and its first slow tap falling
     edge, settled the time after which the output stays within RAIL_SHARE of
     the rail it ends at, and crossings the output's crossings of half supply.
     """
 
     start: float
     stop: float
+    before: int
     later: float
     settled: float
     crossings: int
@@ -105,8 +109,21 @@ def windows(data):
         inside = (time >= start) & (time <= stop)
         crossings = len(edges(time[inside], data[NAMES["out"]][inside], supply / 2, True)) + \
             len(edges(time[inside], data[NAMES["out"]][inside], supply / 2, False))
-        found.append(Window(start, stop, max(fast, slow), settled, crossings, level))
+        before = int(data[NAMES["out"]][np.searchsorted(time, start)] > supply / 2)
+        found.append(Window(start, stop, before, max(fast, slow), settled, crossings, level))
+    for window, preset, name in zip(found, PRESETS, ("late", "early")):
+        if window.before != preset:
+            raise MeasureError(f"the {name} preset left the output at {window.before}, not {preset}")
     return found
+
+
+def check_decisions(results):
+    """The stage must set at the earliest DIV of the sweep and clear at the latest, in both tests."""
+    for (offset, found), wanted in ((results[0], 1), (results[-1], 0)):
+        levels = [window.level for window in found]
+        if levels != [wanted] * len(found):
+            raise MeasureError(f"at {offset:+.1f} ps from the balance the tests end at {levels}, not {wanted} in "
+                               f"each: the output does not follow DIV")
 
 
 def sweep_files(folder):
@@ -128,6 +145,7 @@ def analyse(folder):
             results.append((FIRST_OFFSET_PS + STEP_PS * index, windows(read_wrdata(path))))
         except MeasureError as error:
             raise MeasureError(f"{path.name}: {error}") from error
+    check_decisions(results)
     return results
 
 

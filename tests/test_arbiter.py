@@ -59,9 +59,16 @@ def write(path, time, data):
             handle.write(" ".join(f"{value:.7e}" for value in row) + "\n")
 
 
-def folder_of(tmp_path, count=arbiter.POINTS, **kwargs):
-    time, data = record(**kwargs)
+# Both tests set the output (DIV early), or both clear it (DIV late).
+BOTH_SET = ([400e-12], [400e-12], [], [])
+BOTH_CLEAR = ([400e-12], [], [400e-12], [450e-12])
+
+
+def folder_of(tmp_path, count=arbiter.POINTS, first=BOTH_SET, last=BOTH_CLEAR, **kwargs):
+    """A sweep whose first point sets in both tests, whose last clears in both, and the given record between."""
     for index in range(count):
+        outputs = first if index == 0 else last if index == count - 1 else kwargs.get("outputs")
+        time, data = record(**{**kwargs, "outputs": outputs})
         write(tmp_path / f"arbiter_{index}.txt", time, data)
     return tmp_path
 
@@ -175,3 +182,39 @@ def test_step_alone_gives_no_sweep_figures(tmp_path, capsys):
 def test_no_sweep_and_no_mark_fails(tmp_path, capsys):
     assert arbiter.main([str(tmp_path)]) == 1
     assert "lacks the sweep points" in capsys.readouterr().err
+
+
+def test_preset_that_does_not_take_fails():
+    # the late preset leaves the output high, so the first test starts from 1
+    time, data = record(outputs=([], [], [], [450e-12]))
+    with pytest.raises(MeasureError, match="late preset left the output at 1"):
+        arbiter.windows({"time": time, **data})
+    time, data = record(outputs=([400e-12], [], [], []))
+    with pytest.raises(MeasureError, match="early preset left the output at 0"):
+        arbiter.windows({"time": time, **data})
+
+
+def test_stuck_output_fails(tmp_path, capsys):
+    # an output held at 1 throughout gives no resolve time and no change, and must not pass
+    time, data = record()
+    data["v(t2)"] = np.full(time.shape, SUPPLY)
+    for index in range(arbiter.POINTS):
+        write(tmp_path / f"arbiter_{index}.txt", time, data)
+    assert arbiter.main([str(tmp_path)]) == 1
+    assert "preset left the output" in capsys.readouterr().err
+
+
+def test_decisions_against_div_fail(tmp_path, capsys):
+    # the stage clears with DIV early and sets with DIV late: the sign is swapped
+    folder = folder_of(tmp_path, first=BOTH_CLEAR, last=BOTH_SET)
+    assert arbiter.main([str(folder)]) == 1
+    assert "does not follow DIV" in capsys.readouterr().err
+
+
+def test_decisions_in_order_pass_and_one_wrong_end_fails(tmp_path, capsys):
+    (tmp_path / "good").mkdir()
+    (tmp_path / "bad").mkdir()
+    assert arbiter.main([str(folder_of(tmp_path / "good"))]) == 0
+    capsys.readouterr()
+    assert arbiter.main([str(folder_of(tmp_path / "bad", last=BOTH_SET))]) == 1
+    assert "+2.0 ps from the balance" in capsys.readouterr().err

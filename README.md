@@ -133,8 +133,11 @@ cold_start, and
 `dco_fine_bit_carry`, caught by fine_dnl, −7.8 steps), the prescaler's modulus
 control inverted (caught by prescaler_div3), HOLD leaving to TRACK without the
 calibrated flag (caught by logic_bench, 3 failures), a reset that no longer
-clears the lock flag (caught by logic_reset) and a keeper in the watchdog
-clock's third flop as strong as its stage (caught by wdclk_ratio).
+clears the lock flag (caught by logic_reset), a keeper in the watchdog
+clock's third flop as strong as its stage (caught by wdclk_ratio) and the
+TDC stage's footers with their gates on vss (`tdc_stage_no_footers`, caught
+by arbiter_late_changes: the stage finds no balance and the arbiter bench
+gives no figure).
 `signoff/pending` lists every row that is not met, with its reason.
 
 ### Simulation cost
