@@ -243,6 +243,15 @@ Test DIV moved across the top arbiter's balance
    and -256 ps at ff (Design review, "Review of the self-calibrating loop",
    S2).
 
+A stuck arbiter passed the arbiter rows
+   With the footers' gates on vss, the stage under test held its output at 1
+   through every run; its search for the balance ran to the end of its
+   bracket, and the post read a resolve time of 0 ps and no late change, so
+   both rows passed. The deck now gives no sweep when a search ends within
+   1 ps of its bracket, and the post fails when a preset does not take or
+   when the sweep's ends do not set (DIV earliest) and clear (DIV latest) in
+   both tests. That stage is now the planted fault ``tdc_stage_no_footers``.
+
 No operating point for the loop with the sense amplifiers
    The loop bench's transistor run stopped at its first point: gmin and
    source stepping failed and the transient's operating point gave up, while
