@@ -252,6 +252,18 @@ A stuck arbiter passed the arbiter rows
    when the sweep's ends do not set (DIV earliest) and clear (DIV latest) in
    both tests. That stage is now the planted fault ``tdc_stage_no_footers``.
 
+TDC fit from the operating point, 4 ps off the running TDC
+   With the TDC stages in place the loop bench's transistor run missed lock:
+   14.0 ps at tt, 16.8 at ss and 12.0 at ff, against 6.3 at tt with the
+   TSPC arbiters in the same hand runs. Its words showed the middle bin about
+   4 ps below the fitted middle-code point. The TDC fit ran each trial's
+   REF and DIV pair from the operating point, where the sense pair's sources
+   sit at about 1.03 V; between decisions in a running loop they come back
+   only to about 0.75 V in REF's 4 ns low, and the first decision lands at
+   another balance. The fit now runs one reference period at the same delay
+   before the measured pair: the middle-code point moved from 540.0 to
+   536.4 ps at tt, and a trial costs 1.1 CPU minutes instead of 0.4.
+
 No operating point for the loop with the sense amplifiers
    The loop bench's transistor run stopped at its first point: gmin and
    source stepping failed and the transient's operating point gave up, while

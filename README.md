@@ -106,8 +106,8 @@ cycles and the agreement with the model over its first 12. The run ended
 | Logic through the OpenROAD flow | no violation, no negative slack | not built | | no |
 
 The project's own rows hold the parts that the plan relies on. The model's
-wander and ramps rest on the TDC dither's stand-in, one fitted step spread
-uniformly over the eight codes, since the dither cell is not built yet.
+wander and ramps rest on the dither cell's eight delays, fitted at each
+corner by the model bench.
 
 | Row | Limit | Figure | Run | Met |
 |---|---|---|---|---|
