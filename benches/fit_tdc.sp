@@ -1,25 +1,16 @@
-TDC fit, one REF and DIV pair after a cycle at the same delay
+TDC fit, one REF and DIV pair
 * Set delay to the DIV source delay after the REF source. fit_corner.spice
 * includes the corner header and fit_blocks.spice the block netlists.
-* The measured pair follows one reference period at the same delay, so the
-* stages' sense amplifiers start from the state that they run in, as in the
-* loop; from the operating point their pair's sources sit about 0.3 V higher.
 .include fit_corner.spice
 .include fit_blocks.spice
 .param delay=560p
-.param ref_start=8.1n
-* one reference period before the measured pair, REF and DIV high as long as in lock
-.param period=8n
-.param ref_high=3.95n
-.param div_high=4.2n
+.param ref_start=100p
 .param edge=50p
 .param after_ckr=0.6n
 .option method=trap klu
 .csparam vsup={vdd}
 .csparam delay={delay}
 .csparam ref_start={ref_start}
-.csparam period={period}
-.csparam div_high={div_high}
 .csparam edge={edge}
 .csparam after_ckr={after_ckr}
 
@@ -28,17 +19,14 @@ Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * drive REF as the loop deck does, through a kit inverter pair
-Vref refs 0 pwl(0 0 {ref_start-period} 0 {ref_start-period+edge} {vdd} {ref_start-period+ref_high} {vdd}
-+ {ref_start-period+ref_high+edge} 0 {ref_start} 0 {ref_start+edge} {vdd})
+Vref refs 0 pwl(0 0 {ref_start} 0 {ref_start+edge} {vdd})
 XPr1 refm refs vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XNr1 refm refs 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XPr2 ref refm vdrv vdrv sg13_lv_pmos w=8u l=0.13u ng=4 m=1
 XNr2 ref refm 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 
 * drive DIV through a kit inverter pair, delay after REF
-Vdiv divs 0 pwl(0 0 {ref_start-period+delay} 0 {ref_start-period+edge+delay} {vdd}
-+ {ref_start-period+delay+div_high} {vdd} {ref_start-period+edge+delay+div_high} 0
-+ {ref_start+delay} 0 {ref_start+edge+delay} {vdd})
+Vdiv divs 0 pwl(0 0 {ref_start+delay} 0 {ref_start+edge+delay} {vdd})
 XPd1 divm divs vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XNd1 divm divs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XPd2 div divm vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2 m=1
@@ -117,22 +105,14 @@ let vh = vsup/2
 * A session of several trials sets delay before each and sends the lines below again.
 let div_start = ref_start + delay
 let div_top = div_start + edge
-let warm_start = div_start - period
-let warm_top = div_top - period
-let warm_fall = warm_start + div_high
-let warm_low = warm_top + div_high
-alter @vdiv[pwl] = [ 0 0 $&warm_start 0 $&warm_top $&vsup $&warm_fall $&vsup $&warm_low 0 $&div_start 0 $&div_top $&vsup ]
-let measured = ref_start - 0.2n
+alter @vdiv[pwl] = [ 0 0 $&div_start 0 $&div_top $&vsup ]
 
-* run the first period, then until CKR rises and the retime's capture pulse has ended
+* run until CKR rises and the retime's capture pulse has ended
 * An arbiter near its balance can resolve late in the pulse and still set
-* its bit, so the word counts only once the pulse is over. The 30 ns bound
+* its bit, so the word counts only once the pulse is over. The 20 ns bound
 * only guards a CKR that never rises.
-stop when time > $&measured
-tran 5p 30n 0 5p
-delete all
 stop when v(ckr) > $&vh
-resume
+tran 5p 20n 0 5p
 delete all
 stop when v(xret.ckp) > $&vh
 resume
@@ -179,10 +159,10 @@ let tref = -1
 let tdiv = -1
 let tckr = -1
 let trefr = -1
-meas tran tref when v(ref)=vh rise=2
-meas tran tdiv when v(div)=vh rise=2
-meas tran tckr when v(ckr)=vh rise=2
-meas tran trefr when v(refr)=vh rise=2
+meas tran tref when v(ref)=vh rise=1
+meas tran tdiv when v(div)=vh rise=1
+meas tran tckr when v(ckr)=vh rise=1
+meas tran trefr when v(refr)=vh rise=1
 print tref tdiv tckr trefr
 
 * read each stage's line edges and captured bit
@@ -191,8 +171,8 @@ print tref tdiv tckr trefr
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
   let fast = -1
   let slow = -1
-  meas tran fast when v(xtdc.fq$k)=vh rise=2
-  meas tran slow when v(xtdc.x{$k}.sm)=vh fall=2
+  meas tran fast when v(xtdc.fq$k)=vh rise=1
+  meas tran slow when v(xtdc.x{$k}.sm)=vh fall=1
   let level = v(w$k)[last]
   echo "fit_tdc: stage $k"
   print fast slow level

@@ -6,7 +6,7 @@ S {}
 E {}
 T {TDC stage} -900 -900 0 0 0.3 0.3 {}
 T {slow cell: 1/0.5 um inverters as in the fast cell, so that the lines track over the corners;} -900 -860 0 0 0.2 0.2 {}
-T {2300 ohm of rppd sets most of the step and follows the resistor corner} -900 -830 0 0 0.2 0.2 {}
+T {3000 ohm of rppd sets most of the step and follows the resistor corner; it is sized for 12 ps at tt with the precharge gates on f_in} -900 -830 0 0 0.2 0.2 {}
 T {fast cell: 1/0.5 um inverters; f_in opens the sense amplifier's tail and fm drives the footers' inverter,} -900 240 0 0 0.2 0.2 {}
 T {so that the line carries about the gate load of the TSPC arbiter that this stage replaces} -900 270 0 0 0.2 0.2 {}
 T {1 to 1.5 fF of local wire on the line taps, 0.3 fF on the sense and output nodes, 3 fF from t to the retime bank} -900 1020 0 0 0.2 0.2 {}
@@ -44,7 +44,7 @@ C {lab_pin.sym} -380 -730 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -360 -680 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -380 -470 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -360 -520 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} -250 -570 0 0 {name=RS w=0.5u l=4.423u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -250 -570 0 0 {name=RS w=0.5u l=5.78u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} -500 -540 0 0 {name=CWsm model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} -500 -490 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -320 -540 0 0 {name=CWsx model=cparasitic C=0.5f spiceprefix=X}
@@ -387,3 +387,32 @@ N 1380 -250 1380 -220 {}
 N 1380 -160 1380 -140 {}
 N 1460 -480 1460 -450 {}
 N 1460 -390 1460 -370 {}
+T {MPP1, MPP2, MPP3 0.15 um: precharge xn, xp and the tail to the supply while f_in is low, so every decision starts} 160 600 0 0 0.2 0.2 {}
+T {from one state whatever the last one was; at the narrowest width they still settle in well under REF's low half} 160 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 760 0 0 {name=MPP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 160 760 180 760 {}
+N 220 790 220 810 {}
+N 220 730 220 710 {}
+N 220 760 240 760 {}
+C {lab_pin.sym} 160 760 0 0 {name=l300 sig_type=std_logic lab=f_in}
+C {lab_pin.sym} 220 810 0 0 {name=l301 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 220 710 0 0 {name=l302 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 760 0 1 {name=l303 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 760 0 0 {name=MPP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 360 760 380 760 {}
+N 420 790 420 810 {}
+N 420 730 420 710 {}
+N 420 760 440 760 {}
+C {lab_pin.sym} 360 760 0 0 {name=l304 sig_type=std_logic lab=f_in}
+C {lab_pin.sym} 420 810 0 0 {name=l305 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 420 710 0 0 {name=l306 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 760 0 1 {name=l307 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 760 0 0 {name=MPP3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 560 760 580 760 {}
+N 620 790 620 810 {}
+N 620 730 620 710 {}
+N 620 760 640 760 {}
+C {lab_pin.sym} 560 760 0 0 {name=l308 sig_type=std_logic lab=f_in}
+C {lab_pin.sym} 620 810 0 0 {name=l309 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 620 710 0 0 {name=l310 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 760 0 1 {name=l311 sig_type=std_logic lab=vdd}

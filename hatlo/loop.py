@@ -62,11 +62,11 @@ MODEL_SEED = 1
 
 DECKS = ("loop_codes", "loop_logic", "loop_transistor")
 FRAGMENTS = ("loop_ref.sp", "loop_pins.sp", "logic_cosim.inc")
-# While REF is low at the start, the sense amplifiers of the TDC's stages rest on
-# leakage alone (tail and footers off), so the transient's operating point needs a
-# guess for their nodes: the sense nodes at the supply, the pair's sources near
-# where the precharge leaves them.
-STAGE_NODESET = (("on", "{vdd}"), ("op", "{vdd}"), ("xn", "0.75"), ("xp", "0.75"))
+# Guess the TDC stages' sense amplifiers at the supply for the operating point
+# With the pair's sources resting on leakage the transient's operating point
+# failed; the precharge now holds them at the supply while REF is low, and the
+# guess starts the solver there.
+STAGE_NODESET = (("on", "{vdd}"), ("op", "{vdd}"), ("xn", "{vdd}"), ("xp", "{vdd}"), ("tail", "{vdd}"))
 LOGIC_OUTPUTS = ["arm", "s", "gear", "lock"] + [f"coarse_{k}" for k in range(5)] + \
     [f"fine_{k}" for k in range(8)] + [f"e_{k}" for k in range(6)] + [f"state_{k}" for k in range(3)] + \
     [f"dither_{k}" for k in range(3)]

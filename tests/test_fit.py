@@ -370,15 +370,10 @@ def test_control_lines_of_the_tdc_deck():
     netlist, control = fit.split_control((fit.BENCHES / "fit_tdc.sp").read_text())
     assert netlist.rstrip().endswith("XCt0 t0 0 cparasitic C=2f")
     assert ".control" not in netlist and "quit" not in control
-    assert control[0] == "set num_threads=1" and "tran 5p 30n 0 5p" in control
+    assert control[0] == "set num_threads=1" and "tran 5p 20n 0 5p" in control
     with pytest.raises(fit.FitError, match="no .control"):
         fit.split_control("deck\nV1 a 0 1\n.end\n")
     assert "print steps" in control
-    # the measured pair follows one period at the same delay, so every edge is the second
-    assert "stop when time > $&measured" in control
-    assert "meas tran tref when v(ref)=vh rise=2" in control and "meas tran tdiv when v(div)=vh rise=2" in control
-    measures = [line.strip() for line in control if line.strip().startswith("meas tran")]
-    assert len(measures) >= 6 and not [line for line in measures if "rise=1" in line or "fall=1" in line]
 
 
 # Batch runs

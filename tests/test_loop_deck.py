@@ -94,7 +94,7 @@ def test_tdc_nodeset_names_every_stage_inside_the_pll():
     lines = loop.tdc_nodeset(PLL_TEXT, TDC_TEXT).splitlines()
     assert lines[0].startswith("*") and len(lines) == 3
     assert lines[1] == (".nodeset v(xpll.x3.x0.on)={vdd} v(xpll.x3.x0.op)={vdd} "
-                        "v(xpll.x3.x0.xn)=0.75 v(xpll.x3.x0.xp)=0.75")
+                        "v(xpll.x3.x0.xn)={vdd} v(xpll.x3.x0.xp)={vdd} v(xpll.x3.x0.tail)={vdd}")
     assert lines[2].startswith(".nodeset v(xpll.x3.x1.on)=")
 
 
