@@ -63,7 +63,7 @@ and the model's TDC uses them.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-ba6eaef (`signoff run signoff/hatlo.toml`, 2026-12-23, 53 minutes on 8 cores),
+5e45c48 (`signoff run signoff/hatlo.toml`, 2026-12-23, 55 minutes on 8 cores),
 on the schematics with junction areas and estimated wire loads. No block has
 been drawn yet, so no figure comes from an extracted layout. The corners are tt
 (1.2 V, 27 °C), ss (1.14 V, 125 °C, slow passives) and ff (1.26 V, −40 °C, fast
@@ -75,7 +75,7 @@ the logic as RTL through d_cosim, for 28 reference cycles from the start codes
 that the bench found at that corner, with the first DIV edge placed 55 ps
 after the corner's TDC middle-code point. Lock is taken over its last 16
 cycles and the agreement with the model over its first 12. The run ended
-`SIGNOFF OPEN`: 33 of 40 spec items passed, every failed item is in
+`SIGNOFF OPEN`: 35 of 41 spec items passed, every failed item is in
 `signoff/pending`, and each of the six planted faults was caught.
 
 | Row | Limit | Figure | Run | Met |
@@ -89,33 +89,34 @@ cycles and the agreement with the model over its first 12. The run ended
 | Fabric clock duty | 47 to 53% | 49.92 to 51.13% | `fabric` bench, 16 mismatch samples at tt, CML common mode at 0.8, 1.0 and 1.2 | yes |
 | TDC step | ≤ 18 ps | 14.04 ps at ss (9.97 at ff) | `tdc` bench, every corner | yes |
 | TDC range | ≥ 268.1 ps | 388.9 ps (ff) | `tdc` bench, every corner | yes |
-| Lock at the typical corner | ≤ 10 ps | 7.03 ps | `loop` bench, transistor run, tt | yes |
-| Lock at every corner | ≤ 10 ps | 7.81 ps at ss (7.03 at tt, 6.45 at ff) | `loop` bench, transistor run, every corner | yes |
+| Lock at the typical corner | ≤ 10 ps | 6.35 ps | `loop` bench, transistor run, tt | yes |
+| Lock at every corner | ≤ 10 ps | 8.90 ps at ss (6.35 at tt, 5.72 at ff) | `loop` bench, transistor run, every corner | yes |
 | Feedback count on transistors | 0 miscounts | 0 | `loop` bench, transistor run, every corner | yes |
 | Sign of the first correction | 1 | 1 | `loop` bench, transistor run, every corner | yes |
 | Power with the 1 pF fabric load | ≤ 80 mW | 24.2 mW | `loop` bench, transistor run, tt, over the 16 settled cycles | yes |
-| Model against transistors, phase step | ≤ 20% | 6.23% at tt (2.82 at ss, 4.81 at ff) | `loop` bench, transistor run and the model from the same codes and phase with the model's TDC dither off, every corner | yes |
-| Reference spur (stretch) | ≤ −45 dBc | −64.6 dBc at tt (−74.0 at ss, −74.3 at ff) | `loop` bench, transistor run, over the 16 settled cycles | yes |
-| Cold start | ≤ 8 us | 6.55 us (ss; 5.90 at tt, 4.81 at ff) | model, N = 30 and 31, 17 band placements (REF moved −0.8 to +0.8% in 0.1% steps) times 8 DCO start phases, every corner | yes |
-| Relock after 2 us without REF | ≤ 1.5 us | 0.86 us (ss) | model, 8 DCO start phases at N = 30 and 31, every corner | yes |
-| Bandwidth after normalisation | 1.5 to 3 MHz | 2.05 to 2.14 MHz | model, REF phase modulated, the peak refined within 0.02 dB, lock and no trade checked in every window, every corner | yes |
-| Peaking after normalisation | ≤ 1.5 dB | 1.01 dB (tt) | model, same sweep | yes |
+| Model against transistors, phase step | ≤ 20% | 4.00% at ff (1.00 at tt, 1.39 at ss) | `loop` bench, transistor run and the model from the same codes and phase with the model's TDC dither off, every corner | yes |
+| Reference spur (stretch) | ≤ −45 dBc | −59.7 dBc at tt (−62.9 at ss, −61.1 at ff) | `loop` bench, transistor run, over the 16 settled cycles | yes |
+| Cold start | ≤ 8 us | 6.01 us (ss; 5.93 at tt, 5.75 at ff) | model, N = 30 and 31, 17 band placements (REF moved −0.8 to +0.8% in 0.1% steps) times 8 DCO start phases, every corner | yes |
+| Relock after 2 us without REF | ≤ 1.5 us | 0.86 us (tt) | model, 8 DCO start phases at N = 30 and 31, every corner | yes |
+| Bandwidth after normalisation | 1.5 to 3 MHz | 1.98 to 2.19 MHz | model, REF phase modulated, the peak refined within 0.02 dB, lock and no trade checked in every window, every corner | yes |
+| Peaking after normalisation | ≤ 1.5 dB | 1.05 dB (ss) | model, same sweep | yes |
 | Integrated jitter | ≤ 1.5 ps | not built | the noise budget comes later | no |
 | Logic bench failures | 0 | 0 | `logic` bench, Verilator around the model, 19 cases | yes |
 | Unknown logic outputs after reset | 0 | 0 | `logic` bench, Icarus, RTL | yes |
 | Logic through the OpenROAD flow | no violation, no negative slack | not built | | no |
 
 The project's own rows hold the parts that the plan relies on. The model's
-wander and ramps rest on the TDC dither's stand-in, one fitted step spread
-uniformly over the eight codes, since the dither cell is not built yet.
+wander and ramps rest on the dither cell's eight delays, fitted at each
+corner by the model bench.
 
 | Row | Limit | Figure | Run | Met |
 |---|---|---|---|---|
-| Locked DIV phase, rms from 10 kHz to 62.5 MHz | ≤ 1.0 ps | 0.64 ps (ss; 0.44 at tt, 0.21 at ff) | model, 262 us of lock at N = 31 with REF halfway between two fine codes, every corner (an estimate with no device noise) | yes |
-| Phase through temperature ramps | ≤ 2 codes | 1.50 codes (ff; 0.59 at ss) | model on the bench's own fits with the DCO's temperature coefficient, −40 to 125 °C and back in 60 us at N = 30 and 31, ss and ff | yes |
-| Trade value at each trade in those ramps | ≤ 10% | 2.20% (ff; 0.26 at ss) | model, same ramps, against the fine change that each trade needs | yes |
-| Fine bank step at a binary carry | −0.5 to 0.5 steps | −0.048 steps (ff), +0.039 (tt) | `dco_fine` bench, band 11, every corner | yes |
-| Phase hit of a coarse step against an ideal step | −20 to 20 ps | −1926.8 ps at ss (−1108.8 at tt, −683.7 at ff), the 15/16 carry | `dco_coarse` bench, each N's band and the carry, both directions, every corner | no |
+| Locked DIV phase, rms from 10 kHz to 62.5 MHz | ≤ 1.0 ps | 0.55 ps (ss; 0.52 at tt, 0.36 at ff) | model, 262 us of lock at N = 31 with REF halfway between two fine codes, every corner (an estimate with no device noise) | yes |
+| Phase through temperature ramps | ≤ 2 codes | 1.07 codes (ff; 0.60 at ss) | model on the bench's own fits with the DCO's temperature coefficient, −40 to 125 °C and back in 60 us at N = 30 and 31, ss and ff | yes |
+| Trade value at each trade in those ramps | ≤ 10% | 1.49% (ff; 1.20 at ss) | model, same ramps, against the fine change that each trade needs | yes |
+| Fine bank step at a binary carry | −0.5 to 0.5 steps | 0.079 steps (ff; 0.048 at tt, 0.026 at ss) | `dco_fine` bench, band 11, every corner | yes |
+| Phase hit of a coarse step against an ideal step | −20 to 20 ps | 9.7 ps at ff (7.5 at tt, 8.5 at ss), the trade step and the 15/16 carry | `dco_coarse` bench, each N's band and the carry, both directions, every corner | yes |
+| Span of the TDC dither cell | 0.9 to 1.3 TDC steps | 1.108 steps at ss (1.170 at tt, 1.161 at ff) | `dither` bench, every corner | yes |
 | Restart window inside the TDC range | ≥ 0 ps | 29.9 ps (ff) | `tdc` bench, four restarts of the real divider, every corner | yes |
 | Word settled before CKR | ≥ 0 ps | −302 ps at ss (225.5 at best) | `tdc` bench, every corner, each tap's last change | no |
 | Captured word errors | 0 | 1 (ss) | `tdc` bench, every corner | no |
@@ -139,30 +140,29 @@ clock's third flop as strong as its stage (caught by wdclk_ratio).
 
 ### Simulation cost
 
-CI printed 189 CPU minutes for sign-off, every bench at every corner and every
-fault. The machine's load was 1.0 at the start and 2.6 at the end (1-minute
-averages), and up to 14 in between, since three design jobs ran beside it.
-The cost report of that run, against the plan's budget, follows. Steps are
-ngspice time steps, and for the logic bench the model's reference cycles.
+CI printed 196 CPU minutes for sign-off, every bench at every corner and every
+fault. The machine's load was 9.8 at the start and 3.5 at the end (1-minute
+averages): three hand runs of the loop bench ran beside it for most of the
+run. The cost report of that run, against the plan's budget, follows. Steps
+are ngspice time steps, and for the logic bench the model's reference cycles.
 
 | Share | CPU minutes | Steps | Budget |
 |---|---|---|---|
-| loop bench, a corner | 33.8 (tt), 34.5 (ss), 34.8 (ff) | 140,467, 148,283, 135,956 | 42 |
-| loop bench's serial path (DCO fit, start codes, transistor run) | 28.4 (tt), 27.1 (ss), 30.3 (ff) | 102,382, 101,977, 102,030 | 37 |
-| model bench, a corner | 6.03 (tt), 7.51 (ss), 6.40 (ff) | 54,103, 69,632, 64,658 | 7 |
-| block benches | 37.9 | 1,015,673 | 60 |
-| logic bench | 0.12 | 98,344 | 15 |
-| faults | 27.95 | 607,630 | 25 |
-| sum | 189.0 | 2,334,746 | 259 |
+| loop bench, a corner | 32.6 (tt), 33.0 (ss), 33.2 (ff) | 143,731, 151,343, 139,953 | 42 |
+| loop bench's longest serial path (start codes and transistor run, ff) | 28.9 | 102,012 | 37 |
+| model bench, a corner | 6.23 (tt), 7.65 (ss), 6.89 (ff) | 57,318, 72,855, 67,881 | 7 |
+| block benches | 50.6 | 1,082,188 | 60 |
+| logic bench | 0.10 | 98,344 | 15 |
+| faults | 25.61 | 617,290 | 25 |
+| sum | 195.8 | 2,430,903 | 259 |
 
 The model bench went over its share at ss, where it also fits the DCO's
 temperature coefficient for the ramps, and the faults went over theirs, since
-`dco_fine_bit` reruns the model bench at every corner. Sign-off took 36.8
-minutes of wall time for its rows, set by the loop bench's serial path on a
-loaded machine, so CI took 53 minutes against the plan's 40 and the
-specification's aim of 30 (`ci_time` in `signoff/pending`). The previous
-clean-clone run on an idle machine, of commit f51213b, took 41 minutes and 172
-CPU minutes. The CPU figure of a run rises with the machine's load.
+`dco_fine_bit` reruns the model bench at every corner. CI took 55 minutes on
+the loaded machine against the plan's 40 and the specification's aim of 30
+(`ci_time` in `signoff/pending`). An earlier clean-clone run on an idle
+machine, of commit f51213b, took 41 minutes and 172 CPU minutes. The CPU
+figure of a run rises with the machine's load.
 
 ## Register map
 
@@ -290,8 +290,9 @@ sum and the longest serial path against the plan's budget.
 | prescaler, cml2cmos, dco_buffer | `circuits/prescaler.sch` and others | `benches/prescaler.sp` | prescaler_div2, prescaler_div3, prescaler_swing |
 | counter, phase_reset | `circuits/counter.sch`, `circuits/phase_reset.sch` | `benches/release.sp`, `benches/hold.sp` | divider_count, reset_hold |
 | tdc, retime | `circuits/tdc.sch`, `circuits/retime.sch` | `benches/tdc.sp` | tdc_step, tdc_range, restart_window, word_valid, word_errors, tdc_monotonic |
+| dither | `circuits/dither.sch` | `benches/dither.sp` | dither_span |
 | div2, fabric_buffer | `circuits/div2.sch`, `circuits/fabric_buffer.sch` | `benches/fabric.sp` | fabric_duty |
 | wdclk | `circuits/wdclk.sch` | `benches/wdclk.sp` | wdclk_ratio, wdclk_start |
 | logic | `rtl/` | `hatlo/logic_bench.py` | logic_bench, logic_reset |
-| the model | `model/` | `hatlo/model_bench.py` | cold_start, relock, bandwidth, peaking |
+| the model | `model/` | `hatlo/model_bench.py` | cold_start, relock, bandwidth, peaking, wander_ps, ramp_phase, ramp_trade |
 | the closed loop | `circuits/pll.sch` | `hatlo/loop.py` with `benches/loop_codes.sp`, `loop_logic.sp` and `loop_transistor.sp` | lock_typical, lock_corners, lock_count, lock_sign, power, agreement, ref_spur |
