@@ -80,9 +80,9 @@ cycles and the agreement with the model over its first 12. The run ended
 
 | Row | Limit | Figure | Run | Met |
 |---|---|---|---|---|
-| DCO lowest frequency | ≤ 3.73 GHz | 3.620 GHz (ff, −40 °C) | `dco` bench, every corner at −40 and 125 °C | yes |
-| DCO highest frequency | ≥ 3.90 GHz | 4.017 GHz (ss, 125 °C) | `dco` bench, every corner at −40 and 125 °C | yes |
-| Coarse band overlap | ≥ 25% | 37.98% (ss, 125 °C) | `dco` bench, every corner at −40 and 125 °C | yes |
+| DCO lowest frequency | ≤ 3.73 GHz | 3.621 GHz (ff, −40 °C) | `dco` bench, every corner at −40 and 125 °C | yes |
+| DCO highest frequency | ≥ 3.90 GHz | 4.021 GHz (ss, 125 °C) | `dco` bench, every corner at −40 and 125 °C | yes |
+| Coarse band overlap | ≥ 25% | 36.63% (ss, 125 °C) | `dco` bench, every corner at −40 and 125 °C | yes |
 | Prescaler, divide by 2 | ≥ 4.3 GHz | 4.6 GHz | `prescaler` bench, ss | yes |
 | Prescaler, divide by 3 | ≥ 4.3 GHz | 4.5 GHz | `prescaler` bench, ss | yes |
 | Prescaler swing | 200 to 400 mV | 225 to 347 mV | `prescaler` bench, every corner | yes |
