@@ -659,8 +659,8 @@ class Bench:
     def fit_tdc(self):
         """The TDC fit with REF's and DIV's dither cells at the fit's code, and the dither cell's fit.
 
-        The transistor run drives REF's cell from the logic's LFSR, so its
-        lock point is the middle-code point at the mean of the eight codes.
+        The transistor run drives REF's cell from the logic's dither code, so
+        its lock point is the middle-code point at the mean of the eight codes.
         """
         fit, fits = self.fits("tdc")
         try:
@@ -723,8 +723,8 @@ class Bench:
     def model_trajectory(self, params, coarse, fine, start_phase):
         """The model's phase-step response from the transistor run's codes and first phase.
 
-        The model runs the same logic from reset, so its LFSR steps REF's
-        dither through the same codes at the same cycles as the transistor run.
+        The model runs the same logic from reset, so it steps REF's dither
+        through the same codes at the same cycles as the transistor run.
         """
         try:
             from hatlo import model_run

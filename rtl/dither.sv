@@ -13,18 +13,29 @@ module dither (
 
   logic [14:0] state;
   logic [14:0] stepped;
+  logic [2:0]  count;
+  logic [2:0]  mask;
 
-  // Step the register three times a cycle, so that each code holds three
-  // new bits rather than one new bit and two of the last code's
+  // Step the register three times a block, so that each mask holds three new bits
   assign stepped = {state[11:0], state[14] ^ state[13], state[13] ^ state[12], state[12] ^ state[11]};
 
+  // Count and block mask
   always_ff @(posedge ckr or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
       state <= SEED;
-    else
-      state <= stepped;
+      count <= '0;
+      mask  <= SEED[2:0];
+    end else begin
+      count <= count + 3'd1;
+      if (count == 3'd7) begin
+        state <= stepped;
+        mask  <= stepped[2:0];
+      end
+    end
   end
 
-  assign code = state[2:0];
+  // Hold each code once in every aligned block of eight cycles, since the loop
+  // follows the dither's low-frequency content
+  assign code = {count[0], count[1], count[2]} ^ mask;
 
 endmodule

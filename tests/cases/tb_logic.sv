@@ -706,20 +706,64 @@ module tb_logic;
     // Step the TDC dither through every code
     $display("logic testbench: TDC dither");
     begin
+      logic [2:0] codes[64];
       int seen;
       int repeats;
-      logic [2:0] last;
+      int balanced;
+      int alternations;
+      int orders;
+      rst_n = 1'b0;
+      wait_cycles(3);
+      expect_value("dither code at 0 in reset", dither, 0);
+      @(negedge ckr);
+      rst_n = 1'b1;
+      #1000;
+      codes[0] = dither;
+      for (int cycle = 1; cycle < 64; cycle++) begin
+        run(0);
+        codes[cycle] = dither;
+      end
+
+      // Count codes and repeats
       seen = 0;
       repeats = 0;
-      last = dither;
       for (int cycle = 0; cycle < 64; cycle++) begin
-        run(0);
-        seen |= 1 << dither;
-        repeats += dither == last;
-        last = dither;
+        seen |= 1 << codes[cycle];
+        if (cycle > 0)
+          repeats += codes[cycle] == codes[cycle - 1];
       end
+      expect_value("first dither code from the seed", codes[0], 5);
       expect_value("dither codes seen in 64 cycles", seen, 255);
       expect_value("dither codes held from one cycle to the next, fewer than 16", repeats < 16, 1);
+
+      // Check each block of eight
+      balanced = 0;
+      alternations = 0;
+      orders = 0;
+      for (int block = 0; block < 8; block++) begin
+        int block_seen;
+        bit repeated_order;
+        block_seen = 0;
+        for (int index = 0; index < 8; index++) begin
+          block_seen |= 1 << codes[8 * block + index];
+          if (index > 0)
+            alternations += codes[8 * block + index][2] != codes[8 * block + index - 1][2];
+        end
+        balanced += block_seen == 255;
+        repeated_order = 1'b0;
+        for (int earlier = 0; earlier < block; earlier++) begin
+          bit same;
+          same = 1'b1;
+          for (int index = 0; index < 8; index++)
+            same &= codes[8 * block + index] == codes[8 * earlier + index];
+          repeated_order |= same;
+        end
+        orders += !repeated_order;
+      end
+      expect_value("dither blocks of eight holding each code once", balanced, 8);
+      // Check the top bit within blocks only, since a new mask may flip its phase
+      expect_value("dither top bit changes within blocks", alternations, 56);
+      expect_value("dither orders in eight blocks, at least two", orders >= 2, 1);
     end
 
     $display("logic testbench: %0d checks, %0d failures", checks, failures);

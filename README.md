@@ -52,13 +52,15 @@ the middle (a positive e means DIV is early). Gear 0 has α = 5 and ρ = 1/8, ge
 α = 2.5 and ρ = 1/32, both scaled by K_nominal/K with K_nominal = 0.030 codes per
 fine step per cycle. The integrator carries 13 fractional bits, so ρ times the
 scale is exact. The fine code is a first-order sigma-delta of I + α·e: the
-fraction below the code is carried into the next cycle. Each CKR cycle an
-LFSR also sets a 3-bit dither code, which steps the dither cell's delay on
-REF into the TDC over about one TDC step. Without both, the locked loop sits
-in a limit cycle across one TDC bin. A second dither cell held at code 4
-delays DIV into the TDC by the same amount, so the restart still lands near
-the middle code. The model bench fits the cell's eight delays at its corner
-and the model's TDC uses them.
+fraction below the code is carried into the next cycle. A 3-bit dither code
+also steps the dither cell's delay on REF into the TDC over about one TDC
+step. Each aligned block of eight CKR cycles holds every code once, in an
+order that an LFSR sets for the block, so the dither has no low-frequency
+content for the loop to follow. Without the sigma-delta and the dither, the
+locked loop sits in a limit cycle across one TDC bin. A second dither cell
+held at code 4 delays DIV into the TDC by the same amount, so the restart
+still lands near the middle code. The model bench fits the cell's eight
+delays at its corner and the model's TDC uses them.
 
 ## Results
 
