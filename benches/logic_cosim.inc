@@ -25,7 +25,9 @@ alogic_in [
 + word_13 word_12 word_11 word_10 word_9 word_8 word_7 word_6
 + word_5 word_4 word_3 word_2 word_1 word_0 strap_n31 preset_en
 + preset_coarse_4 preset_coarse_3 preset_coarse_2 preset_coarse_1 preset_coarse_0 preset_fine_7 preset_fine_6 preset_fine_5
-+ preset_fine_4 preset_fine_3 preset_fine_2 preset_fine_1 preset_fine_0 pclk psel penable
++ preset_fine_4 preset_fine_3 preset_fine_2 preset_fine_1 preset_fine_0
++ preset_scale_9 preset_scale_8 preset_scale_7 preset_scale_6 preset_scale_5 preset_scale_4 preset_scale_3 preset_scale_2 preset_scale_1 preset_scale_0
++ pclk psel penable
 + pwrite paddr_3 paddr_2 paddr_1 paddr_0 pwdata_15 pwdata_14 pwdata_13
 + pwdata_12 pwdata_11 pwdata_10 pwdata_9 pwdata_8 pwdata_7 pwdata_6 pwdata_5
 + pwdata_4 pwdata_3 pwdata_2 pwdata_1 pwdata_0
@@ -38,7 +40,9 @@ alogic_in [
 + logic_in_word_13 logic_in_word_12 logic_in_word_11 logic_in_word_10 logic_in_word_9 logic_in_word_8 logic_in_word_7 logic_in_word_6
 + logic_in_word_5 logic_in_word_4 logic_in_word_3 logic_in_word_2 logic_in_word_1 logic_in_word_0 logic_in_strap_n31 logic_in_preset_en
 + logic_in_preset_coarse_4 logic_in_preset_coarse_3 logic_in_preset_coarse_2 logic_in_preset_coarse_1 logic_in_preset_coarse_0 logic_in_preset_fine_7 logic_in_preset_fine_6 logic_in_preset_fine_5
-+ logic_in_preset_fine_4 logic_in_preset_fine_3 logic_in_preset_fine_2 logic_in_preset_fine_1 logic_in_preset_fine_0 logic_in_pclk logic_in_psel logic_in_penable
++ logic_in_preset_fine_4 logic_in_preset_fine_3 logic_in_preset_fine_2 logic_in_preset_fine_1 logic_in_preset_fine_0
++ logic_in_preset_scale_9 logic_in_preset_scale_8 logic_in_preset_scale_7 logic_in_preset_scale_6 logic_in_preset_scale_5 logic_in_preset_scale_4 logic_in_preset_scale_3 logic_in_preset_scale_2 logic_in_preset_scale_1 logic_in_preset_scale_0
++ logic_in_pclk logic_in_psel logic_in_penable
 + logic_in_pwrite logic_in_paddr_3 logic_in_paddr_2 logic_in_paddr_1 logic_in_paddr_0 logic_in_pwdata_15 logic_in_pwdata_14 logic_in_pwdata_13
 + logic_in_pwdata_12 logic_in_pwdata_11 logic_in_pwdata_10 logic_in_pwdata_9 logic_in_pwdata_8 logic_in_pwdata_7 logic_in_pwdata_6 logic_in_pwdata_5
 + logic_in_pwdata_4 logic_in_pwdata_3 logic_in_pwdata_2 logic_in_pwdata_1 logic_in_pwdata_0
@@ -54,7 +58,9 @@ alogic [
 + logic_in_word_13 logic_in_word_12 logic_in_word_11 logic_in_word_10 logic_in_word_9 logic_in_word_8 logic_in_word_7 logic_in_word_6
 + logic_in_word_5 logic_in_word_4 logic_in_word_3 logic_in_word_2 logic_in_word_1 logic_in_word_0 logic_in_strap_n31 logic_in_preset_en
 + logic_in_preset_coarse_4 logic_in_preset_coarse_3 logic_in_preset_coarse_2 logic_in_preset_coarse_1 logic_in_preset_coarse_0 logic_in_preset_fine_7 logic_in_preset_fine_6 logic_in_preset_fine_5
-+ logic_in_preset_fine_4 logic_in_preset_fine_3 logic_in_preset_fine_2 logic_in_preset_fine_1 logic_in_preset_fine_0 logic_in_pclk logic_in_psel logic_in_penable
++ logic_in_preset_fine_4 logic_in_preset_fine_3 logic_in_preset_fine_2 logic_in_preset_fine_1 logic_in_preset_fine_0
++ logic_in_preset_scale_9 logic_in_preset_scale_8 logic_in_preset_scale_7 logic_in_preset_scale_6 logic_in_preset_scale_5 logic_in_preset_scale_4 logic_in_preset_scale_3 logic_in_preset_scale_2 logic_in_preset_scale_1 logic_in_preset_scale_0
++ logic_in_pclk logic_in_psel logic_in_penable
 + logic_in_pwrite logic_in_paddr_3 logic_in_paddr_2 logic_in_paddr_1 logic_in_paddr_0 logic_in_pwdata_15 logic_in_pwdata_14 logic_in_pwdata_13
 + logic_in_pwdata_12 logic_in_pwdata_11 logic_in_pwdata_10 logic_in_pwdata_9 logic_in_pwdata_8 logic_in_pwdata_7 logic_in_pwdata_6 logic_in_pwdata_5
 + logic_in_pwdata_4 logic_in_pwdata_3 logic_in_pwdata_2 logic_in_pwdata_1 logic_in_pwdata_0

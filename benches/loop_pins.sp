@@ -4,7 +4,7 @@
 * watchdog and the register bus see no clock edge while rst_n is low.
 vrst_n rst_n 0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0 1n 0 1.03n {vdd})
 
-* N = 31, and TRACK from the preset codes straight after reset
+* N = 31, and TRACK from the preset codes and gain scale straight after reset
 vstrap_n31 strap_n31 0 {vdd}
 vpreset_en preset_en 0 {vdd}
 vpreset_coarse_4 preset_coarse_4 0 {vdd*bit(coarse, 4)}
@@ -20,6 +20,16 @@ vpreset_fine_3 preset_fine_3 0 {vdd*bit(fine, 3)}
 vpreset_fine_2 preset_fine_2 0 {vdd*bit(fine, 2)}
 vpreset_fine_1 preset_fine_1 0 {vdd*bit(fine, 1)}
 vpreset_fine_0 preset_fine_0 0 {vdd*bit(fine, 0)}
+vpreset_scale_9 preset_scale_9 0 {vdd*bit(scale, 9)}
+vpreset_scale_8 preset_scale_8 0 {vdd*bit(scale, 8)}
+vpreset_scale_7 preset_scale_7 0 {vdd*bit(scale, 7)}
+vpreset_scale_6 preset_scale_6 0 {vdd*bit(scale, 6)}
+vpreset_scale_5 preset_scale_5 0 {vdd*bit(scale, 5)}
+vpreset_scale_4 preset_scale_4 0 {vdd*bit(scale, 4)}
+vpreset_scale_3 preset_scale_3 0 {vdd*bit(scale, 3)}
+vpreset_scale_2 preset_scale_2 0 {vdd*bit(scale, 2)}
+vpreset_scale_1 preset_scale_1 0 {vdd*bit(scale, 1)}
+vpreset_scale_0 preset_scale_0 0 {vdd*bit(scale, 0)}
 
 * Hold amp_ok high at the logic's pin. The amplitude loop is built later,
 * and the DCO tail comes from the bias block meanwhile.

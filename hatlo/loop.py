@@ -31,6 +31,12 @@ TARGET_HZ = RATIO * REF_HZ
 STEP = 5e-12
 REF_START = 1e-9
 PHASE_STEP = 55e-12
+# Preset gain scale: the logic's nominal loop gain in TDC codes per fine step
+# per cycle, taken across 12 fine codes as NORMALISE's runs do, in 1/256
+NOMINAL_GAIN = 0.030
+GAIN_CODES = 12
+SCALE_UNITY = 256
+SCALE_RANGE = (128, 512)
 
 # DIV edges after the release in the transistor run, the settled ones at
 # its end, and the first ones that the model is held to
@@ -264,6 +270,24 @@ class DcoLaw:
         return (frequency**-2 - self.a - self.b * coarse) / self.c
 
 
+def preset_scale(law, coarse, fine, step):
+    """Gain scale in 1/256 that NORMALISE would set, from the DCO law near the codes and the TDC step.
+
+    The loop's gain K is the DIV phase move per cycle of one fine step, in
+    TDC codes, and the scale is the nominal gain over K.
+    """
+    if not (math.isfinite(step) and step > 0):
+        raise Failure(f"the TDC fit gives no step ({step})")
+    low, high = law.frequency(coarse, fine - GAIN_CODES / 2), law.frequency(coarse, fine + GAIN_CODES / 2)
+    gain = RATIO * (1 / high - 1 / low) / GAIN_CODES / step
+    if not (math.isfinite(gain) and gain > 0):
+        raise Failure(f"the DCO law gives the loop no gain at coarse {coarse} fine {fine}")
+    scale = int(round(SCALE_UNITY * NOMINAL_GAIN / gain))
+    if not SCALE_RANGE[0] <= scale <= SCALE_RANGE[1]:
+        raise Failure(f"gain scale {scale / SCALE_UNITY:.2f} lies outside the logic's 0.5 to 2")
+    return scale, gain
+
+
 @dataclass
 class Run:
     cpu_min: float
@@ -464,7 +488,7 @@ class Bench:
             raise Failure("the TDC fit gives no refr delay")
         params = {"time_step": STEP, "stop_time": REF_START + 10 * REF_PERIOD, "ref_start": REF_START,
                   "period": REF_PERIOD, "ckr_delay": tdc.ckr_delay, "refr_delay": refr_delay,
-                  "coarse": coarse, "fine": fine}
+                  "coarse": coarse, "fine": fine, "scale": self.scale}
         data = self.simulate("loop_logic", "logic", params)
         time = data["time"]
         fall = self.edges(data, "arm", rising=False)
@@ -487,7 +511,8 @@ class Bench:
     def loop_params(self, coarse, fine, release_edge, shift):
         stop = REF_START + (release_edge + LOOP_CYCLES) * REF_PERIOD + 2e-9
         return {"time_step": STEP, "stop_time": stop, "ref_start": REF_START, "ref_shift": shift,
-                "period": REF_PERIOD, "release_edge": release_edge, "coarse": coarse, "fine": fine}
+                "period": REF_PERIOD, "release_edge": release_edge, "coarse": coarse, "fine": fine,
+                "scale": self.scale}
 
     def transistor_run(self, coarse, fine, release_edge, tdc, release_job):
         """The corner's whole transistor deck, halted after the release to place the phase step.
@@ -733,7 +758,7 @@ class Bench:
         try:
             image = model_run.build()
             trace = model_run.run(params, "phase_step", MODEL_SEED, self.run_dir / "model_phase_step.trace",
-                                  image=image, n31=1, coarse=int(coarse), fine=int(fine),
+                                  image=image, n31=1, coarse=int(coarse), fine=int(fine), scale=int(self.scale),
                                   phase_ps=float(start_phase * 1e12), cycles=AGREEMENT_CYCLES + 8,
                                   dither_fixed=0)
         except model_run.ModelError as error:
@@ -769,6 +794,9 @@ class Bench:
             release_job = pool.submit(self.fit_release, dco)
             coarse, fine, law = self.start_codes(dco)
             fitted, dither, tdc = tdc_job.result()
+            self.scale, gain = preset_scale(law, coarse, fine, tdc.step)
+            log(f"gain: {gain:.4f} codes per fine step per cycle, so the preset gain scale is "
+                f"{self.scale}/{SCALE_UNITY}, as NORMALISE would set it")
             release_edge = self.logic_run(coarse, fine, tdc)
             measured = None
             try:

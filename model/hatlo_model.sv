@@ -39,7 +39,7 @@ module hatlo_model;
     "fm_hz", "amp_ps", "ref_hz", "ref_start_ns", "ref_noise_ps", "amp_never", "fine_gain",
     "temp_c", "ramp_to_c", "ramp_us", "after_lock", "loss_ns", "loss_state", "loss_entry",
     "loss_delay", "offset_state", "offset_ppm", "kick_ppm", "n_write", "step_ps",
-    "drift_ppm", "drift_us", "preset", "trade_scale", "dither_fixed", "ramp_fine"
+    "drift_ppm", "drift_us", "preset", "trade_scale", "dither_fixed", "ramp_fine", "scale"
   };
   string SCENARIOS[$] = {"cold_start", "relock", "phase_step", "modulation", "registers", "dropout_writes"};
 
@@ -54,6 +54,7 @@ module hatlo_model;
   int    preset = 0;
   int    preset_coarse_code = -1;
   int    preset_fine_code = -1;
+  int    preset_scale_code = 256;
   real   fm_hz = 0.0;
   real   amp_ps = 0.0;
   real   ref_hz = 125e6;
@@ -117,6 +118,7 @@ module hatlo_model;
   logic              preset_en = 1'b0;
   logic [4:0]        preset_coarse = 5'd16;
   logic [7:0]        preset_fine = 8'd128;
+  logic [9:0]        preset_scale = 10'd256;
   logic              pclk = 1'b0;
   logic              psel = 1'b0;
   logic              penable = 1'b0;
@@ -234,6 +236,7 @@ module hatlo_model;
     .preset_en     (preset_en),
     .preset_coarse (preset_coarse),
     .preset_fine   (preset_fine),
+    .preset_scale  (preset_scale),
     .pclk          (pclk),
     .psel          (psel),
     .penable       (penable),
@@ -329,6 +332,7 @@ module hatlo_model;
     void'($value$plusargs("preset=%d", preset));
     void'($value$plusargs("coarse=%d", preset_coarse_code));
     void'($value$plusargs("fine=%d", preset_fine_code));
+    void'($value$plusargs("scale=%d", preset_scale_code));
     void'($value$plusargs("fm_hz=%f", fm_hz));
     void'($value$plusargs("amp_ps=%f", amp_ps));
     void'($value$plusargs("ref_hz=%f", ref_hz));
@@ -883,6 +887,7 @@ module hatlo_model;
     put(text, $sformatf("state_path = %s", state_path));
     put(text, $sformatf("preset_coarse = %0d", preset_coarse));
     put(text, $sformatf("preset_fine = %0d", preset_fine));
+    put(text, $sformatf("preset_scale = %0d", preset_scale));
     put(text, $sformatf("dco_hz = %.6e", dco_frequency_hz));
     put(text, $sformatf("dco_ratio = %.6f", dco_frequency_hz / ref_hz));
     put(text, $sformatf("k_true = %.6e", true_gain(int'(coarse), int'(fine))));
@@ -930,7 +935,7 @@ module hatlo_model;
     phase_state = seed_state(seed, 0);
     dco_start_phase = uniform(phase_state);
 
-    // Start from preset codes with the nominal gains on phase_step or +preset=1
+    // Start from preset codes and gain scale on phase_step or +preset=1
     if (scenario == "phase_step" || preset == 1) begin
       if (preset_coarse_code < 0 || preset_fine_code < 0)
         pick_preset();
@@ -938,6 +943,9 @@ module hatlo_model;
         fatal("+coarse takes 0 to 31 and +fine 0 to 255");
       preset_coarse = 5'(preset_coarse_code);
       preset_fine = 8'(preset_fine_code);
+      if (preset_scale_code < 128 || preset_scale_code > 512)
+        fatal("+scale takes 128 to 512");
+      preset_scale = 10'(preset_scale_code);
       preset_en = 1'b1;
     end
 

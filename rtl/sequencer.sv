@@ -14,6 +14,7 @@ module sequencer #(
   input  logic              preset_en,
   input  logic [4:0]        preset_coarse,
   input  logic [7:0]        preset_fine,
+  input  logic [9:0]        preset_scale,
 
   // Register controls
   input  logic              enable,
@@ -165,6 +166,7 @@ module sequencer #(
   logic                      gear_next;
   logic [9:0]                scale_in_use;
   logic [9:0]                scale_forced_clamped;
+  logic [9:0]                preset_scale_clamped;
   logic [7:0]                filter_fine;
   logic [20:0]               filter_integral;
   logic [12:0]               residue;
@@ -308,6 +310,13 @@ module sequencer #(
     else
       scale_forced_clamped = scale_forced;
 
+    if (preset_scale < SCALE_LOW)
+      preset_scale_clamped = SCALE_LOW;
+    else if (preset_scale > SCALE_HIGH)
+      preset_scale_clamped = SCALE_HIGH;
+    else
+      preset_scale_clamped = preset_scale;
+
     if (current == ACQUIRE || current == NORMALISE) begin
       gear_next = 1'b0;
       scale_in_use = SCALE_UNITY;
@@ -322,6 +331,8 @@ module sequencer #(
         scale_in_use = scale_forced_clamped;
       else if (calibrated)
         scale_in_use = scale;
+      else if (preset_en)
+        scale_in_use = preset_scale_clamped;
       else
         scale_in_use = SCALE_UNITY;
     end

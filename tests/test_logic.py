@@ -73,7 +73,7 @@ def test_cosim_top_compiles(tmp_path):
 
 INPUTS = [("rst_n", 1), ("ckr", 1), ("refr", 1), ("div", 1), ("ring", 8), ("wdclk", 1),
           ("amp_ok", 1), ("word", 40), ("strap_n31", 1), ("preset_en", 1), ("preset_coarse", 5),
-          ("preset_fine", 8), ("pclk", 1), ("psel", 1), ("penable", 1), ("pwrite", 1),
+          ("preset_fine", 8), ("preset_scale", 10), ("pclk", 1), ("psel", 1), ("penable", 1), ("pwrite", 1),
           ("paddr", 4), ("pwdata", 16)]
 OUTPUTS = [("prdata", 16), ("coarse", 5), ("fine", 8), ("s", 1), ("arm", 1), ("lock", 1),
            ("lol", 1), ("lor", 1), ("cal_fail", 1), ("state", 3), ("gear", 1), ("e", 6), ("dither", 3)]
@@ -124,6 +124,8 @@ def cosim_deck(include):
     for bit in range(8):
         levels[f"preset_fine_{bit}"] = 100 >> bit & 1
         levels[f"ring_{bit}"] = 1
+    for bit in range(10):
+        levels[f"preset_scale_{bit}"] = 256 >> bit & 1
     # Set the top 26 bits, so that word_39 to word_32 are exercised
     for bit in range(40):
         levels[f"word_{bit}"] = int(bit >= 14)

@@ -275,3 +275,34 @@ def test_place_ref_fails_without_toggle_release_or_history():
     with pytest.raises(measure.MeasureError):
         loop.place_ref(time[late], tank[late], prescaler[late], ref[late], RELEASE, fitted(True, lag), 300e-12,
                        0.6, 31)
+
+
+def law_step(law, coarse, fine, gain):
+    """TDC step that gives the loop the gain, from the slope of 1/f = sqrt(1/f^2)."""
+    slope = law.c / (2 * np.sqrt(law.a + law.b * coarse + law.c * fine))
+    return loop.RATIO * slope / gain
+
+
+@pytest.mark.parametrize("gain, expected", [(0.030, 256), (0.015, 512), (0.060, 128), (0.024, 320)])
+def test_preset_scale_known_answer(gain, expected):
+    print(f"checking the preset gain scale at K = {gain}")
+    law = loop.DcoLaw(5.755e-20, 7.83e-22, 5.80e-24)
+    scale, found = loop.preset_scale(law, 11, 101, law_step(law, 11, 101, gain))
+    assert scale == expected and found == pytest.approx(gain, rel=1e-3)
+
+
+def test_preset_scale_grows_with_the_tdc_step():
+    law = loop.DcoLaw(5.755e-20, 7.83e-22, 5.80e-24)
+    step = law_step(law, 11, 101, 0.030)
+    assert loop.preset_scale(law, 11, 101, 1.2 * step)[0] > 256 > loop.preset_scale(law, 11, 101, 0.8 * step)[0]
+
+
+@pytest.mark.parametrize("law, step, message", [
+    (loop.DcoLaw(5.755e-20, 7.83e-22, 5.80e-24), 0.0, "no step"),
+    (loop.DcoLaw(5.755e-20, 7.83e-22, 5.80e-24), float("nan"), "no step"),
+    (loop.DcoLaw(6.5e-20, 7.83e-22, -5.80e-24), 12e-12, "no gain"),
+    (loop.DcoLaw(5.755e-20, 7.83e-22, 5.80e-24), 100e-12, "outside"),
+])
+def test_preset_scale_fails_without_a_usable_gain(law, step, message):
+    with pytest.raises(loop.Failure, match=message):
+        loop.preset_scale(law, 11, 101, step)

@@ -36,6 +36,7 @@ module tb_logic;
   logic              preset_en = 1'b1;
   logic [4:0]        preset_coarse = 5'd17;
   logic [7:0]        preset_fine = 8'd100;
+  logic [9:0]        preset_scale = 10'd256;
   logic              pclk = 1'b0;
   logic              psel = 1'b0;
   logic              penable = 1'b0;
@@ -337,6 +338,18 @@ module tb_logic;
     expect_value("gear 1 proportional step back", fine, carry_code(134.125));
     run(-4);
     expect_value("gear 1, e = -4", fine, carry_code(124.125));
+
+    // Scale the gains from the preset strap, clamped to 0.5 to 2
+    $display("logic testbench: preset gain scale");
+    preset_scale = 10'd384;
+    reset_to_track(100);
+    run(6);
+    expect_value("fine at the first update, e = +6, scale 1.5", fine, carry_code(145.0));
+    preset_scale = 10'd1000;
+    reset_to_track(100);
+    run(6);
+    expect_value("fine at the first update, e = +6, scale clamped to 2", fine, carry_code(160.0));
+    preset_scale = 10'd256;
 
     // Register read-back and N select
     $display("logic testbench: registers");

@@ -26,6 +26,7 @@ module tb_reset;
   logic              preset_en = 1'b1;
   logic [4:0]        preset_coarse = 5'd17;
   logic [7:0]        preset_fine = 8'd100;
+  logic [9:0]        preset_scale = 10'd256;
   logic              psel = 1'b0;
   logic              penable = 1'b0;
   logic              pwrite = 1'b0;
@@ -54,6 +55,7 @@ module tb_reset;
   logic              random_preset_en = 1'b0;
   logic [4:0]        random_preset_coarse = '0;
   logic [7:0]        random_preset_fine = '0;
+  logic [9:0]        random_preset_scale = '0;
   logic              random_psel = 1'b0;
   logic              random_penable = 1'b0;
   logic              random_pwrite = 1'b0;
@@ -94,6 +96,7 @@ module tb_reset;
     .preset_en     (random_preset_en),
     .preset_coarse (random_preset_coarse),
     .preset_fine   (random_preset_fine),
+    .preset_scale  (random_preset_scale),
     .pclk          (pclk),
     .psel          (random_psel),
     .penable       (random_penable),
@@ -204,6 +207,7 @@ module tb_reset;
     random_preset_en = 1'($random(seed));
     random_preset_coarse = 5'($random(seed));
     random_preset_fine = 8'($random(seed));
+    random_preset_scale = 10'($random(seed));
     random_psel = 1'($random(seed));
     random_penable = 1'($random(seed));
     random_pwrite = 1'($random(seed));

@@ -193,9 +193,13 @@ arrives during a dropout.
 | 0x9 | RUNS | RO | [7:0] n+ cycles, [15:8] n− cycles | 0 |
 | 0xA | TRADE_OVERRIDE | RW | [7:0] fine steps per coarse step used for trades in LOCKED while the trade override is set (TRADE keeps the measured value) | 136 |
 
-The straps strap_n31, preset_en, preset_coarse and preset_fine are read during
-reset. With preset_en high the logic skips calibration and enters TRACK from the
-preset codes with a restart, which the loop benches use.
+The straps strap_n31, preset_en, preset_coarse, preset_fine and preset_scale are
+read during reset. With preset_en high the logic skips calibration and enters
+TRACK from the preset codes with a restart, with its gains scaled by
+preset_scale (in 1/256, clamped to 0.5 to 2) until a calibration sets the scale.
+The loop benches use it. The loop bench presets the scale that NORMALISE would
+set, 256 times 0.030 over the gain that its DCO and TDC fits give across 12
+fine codes, so that the loop runs with its normalised gain.
 
 ## Model
 
