@@ -299,8 +299,9 @@ the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
        their decision near balance.
      - major
      - The TDC is a parent of 40 ``tdc_stage`` cells: a sense amplifier held
-       by footers once it has decided, and an output keeper that holds the
-       decision until the next fast edge.
+       by footers once it has decided and precharged while the fast input is
+       low, and an output keeper that holds the decision until the next fast
+       edge.
      - Rows ``word_valid``, ``word_errors`` and ``tdc_hold`` on the ``tdc``
        bench and ``arbiter_late_changes`` on the ``arbiter`` bench, every
        corner; ``make tdc-sweep`` moves the test DIV by 1 to 7 ps at tt and
@@ -392,7 +393,9 @@ the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
      - With an integer fine code and no TDC dither the locked loop runs a
        dead-zone limit cycle of 2.4 to 4.0 ps rms in the jitter band.
      - major
-     - A first-order sigma-delta fine code and a dithered TDC.
+     - A first-order sigma-delta fine code and a dithered TDC, whose code
+       holds each of the eight values once in every block of eight cycles,
+       in an order that an LFSR sets for the block.
      - Own row ``wander_ps`` (1.0 ps) on the ``model`` bench at every corner,
        on the dither cell's eight delays fitted at the corner;
        ``tests/test_model_bench.py`` builds a copy without both and sees the

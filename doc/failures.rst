@@ -227,7 +227,8 @@ Late flips of the TSPC arbiter
    a parent of 40 ``tdc_stage`` cells, each with a sense amplifier whose pair
    is held by footers once it has decided and an output with a keeper that
    holds the decision until the next fast edge. The tdc bench gives
-   word_valid 315 ps at tt, 267 at ss and 292 at ff with no word errors, and
+   word_valid 139 ps at tt, 458 at ss and 182 at ff with no word errors (315,
+   267 and 292 before the precharge below), and
    the arbiter bench counts no output change after the first crossing at any
    corner (hand runs of ``signoff sim signoff/hatlo.toml tdc arbiter`` at each
    corner).
@@ -258,11 +259,20 @@ TDC fit from the operating point, 4 ps off the running TDC
    TSPC arbiters in the same hand runs. Its words showed the middle bin about
    4 ps below the fitted middle-code point. The TDC fit ran each trial's
    REF and DIV pair from the operating point, where the sense pair's sources
-   sit at about 1.03 V; between decisions in a running loop they come back
-   only to about 0.75 V in REF's 4 ns low, and the first decision lands at
-   another balance. The fit now runs one reference period at the same delay
-   before the measured pair: the middle-code point moved from 540.0 to
-   536.4 ps at tt, and a trial costs 1.1 CPU minutes instead of 0.4.
+   sit at about 1.03 V and the tail at 1.0 V; between decisions in a running
+   loop they come back only to about 0.8 V in REF's 4 ns low, and the first
+   decision lands at another balance. A fit that ran one reference period
+   before its measured pair moved the middle-code point from 540.0 to 536.4
+   ps at tt but cost 1.1 CPU minutes a trial instead of 0.4 (15 to 22 CPU
+   minutes a corner with the dither fit). The stage now precharges the
+   pair's sources and the tail to the supply while f_in is low (MPP1 to
+   MPP3), so every decision starts from one state. On the arbiter bench's
+   four stages at the loop's 8 ns period, the balance of a first decision
+   from the operating point is within 0.2 ps of a decision after a set or a
+   clear cycle at every corner (hand runs outside CI), and the fit runs from
+   the operating point again, 4.4 to 5.3 CPU minutes a corner with the
+   dither fit. The precharge gates load the fast line, so the slow cell's
+   resistor went from 2300 to 3000 ohm to keep the step near 12 ps at tt.
 
 No operating point for the loop with the sense amplifiers
    The loop bench's transistor run stopped at its first point: gmin and
@@ -270,9 +280,9 @@ No operating point for the loop with the sense amplifiers
    the same deck with the TSPC arbiters started. With REF low at the start
    every stage's tail and footers are off, so its pair's sources rest on
    leakage alone. The loop bench now writes a ``.nodeset`` guess for each
-   stage's sense nodes (the supply) and pair sources (0.75 V, where the
-   waveforms rest between decisions) from the pll and tdc netlists, and the
-   transistor deck includes it.
+   stage's sense nodes, pair sources and tail from the pll and tdc netlists,
+   and the transistor deck includes it. With the precharge those nodes sit at
+   the supply, which is the guess.
 
 Resolve time over 200 ps in three topologies
    The arbiter bench reads the worst time from the later of the stage's
@@ -282,7 +292,9 @@ Resolve time over 200 ps in three topologies
    at ss and ff:
 
    * the sense amplifier with always-on PMOS loads and footers on a delayed
-     clock (the stage as built): 494 ps at tt, 649 at ss, 329 at ff;
+     clock: 494 ps at tt, 649 at ss, 329 at ff, and with the precharge of
+     its pair's sources and tail (the stage as built) 467.5 ps at tt, 608.3
+     at ss and 366.5 at ff;
    * a StrongARM sense amplifier on the fast input with cross-coupled PMOS,
      a shorting device between its input drains (a sense-amplifier flop) and
      the same output: 508 and 553 ps at tt in two sizings;
@@ -296,8 +308,9 @@ Resolve time over 200 ps in three topologies
    ps, the first stage's discharge, the regeneration and an output stage on
    4 fF of retime wire and gate, and each step is slow on the small devices
    that the lines can carry without losing their step. The row
-   ``arbiter_resolve`` stays unmet with the best figure, 649 ps at ss. The
-   capture still has margin: the tdc bench's word_valid is 267 ps at ss.
+   ``arbiter_resolve`` stays unmet with the best figure, 608.3 ps at ss. The
+   capture still has margin: the tdc bench's least word_valid is 139 ps, at
+   tt.
 
 Dither cell
 -----------
@@ -689,6 +702,27 @@ Preset codes within the trade window
    a true one of 58 fine steps, lost lock and ended in CAL_FAIL; the z-domain
    test's doubled-gain sweep then found cycles without DIV. The model now
    picks preset fine codes from 48 to 207 only.
+
+Lock at ss on an unnormalised loop
+   With the TDC stages in place the loop bench's transistor run missed lock
+   at ss three times: 13.05 ps with the TDC fit run after a warm-up period,
+   11.70 ps with the stage's precharge and the fit from the operating point,
+   and 10.66 ps with the balanced dither code (hand runs of ``make loop``).
+   The phase overshot the middle code by 8 to 12 ps after its pull-in from
+   55 ps and came back slowly, and the model gave the same trajectories
+   within 2.5%. The presets start the logic uncalibrated, so the loop ran at
+   unit gain scale where NORMALISE sets about 1.27 at ss (0.85 at ff), and
+   the TDC dither's white LFSR codes held runs of low or high codes that the
+   loop followed. Over first DIV phases from 35 to 73 ps at ss, the model put
+   the lock figure over 10 ps for 11 of 20 starts with the white dither and
+   unit scale, 6 with the balanced dither, and 5 with both the balanced dither
+   and the normalised scale. The dither code now holds every value once per
+   block of eight cycles, and the loop bench presets through the new
+   preset_scale strap the scale that NORMALISE would set from the bench's own
+   DCO and TDC fits. The transistor run then read 7.94 ps at tt, 9.47 at ss
+   and 9.59 at ff, met with under 0.6 ps to spare at ss and ff. The overshoot
+   of the gear-0 pull-in and the slow return in gear 1 remain, and the margin
+   is listed in ``signoff/pending`` as ``review_lock_margin``.
 
 CPU budget
 ----------
