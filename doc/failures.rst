@@ -236,13 +236,13 @@ Late flips of the TSPC arbiter
 Test DIV moved across the top arbiter's balance
    ``make tdc-sweep`` ran the tdc bench with its second-cycle test DIV moved
    by 1 to 7 ps in 1 ps steps at tt and ff (14 runs on the schematic, by
-   hand outside CI). word_valid stayed above 0 in every run, least 222 ps at
-   ff with 2 ps (258 to 297 ps at ff elsewhere) and 242 ps at tt with 1 ps
-   (271 to 313 ps at tt elsewhere), where the top arbiter sits nearest its
-   balance and takes longest; word_errors read 0 in all 14. With the TSPC
-   arbiters, moves of a few picoseconds had given word_valid -95 ps at tt
-   and -256 ps at ff (Design review, "Review of the self-calibrating loop",
-   S2).
+   hand outside CI, on the stage with its precharge). word_valid stayed
+   above 0 in every run: 68.7 to 141.5 ps at tt and 96.6 to 172.7 ps at ff,
+   least with a 1 ps move, where the top arbiter sits nearest its balance
+   and takes longest; word_errors read 0 in all 14. Before the precharge the
+   same sweep read 222 ps at least. With the TSPC arbiters, moves of a few
+   picoseconds had given word_valid -95 ps at tt and -256 ps at ff (Design
+   review, "Review of the self-calibrating loop", S2).
 
 A stuck arbiter passed the arbiter rows
    With the footers' gates on vss, the stage under test held its output at 1
@@ -252,6 +252,16 @@ A stuck arbiter passed the arbiter rows
    1 ps of its bracket, and the post fails when a preset does not take or
    when the sweep's ends do not set (DIV earliest) and clear (DIV latest) in
    both tests. That stage is now the planted fault ``tdc_stage_no_footers``.
+
+The stage fault left no figure for sign-off
+   In the clean-clone run of commit 74de7e9 the faults check failed on
+   ``tdc_stage_no_footers``: with the footers off the stage never decides,
+   the arbiter bench finds no balance and its post fails, and the tdc bench
+   fails on a clear that never comes, so no row goes from met to missed, which
+   is what the check counts. A stage whose footers follow f_in in place of ck
+   failed the same way in a hand run at tt. The fault is listed in
+   ``signoff/pending`` until a planted stage that still decides, late or
+   wrong, gives a figure that catches it.
 
 TDC fit from the operating point, 4 ps off the running TDC
    With the TDC stages in place the loop bench's transistor run missed lock:

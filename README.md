@@ -65,7 +65,7 @@ delays at its corner and the model's TDC uses them.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-5e45c48 (`signoff run signoff/hatlo.toml`, 2026-12-23, 55 minutes on 8 cores),
+74de7e9 (`signoff run signoff/hatlo.toml`, 2026-12-23, 59 minutes on 8 cores),
 on the schematics with junction areas and estimated wire loads. No block has
 been drawn yet, so no figure comes from an extracted layout. The corners are tt
 (1.2 V, 27 °C), ss (1.14 V, 125 °C, slow passives) and ff (1.26 V, −40 °C, fast
@@ -77,8 +77,10 @@ the logic as RTL through d_cosim, for 28 reference cycles from the start codes
 that the bench found at that corner, with the first DIV edge placed 55 ps
 after the corner's TDC middle-code point. Lock is taken over its last 16
 cycles and the agreement with the model over its first 12. The run ended
-`SIGNOFF OPEN`: 35 of 41 spec items passed, every failed item is in
-`signoff/pending`, and each of the six planted faults was caught.
+`SIGNOFF FAIL`: 39 of 44 spec items passed with every failed item in
+`signoff/pending`, and six of the seven planted faults were caught. The
+seventh, `tdc_stage_no_footers`, leaves no figure to catch it and is listed in
+`signoff/pending` in a later commit, whose whole `.ci/run` was not rerun.
 
 | Row | Limit | Figure | Run | Met |
 |---|---|---|---|---|
@@ -89,19 +91,19 @@ cycles and the agreement with the model over its first 12. The run ended
 | Prescaler, divide by 3 | ≥ 4.3 GHz | 4.5 GHz | `prescaler` bench, ss | yes |
 | Prescaler swing | 200 to 400 mV | 225 to 347 mV | `prescaler` bench, every corner | yes |
 | Fabric clock duty | 47 to 53% | 49.92 to 51.13% | `fabric` bench, 16 mismatch samples at tt, CML common mode at 0.8, 1.0 and 1.2 | yes |
-| TDC step | ≤ 18 ps | 14.04 ps at ss (9.97 at ff) | `tdc` bench, every corner | yes |
-| TDC range | ≥ 268.1 ps | 388.9 ps (ff) | `tdc` bench, every corner | yes |
-| Lock at the typical corner | ≤ 10 ps | 6.35 ps | `loop` bench, transistor run, tt | yes |
-| Lock at every corner | ≤ 10 ps | 8.90 ps at ss (6.35 at tt, 5.72 at ff) | `loop` bench, transistor run, every corner | yes |
+| TDC step | ≤ 18 ps | 14.50 ps at ss (11.10 at ff) | `tdc` bench, every corner | yes |
+| TDC range | ≥ 268.1 ps | 433.1 ps (ff) | `tdc` bench, every corner | yes |
+| Lock at the typical corner | ≤ 10 ps | 7.94 ps | `loop` bench, transistor run, tt | yes |
+| Lock at every corner | ≤ 10 ps | 9.59 ps at ff (7.94 at tt, 9.47 at ss) | `loop` bench, transistor run, every corner | yes |
 | Feedback count on transistors | 0 miscounts | 0 | `loop` bench, transistor run, every corner | yes |
 | Sign of the first correction | 1 | 1 | `loop` bench, transistor run, every corner | yes |
-| Power with the 1 pF fabric load | ≤ 80 mW | 24.2 mW | `loop` bench, transistor run, tt, over the 16 settled cycles | yes |
-| Model against transistors, phase step | ≤ 20% | 4.00% at ff (1.00 at tt, 1.39 at ss) | `loop` bench, transistor run and the model from the same codes and phase with the model's TDC dither off, every corner | yes |
-| Reference spur (stretch) | ≤ −45 dBc | −59.7 dBc at tt (−62.9 at ss, −61.1 at ff) | `loop` bench, transistor run, over the 16 settled cycles | yes |
-| Cold start | ≤ 8 us | 6.01 us (ss; 5.93 at tt, 5.75 at ff) | model, N = 30 and 31, 17 band placements (REF moved −0.8 to +0.8% in 0.1% steps) times 8 DCO start phases, every corner | yes |
-| Relock after 2 us without REF | ≤ 1.5 us | 0.86 us (tt) | model, 8 DCO start phases at N = 30 and 31, every corner | yes |
-| Bandwidth after normalisation | 1.5 to 3 MHz | 1.98 to 2.19 MHz | model, REF phase modulated, the peak refined within 0.02 dB, lock and no trade checked in every window, every corner | yes |
-| Peaking after normalisation | ≤ 1.5 dB | 1.05 dB (ss) | model, same sweep | yes |
+| Power with the 1 pF fabric load | ≤ 80 mW | 25.8 mW | `loop` bench, transistor run, tt, over the 16 settled cycles | yes |
+| Model against transistors, phase step | ≤ 20% | 4.07% at ff (3.32 at tt, 3.27 at ss) | `loop` bench, transistor run and the model from the same codes and phase with the model's TDC dither off, every corner | yes |
+| Reference spur (stretch) | ≤ −45 dBc | −63.3 dBc at ss (−65.0 at tt, −67.1 at ff) | `loop` bench, transistor run, over the 16 settled cycles | yes |
+| Cold start | ≤ 8 us | 5.97 us (ss; 5.93 at tt, 5.57 at ff) | model, N = 30 and 31, 17 band placements (REF moved −0.8 to +0.8% in 0.1% steps) times 8 DCO start phases, every corner | yes |
+| Relock after 2 us without REF | ≤ 1.5 us | 0.79 us (tt) | model, 8 DCO start phases at N = 30 and 31, every corner | yes |
+| Bandwidth after normalisation | 1.5 to 3 MHz | 2.01 to 2.21 MHz | model, REF phase modulated, the peak refined within 0.02 dB, lock and no trade checked in every window, every corner | yes |
+| Peaking after normalisation | ≤ 1.5 dB | 1.03 dB (ss) | model, same sweep | yes |
 | Integrated jitter | ≤ 1.5 ps | not built | the noise budget comes later | no |
 | Logic bench failures | 0 | 0 | `logic` bench, Verilator around the model, 19 cases | yes |
 | Unknown logic outputs after reset | 0 | 0 | `logic` bench, Icarus, RTL | yes |
@@ -113,15 +115,18 @@ corner by the model bench.
 
 | Row | Limit | Figure | Run | Met |
 |---|---|---|---|---|
-| Locked DIV phase, rms from 10 kHz to 62.5 MHz | ≤ 1.0 ps | 0.55 ps (ss; 0.52 at tt, 0.36 at ff) | model, 262 us of lock at N = 31 with REF halfway between two fine codes, every corner (an estimate with no device noise) | yes |
-| Phase through temperature ramps | ≤ 2 codes | 1.07 codes (ff; 0.60 at ss) | model on the bench's own fits with the DCO's temperature coefficient, −40 to 125 °C and back in 60 us at N = 30 and 31, ss and ff | yes |
-| Trade value at each trade in those ramps | ≤ 10% | 1.49% (ff; 1.20 at ss) | model, same ramps, against the fine change that each trade needs | yes |
+| Locked DIV phase, rms from 10 kHz to 62.5 MHz | ≤ 1.0 ps | 0.49 ps (ss; 0.26 at tt, 0.44 at ff) | model, 262 us of lock at N = 31 with REF halfway between two fine codes, every corner (an estimate with no device noise) | yes |
+| Phase through temperature ramps | ≤ 2 codes | 1.00 codes (ff; 0.51 at ss) | model on the bench's own fits with the DCO's temperature coefficient, −40 to 125 °C and back in 60 us at N = 30 and 31, ss and ff | yes |
+| Trade value at each trade in those ramps | ≤ 10% | 1.49% (ff; 0.93 at ss) | model, same ramps, against the fine change that each trade needs | yes |
 | Fine bank step at a binary carry | −0.5 to 0.5 steps | 0.079 steps (ff; 0.048 at tt, 0.026 at ss) | `dco_fine` bench, band 11, every corner | yes |
 | Phase hit of a coarse step against an ideal step | −20 to 20 ps | 9.7 ps at ff (7.5 at tt, 8.5 at ss), the trade step and the 15/16 carry | `dco_coarse` bench, each N's band and the carry, both directions, every corner | yes |
-| Span of the TDC dither cell | 0.9 to 1.3 TDC steps | 1.108 steps at ss (1.170 at tt, 1.161 at ff) | `dither` bench, every corner | yes |
-| Restart window inside the TDC range | ≥ 0 ps | 29.9 ps (ff) | `tdc` bench, four restarts of the real divider, every corner | yes |
-| Word settled before CKR | ≥ 0 ps | −302 ps at ss (225.5 at best) | `tdc` bench, every corner, each tap's last change | no |
-| Captured word errors | 0 | 1 (ss) | `tdc` bench, every corner | no |
+| Span of the TDC dither cell | 0.9 to 1.3 TDC steps | 1.034 steps at ff (1.047 at tt, 1.052 at ss) | `dither` bench, every corner | yes |
+| Restart window inside the TDC range | ≥ 0 ps | 44.2 ps (ff) | `tdc` bench, four restarts of the real divider, every corner | yes |
+| Word settled before CKR | ≥ 0 ps | 139.0 ps at tt (458.4 at ss, 182.1 at ff) | `tdc` bench, every corner, each tap's last change | yes |
+| Tap held after the capture, less the retime hold | ≥ 0 ps | 2044 ps at ss | `tdc` bench, every corner, every tap that the next cycle clears | yes |
+| Captured word errors | 0 | 0 | `tdc` bench, every corner | yes |
+| Arbiter resolve time near its balance | ≤ 200 ps | 608.3 ps at ss (467.5 at tt, 366.5 at ff) | `arbiter` bench, four TDC stages, ±2 ps around the balance in 0.1 ps steps, every corner | no |
+| Arbiter output changes after its first crossing | 0 | 0 | `arbiter` bench, same sweep, every corner | yes |
 | TDC monotonic | 1 | 1 | `tdc` bench, every corner | yes |
 | Replica-swing readout | 200 to 400 mV | 282 to 317 mV | `bias` bench, every corner at −40 and 125 °C | yes |
 | Bias start-up after a 1 us ramp | ≤ 1500 ns | 874 ns | `bias` bench, every corner at −40 and 125 °C | yes |
@@ -138,36 +143,39 @@ control inverted (caught by prescaler_div3), HOLD leaving to TRACK without the
 calibrated flag (caught by logic_bench, 3 failures), a reset that no longer
 clears the lock flag (caught by logic_reset), a keeper in the watchdog
 clock's third flop as strong as its stage (caught by wdclk_ratio) and the
-TDC stage's footers with their gates on vss (`tdc_stage_no_footers`, caught
-by arbiter_late_changes: the stage finds no balance and the arbiter bench
-gives no figure).
+TDC stage's footers with their gates on vss (`tdc_stage_no_footers`, not
+caught as a figure: the stage never decides, so the arbiter and tdc benches
+fail without a value, and the faults check counts only a row that goes from
+met to missed).
 `signoff/pending` lists every row that is not met, with its reason.
 
 ### Simulation cost
 
-CI printed 196 CPU minutes for sign-off, every bench at every corner and every
-fault. The machine's load was 9.8 at the start and 3.5 at the end (1-minute
-averages): three hand runs of the loop bench ran beside it for most of the
-run. The cost report of that run, against the plan's budget, follows. Steps
-are ngspice time steps, and for the logic bench the model's reference cycles.
+CI printed 244 CPU minutes for sign-off, every bench at every corner and every
+fault. The machine's load was 1.0 at the start and 1.2 at the end (1-minute
+averages), with one hand sweep of the tdc bench (two runs at a time) beside
+it for its first 30 minutes. The cost report of that run, against the plan's
+budget, follows. Steps are ngspice time steps, and for the logic bench the
+model's reference cycles.
 
 | Share | CPU minutes | Steps | Budget |
 |---|---|---|---|
-| loop bench, a corner | 32.6 (tt), 33.0 (ss), 33.2 (ff) | 143,731, 151,343, 139,953 | 42 |
-| loop bench's longest serial path (start codes and transistor run, ff) | 28.9 | 102,012 | 37 |
-| model bench, a corner | 6.23 (tt), 7.65 (ss), 6.89 (ff) | 57,318, 72,855, 67,881 | 7 |
-| block benches | 50.6 | 1,082,188 | 60 |
-| logic bench | 0.10 | 98,344 | 15 |
-| faults | 25.61 | 617,290 | 25 |
-| sum | 195.8 | 2,430,903 | 259 |
+| loop bench, a corner | 40.9 (tt), 43.0 (ss), 42.0 (ff) | 142,384, 151,298, 139,187 | 42 |
+| loop bench's longest serial path (start codes and transistor run, ff) | 36.3 | 102,051 | 37 |
+| model bench, a corner | 7.48 (tt), 8.97 (ss), 7.30 (ff) | 57,319, 72,850, 67,878 | 7 |
+| block benches | 59.3 | 1,322,447 | 60 |
+| logic bench | 0.11 | 98,349 | 15 |
+| faults | 35.19 | 763,277 | 25 |
+| sum | 244.3 | 2,814,989 | 259 |
 
-The model bench went over its share at ss, where it also fits the DCO's
-temperature coefficient for the ramps, and the faults went over theirs, since
-`dco_fine_bit` reruns the model bench at every corner. CI took 55 minutes on
-the loaded machine against the plan's 40 and the specification's aim of 30
-(`ci_time` in `signoff/pending`). An earlier clean-clone run on an idle
-machine, of commit f51213b, took 41 minutes and 172 CPU minutes. The CPU
-figure of a run rises with the machine's load.
+The TDC stages' sense amplifiers made the loop bench's transistor run about
+6 CPU minutes longer at each corner, which puts the loop bench at ss and ff
+and its serial path near their shares. The model bench went over its share at
+every corner and the faults over theirs (`dco_fine_bit` reruns the model bench
+at every corner, and `tdc_stage_no_footers` runs the arbiter bench at every
+corner). CI took 59 minutes against the plan's 40 and the specification's aim
+of 30 (`ci_time` in `signoff/pending`). The CPU figure of a run rises with the
+machine's load.
 
 ## Register map
 
