@@ -125,6 +125,15 @@ module sequencer #(
   localparam logic [9:0] SCALE_LOW = 10'd128;
   localparam logic [9:0] SCALE_HIGH = 10'd512;
 
+  function automatic logic [9:0] clamp_scale(input logic [9:0] value);
+    if (value < SCALE_LOW)
+      clamp_scale = SCALE_LOW;
+    else if (value > SCALE_HIGH)
+      clamp_scale = SCALE_HIGH;
+    else
+      clamp_scale = value;
+  endfunction
+
   // Trades of a coarse step
   localparam logic [7:0] TRADE_MARGIN = 8'd32;
   localparam logic [7:0] ACQUIRE_RAIL = 8'd31;
@@ -165,8 +174,6 @@ module sequencer #(
   logic                      gear_code;
   logic                      gear_next;
   logic [9:0]                scale_in_use;
-  logic [9:0]                scale_forced_clamped;
-  logic [9:0]                preset_scale_clamped;
   logic [7:0]                filter_fine;
   logic [20:0]               filter_integral;
   logic [12:0]               residue;
@@ -303,20 +310,6 @@ module sequencer #(
 
   // Choose the gains
   always_comb begin
-    if (scale_forced < SCALE_LOW)
-      scale_forced_clamped = SCALE_LOW;
-    else if (scale_forced > SCALE_HIGH)
-      scale_forced_clamped = SCALE_HIGH;
-    else
-      scale_forced_clamped = scale_forced;
-
-    if (preset_scale < SCALE_LOW)
-      preset_scale_clamped = SCALE_LOW;
-    else if (preset_scale > SCALE_HIGH)
-      preset_scale_clamped = SCALE_HIGH;
-    else
-      preset_scale_clamped = preset_scale;
-
     if (current == ACQUIRE || current == NORMALISE) begin
       gear_next = 1'b0;
       scale_in_use = SCALE_UNITY;
@@ -328,11 +321,11 @@ module sequencer #(
       else
         gear_next = 1'b1;
       if (scale_override)
-        scale_in_use = scale_forced_clamped;
+        scale_in_use = clamp_scale(scale_forced);
       else if (calibrated)
         scale_in_use = scale;
       else if (preset_en)
-        scale_in_use = preset_scale_clamped;
+        scale_in_use = clamp_scale(preset_scale);
       else
         scale_in_use = SCALE_UNITY;
     end
