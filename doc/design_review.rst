@@ -8,7 +8,8 @@ closed loop was then read against its netlists, benches and logs (L1 to L12),
 and the revised plan was read once more with a discrete-time model of the loop
 (R3-1 to R3-5). The self-calibrating loop was read against its circuits,
 waveforms, logic and model runs and a new user's path (S1 to S11), and the plan
-revised after it once more (R4-1 to R4-5). This table keeps each failing case,
+revised after it once more (R4-1 to R4-5). The divider was then run by hand
+at a supply and temperature crossing (C1). This table keeps each failing case,
 its severity, the fix in the design and the test or run that covers it.
 "Pending" means that the part which carries the fix is not built yet and the
 case stands in ``signoff/pending`` under the key given. Logic bench cases are
@@ -96,7 +97,8 @@ the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
      - major
      - A replica-swing loop sets the CML tails so that a replica load drops
        300 mV.
-     - Row ``prescaler_swing`` at every corner; ``bias`` bench.
+     - Row ``prescaler_swing`` at every corner, on outp alone; ``bias``
+       bench. Outn and the latches fail it (``review_prescaler_nodes``).
    * - 11
      - The longest run does not fit the CI time.
      - major
@@ -437,3 +439,9 @@ the named cases of ``python3 -m hatlo.logic_bench``, Icarus tests are those of
      - A sense-amplifier flop whose latch holds until the next fast edge.
      - Row ``tdc_hold`` on the ``tdc`` bench at every corner: each tap that
        the next cycle clears holds its decision past the capture.
+   * - C1
+     - At ss, -40 C, 1.14 V the CML-to-CMOS converter's output never reaches
+       mid-supply, so DIV has no edge and the loop cannot lock.
+     - blocker
+     - A converter that switches at every crossing.
+     - Pending (``crossings``).

@@ -3,7 +3,10 @@
 Hatlo is the fabric clock PLL of a network-switch die. It is an all-digital PLL in
 IHP SG13G2 1.2 V CMOS that multiplies a 125 MHz reference by 30 or 31 on an LC DCO
 (3.75 or 3.875 GHz) and hands the switch fabric half of that, 1.875 or 1.9375 GHz.
-It runs from 1.2 V ±5% over −40 to 125 °C.
+It runs from 1.2 V ±5% over −40 to 125 °C, except with slow transistors at
+−40 °C and 1.14 V, where the CML-to-CMOS converter's output never switches,
+the divider gives no DIV edge and the loop does not lock (listed in
+`signoff/pending`).
 
 A vernier TDC compares the reference (REF) with the feedback clock (DIV), and
 synthesisable logic turns the TDC word into the DCO's coarse and fine capacitor
@@ -89,7 +92,7 @@ seventh, `tdc_stage_no_footers`, leaves no figure to catch it and is listed in
 | Coarse band overlap | ≥ 25% | 36.63% (ss, 125 °C) | `dco` bench, every corner at −40 and 125 °C | yes |
 | Prescaler, divide by 2 | ≥ 4.3 GHz | 4.6 GHz | `prescaler` bench, ss | yes |
 | Prescaler, divide by 3 | ≥ 4.3 GHz | 4.5 GHz | `prescaler` bench, ss | yes |
-| Prescaler swing | 200 to 400 mV | 225 to 347 mV | `prescaler` bench, every corner | yes |
+| Prescaler swing | 200 to 400 mV | 225 to 347 mV on outp alone; outn and the first flop's latches swing below 200 mV at ss, and the second flop's latches above 400 mV at tt and ff when dividing by 3 | `prescaler` bench, every corner, outp alone | no |
 | Fabric clock duty | 47 to 53% | 49.92 to 51.13% | `fabric` bench, 16 mismatch samples at tt, CML common mode at 0.8, 1.0 and 1.2 | yes |
 | TDC step | ≤ 18 ps | 14.50 ps at ss (11.10 at ff) | `tdc` bench, every corner | yes |
 | TDC range | ≥ 268.1 ps | 433.1 ps (ff) | `tdc` bench, every corner | yes |
